@@ -1,0 +1,177 @@
+comp decisions and residual offset
+
+* supplies, bias and kit clock drivers
+.param vcm={vdd/2} vdin=0.02 srch=0 dv=0
+vdd vdd 0 {vdd}
+vss vss 0 0
+vck vck 0 {vdd}
+vbs vbs 0 {vdd}
+ib vbs ibias 50u
+vsrc src0 0 PULSE(0 {vdd} 10n 100p 100p 9.9n 20n)
+rsrc src0 src 50
+xck src vss vss vck vck clk sky130_fd_sc_hd__inv_2
+xckb src vss vss vck vck clkb sky130_fd_sc_hd__buf_2
+
+* monitor average, 20 kohm and 2 pF, behind a 4 kohm selector
+vip ap0 0 {vcm+vdin/2}
+vin an0 0 {vcm-vdin/2}
+rap ap0 ap 20k
+ran an0 an 20k
+cap ap 0 2p
+can an 0 2p
+rsp ap vinp 4k
+rsn an vinn 4k
+
+* ladder taps, 100 kohm and 20 fF, new code at each falling clk edge
+.param d0=2 d1=2 d2=-2 d3=-2 d4=0.5 d5=0.5 d6=-0.5 d7=-0.5 d8=200 d9=-0.5
+.param d10=-0.5 d11=0.5 d12=-200 d13=0.5 d14=0.5 d15=-0.5 d16=2 d17=-2 d18=0.5 d19=-0.5
+vrp rp0 0 PWL(
++ 0 {vcm+(vdin-(d0*(1-srch)+dv*srch)*1m)/2}
++ 10n {vcm+(vdin-(d0*(1-srch)+dv*srch)*1m)/2} 10.1n {vcm+(vdin-(d1*(1-srch)+dv*srch)*1m)/2}
++ 30n {vcm+(vdin-(d1*(1-srch)+dv*srch)*1m)/2} 30.1n {vcm+(vdin-(d2*(1-srch)+dv*srch)*1m)/2}
++ 50n {vcm+(vdin-(d2*(1-srch)+dv*srch)*1m)/2} 50.1n {vcm+(vdin-(d3*(1-srch)+dv*srch)*1m)/2}
++ 70n {vcm+(vdin-(d3*(1-srch)+dv*srch)*1m)/2} 70.1n {vcm+(vdin-(d4*(1-srch)+dv*srch)*1m)/2}
++ 90n {vcm+(vdin-(d4*(1-srch)+dv*srch)*1m)/2} 90.1n {vcm+(vdin-(d5*(1-srch)+dv*srch)*1m)/2}
++ 110n {vcm+(vdin-(d5*(1-srch)+dv*srch)*1m)/2} 110.1n {vcm+(vdin-(d6*(1-srch)+dv*srch)*1m)/2}
++ 130n {vcm+(vdin-(d6*(1-srch)+dv*srch)*1m)/2} 130.1n {vcm+(vdin-(d7*(1-srch)+dv*srch)*1m)/2}
++ 150n {vcm+(vdin-(d7*(1-srch)+dv*srch)*1m)/2} 150.1n {vcm+(vdin-(d8*(1-srch)+dv*srch)*1m)/2}
++ 170n {vcm+(vdin-(d8*(1-srch)+dv*srch)*1m)/2} 170.1n {vcm+(vdin-(d9*(1-srch)+dv*srch)*1m)/2}
++ 190n {vcm+(vdin-(d9*(1-srch)+dv*srch)*1m)/2} 190.1n {vcm+(vdin-(d10*(1-srch)+dv*srch)*1m)/2}
++ 210n {vcm+(vdin-(d10*(1-srch)+dv*srch)*1m)/2} 210.1n {vcm+(vdin-(d11*(1-srch)+dv*srch)*1m)/2}
++ 230n {vcm+(vdin-(d11*(1-srch)+dv*srch)*1m)/2} 230.1n {vcm+(vdin-(d12*(1-srch)+dv*srch)*1m)/2}
++ 250n {vcm+(vdin-(d12*(1-srch)+dv*srch)*1m)/2} 250.1n {vcm+(vdin-(d13*(1-srch)+dv*srch)*1m)/2}
++ 270n {vcm+(vdin-(d13*(1-srch)+dv*srch)*1m)/2} 270.1n {vcm+(vdin-(d14*(1-srch)+dv*srch)*1m)/2}
++ 290n {vcm+(vdin-(d14*(1-srch)+dv*srch)*1m)/2} 290.1n {vcm+(vdin-(d15*(1-srch)+dv*srch)*1m)/2}
++ 310n {vcm+(vdin-(d15*(1-srch)+dv*srch)*1m)/2} 310.1n {vcm+(vdin-(d16*(1-srch)+dv*srch)*1m)/2}
++ 330n {vcm+(vdin-(d16*(1-srch)+dv*srch)*1m)/2} 330.1n {vcm+(vdin-(d17*(1-srch)+dv*srch)*1m)/2}
++ 350n {vcm+(vdin-(d17*(1-srch)+dv*srch)*1m)/2} 350.1n {vcm+(vdin-(d18*(1-srch)+dv*srch)*1m)/2}
++ 370n {vcm+(vdin-(d18*(1-srch)+dv*srch)*1m)/2} 370.1n {vcm+(vdin-(d19*(1-srch)+dv*srch)*1m)/2})
+vrn rn0 0 PWL(
++ 0 {vcm-(vdin-(d0*(1-srch)+dv*srch)*1m)/2}
++ 10n {vcm-(vdin-(d0*(1-srch)+dv*srch)*1m)/2} 10.1n {vcm-(vdin-(d1*(1-srch)+dv*srch)*1m)/2}
++ 30n {vcm-(vdin-(d1*(1-srch)+dv*srch)*1m)/2} 30.1n {vcm-(vdin-(d2*(1-srch)+dv*srch)*1m)/2}
++ 50n {vcm-(vdin-(d2*(1-srch)+dv*srch)*1m)/2} 50.1n {vcm-(vdin-(d3*(1-srch)+dv*srch)*1m)/2}
++ 70n {vcm-(vdin-(d3*(1-srch)+dv*srch)*1m)/2} 70.1n {vcm-(vdin-(d4*(1-srch)+dv*srch)*1m)/2}
++ 90n {vcm-(vdin-(d4*(1-srch)+dv*srch)*1m)/2} 90.1n {vcm-(vdin-(d5*(1-srch)+dv*srch)*1m)/2}
++ 110n {vcm-(vdin-(d5*(1-srch)+dv*srch)*1m)/2} 110.1n {vcm-(vdin-(d6*(1-srch)+dv*srch)*1m)/2}
++ 130n {vcm-(vdin-(d6*(1-srch)+dv*srch)*1m)/2} 130.1n {vcm-(vdin-(d7*(1-srch)+dv*srch)*1m)/2}
++ 150n {vcm-(vdin-(d7*(1-srch)+dv*srch)*1m)/2} 150.1n {vcm-(vdin-(d8*(1-srch)+dv*srch)*1m)/2}
++ 170n {vcm-(vdin-(d8*(1-srch)+dv*srch)*1m)/2} 170.1n {vcm-(vdin-(d9*(1-srch)+dv*srch)*1m)/2}
++ 190n {vcm-(vdin-(d9*(1-srch)+dv*srch)*1m)/2} 190.1n {vcm-(vdin-(d10*(1-srch)+dv*srch)*1m)/2}
++ 210n {vcm-(vdin-(d10*(1-srch)+dv*srch)*1m)/2} 210.1n {vcm-(vdin-(d11*(1-srch)+dv*srch)*1m)/2}
++ 230n {vcm-(vdin-(d11*(1-srch)+dv*srch)*1m)/2} 230.1n {vcm-(vdin-(d12*(1-srch)+dv*srch)*1m)/2}
++ 250n {vcm-(vdin-(d12*(1-srch)+dv*srch)*1m)/2} 250.1n {vcm-(vdin-(d13*(1-srch)+dv*srch)*1m)/2}
++ 270n {vcm-(vdin-(d13*(1-srch)+dv*srch)*1m)/2} 270.1n {vcm-(vdin-(d14*(1-srch)+dv*srch)*1m)/2}
++ 290n {vcm-(vdin-(d14*(1-srch)+dv*srch)*1m)/2} 290.1n {vcm-(vdin-(d15*(1-srch)+dv*srch)*1m)/2}
++ 310n {vcm-(vdin-(d15*(1-srch)+dv*srch)*1m)/2} 310.1n {vcm-(vdin-(d16*(1-srch)+dv*srch)*1m)/2}
++ 330n {vcm-(vdin-(d16*(1-srch)+dv*srch)*1m)/2} 330.1n {vcm-(vdin-(d17*(1-srch)+dv*srch)*1m)/2}
++ 350n {vcm-(vdin-(d17*(1-srch)+dv*srch)*1m)/2} 350.1n {vcm-(vdin-(d18*(1-srch)+dv*srch)*1m)/2}
++ 370n {vcm-(vdin-(d18*(1-srch)+dv*srch)*1m)/2} 370.1n {vcm-(vdin-(d19*(1-srch)+dv*srch)*1m)/2})
+rrp rp0 vrefp 100k
+rrn rn0 vrefn 100k
+crp vrefp 0 20f
+crn vrefn 0 20f
+
+* comparator and the logic inputs it drives
+xdut vinp vinn vrefp vrefn clk clkb outp outn ibias vdd vss comp
+xlp outp vss vss vck vck bp sky130_fd_sc_hd__buf_2
+xln outn vss vss vck vck bn sky130_fd_sc_hd__buf_2
+
+.options method=trap
+.control
+set num_threads=1
+
+
+* run the decision sequence
+tran 10p 400n 0 10p
+let vsup = v(vdd)[0]
+let vh = vsup/2
+let vh2 = vh*vsup
+set vhalf = "$&vh"
+let sense = v(xdut.sx)*v(xdut.sy)
+compose expect values 1 1 0 0 1 1 0 0 1 0 0 1 0 1 1 0 1 0 1 0
+let right = 0
+let worst = 0
+let k = 0
+while k < 20
+  let t0 = 20n*k + 10n
+  let tread = t0 + 9.7n
+  let tc0 = t0 - 1n
+  meas tran vp find v(outp) at=$&tread
+  meas tran vn find v(outn) at=$&tread
+  meas tran tck when v(clk)=$&vh fall=1 td=$&tc0
+  meas tran tsense when sense=$&vh2 fall=1 td=$&t0
+  let said = 0
+  if vp > vh
+    let said = 1
+  end
+  let other = 0
+  if vn > vh
+    let other = 1
+  end
+  if (said eq expect[k]) and (other ne said)
+    let right = right + 1
+  end
+  let delay = tsense - tck
+  if delay > worst
+    let worst = delay
+  end
+  echo "decision $&k: outp $&vp outn $&vn, delay $&delay"
+  let k = k + 1
+end
+let pwr = -mean(i(vdd))*vsup
+echo "decisions_ok = $&right"
+echo "decisions_total = 20"
+let delay_ns = worst*1e9
+echo "decision_delay_ns = $&delay_ns"
+let power_uw = pwr*1e6
+echo "power_uw = $&power_uw"
+
+* read gm and R7 at the autozero point, which the regeneration starts from
+op
+let gmn = @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]
+let gmp = @m.xdut.xm3.msky130_fd_pr__pfet_01v8[gm]
+let r7 = 1/@m.xdut.xms7.msky130_fd_pr__nfet_01v8_lvt[gds]
+let ad = gmn*r7/(2 - gmp*r7)
+let gmn_us = gmn*1e6
+let gmp_us = gmp*1e6
+let r7_kohm = r7/1e3
+echo "gmn_us = $&gmn_us"
+echo "gmp_us = $&gmp_us"
+echo "r7_kohm = $&r7_kohm"
+echo "ad = $&ad"
+
+* search the threshold, six decisions at each input, 1 uV resolution
+setplot const
+let lo = -16m
+let hi = 16m
+let n = 0
+while n < 15
+  setplot const
+  let mid = (lo + hi)/2
+  let mid_mv = mid*1e3
+  alterparam srch = 1
+  alterparam dv = $&mid_mv
+  reset
+  tran 10p 120n 0 10p
+  meas tran vs find v(outp) at=119.7n
+  set said = "$&vs"
+  setplot const
+  if $said > $vhalf
+    let hi = mid
+  else
+    let lo = mid
+  end
+  echo "search $&n: input $&mid_mv mV, outp $said"
+  let n = n + 1
+end
+
+* leave vos_mv unprinted when the threshold lies outside the search range
+if (lo > -16m) and (hi < 16m)
+  let vos_mv = 1e3*(lo + hi)/2
+  echo "vos_mv = $&vos_mv"
+else
+  echo "threshold outside plus or minus 16 mV, no vos_mv"
+end
+.endc
+.end
