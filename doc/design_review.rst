@@ -48,7 +48,7 @@ The plan was reviewed against the requirements before any circuit was designed, 
      - CI cannot finish.
      - Segmented ladder under 200 transistors, one divider transient per code set, one swapped comparator pair per trim decision, full conversions only before and after trim, and a budget of transistors and run time for each bench.
      - Rows loop_transistors and loop_runtime on the loop bench. The README gives the CI wall time.
-     - Built. 732 transistors, but 2958 s against 1500 s, so loop_runtime is pending
+     - Built. 732 transistors, but 2939 s against 1500 s at tt, so loop_runtime is pending
    * - R7
      - The hold run starts 20 ps from alignment, which is the pump's own static offset, so the net charge is near zero and the sign can read -1 on a healthy loop.
      - Blocks hold_sign at a corner.

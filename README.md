@@ -33,11 +33,11 @@ Every figure below is from the schematic with estimated wire loads. Nothing is e
 | vco_low, lowest frequency of band 15 | at most 1.56 GHz | 1.4705 | 1.3951 | 1.5353 | bench vco |
 | vco_high, highest frequency of band 0 | at least 1.64 GHz | 1.7391 | 1.6731 | 1.7972 | bench vco |
 | vco_overlap, smallest overlap of adjacent bands | at least 1 MHz | 22.22 | 21.63 | 22.58 | bench vco |
-| lock_typical and lock_corners, lock from preset with a 1 ns phase error | 1 | 1 | 0 | LOOP_FF | bench loop |
-| settling to within 10 ps of the final phase, from the first comparison | | 2.28 us | 2.54 us | LOOP_FF_SETTLE | bench loop |
-| static phase offset, fb against ref | | -28.4 ps | 21.6 ps | LOOP_FF_OFFSET | bench loop |
+| lock_typical and lock_corners, lock from preset with a 1 ns phase error | 1 | 1 | 0 | 1 | bench loop |
+| settling to within 10 ps of the final phase, from the first comparison | | 2.28 us | 2.54 us | 1.68 us | bench loop |
+| static phase offset, fb against ref | | -28.4 ps | 21.6 ps | -46.9 ps | bench loop |
 | transistors in the loop deck | at most 900 | 732 | | | bench loop |
-| CPU time of 3 us of the loop, one thread | at most 1500 s | 2958 s | 2721 s | LOOP_FF_CPU | bench loop |
+| wall time of 3 us of the loop, one thread | at most 1500 s | 2939 s | 2809 s | 3087 s | bench loop |
 | Kvco at 0.85 V on the preset band | | 41.7 MHz/V | 45.3 MHz/V | 35.4 MHz/V | bench vco |
 | closed-loop bandwidth of the linear loop around the filter, Kvco within 20% | 1.3 to 2.8 MHz | 1.57 to 2.52 | 1.49 to 2.37 | 1.67 to 2.68 | bench loop_ac |
 | phase margin of the same loop | at least 50 deg | 54.7 | 53.8 | 54.8 | bench loop_ac |
@@ -76,7 +76,7 @@ doc/blocks.md lists the ports, conventions and budgets of every cell. Each block
 | behav_loop | deck | behavioural oscillator, divider, detector and pump around the kit's filter |
 | bias, cp, ref_buf, pfd, tspc_div8, div2, div2_sense, qdiv, qdiv_dac, monitor, ladder, comp_decide | deck | one block with its neighbours as loads, figures for the rows of signoff/pll.toml |
 
-The loop bench takes about 52 minutes at tt on one thread, of which 49 are the closed-loop run. `signoff run signoff/pll.toml` runs every bench at the corners that its rows need, with the loop at all three corners. CI_TIME
+The loop bench took 51 minutes at tt on one thread, of which 49 were the closed-loop run (the run of 20 December, with the ss and ff runs beside it). `signoff run signoff/pll.toml` runs every bench at the corners that its rows need, with the loop at all three corners.
 
 ## Repository
 

@@ -46,9 +46,9 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors hi
 | Smallest tank swing, peak differential | 1.02 V | 0.49 V | 1.52 V | | vco |
 | cml_div2 sensitivity at 1.6 GHz, peak differential | 0.12 V | 0.13 V | 0.13 V | | div2_sense |
 | Control for 1.6 GHz, band chosen at the other temperature end | 0.544 to 1.105 V | | | 0.35 to 1.35 V | vco_drift |
-| Closed loop locks from preset with a 1 ns phase error, within 3 us | yes | no, still settling | LOOP_FF | | loop |
-| Settling to within 10 ps, from the first comparison | 2.28 us | 2.54 us | LOOP_FF_SETTLE | | loop |
-| Static phase offset, fb against ref | -28.4 ps | 21.6 ps | LOOP_FF_OFFSET | | loop |
+| Closed loop locks from preset with a 1 ns phase error, within 3 us | yes | no, still settling | yes | | loop |
+| Settling to within 10 ps, from the first comparison | 2.28 us | 2.54 us | 1.68 us | | loop |
+| Static phase offset, fb against ref | -28.4 ps | 21.6 ps | -46.9 ps | | loop |
 | Closed-loop bandwidth, linear loop around the filter, Kvco within 20% | 1.57 to 2.52 MHz | 1.49 to 2.37 MHz | 1.67 to 2.68 MHz | 1.3 to 2.8 MHz | loop_ac |
 | Phase margin, same loop | 54.7 deg | 53.8 deg | 54.8 deg | at least 50 deg | loop_ac |
 | Pump current, up and down at 0.85 V | 399 / 401 uA | | | | cp |
