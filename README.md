@@ -74,7 +74,7 @@ doc/blocks.md lists the ports, conventions and budgets of every cell. Each block
 | vco_drift | command, benches/vco_drift.py | band chosen at -40 C and locked at 125 C, and the reverse |
 | loop_ac | deck | linear phase-domain loop around the kit's filter, Kvco within 20% |
 | behav_loop | deck | behavioural oscillator, divider, detector and pump around the kit's filter |
-| bias, cp, ref_buf, pfd, tspc_div8, div2, div2_sense, qdiv, qdiv_dac, monitor, ladder, comp_decide | deck | one block with its neighbours as loads, figures for the rows of signoff/pll.toml |
+| bias, cp, ref_buf, pfd, tspc_div8, div2, div2_sense, qdiv, qdiv_dac, monitor, ladder, comp_decide | deck | one block with its neighbours as loads, figures for the rows of signoff/pll.toml; no row reads the bias bench's figures yet, so `signoff run` skips it and says so, and `signoff sim signoff/pll.toml bias` runs it |
 
 The loop bench took 51 minutes at tt on one thread, of which 49 were the closed-loop run (the run of 20 December, with the ss and ff runs beside it). `signoff run signoff/pll.toml` runs every bench at the corners that its rows need, with the loop at all three corners.
 
