@@ -42,7 +42,7 @@ Every figure below is from the schematic with estimated wire loads. Nothing is e
 | closed-loop bandwidth of the linear loop around the filter, Kvco within 20% | 1.3 to 2.8 MHz | 1.57 to 2.52 | 1.49 to 2.37 | 1.67 to 2.68 | bench loop_ac |
 | phase margin of the same loop | at least 50 deg | 54.7 | 53.8 | 54.8 | bench loop_ac |
 
-The oscillator figures are one run of the vco bench at each corner. The tuning curves at tt are in doc/vco_tuning.png, and the lock transient at tt is in doc/lock_transient.png, both written by the benches. The loop's run time misses its budget of 1500 s; in a whole `signoff run`, where the other benches run beside it, the closed-loop run at tt took 3271 s. The loop without the monitor, ladder and comparator runs in 1200 s (doc/design/loop-swaps.md), so those three blocks, which do nothing in this run, take 60% of it (doc/design/loop.md).
+The oscillator figures are one run of the vco bench at each corner. The tuning curves at tt are in doc/vco_tuning.png, and the lock transient at tt is in doc/lock_transient.png, both written by the benches. The loop's run time misses its budget of 1500 s; in a whole `signoff run`, where the other benches run beside it, the closed-loop run at tt took 3271 s in one such run and 3004 s in the next. A whole `signoff run` took 58 minutes on this machine (the CI run of 20 December on a clean clone), most of it the loop bench at the three corners side by side. The loop without the monitor, ladder and comparator runs in 1200 s (doc/design/loop-swaps.md), so those three blocks, which do nothing in this run, take 60% of it (doc/design/loop.md).
 
 The bandwidth and margin rows of the specification are judged on the loop model, which is not built yet. The linear loop around the kit's filter (benches/loop_ac.sp) stands in for it. doc/datasheet.md gives the block figures, and the block's design note in doc/design/ gives each result by run.
 
