@@ -74,7 +74,7 @@ These three tries (KLU, tolerances, bypass) are the recorded attempts on the bud
 
 Every variant takes the same 8,079 steps and about 31,000 Newton iterations; the device load time is what grows, from 5.4 s to 10.8 s in 30 ns. The core alone would need about 1,000 s for 3 us, so the budget asks the three idle blocks to cost less than half of what they cost now. That is a redesign of the ladder and the monitor, not a setting, and it is left for the issue that works on them.
 
-The monitor, the ladder and the comparator do nothing in this run, yet they take 60% of its time. Together they hold 328 transistors and about 2,200 of the deck's equations, most of them the ladder's 162 res_high_po units, each of which adds an inner node and two parasitic capacitors. A ladder with fewer units and nodes is the next step toward the 1,500 s budget.
+The monitor, the ladder and the comparator do nothing in this run, yet they take 60% of its time by the 3 us runs (1,200 s against 2,958 s) and 56% by the 100 ns profile. Together they hold 328 transistors and about 2,200 of the deck's equations, most of them the ladder's 162 res_high_po units, each of which adds an inner node and two parasitic capacitors.
 
 ## Failures
 
