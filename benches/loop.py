@@ -34,7 +34,7 @@ LADDER_CODE = 256
 
 def code_ports():
     """Constant logic inputs of pll_top and their levels (1 high) in the loop run."""
-    levels = {"en": 1, "comp_clk": 1, "comp_clkb": 0}
+    levels = {"en": 1, "comp_clk": 1, "comp_clkb": 0, "mon_en": 0, "start0": 1, "start1": 1, "start2": 0}
     for phase in (0, 90, 180, 270):
         for edge in ("tr", "tf"):
             for bit in range(6):

@@ -68,7 +68,7 @@ xbn2 r2 vss vss vdd vdd seln2 sky130_fd_sc_hd__buf_2
 xbn3 r3 vss vss vdd vdd seln3 sky130_fd_sc_hd__buf_2
 
 xdut tap0 tap0b tap90 tap90b tap180 tap180b tap270 tap270b selp0 selp1 selp2 selp3
-+ seln0 seln1 seln2 seln3 vinp vinn vdd vss monitor
++ seln0 seln1 seln2 seln3 vdd vinp vinn vdd vss monitor
 
 * start every average at its ideal value so that the run settles only the edge effects
 .ic v(xdut.duty0)={duty0*vdd} v(xdut.duty0_mid)={duty0*vdd}

@@ -1,5 +1,5 @@
 * Duty and phase monitor
-.subckt monitor tap0 tap0b tap90 tap90b tap180 tap180b tap270 tap270b selp0 selp1 selp2 selp3 seln0 seln1 seln2 seln3 vinp vinn vdd vss
+.subckt monitor tap0 tap0b tap90 tap90b tap180 tap180b tap270 tap270b selp0 selp1 selp2 selp3 seln0 seln1 seln2 seln3 mon_en vinp vinn vdd vss
 
 * invert the select lines
 xinvp0n selp0b selp0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -7,7 +7,7 @@
 + tf180_5 tr270_0 tr270_1 tr270_2 tr270_3 tr270_4 tr270_5 tf270_0 tf270_1 tf270_2 tf270_3 tf270_4
 + tf270_5 code0 code1 code2 code3 code4 code5 code6 code7 code8 selp0 selp1 selp2 selp3 seln0
 + seln1 seln2 seln3 comp_clk comp_clkb clk0 clk90 clk180 clk270 clk_ref fb lock_err compp compn
-+ vdd vss
++ start0 start1 start2 mon_en vdd vss
 
 * bias and preset level
 xbias en ib_cp ib_vco ib_div2 ib_qdiv ib_comp vpreset vdd vss bias
@@ -37,7 +37,7 @@ xfbdiv ck400 fb vdd vss tspc_div8
 
 * monitor and its converter
 xmon tap0 tap0b tap90 tap90b tap180 tap180b tap270 tap270b
-+ selp0 selp1 selp2 selp3 seln0 seln1 seln2 seln3 vinp vinn vdd vss monitor
++ selp0 selp1 selp2 selp3 seln0 seln1 seln2 seln3 mon_en vinp vinn vdd vss monitor
 xladder code0 code1 code2 code3 code4 code5 code6 code7 code8 vrefp vrefn vdd vss ladder
 xcomp vinp vinn vrefp vrefn comp_clk comp_clkb compp compn ib_comp vdd vss comp
 
