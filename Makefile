@@ -4,6 +4,7 @@ PYTHON_BASE ?= python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/pll.toml
+CONFIGS := signoff/pll.toml signoff/qdiv.toml
 CORNER ?= tt
 
 .PHONY: all venv lock vco behavioural swaps test pytest signoff clean
@@ -50,8 +51,9 @@ test: pytest signoff
 pytest: venv
 	$(PYTHON) -m pytest -v
 
+# Run every configuration whole, and fail if any of them fails
 signoff: venv
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build/signoff build/runs
