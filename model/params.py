@@ -176,3 +176,17 @@ def load(path):
     except tomllib.TOMLDecodeError as error:
         raise ParameterError(f"{path}: {error}") from error
     return loop_params(values, str(path))
+
+
+def dumps(params):
+    """TOML text of a LoopParams that load() reads back."""
+    lines = []
+    for name in NAMES:
+        value = getattr(params, name)
+        if isinstance(value, tuple):
+            lines.append(f"{name} = [" + ", ".join(repr(float(item)) for item in value) + "]")
+        elif isinstance(value, int):
+            lines.append(f"{name} = {value}")
+        else:
+            lines.append(f"{name} = {float(value)!r}")
+    return "\n".join(lines) + "\n"

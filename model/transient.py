@@ -6,6 +6,8 @@ import numpy as np
 
 from model.linear import ModelError
 
+MAX_EVENTS = 1000
+
 
 class Filter:
     """Filter nodes x = (v1, vcp, vtune) under a constant current into vcp.
@@ -144,14 +146,15 @@ class Engine:
     finished: list = field(default_factory=list)
     lost_edges: int = 0
 
-    def start(self, x, first_edge_s, now_s=None):
-        """Set the nodes and the fb phase so that fb's next edge comes at first_edge_s.
+    def start(self, x, first_edge_s):
+        """Set the nodes half a period before this cycle's reference edge, and the fb phase
+        so that fb's next edge comes at first_edge_s.
 
         The oscillator runs at its frequency for x's vtune until then, so x
         must be a rest state (all nodes equal) for the edge to land exactly.
         """
         self.x = np.array(x, dtype=float)
-        self.now = self.cycle * self.period_s - self.period_s / 2 if now_s is None else now_s
+        self.now = self.cycle * self.period_s - self.period_s / 2
         frequency, _ = self.oscillator(self.x[2])
         lead = first_edge_s - self.delay_s - self.now
         if lead < 0 or frequency <= 0:
@@ -181,7 +184,7 @@ class Engine:
         # events in time order, the end of the cycle last among equals
         edges = []
         referenced = False
-        while True:
+        for _ in range(MAX_EVENTS):
             events = [(end, 3)]
             if not referenced:
                 events.append((edge, 0))
@@ -203,6 +206,8 @@ class Engine:
                 self.pending.pop(0)
                 edges.append(t_next)
                 self._fb_edge(t_next)
+        else:
+            raise ModelError(f"more than {MAX_EVENTS} events in one reference cycle")
 
         lock_err = self._lock_err(edge)
         self.cycle += 1

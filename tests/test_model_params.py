@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from model.params import ParameterError, load, loop_params
+from model.params import ParameterError, dumps, load, loop_params
 
 CASES = Path(__file__).parent / "cases"
 
@@ -95,3 +95,10 @@ def test_bad_values_fail(name, value, message):
     values[name] = value
     with pytest.raises(ParameterError, match=message):
         loop_params(values)
+
+
+def test_written_parameters_read_back(tmp_path):
+    params = good()
+    path = tmp_path / "point.toml"
+    path.write_text(dumps(params))
+    assert load(path) == params

@@ -121,8 +121,10 @@ def test_lock_err_marks_pulses_wider_than_the_window(nominal):
     assert wrapped > 5 and plant.engine.lost_edges >= wrapped
 
 
-def test_loop_locks_after_release(nominal):
-    print("band search's band, the tap nearest lock, 256 cycles of hold, then release")
+@pytest.mark.parametrize("case", ["plant_nominal.toml", "plant_ss.toml"])
+def test_loop_locks_after_release(case):
+    print(f"{case}: band search's band, the tap nearest lock, 256 cycles of hold, then release")
+    nominal = load(CASES / case)
     plant = Plant(nominal)
     band = nearest_band(nominal)
     target = nominal.ratio * nominal.f_ref_hz

@@ -37,7 +37,7 @@ r2_ohm = 15501.2
 c1_f = 45.455e-12
 c2_f = 0.8105e-12
 r3_ohm = 5000.0
-c3_f = 1.536e-12
+c3_f = 1.566e-12
 
 # Pump currents at the 1.6 GHz lock voltage from the model bench; reset from the pfd bench
 [pump]
