@@ -521,21 +521,27 @@ def lock_time(params, preset_ohm):
     the tap counted last, seven taps further out on the same side, which is
     the worse of the two orders in which the taps can be counted.
     """
-    worst, slips = 0.0, 0
+    cases = []
     for p in params:
         step_v = TAP_STEP * p.f_out_hz / p.kvco_hz_v
         for sign in (1, -1):
             previous = p.lock_v + sign * START_OFFSET * p.f_out_hz / p.kvco_hz_v + sign * (TAPS - 1) * step_v
-            cases = lock_from_preset(p, sign * START_OFFSET, previous, preset_ohm, HOLD_CYCLES, START_PHASES,
-                                     LOCK_CYCLES)
-            for case in cases:
-                slips = max(slips, case.slips)
-                if case.settle_s is None:
-                    spice.log(f"{p.f_out_hz / 1e9:.2f} GHz, offset {sign * START_OFFSET:+.4f}: "
-                              f"not settled in {LOCK_CYCLES} cycles")
-                    return LOCK_CYCLES * p.period_s, slips
-                worst = max(worst, case.settle_s)
-    return worst, slips
+            cases += lock_from_preset(p, sign * START_OFFSET, previous, preset_ohm, HOLD_CYCLES, START_PHASES,
+                                      LOCK_CYCLES)
+    return worst_lock(cases, LOCK_CYCLES * params[0].period_s)
+
+
+def worst_lock(cases, run_s):
+    """Longest settling time of the cases and most slips; a case that never settled counts as run_s."""
+    if not cases:
+        raise ModelError("no lock case to judge")
+    times = []
+    for case in cases:
+        if case.settle_s is None:
+            spice.log(f"offset {case.offset:+.4f}, first edge {case.first_edge_s * 1e9:.2f} ns: "
+                      f"not settled in {run_s * 1e6:.1f} us")
+        times.append(run_s if case.settle_s is None else case.settle_s)
+    return max(times), max(case.slips for case in cases)
 
 
 def main():

@@ -111,13 +111,11 @@ def _read(path, depth=0):
     return _merge(_read(path.parent / base, depth + 1), values)
 
 
-def _number(where, value, low=None, positive=False):
+def _number(where, value, positive=False):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise ParameterError(f"{where} must be a finite number, not {value!r}")
     if positive and value <= 0:
         raise ParameterError(f"{where} must be above zero, not {value}")
-    if low is not None and value < low:
-        raise ParameterError(f"{where} must be at least {low}, not {value}")
     return float(value)
 
 

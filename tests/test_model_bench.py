@@ -4,8 +4,10 @@ import numpy as np
 import pytest
 
 from benches import spice
-from benches.model import bias_lines, clocked_delay, cycle_charges, settled_charge
+from benches.model import bias_lines, clocked_delay, cycle_charges, settled_charge, worst_lock
 from measure.edges import EdgeError
+from model.linear import ModelError
+from model.response import LockCase
 
 PERIOD = 20e-9
 PUMP_A = 400e-6
@@ -84,3 +86,15 @@ def test_bias_is_wired_by_port_name():
         bias_lines(NETLIST.replace("vpreset", "vref_out"))
     with pytest.raises(spice.SpiceError, match="no subcircuit bias"):
         bias_lines("* empty\n")
+
+
+def test_worst_lock_in_both_orders():
+    print("settling 2.1 and 3.4 us with 0 and 2 slips, either order; an unsettled case counts as the run")
+    short = LockCase(0.0025, 1e-9, 2.1e-6, 0.0, 0)
+    long = LockCase(-0.0025, 3e-9, 3.4e-6, 0.0, 2)
+    for cases in ([short, long], [long, short]):
+        assert worst_lock(cases, 12e-6) == (3.4e-6, 2)
+    never = LockCase(0.0025, 5e-9, None, 0.0, 1)
+    assert worst_lock([short, never], 12e-6) == (12e-6, 1)
+    with pytest.raises(ModelError):
+        worst_lock([], 12e-6)

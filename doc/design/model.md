@@ -198,7 +198,7 @@ As a check on the dynamics, the model was started from the transistor loop's own
 
 ## Planted fault
 
-tests/faults/pump_sink_units.patch sets m = 4 on the pump's sink mirror (xsink) and leaves m = 8 on the source, as if the pump had been scaled on one side only. On a copy of the project with the patch, the model bench at tt measured 202 uA down against 399 uA up, a static error of -1.1 to -1.2 ns and a pump gain of 202 uA, and bw_min_mhz fell to 0.902 MHz against 2.051 MHz without it, so bandwidth_low fails. The [[fault]] entry pump_sink_units holds it to that row. Only tt was run with the patch.
+tests/faults/pump_sink_units.patch sets m = 4 on the pump's sink mirror (xsink) and leaves m = 8 on the source, as if the pump had been scaled on one side only. On a copy of the project with the patch, the model bench at tt measured 202 uA down against 399 uA up, a static error of -1.1 to -1.2 ns and a pump gain of 202 uA, and bw_min_mhz fell to 0.903 MHz against 2.051 MHz without it, so bandwidth_low fails. The [[fault]] entry pump_sink_units holds it to that row. Only tt was run with the patch.
 
 ## Design failures
 
