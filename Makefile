@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/pll.toml
 CORNER ?= tt
 
-.PHONY: all venv lock vco behavioural swaps test pytest signoff clean
+.PHONY: all venv lock vco behavioural swaps logic test pytest signoff clean
 
 all: lock
 
@@ -43,6 +43,10 @@ swaps: venv
 	signoff sim benches/swaps.toml swap_detector --corner $(CORNER)
 	signoff sim benches/swaps.toml swap_feedback --corner $(CORNER)
 	signoff sim benches/swaps.toml swap_oscillator --corner $(CORNER)
+
+# Logic: reset test in Icarus and the cocotb bench around the loop model
+logic: venv
+	signoff sim $(CONFIG) logic --corner tt
 
 # Unit tests, then the whole sign-off
 test: pytest signoff
