@@ -60,7 +60,7 @@ mon_en is high only in TRIM and while a requested reading runs in READY. It is l
 
 ## Band search and start point
 
-The frequency counter opens a window of exactly 1024 clk_ref cycles. The window's enable reaches the fb domain through two flops, and the fb counter counts every fb edge while it is high. When the window closes, the clk_ref side waits until the fb side's synchronised counting flag has fallen, so that every bit of the held count is still when it is taken. A toggle that the fb side returns when it starts counting shows that fb answered the window. A window that fb never answered, or that fb left running past 64 cycles, reads as 0. The target is 1024 counts, and one count is 0.098% of frequency.
+The frequency counter opens a window of exactly 1024 clk_ref cycles. The window's enable reaches the fb domain through two flops, and the fb counter counts every fb edge while it is high. When the window closes, the clk_ref side waits until the fb side's synchronised counting flag has fallen, so that every bit of the held count is still when it is taken. A toggle that the fb side returns when it starts counting shows that fb answered the window. A window that fb never answered, or whose count is still running 64 cycles after the window closes, reads as 0. The target is 1024 counts, and one count is 0.098% of frequency.
 
 Band search holds the preset at tap 3 and waits 256 cycles for the filter before its first count, and 64 cycles after each band change. Each of the four SAR decisions keeps its bit while the count is at least 1024, since a larger code is slower. The search then ends on a band c that is at or above the target, with c + 1 below it. Whichever of c and c + 1 the SAR has not counted gets a fifth count, and the band whose count is nearer 1024 is kept. That band's own count is judged, so band 0 is counted whenever it is kept, and cal_fail is raised when it misses by more than 7 counts (half the largest corner step of 1.1% plus one count).
 
