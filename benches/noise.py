@@ -47,6 +47,9 @@ CHECK_CURRENT_A = 50e-6
 CHECK_STOP_S = 45e-9
 CHECK_WINDOW_S = (25e-9, 44e-9)
 CHECK_TOLERANCE = 0.2
+# A shift this small from the check's current means a tail sensitivity near zero, where the
+# relative error of the check says nothing.
+CHECK_FLOOR_HZ = 10e3
 
 # lock point search
 SEARCH_RUNS = 4
@@ -493,7 +496,7 @@ def oscillator_isf(where, netlist, lock, tail):
     error = measured / predicted - 1
     spice.log(f"steady {CHECK_CURRENT_A * 1e6:.0f} uA into the tail: {measured / 1e3:+.1f} kHz, "
               f"{predicted / 1e3:+.1f} kHz from the sensitivity's mean")
-    if abs(error) > CHECK_TOLERANCE:
+    if abs(measured - predicted) > CHECK_TOLERANCE * abs(predicted) + CHECK_FLOOR_HZ:
         raise BenchError(f"the tail's mean sensitivity predicts {predicted / 1e3:+.1f} kHz for a steady "
                          f"{CHECK_CURRENT_A * 1e6:.0f} uA, but the oscillator moved {measured / 1e3:+.1f} kHz")
     return Oscillator(1 / period, tank, tail, fit.tau_s, fit.residual_s, tau, VTUNE_KICK_C / step, reference,
@@ -1000,7 +1003,7 @@ def detector_deck(where, netlist, vlock_v):
         netlist.element("cw_fb fb 0 15f"),
         netlist.instance("xpfd", "pfd", ["clk_ref", "fb", "up", "upb", "dn", "dnb", "lock_err", "vdd", "0"]),
         netlist.instance("xcp", "cp", ["up", "upb", "dn", "dnb", "vcp", "tie_lo", "vpreset", "ib_cp", "vdd", "0"]),
-        "* vcp held at the lock level; over a few cycles C1 holds it as well",
+        "* vcp held at the lock level, as the filter's C1 holds it over a few cycles",
         f"vhold vcp 0 dc {vlock_v:.5f}",
     ]
     saved = saved_nodes(netlist, DETECTOR_CHAINS, ["clk_ref", "fb", "up", "dn"])
@@ -1018,8 +1021,8 @@ DIVIDER_CHAINS = [
 ]
 BIAS_LINES = ("ib_div2", "ib_qdiv", "xq.vbt")
 BIAS_STEP_A = 2e-6
-BIAS_STEPS_S = (18e-9, 26e-9, 34e-9)
-DIVIDER_STOP_S = 42e-9
+BIAS_STEPS_S = (22e-9, 30e-9, 38e-9)
+DIVIDER_STOP_S = 46e-9
 
 
 def qdiv_nets(netlist):
@@ -1047,7 +1050,7 @@ def divider_deck(where, netlist, band, vlock_v):
         *bias_lines(netlist),
         *oscillator_lines(netlist, band, vlock_v, ibias="ib_vco"),
         netlist.instance("xdiv2", "cml_div2", ["outp", "outn", "d2p", "d2n", "ib_div2", "vdd", "0"]),
-        "* Kick the divider too; its symmetric latches would rest at their balance point.",
+        "* Kick the divider too, because its symmetric latches would rest at their balance point.",
         "ikickdiv d2n d2p pulse(0 100u 0 50p 50p 250p 1)",
         netlist.instance("xq", "qdiv", qdiv_nets(netlist)),
         netlist.instance("xfb", "tspc_div8", ["ck400", "fb", "vdd", "0"]),
@@ -1102,10 +1105,17 @@ class BiasLine:
 
 
 def delays(wave, name, tank, half):
-    """Delay of each rising edge of a clock after the tank's rising edge before it."""
+    """Delay of each rising edge of a clock after the tank's rising edge before it.
+
+    The delays are unwrapped around their median, so an edge that lands just
+    across a tank edge keeps its delay instead of gaining a whole tank period.
+    """
     edges = crossings(wave.time, wave[name], half, "rising", min_edges=8)
     edges = edges[edges > tank[0]]
-    return edges, edges - tank[np.searchsorted(tank, edges) - 1]
+    period = float(np.median(np.diff(tank)))
+    raw = edges - tank[np.searchsorted(tank, edges) - 1]
+    middle = float(np.median(raw))
+    return edges, middle + (raw - middle + period / 2) % period - period / 2
 
 
 def bias_line_noise(where, netlist, wave, folder):
