@@ -1,0 +1,166 @@
+# Noise and jitter estimate
+
+The noise bench (benches/noise.py, bench `noise`) estimates the integrated jitter of the outputs from 10 kHz to 25 MHz at the typical corner. ngspice has no periodic noise analysis and its devices are silent in a transient, so every figure here is an estimate built from simulated sensitivities and from .noise runs at operating points of the cycle. No transient run contains noise, and no figure here is the jitter of a noiseless run.
+
+You run it with `signoff sim signoff/pll.toml noise --corner tt`. It takes its corner from `$SIGNOFF_HEADER` and its cells from `$SIGNOFF_NETLIST`, simulates everything it needs at that corner, prints `jitter_ps` and one figure for each source, and writes phase_noise.png in its run folder. doc/phase_noise.png is that plot from the typical run, copied unchanged.
+
+## Method
+
+Every source is measured where it acts, referred to the outputs as a time density through the loop's transfer, and integrated over the band. The sources are independent and add in power.
+
+### Lock point
+
+The bench first finds the lock point as the logic would. A 4-bit SAR on the frequency at the preset level, then a comparison with the neighbouring band, picks the band, using the oscillator bench's own deck. Secant steps on that band then find the vtune that gives 1.6 GHz, and two runs 50 mV either side give Kvco there.
+
+### Oscillator
+
+The impulse sensitivity function (ISF) comes from one transient of the oscillator at the lock point, with its coil, cml_div2 as its load and vtune fed through the lpf cell from a held vcp. 32 charge kicks of 16 fC land on outp at phases spread over the cycle, 5 cycles apart, then 16 kicks on the tail node and one of 13 fC on vtune. A second run without kicks gives the reference edges. After each kick the later edges move by a lasting shift plus the amplitude's recovery, which decays with one time constant for all kicks. A least-squares fit of all kicks together gives each lasting shift, and a Fourier fit over the kick phases gives the ISF in rad/C. outn's ISF is outp's shifted by half a cycle, because the core is symmetric.
+
+Each device of the core (the two cross-coupled pairs and the tail source) is copied alone into a .noise deck with its terminals held at their levels from the reference run, at 32 phases of the cycle. This gives its drain noise density at each phase. Its white part converts to phase through the mean over the cycle of the ISF squared times the density, and its slow part above the white level through the square of the mean of the ISF times the root density. The tank's losses (coil, bank switches, varactors, the band resistors, the divider's input network and the filter behind vtune) come from a .noise run of the cell with the core devices taken out and both tank nodes held at their mean level. Harmonic n of the ISF converts the sum of the two node currents for even n and their difference for odd n.
+
+The tail node's mean ISF turns slow noise of the tail current into frequency. Three copies of the oscillator, with the tank and the tail held at their mean levels, are fed by the bias block, by a noiseless copy of its current, and by an ideal source at the mirror's gate voltage. Their differences give the bias block's share and the share of the oscillator's own input diode.
+
+The bench checks the ISF's mean on the tail against a run with a steady 50 uA into the tail, and fails if the two frequency shifts differ by more than 20% plus 10 kHz. It also checks the capacitance on vtune, from the decay of vtune after its kick with R3, against the charge over the step, within 20%.
+
+### Pump
+
+The pump is held at the lock level on vcp with up and dn high (the detector's reset pulse) and with both low, and .noise gives the current density into vcp in each state. The reset pulse lasts about 1.2% of the reference period, so the on-state density counts with its duty for the white part (the level at 1 GHz) and with the square of its duty for the slow part above it, because gating multiplies the noise by a window whose mean is the duty. A second pump fed by a noiseless copy of the bias current gives the pump's own share, and the difference is the bias block's.
+
+### Filter
+
+.noise of the lpf cell, with a capacitor for the varactor's load on vtune and the pump as an open current source, gives the open-loop noise on vtune from R2 and R3. The element values for the loop come from admittances of the cell at the corner. The varactor's load is vtune's decay time after its kick over R3, less the cell's own C3.
+
+### Switching edges
+
+The reference path, the detector and pump drivers, the feedback divider, cml_div2, qdiv's latches and converter, and qdiv's trim stage and output buffer add edge jitter. Each is run as a transient with real edges and its next stage as the load. From the output's edge the bench walks back along a list of nodes to the crossing of each one that leads to it. At that crossing every element on the node is copied alone with its nodes held at their levels, which gives the node's current, conductance and noise. The node starts its transition with kT/C and then integrates the white noise current for half its swing at the crossing's slew, up to the level that its conductance allows. The voltage variance over the slew squared is the edge's jitter. Slow noise moves the edge by the transition time over the current. A node behind a coupling capacitor (the clock inputs of cml_div2 and qdiv, qdiv's converter inputs) holds its stationary noise instead, from its own conductance and capacitance.
+
+Three bias lines of the dividers are stepped by 2 uA, one after another in the same transient (ib_div2, ib_qdiv and qdiv's trim bias vbt). Each step's delay change against the tank's own edges, at clk0 and at ck400, gives the edge's sensitivity to that line, and .noise with the lines held gives their noise currents.
+
+### Loop
+
+model/noise.py holds the loop, written from the standard charge-pump equations. The z-domain loop model is written in parallel and was not available to this bench, so it is not imported. The open-loop gain is Icp/(2 pi) times the filter's transimpedance times 2 pi Kvco/s over N, with the detector's half-period sampling delay, from the corner's measured pump current, filter values and Kvco. The bench fails if the filter's transimpedance in the model differs from the simulated cell's by more than 2%.
+
+| Source | Transfer to the outputs |
+|---|---|
+| oscillator | high-pass, 1/(1+G) |
+| pump current | to the detector as time (divided by Icp and the reference rate), then low-pass G/(1+G) |
+| filter noise on vtune | Kvco/f, then 1/(1+G) |
+| reference path, detector, feedback divider | low-pass G/(1+G) |
+| cml_div2, qdiv's latches and converter (before ck400) | high-pass 1/(1+G) |
+| qdiv's trim stage and output buffer | all-pass |
+
+Independent edge jitter of variance s^2 at an edge rate r is a flat time density of 2 s^2/r up to r/2. The integration takes each segment between table points as a power law.
+
+## Results
+
+The run is `signoff sim signoff/pll.toml noise --corner tt` on the schematic with its wire loads, with the bench of commit 29ab31d. It took 165 s on one thread. Every figure is an estimate.
+
+| Row | Limit | Estimate at tt |
+|---|---|---|
+| jitter, 10 kHz to 25 MHz at the outputs | at most 1.5 ps | 0.939 ps |
+| jitter_stretch, the same figure | at most 1.2 ps | 0.939 ps |
+
+| Source | Jitter (ps) | Largest parts |
+|---|---|---|
+| oscillator | 0.855 | input diode of the tail mirror 0.846, tail source 0.112, tank 0.029, core pairs 0.019 to 0.025 each |
+| bias block | 0.254 | through the oscillator's tail 0.254, through the pump 0.017 |
+| pump | 0.169 | |
+| dividers | 0.165 | bias lines 0.141, edges 0.084 |
+| detector and pump drivers | 0.105 | |
+| filter resistors | 0.093 | |
+| feedback divider | 0.072 | |
+| trim stage and output buffer | 0.065 | |
+| reference path | 0.034 | |
+| total | 0.939 | |
+
+| Figure at tt | Value |
+|---|---|
+| lock band, vtune | 7, 0.974 V |
+| Kvco at the lock point | 43.36 MHz/V |
+| pump current | 400.5 uA |
+| varactor load on vtune | 1.35 pF |
+| closed-loop bandwidth of the model | 2.15 MHz |
+| reset pulse (mean of up and dn) | 243 ps |
+| frequency of the kicked deck | 1.6015 GHz |
+| ISF fit residual | 0.21 fs |
+| tail check, kicks against a steady current | 294.0 and 300.5 kHz (2.2%) |
+| Gamma_rms, on the differential tank's charge swing (4.29 pF times 1.16 V) | 0.807 |
+| free-running phase noise at 1 MHz, 1.6 GHz | -106.8 dBc/Hz |
+
+The oscillator's input diode dominates. It is a 5 by 0.5 um device at 50 uA whose noise the tail mirror copies with a ratio near 69, and the tail current moves the frequency by 5.9 MHz/mA through the amplitude. Without that share the estimate would be 0.41 ps. A low-pass filter on the tail source's gate, or a larger input diode at a smaller ratio, should remove most of it, though neither was simulated here. That change belongs to the oscillator cell and its note.
+
+### Other corners
+
+The row holds at the typical corner alone. The bench was also run once at ss and at ff with the same commit, for information. These figures judge no row.
+
+| Figure | ss | tt | ff |
+|---|---|---|---|
+| jitter (ps) | 0.425 | 0.939 | 1.332 |
+| oscillator (ps) | 0.160 | 0.855 | 1.283 |
+| of which the input diode (ps) | 0.093 | 0.846 | 1.275 |
+| pump (ps) | 0.214 | 0.169 | 0.124 |
+| dividers (ps) | 0.232 | 0.165 | 0.124 |
+| tail check, kicks against a steady current (kHz) | -37.8 and -29.8 | 294.0 and 300.5 | 323.1 and 329.7 |
+| closed-loop bandwidth of the model (MHz) | 1.80 | 2.15 | 1.78 |
+| run time (s) | 155 | 165 | 171 |
+
+The tail's mean sensitivity is small and of the other sign at ss, so the input diode matters little there, while at ff it alone passes the stretch limit. At ss the delays after the bias-line steps still move by up to 4 ps within their 8 ns windows, so the dividers' bias-line share there is rougher than at tt.
+
+## Budget
+
+The architecture (Quadrature Sampling Clock PLL, section Budgets) splits 0.6 ps over five groups. The bias block's share through the tail is counted with the oscillator here and its share through the pump with the pump.
+
+| Group | Allocation (ps) | Estimate at tt (ps) |
+|---|---|---|
+| oscillator | 0.30 | 0.892 |
+| pump and detector | 0.35 | 0.199 |
+| filter resistors | 0.15 | 0.093 |
+| reference path | 0.10 | 0.034 |
+| dividers, trims and buffers | 0.30 | 0.191 |
+| total | 0.60 | 0.939 |
+
+The oscillator exceeds its allocation three times over, and the total exceeds that 0.6 ps. The specification's limit of 1.5 ps and its stretch of 1.2 ps are met.
+
+## Checks outside the bench
+
+These runs were made once at tt from the bench's own decks and are not part of the bench.
+
+| Check | Result |
+|---|---|
+| kicks doubled to 32 fC | lasting shifts within 1.3% rms (tank) and 5.4% rms (tail) of twice the 16 fC ones |
+| steady 50 uA into outp against the ISF's mean on outp | 101.3 kHz simulated, 89.1 kHz predicted |
+| steady 50 uA into the tail | 300.7 kHz simulated, 293.6 kHz predicted (the same check the bench makes) |
+
+## Limits
+
+You should read the estimate with these limits in mind.
+
+- The device noise of the core is taken at 32 phases from copies with their terminals held, which is quasi-static. The tank's losses are taken at the tank's mean level.
+- outn's ISF is outp's shifted by half a cycle. The tail ISF has 16 samples, so it holds harmonics up to the sixth.
+- The kicked deck runs at 1.6015 GHz at the vtune that gives 1.6000 GHz in the oscillator bench, because the loop filter passes more of vtune's ripple than that bench's source.
+- On a switching node only the elements connected to it are counted at the crossing. Noise from devices further down a stack reaches the edges only through the three stepped bias lines. The clock bias dividers (vck, vbc) were not stepped.
+- The pump counts its DC current, not the 106% pulse gain of the pump note.
+- The bias-line sensitivities come from one 2 uA step each, read after 8 ns. At tt the delay after the ib_qdiv step still moves by up to 2 ps in that time, which leaves that line's sensitivity uncertain by about a third.
+- The detector runs with fb from a kit buffer placed 35 ps ahead of the reference path's delay, which leaves fb 2 ps from clk_ref.
+- Only clk0 is traced. The other phases have the same structure and were not simulated here. The monitor taps are left unloaded in the divider deck.
+- The reference source is ideal behind its 50 ohm, and the supply is ideal.
+- The bias block's shares through the pump, the tail and the dividers' bias lines come from one circuit, but they are added in power.
+- When qdiv is drawn, its extracted netlist must keep the names of the traced nodes (w0, x0, a0, bb0, p10, p20, co0, ip, im, cip, cim, ckp, ckn, vbt), or the bench stops with the missing node's name.
+
+The rows rest on the tt run alone. No extracted netlist and no mismatch sample enters these figures, and no crossing of the corners (slow and cold, fast and hot at low supply) was run.
+
+## Failures
+
+| Failure | Cause | Fix |
+|---|---|---|
+| A deck asked for vectors of cells that were not in it. | The flattened netlist kept the instances of every earlier deck. | Each deck builds on a fresh copy of the cells. |
+| The walk along the divider chain lost the latch outputs. | An edge behind a coupling capacitor crosses a little before its source, because the coupling is a high-pass. | The node before a coupled node may cross up to 50 ps after it. |
+| The 50 ohm input node gave 762 fs. | The first formula integrated the noise for the whole transition without the node's conductance, which settles the node to kT/C within a picosecond there. | The accumulated noise saturates at the level that the node's conductance allows. |
+| The pump's off state would have added a white level larger than its on state's. | Its density rises towards 20 GHz through the switches' capacitance, and the white level was read at the top of the sweep. | The pump's white level is read at 1 GHz. |
+| The first kick's shift was split with the fit's offset. | Only edges after the first kick were fitted, so the offset and the first shift were the same unknown. | The fit starts four periods before the first kick. |
+| The oscillator's input diode was missing. | The tail source's copy holds its gate, so nothing fed the mirror's noise into the tail. | Three copies of the oscillator with different feeds give the bias block's and the diode's shares. |
+| A current held into a bias line from time zero moved clk0 by half a cycle. | The dividers started in the other of their two phases. | The lines are stepped after start-up and read against the tank's edges. |
+| ck400's delay alternated by 5.5 ps from edge to edge. | The feedback divider's first stage loads ck400 differently on alternate edges. | Each reading averages two successive edges. |
+| At ss the bench found fewer than three clk0 edges before the first bias-line step. | The slow corner's dividers start about 3 ns later, behind their coupling capacitors. | The steps start at 22 ns instead of 18 ns. |
+| At ss the tail check failed with -29.8 kHz against -37.8 kHz. | The tail's mean sensitivity is near zero there, where a 20% tolerance is a few kHz. | The check allows 10 kHz beside its 20%. |
+| The varactor load came out at 1.54 pF. | It was read from the phase's slow settling after the vtune kick, which holds more than vtune's own time constant. | vtune's own decay gives 1.35 pF, which agrees with the charge over the step. |
