@@ -656,7 +656,7 @@ def oscillator_noise(where, netlist, lock, osc, core, tail):
     common = float(np.mean((wave["outp"][window] + wave["outn"][window]) / 2))
     tail_v = float(np.mean(wave[f"xdut.{tail}"][window]))
 
-    # tank losses as a stationary source on both tank nodes
+    # add the tank's losses as a stationary source on both tank nodes
     folder = where.folder / "tank"
     spice.run(tank_deck(where, netlist, lock, core, tail, common), "tank", folder)
     total = measure.read_spectra(folder / "tank_sum.txt", require=("onoise_spectrum",))
