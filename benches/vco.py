@@ -4,7 +4,7 @@ import argparse
 import re
 import sys
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -14,7 +14,22 @@ sys.path.insert(0, str(ROOT))
 
 from benches import spice  # noqa: E402
 from measure.edges import EdgeError, differential_crossings, frequency_hz  # noqa: E402
-from measure.tuning import TuningError, TuningTable, write_table  # noqa: E402
+from measure.netlist import NetlistError, subcircuits  # noqa: E402
+from measure.tuning import (  # noqa: E402
+    Stress,
+    TuningError,
+    TuningTable,
+    cross_coupled,
+    devices,
+    largest_stress,
+    read_admittance,
+    slope,
+    startup_margin,
+    startup_time,
+    stress_pairs,
+    window_swing,
+    write_table,
+)
 from measure.waveform import WaveformError, read_wrdata  # noqa: E402
 
 BANDS = tuple(range(16))
@@ -22,17 +37,52 @@ VOLTAGES = (0.35, 0.60, 0.85, 1.10, 1.35)
 CENTRE_V = 0.85
 MIDDLE_V = (0.55, 1.15)
 TARGET_HZ = 1.6e9
+LOCK_POINTS_HZ = (1.56e9, 1.60e9, 1.64e9)
 
 # transient and measurement window
-STOP_S = 32e-9
+STOP_S = 38e-9
 STEP_S = 8e-12
-SETTLE_S = 12e-9
+SETTLE_S = 18e-9
 CYCLES = 24
 
 # Stand-in for the divider's clock inputs when the netlist holds no cml_div2
 STAND_IN_LOAD_UM = 3.8
 # Stand-in for the quadrature latches on the divider's outputs
 DIVIDER_LOAD_UM = 3.1
+
+# start-up from a supply ramp, without a kick
+RAMP_S = 100e-9
+STARTUP_STOP_S = 200e-9
+IMBALANCE_V = 1e-3
+STARTUP_TAIL_CYCLES = 8
+STARTUP_FRACTION = 0.9
+STARTUP_BANDS = {"ss": (15,), "ff": (0,)}
+
+# supply pushing and bias sensitivity at the lock point
+PUSH_STEP_V = 0.05
+
+# small-signal start-up margin
+MARGIN_BAND = 15
+MARGIN_POINTS = 401
+
+# runs whose every device voltage is recorded for the stress figure
+STRESS_BANDS = (0, 7, 15)
+
+# the varactors' bias levels inside the cell
+LEVEL_NETS = ("vlow", "vhigh")
+
+# the oscillator's ports, in order, as the benches connect them
+DUT_NODES = ("outp", "outn", "vtune", "band0", "band1", "band2", "band3", "ibias", "vdd", "0")
+
+
+@dataclass
+class Run:
+    band: int
+    vtune_v: float
+    name: str
+    supply_offset_v: float = 0.0
+    bias_offset_v: float = 0.0
+    stress: bool = False
 
 
 @dataclass
@@ -45,6 +95,21 @@ class Tuning:
     drift: np.ndarray
     division: np.ndarray
     divider: bool
+    stress: Stress | None = None
+
+
+@dataclass
+class Layout:
+    """The oscillator's devices, as the corner's netlist holds them, and the vector of each net."""
+    found: list
+    vectors: dict = field(default_factory=dict)
+
+    def probes(self):
+        return " ".join(sorted({vector for vector in self.vectors.values() if vector}))
+
+    def traces(self, wave):
+        length = len(wave.time)
+        return {net: (wave[vector] if vector else np.zeros(length)) for net, vector in self.vectors.items()}
 
 
 def header_text(where, temp_c=None):
@@ -70,38 +135,61 @@ def transistor_count(where, cell="vco"):
     body = re.search(rf"^\s*\.subckt\s+{cell}\s.*?^\s*\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
     if body is None:
         raise spice.SpiceError(f"{where.netlist}: no subcircuit {cell}")
-    instances = devices = 0
+    instances = devices_count = 0
     for line in body.group(0).splitlines():
         fields = line.split()
         if not fields or fields[0][0].lower() not in "xm":
             continue
-        if not any(re.search(r"[np]fet", field) for field in fields[1:]):
+        if not any(re.search(r"[np]fet", word) for word in fields[1:]):
             continue
         instances += 1
         multiplier = re.search(r"\bm\s*=\s*(\d+)", line)
-        devices += int(multiplier.group(1)) if multiplier else 1
-    return instances, devices
+        devices_count += int(multiplier.group(1)) if multiplier else 1
+    return instances, devices_count
 
 
-def deck(where, runs, temp_c=None):
-    """Lines of one deck that simulates every (band, vtune) in runs in turn."""
+def layout(where, cell="vco"):
+    """The cell's kit devices and, for each of their nets, the vector that the bench deck gives it."""
+    text = where.netlist.read_text()
+    ports = re.search(rf"^\s*\.subckt\s+{cell}\s+(.*)$", text, re.IGNORECASE | re.MULTILINE)
+    if ports is None:
+        raise spice.SpiceError(f"{where.netlist}: no subcircuit {cell}")
+    names = [name.lower() for name in ports.group(1).split() if "=" not in name]
+    if len(names) != len(DUT_NODES):
+        raise spice.SpiceError(f"{cell} has ports {names}, the bench connects {len(DUT_NODES)}")
+    try:
+        found = devices(subcircuits(text)[cell])
+    except (NetlistError, KeyError, TuningError) as error:
+        raise spice.SpiceError(f"{where.netlist}: {error}") from error
+    outside = dict(zip(names, DUT_NODES))
+    vectors = {}
+    for _, _, first, second in stress_pairs(found):
+        for net in (first, second):
+            node = outside.get(net, f"xdut.{net}")
+            vectors[net] = None if node == "0" else f"v({node})"
+    return Layout(found, vectors)
+
+
+def circuit(where, temp_c=None, startup=False, extra=()):
+    """Deck lines up to the control block: the oscillator, coil, divider load and sources."""
     divider = has_divider(where)
+    ramp = f"pwl(0 0 {RAMP_S:.4g} {{vdd}})"
     lines = [
         "* oscillator tuning",
         header_text(where, temp_c),
         f".include {where.netlist}",
         f".include {ROOT / 'circuits' / 'coil.sp'}",
-        ".param bit0=0 bit1=0 bit2=0 bit3=0 vt=0.85",
+        ".param bit0=0 bit1=0 bit2=0 bit3=0 vt=0.85 dsupply=0 dbias=0",
         "",
         "* supplies, one for the oscillator and one for its bias",
-        "vsup vdd 0 {vdd}",
-        "vbias vddb 0 {vdd}",
-        "vlogic vddl 0 {vdd}",
-        "vdivider vddd 0 {vdd}",
+        f"vsup vdd 0 {ramp if startup else '{vdd+dsupply}'}",
+        f"vbias vddb 0 {ramp if startup else '{vdd+dbias}'}",
+        f"vlogic vddl 0 {ramp if startup else '{vdd}'}",
+        f"vdivider vddd 0 {ramp if startup else '{vdd}'}",
         "",
         "* oscillator and coil",
         "xcoil outp outn 0 coil",
-        "xdut outp outn vtune band0 band1 band2 band3 ibias vdd 0 vco",
+        f"xdut {' '.join(DUT_NODES)} vco",
         "",
         "* bias current, 50 uA at tt from a res_high_po to vdd as the bias block gives it",
         "xribias vddb ibias 0 sky130_fd_pr__res_high_po w=0.35 l=20.5",
@@ -114,7 +202,8 @@ def deck(where, runs, temp_c=None):
         "* band bits through kit buffers",
     ]
     for bit in range(4):
-        lines.append(f"vbit{bit} bitin{bit} 0 {{bit{bit}*vdd}}")
+        level = f"pwl(0 0 {RAMP_S:.4g} {{bit{bit}*vdd}})" if startup else f"{{bit{bit}*vdd}}"
+        lines.append(f"vbit{bit} bitin{bit} 0 {level}")
         lines.append(f"xbuf{bit} bitin{bit} 0 0 vddl vddl band{bit} sky130_fd_sc_hd__buf_2")
     lines.append("")
     if divider:
@@ -124,38 +213,53 @@ def deck(where, runs, temp_c=None):
             "xribdiv vddd ibdiv 0 sky130_fd_pr__res_high_po w=0.35 l=20.5",
             f"xcdivp divp 0 sky130_fd_pr__cap_mim_m3_1 w={DIVIDER_LOAD_UM} l={DIVIDER_LOAD_UM}",
             f"xcdivn divn 0 sky130_fd_pr__cap_mim_m3_1 w={DIVIDER_LOAD_UM} l={DIVIDER_LOAD_UM}",
-            "* Kick the divider's latches too; the symmetric pair would rest at its balance point.",
-            "ikickdiv divn divp pulse(0 100u 0 50p 50p 250p 1)",
         ]
+        if not startup:
+            lines += [
+                "* Kick the divider's latches too; the symmetric pair would rest at its balance point.",
+                "ikickdiv divn divp pulse(0 100u 0 50p 50p 250p 1)",
+            ]
     else:
         lines += [
             "* stand-in for the divider's clock inputs, about 30 fF a side",
             f"xcloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w={STAND_IN_LOAD_UM} l={STAND_IN_LOAD_UM}",
             f"xcloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w={STAND_IN_LOAD_UM} l={STAND_IN_LOAD_UM}",
         ]
-    lines += [
-        "",
-        "* Kick the symmetric pair with 0.3 pC across the tank; it is open from 0.4 ns on.",
-        "* An .ic imbalance would move the tank's common mode and leave the varactor bias settling.",
-        "ikick outn outp pulse(0 1m 0 50p 50p 250p 1)",
-        ".options method=trap",
-        "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-    ]
+    lines.append("")
+    if startup:
+        lines += [
+            "* Start from rest with the supplies at 0 V and 1 mV across the tank, and no kick.",
+            f".ic v(outp)={IMBALANCE_V / 2:g} v(outn)={-IMBALANCE_V / 2:g}",
+        ]
+    else:
+        lines += [
+            "* Kick the symmetric pair with 0.3 pC across the tank; it is open from 0.4 ns on.",
+            "* An .ic imbalance would move the tank's common mode and leave the varactor bias settling.",
+            "ikick outn outp pulse(0 1m 0 50p 50p 250p 1)",
+        ]
+    lines += list(extra)
+    lines += [".options method=trap", ""]
+    return lines, divider
+
+
+def deck(where, runs, temp_c=None, place=None, startup=False, stop_s=STOP_S):
+    """Lines of one deck that simulates every Run in turn."""
+    lines, divider = circuit(where, temp_c, startup)
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     probes = "v(outp) v(outn) i(vsup) i(vbias)" + (" v(divp) v(divn)" if divider else "")
-    for band, vtune, name in runs:
-        bits = [(band >> bit) & 1 for bit in range(4)]
+    for run in runs:
+        bits = [(run.band >> bit) & 1 for bit in range(4)]
         lines += [f"alterparam bit{bit}={value}" for bit, value in enumerate(bits)]
         lines += [
-            f"alterparam vt={vtune:.4f}",
+            f"alterparam vt={run.vtune_v:.4f}",
+            f"alterparam dsupply={run.supply_offset_v:.4f}",
+            f"alterparam dbias={run.bias_offset_v:.4f}",
             "reset",
-            f"tran {STEP_S:.3g} {STOP_S:.3g} 0 {STEP_S:.3g}",
-            f"wrdata {name} {probes}",
-            "destroy all",
+            f"tran {STEP_S:.3g} {stop_s:.3g} 0 {STEP_S:.3g}" + (" uic" if startup else ""),
         ]
+        extra = place.probes() if (place is not None and run.stress) else ""
+        named = probes + "".join(f" {vector}" for vector in extra.split() if vector not in probes.split())
+        lines += [f"wrdata {run.name} {named}", "destroy all"]
     lines += [".endc"]
     return lines, divider
 
@@ -206,37 +310,161 @@ def measure_run(path, vdd, divider=False):
     )
 
 
-def simulate(where, bands=BANDS, voltages=VOLTAGES, folder=None, temp_c=None, name="vco_tuning"):
+def bias_current(path):
+    """Mean bias current (A) over the frequency window of one run."""
+    wave = read_wrdata(path, require=("outp", "outn", "i(vbias)"))
+    edges = differential_crossings(wave.time, wave["outp"], wave["outn"], "rising", min_edges=CYCLES + 1)
+    first = edges[np.searchsorted(edges, SETTLE_S)]
+    last = edges[np.searchsorted(edges, SETTLE_S) + CYCLES]
+    inside = (wave.time >= first) & (wave.time <= last)
+    return float(-np.trapezoid(wave["i(vbias)"][inside], wave.time[inside]) / (last - first))
+
+
+def run_stress(path, place):
+    wave = read_wrdata(path)
+    return largest_stress(place.traces(wave), stress_pairs(place.found))
+
+
+def simulate(where, bands=BANDS, voltages=VOLTAGES, folder=None, temp_c=None, name="vco_tuning", stress_bands=()):
     """Simulate every band at every control voltage at the corner `where` (one ngspice run).
 
-    temp_c replaces the corner's temperature. Returns a Tuning, whose table
-    is None for a single voltage. Raises SpiceError or TuningError when a run
-    or a measurement fails.
+    temp_c replaces the corner's temperature. Runs of the bands in stress_bands
+    record every device net, and the Tuning then holds the largest voltage
+    across a thin-oxide device in them. Returns a Tuning, whose table is None
+    for a single voltage. Raises SpiceError or TuningError when a run or a
+    measurement fails.
     """
     folder = Path(folder or where.folder)
     folder.mkdir(parents=True, exist_ok=True)
+    place = layout(where) if stress_bands else None
     runs = []
     for band in bands:
         for index, vtune in enumerate(voltages):
-            runs.append((band, vtune, f"{name}_b{band:02d}_v{index}.txt"))
-    for _, _, file in runs:
-        (folder / file).unlink(missing_ok=True)
+            runs.append(Run(band, vtune, f"{name}_b{band:02d}_v{index}.txt", stress=band in stress_bands))
+    for run in runs:
+        (folder / run.name).unlink(missing_ok=True)
 
-    lines, divider = deck(where, runs, temp_c)
+    lines, divider = deck(where, runs, temp_c, place)
     spice.log(f"{name}: {len(runs)} runs of {STOP_S * 1e9:.0f} ns, divider {'cml_div2' if divider else 'stand-in'}")
     spice.run(lines, name, folder)
 
     shape = (len(bands), len(voltages))
     results = np.zeros((6,) + shape)
+    worst = None
     for band_index, band in enumerate(bands):
         for index in range(len(voltages)):
-            file = folder / f"{name}_b{band:02d}_v{index}.txt"
+            run = runs[band_index * len(voltages) + index]
             try:
-                results[:, band_index, index] = measure_run(file, where.vdd, divider)
+                results[:, band_index, index] = measure_run(folder / run.name, where.vdd, divider)
+                if run.stress:
+                    found = run_stress(folder / run.name, place)
+                    worst = found if worst is None or found.volts > worst.volts else worst
             except (WaveformError, EdgeError) as error:
                 raise TuningError(f"band {band} at {voltages[index]} V: {error}") from error
     table = TuningTable(voltages, results[0], bands) if len(voltages) > 1 else None
-    return Tuning(results[0], table, results[1], results[2], results[3], results[4], results[5], divider)
+    return Tuning(results[0], table, results[1], results[2], results[3], results[4], results[5], divider, worst)
+
+
+def pushing(where, band, vtune_v):
+    """Frequency against the oscillator's own supply, and against the bias current, at one point."""
+    runs = [
+        Run(band, vtune_v, "push_supply_low.txt", supply_offset_v=-PUSH_STEP_V),
+        Run(band, vtune_v, "push_supply_high.txt", supply_offset_v=PUSH_STEP_V),
+        Run(band, vtune_v, "push_bias_low.txt", bias_offset_v=-PUSH_STEP_V),
+        Run(band, vtune_v, "push_bias_high.txt", bias_offset_v=PUSH_STEP_V),
+    ]
+    lines, divider = deck(where, runs)
+    spice.log(f"pushing: band {band} at {vtune_v:.4f} V, supply and bias supply {PUSH_STEP_V * 1e3:.0f} mV either way")
+    spice.run(lines, "vco_pushing", where.folder)
+    try:
+        frequencies = [measure_run(where.folder / run.name, where.vdd, divider)[0] for run in runs]
+        currents = [bias_current(where.folder / run.name) for run in runs[2:]]
+    except (WaveformError, EdgeError) as error:
+        raise TuningError(f"pushing run: {error}") from error
+    supply = slope(-PUSH_STEP_V, frequencies[0], PUSH_STEP_V, frequencies[1])
+    percent = [100 * (current / np.mean(currents) - 1) for current in currents]
+    spice.log(f"pushing: bias current {currents[0] * 1e6:.2f} and {currents[1] * 1e6:.2f} uA")
+    bias = slope(percent[0], frequencies[2], percent[1], frequencies[3])
+    return supply, bias
+
+
+def startup(where, tuning, place):
+    """Swing reached from a supply ramp without a kick, as a percentage of the kicked run's swing."""
+    bands = STARTUP_BANDS.get(where.name, (0, 15))
+    vtune = VOLTAGES[0]
+    table = tuning.table
+    if vtune not in table.voltages:
+        raise TuningError(f"start-up needs the tuning runs at {vtune} V")
+    column = list(table.voltages).index(vtune)
+    runs = [Run(band, vtune, f"startup_b{band:02d}.txt", stress=True) for band in bands]
+    lines, _ = deck(where, runs, place=place, startup=True, stop_s=STARTUP_STOP_S)
+    spice.log(f"start-up: bands {list(bands)} at {vtune} V, {RAMP_S * 1e9:.0f} ns supply ramp, "
+              f"{IMBALANCE_V * 1e3:.0f} mV across the tank, {STARTUP_STOP_S * 1e9:.0f} ns")
+    spice.run(lines, "vco_startup", where.folder)
+
+    percents = []
+    worst = None
+    for run in runs:
+        if run.band not in table.bands:
+            raise TuningError(f"start-up needs band {run.band} in the tuning runs")
+        row = list(table.bands).index(run.band)
+        final = tuning.swing_v[row, column]
+        period = 1 / tuning.frequency_hz[row, column]
+        try:
+            wave = read_wrdata(where.folder / run.name, require=("outp", "outn"))
+            found = largest_stress(place.traces(wave), stress_pairs(place.found))
+        except WaveformError as error:
+            raise TuningError(f"start-up run: {error}") from error
+        worst = found if worst is None or found.volts > worst.volts else worst
+        difference = wave["outp"] - wave["outn"]
+        stop = wave.time[-1]
+        reached = window_swing(wave.time, difference, stop - STARTUP_TAIL_CYCLES * period, stop)
+        percent = 100 * reached / final
+        settled = startup_time(wave.time, difference, period, final, STARTUP_FRACTION)
+        when = f"{settled * 1e9:.1f} ns" if settled is not None else "never"
+        spice.log(f"start-up band {run.band}: {reached:.3f} V of {final:.3f} V ({percent:.1f}%), "
+                  f"90% of the final swing at {when}")
+        percents.append(percent)
+        traces = place.traces(wave)
+        levels = ", ".join(f"{net} {traces[net][-1]:.3f} V" for net in LEVEL_NETS if net in traces)
+        spice.log(f"start-up band {run.band}: at the end of the run {levels}")
+    return min(percents), worst
+
+
+def margin(where, tuning):
+    """Small-signal start-up margin in band MARGIN_BAND at the lowest control voltage."""
+    place = layout(where)
+    pairs = cross_coupled(place.found)
+    vtune = VOLTAGES[0]
+    table = tuning.table
+    if MARGIN_BAND not in table.bands or vtune not in table.voltages:
+        raise TuningError(f"the margin needs band {MARGIN_BAND} at {vtune} V in the tuning runs")
+    centre = tuning.frequency_hz[list(table.bands).index(MARGIN_BAND), list(table.voltages).index(vtune)]
+    lines, _ = circuit(where, extra=["* differential test current", "iac outn outp dc 0 ac 1"])
+    bits = [(MARGIN_BAND >> bit) & 1 for bit in range(4)]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    lines += [f"alterparam bit{bit}={value}" for bit, value in enumerate(bits)]
+    lines += [f"alterparam vt={vtune:.4f}", "reset", "op"]
+    lines += [f"print @m.xdut.{device.name}.m{device.model}[gm]" for device in pairs]
+    lines += ["print v(outp)"] + [f"print v(xdut.{net})" for net in LEVEL_NETS]
+    lines += [
+        f"ac lin {MARGIN_POINTS} {0.75 * centre:.6g} {1.25 * centre:.6g}",
+        "let admittance = 1/(v(outp)-v(outn))",
+        "let conductance = real(admittance)",
+        "let susceptance = imag(admittance)",
+        "wrdata vco_margin_ac.txt conductance susceptance",
+        ".endc",
+    ]
+    (where.folder / "vco_margin_ac.txt").unlink(missing_ok=True)
+    text = spice.run(lines, "vco_margin", where.folder)
+    gm = [spice.value(text, f"@m.xdut.{device.name}.m{device.model}[gm]") for device in pairs]
+    spice.figure("rest_common_mode_v", spice.value(text, "v(outp)"), "{:.3f}")
+    for net in LEVEL_NETS:
+        spice.figure(f"{net}_v", spice.value(text, f"v(xdut.{net})"), "{:.3f}")
+    found = startup_margin(gm, *read_admittance(where.folder / "vco_margin_ac.txt"))
+    spice.log(f"margin: band {MARGIN_BAND} at {vtune} V, pairs {', '.join(d.name for d in pairs)}, "
+              f"gm {', '.join(f'{value * 1e3:.2f}' for value in gm)} mS, resonance {found.resonance_hz / 1e9:.4f} GHz")
+    return found
 
 
 def plot(tuning, path, title):
@@ -283,6 +511,7 @@ def report(tuning):
     spice.figure("span_steps", span_steps, "{:.2f}")
     spice.figure("power_mw", tuning.power_w.max() * 1e3, "{:.3f}")
     spice.figure("swing_min_v", tuning.swing_v.min(), "{:.3f}")
+    spice.figure("swing_max_v", tuning.swing_v.max(), "{:.3f}")
     spice.figure("common_mode_v", float(np.median(tuning.common_mode_v)), "{:.3f}")
     if tuning.divider:
         failed = np.abs(tuning.division - 2) > 0.01
@@ -292,6 +521,17 @@ def report(tuning):
         spice.figure("divider_fail_runs", int(failed.sum()), "{:d}")
     spice.figure("preset_band", preset.band, "{:d}")
     spice.figure("preset_vtune_v", preset.vtune_v, "{:.4f}")
+
+    # print the gain at the lock points, in the band that band search would pick
+    for target in LOCK_POINTS_HZ:
+        point = table.preset(target, CENTRE_V)
+        gain = table.kvco_hz_v(point.band, point.vtune_v)
+        key = f"{target / 1e6:.0f}"
+        spice.log(f"lock at {target / 1e9:.2f} GHz: band {point.band}, {point.vtune_v:.4f} V")
+        spice.figure(f"kvco_{key}_mhz_v", gain / 1e6, "{:.2f}")
+        spice.figure(f"lock_{key}_band", point.band, "{:d}")
+        spice.figure(f"lock_{key}_vtune_v", point.vtune_v, "{:.4f}")
+    return preset
 
 
 def main():
@@ -305,19 +545,47 @@ def main():
     started = time.time()
     try:
         where = spice.corner()
-        instances, devices = transistor_count(where)
-        spice.log(f"vco has {instances} MOSFET instances ({devices} devices once m is expanded)")
-        tuning = simulate(where, bands, voltages)
+        instances, count = transistor_count(where)
+        spice.log(f"vco has {instances} MOSFET instances ({count} devices once m is expanded)")
+
+        # sweep the bands, recording every device voltage in some of them
+        tuning = simulate(where, bands, voltages, stress_bands=STRESS_BANDS)
         write_table(where.folder / "vco_tuning.txt", tuning.table)
         spice.log(
             f"largest frequency drift between the two halves of a run: {np.abs(tuning.drift).max() * 1e6:.0f} ppm"
         )
-        report(tuning)
+        preset = report(tuning)
+
+        # measure pushing at the lock point
+        supply, bias = pushing(where, preset.band, preset.vtune_v)
+        spice.figure("pushing_mhz_v", supply / 1e6, "{:.2f}")
+        spice.figure("bias_sensitivity_mhz_pct", bias / 1e6, "{:.3f}")
+
+        # start from a supply ramp
+        place = layout(where)
+        percent, startup_stress = startup(where, tuning, place)
+        spice.figure("startup_swing_pct", percent, "{:.1f}")
+
+        # compute the small-signal margin
+        found = margin(where, tuning)
+        spice.figure("startup_margin", found.value, "{:.3f}")
+        spice.figure("startup_negative_ms", found.negative_s * 1e3, "{:.3f}")
+        spice.figure("startup_loss_ms", found.loss_s * 1e3, "{:.3f}")
+
+        # find the largest voltage across a thin-oxide device
+        if tuning.stress is None:
+            raise TuningError(f"no stress runs among bands {list(bands)}")
+        worst = max((tuning.stress, startup_stress), key=lambda stress: stress.volts)
+        spice.log(f"largest device voltage: {worst.volts:.3f} V, {worst.pair} of {worst.device}")
+        spice.figure("stress_max_v", worst.volts, "{:.3f}")
+
         plot(tuning, where.folder / "vco_tuning.png",
              f"Oscillator tuning, {where.name} ({where.vdd} V, {where.temp:g} C), schematic")
     except (spice.SpiceError, TuningError) as error:
         spice.fail(str(error))
-    spice.log(f"run time {time.time() - started:.0f} s")
+    elapsed = time.time() - started
+    spice.log(f"run time {elapsed:.0f} s")
+    spice.figure("runtime_s", elapsed, "{:.0f}")
 
 
 if __name__ == "__main__":

@@ -67,7 +67,9 @@ def main():
     spice.figure("vtune_cold_v", cold_vtune, "{:.4f}")
     spice.figure("drift_vtune_min_v", min(hot_vtune, cold_vtune), "{:.4f}")
     spice.figure("drift_vtune_max_v", max(hot_vtune, cold_vtune), "{:.4f}")
-    spice.log(f"run time {time.time() - started:.0f} s")
+    elapsed = time.time() - started
+    spice.log(f"run time {elapsed:.0f} s")
+    spice.figure("runtime_s", elapsed, "{:.0f}")
 
 
 if __name__ == "__main__":

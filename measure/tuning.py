@@ -1,5 +1,6 @@
 """Oscillator tuning table"""
 
+import re
 from dataclasses import dataclass
 
 import numpy as np
@@ -196,3 +197,187 @@ def write_table(path, table):
         lines.append(f"{code} " + " ".join(f"{f:.6e}" for f in row))
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
+
+
+# Start-up margin, start-up swing, device stress and supply pushing
+
+THIN_OXIDE_MOSFET = re.compile(r"^sky130_fd_pr__[np]fet_01v8(_lvt|_hvt)?$", re.IGNORECASE)
+THIN_OXIDE_VARACTOR = re.compile(r"^sky130_fd_pr__cap_var_(lvt|hvt)$", re.IGNORECASE)
+
+
+@dataclass
+class Device:
+    name: str
+    model: str
+    nets: tuple
+
+
+@dataclass
+class Margin:
+    value: float
+    negative_s: float
+    loss_s: float
+    resonance_hz: float
+
+
+@dataclass
+class Stress:
+    volts: float
+    device: str
+    pair: str
+
+
+def devices(instances):
+    """Kit devices among a subcircuit's instance lines (lists of words), with their nets in order."""
+    found = []
+    for words in instances:
+        if not words or words[0][0].lower() != "x":
+            continue
+        positional = [word for word in words[1:] if "=" not in word]
+        if len(positional) < 2:
+            raise TuningError(f"instance without nets: {' '.join(words)}")
+        found.append(Device(words[0].lower(), positional[-1].lower(), tuple(net.lower() for net in positional[:-1])))
+    return found
+
+
+def cross_coupled(found, outputs=("outp", "outn")):
+    """MOSFETs whose drain is one output and whose gate is the other."""
+    pair = {net.lower() for net in outputs}
+    chosen = []
+    for device in found:
+        if not THIN_OXIDE_MOSFET.match(device.model) or len(device.nets) != 4:
+            continue
+        drain, gate = device.nets[0], device.nets[1]
+        if {drain, gate} == pair:
+            chosen.append(device)
+    if not chosen or len(chosen) % 2:
+        raise TuningError(f"expected cross-coupled pairs on {'/'.join(outputs)}, found {[d.name for d in chosen]}")
+    return chosen
+
+
+def stress_pairs(found):
+    """(device, pair, net, net) for every terminal pair of the thin-oxide devices that a rating covers."""
+    pairs = []
+    for device in found:
+        if THIN_OXIDE_MOSFET.match(device.model):
+            if len(device.nets) != 4:
+                raise TuningError(f"{device.name}: a MOSFET needs four nets, not {device.nets}")
+            drain, gate, source, bulk = device.nets
+            pairs += [(device.name, "gate-drain", gate, drain), (device.name, "gate-source", gate, source),
+                      (device.name, "gate-bulk", gate, bulk), (device.name, "drain-source", drain, source)]
+        elif THIN_OXIDE_VARACTOR.match(device.model):
+            if len(device.nets) < 2:
+                raise TuningError(f"{device.name}: a varactor needs gate and well nets, not {device.nets}")
+            pairs.append((device.name, "gate-well", device.nets[0], device.nets[1]))
+    if not pairs:
+        raise TuningError("no thin-oxide device found")
+    return pairs
+
+
+def largest_stress(traces, pairs):
+    """Largest voltage across any pair over the traces (net name to array, both in volts)."""
+    worst = None
+    for name, label, first, second in pairs:
+        for net in (first, second):
+            if net not in traces:
+                raise TuningError(f"{name}: no trace for net {net}")
+        across = np.asarray(traces[first], dtype=float) - np.asarray(traces[second], dtype=float)
+        if across.size == 0 or not np.isfinite(across).all():
+            raise TuningError(f"{name}: empty or non-finite trace across {first} and {second}")
+        peak = float(np.abs(across).max())
+        if worst is None or peak > worst.volts:
+            worst = Stress(peak, name, label)
+    return worst
+
+
+def read_admittance(path):
+    """Frequency (Hz), conductance and susceptance (S) from a wrdata table of an AC run."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle.read().splitlines() if line.strip()]
+    except OSError as error:
+        raise TuningError(f"{path}: {error.strerror}") from error
+    if not lines:
+        raise TuningError(f"{path}: empty file")
+    if [name.lower() for name in lines[0]] != ["frequency", "conductance", "susceptance"]:
+        raise TuningError(f"{path}, line 1: expected frequency, conductance and susceptance, not {lines[0]}")
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != 3:
+            raise TuningError(f"{path}, line {number}: {len(fields)} fields where 3 are needed")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise TuningError(f"{path}, line {number}: {error}") from error
+    if len(rows) < 2:
+        raise TuningError(f"{path}: fewer than two frequencies")
+    table = np.array(rows)
+    if not np.isfinite(table).all():
+        raise TuningError(f"{path}: NaN or infinity in the table")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise TuningError(f"{path}: frequencies do not increase")
+    return table[:, 0], table[:, 1], table[:, 2]
+
+
+def startup_margin(gm_s, frequency_hz, conductance_s, susceptance_s):
+    """Negative conductance of the cross-coupled pairs over the tank's loss at resonance.
+
+    gm_s holds the transconductance of every device in the pairs. Each pair
+    gives -gm/2 across the tank, so the pairs together give the sum over four.
+    The admittance is the whole tank's, pairs included, seen across the
+    outputs. Resonance is where its susceptance first rises through zero.
+    """
+    gm = np.asarray(gm_s, dtype=float)
+    if gm.size == 0 or gm.size % 2 or not np.isfinite(gm).all() or np.any(gm <= 0):
+        raise TuningError(f"transconductances {list(gm)} must come in pairs and be positive")
+    frequency = np.asarray(frequency_hz, dtype=float)
+    conductance = np.asarray(conductance_s, dtype=float)
+    susceptance = np.asarray(susceptance_s, dtype=float)
+    if not frequency.shape == conductance.shape == susceptance.shape or frequency.size < 2:
+        raise TuningError("frequency, conductance and susceptance must be arrays of one length")
+    rising = np.flatnonzero((susceptance[:-1] < 0) & (susceptance[1:] >= 0))
+    if not len(rising):
+        raise TuningError(
+            f"no resonance from {frequency[0] / 1e9:.3f} to {frequency[-1] / 1e9:.3f} GHz"
+        )
+    at = int(rising[0])
+    share = -susceptance[at] / (susceptance[at + 1] - susceptance[at])
+    resonance = frequency[at] + share * (frequency[at + 1] - frequency[at])
+    net = conductance[at] + share * (conductance[at + 1] - conductance[at])
+    negative = float(gm.sum() / 4)
+    loss = negative + net
+    if loss <= 0:
+        raise TuningError(f"tank loss {loss * 1e3:.3f} mS at resonance is not positive")
+    return Margin(negative / loss, negative, loss, float(resonance))
+
+
+def window_swing(time_s, difference_v, start_s, stop_s):
+    """Half the peak-to-peak of a differential trace between two times."""
+    time_s = np.asarray(time_s, dtype=float)
+    inside = (time_s >= start_s) & (time_s <= stop_s)
+    if inside.sum() < 2:
+        raise TuningError(f"fewer than two samples from {start_s * 1e9:.3f} to {stop_s * 1e9:.3f} ns")
+    values = np.asarray(difference_v, dtype=float)[inside]
+    return float((values.max() - values.min()) / 2)
+
+
+def startup_time(time_s, difference_v, period_s, final_v, fraction=0.9):
+    """First time at which the swing over one period reaches a fraction of the final swing, or None."""
+    if period_s <= 0 or final_v <= 0:
+        raise TuningError("the period and the final swing must be positive")
+    time_s = np.asarray(time_s, dtype=float)
+    steps = int((time_s[-1] - time_s[0] - period_s) // (period_s / 2)) + 1
+    for step in range(max(steps, 0)):
+        start = time_s[0] + step * period_s / 2
+        if window_swing(time_s, difference_v, start, start + period_s) >= fraction * final_v:
+            return float(start + period_s)
+    return None
+
+
+def slope(low_x, low_y, high_x, high_y):
+    """Change of y over the change of x between two points."""
+    if not np.isfinite([low_x, low_y, high_x, high_y]).all():
+        raise TuningError("a point of the slope is not finite")
+    if high_x == low_x:
+        raise TuningError(f"both points at {low_x}")
+    return float((high_y - low_y) / (high_x - low_x))

@@ -5,7 +5,22 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.tuning import TuningError, TuningTable, read_table, write_table
+from measure.netlist import subcircuits
+from measure.tuning import (
+    TuningError,
+    TuningTable,
+    cross_coupled,
+    devices,
+    largest_stress,
+    read_admittance,
+    read_table,
+    slope,
+    startup_margin,
+    startup_time,
+    stress_pairs,
+    window_swing,
+    write_table,
+)
 
 CASES = Path(__file__).parent / "cases"
 VOLTAGES = [0.35, 0.6, 0.85, 1.1, 1.35]
@@ -192,7 +207,7 @@ def test_written_table_reads_back(tmp_path):
 
 # one run's waveform, as the oscillator bench measures it
 
-def write_run(path, frequency_hz=1.6e9, divided_hz=0.8e9, supply_a=-3e-3, bias_a=-50e-6, stop_s=32e-9):
+def write_run(path, frequency_hz=1.6e9, divided_hz=0.8e9, supply_a=-3e-3, bias_a=-50e-6, stop_s=40e-9):
     time_s = np.arange(0, stop_s, 5e-12)
     tank = 0.5 * np.sin(2 * np.pi * frequency_hz * time_s)
     divided = 0.3 * np.sin(2 * np.pi * divided_hz * time_s + 0.3)
@@ -245,3 +260,196 @@ def test_run_measure_of_a_missing_column_fails(tmp_path):
     (tmp_path / "cut.txt").write_text("\n".join(cut) + "\n")
     with pytest.raises(WaveformError, match="i\\(vbias\\)"):
         measure_run(tmp_path / "cut.txt", 1.8)
+
+
+# devices of a cell and their nets
+
+def cell_devices():
+    return devices(subcircuits((CASES / "tuning_cell.sp").read_text())["cell"])
+
+
+def test_devices_keep_their_nets_in_order():
+    print("reading tuning_cell.sp")
+    found = {device.name: device for device in cell_devices()}
+    assert found["xmn1"].nets == ("outp", "outn", "tail", "vss")
+    assert found["xmn1"].model == "sky130_fd_pr__nfet_01v8_lvt"
+    assert found["xvar"].nets == ("outp", "vt", "vss")
+    assert found["xcap"].nets == ("outp", "outn")
+
+
+def test_cross_coupled_pairs_are_found_by_their_nets():
+    print("two pairs, a tail and a diode that are not cross-coupled")
+    assert sorted(device.name for device in cross_coupled(cell_devices())) == ["xmn1", "xmn2", "xmp1", "xmp2"]
+
+
+def test_a_missing_pair_fails():
+    print("one device of a pair left")
+    found = [device for device in cell_devices() if device.name not in ("xmn2", "xmp1", "xmp2")]
+    with pytest.raises(TuningError, match="cross-coupled"):
+        cross_coupled(found)
+    with pytest.raises(TuningError, match="cross-coupled"):
+        cross_coupled([])
+
+
+def test_stress_pairs_cover_thin_oxide_only():
+    print("four pairs a thin-oxide MOSFET, one a varactor, none for thick oxide, MIM or resistor")
+    pairs = stress_pairs(cell_devices())
+    names = [pair[0] for pair in pairs]
+    assert names.count("xmn1") == 4 and names.count("xmtail") == 4 and names.count("xvar") == 1
+    assert "xmthick" not in names and "xcap" not in names and "xres" not in names
+    assert ("xmp1", "gate-drain", "outn", "outp") in pairs
+    assert ("xmp1", "gate-bulk", "outn", "vdd") in pairs
+    assert ("xmtail", "drain-source", "tail", "vss") in pairs
+    assert ("xvar", "gate-well", "outp", "vt") in pairs
+    with pytest.raises(TuningError, match="no thin-oxide"):
+        stress_pairs([device for device in cell_devices() if device.name in ("xcap", "xres", "xmthick")])
+
+
+# largest voltage across a device
+
+def stress_traces(swing_v=0.8, gate_v=1.8):
+    time_s = np.linspace(0, 2e-9, 2001)
+    wave = swing_v * np.sin(2 * np.pi * 1.6e9 * time_s)
+    return {"outp": 1.0 + wave, "outn": 1.0 - wave, "gate": np.full_like(time_s, gate_v),
+            "vss": np.zeros_like(time_s), "vdd": np.full_like(time_s, 1.8)}
+
+
+def test_stress_known_answer():
+    print("outp against outn, 0.8 V peak each side")
+    pairs = [("xa", "gate-drain", "outp", "outn")]
+    worst = largest_stress(stress_traces(), pairs)
+    assert worst.volts == pytest.approx(1.6, rel=1e-3)
+    assert (worst.device, worst.pair) == ("xa", "gate-drain")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_stress_picks_the_larger_in_either_order(order):
+    print(f"a 1.6 V pair and a 2.0 V pair, order {order}")
+    pairs = [("xa", "gate-drain", "outp", "outn"), ("xb", "gate-bulk", "gate", "vss")][::order]
+    worst = largest_stress(stress_traces(gate_v=2.0), pairs)
+    assert worst.device == "xb" and worst.volts == pytest.approx(2.0)
+
+
+def test_stress_counts_negative_voltages():
+    print("gate at 0 V against a drain at 1.8 V")
+    worst = largest_stress(stress_traces(gate_v=0.0), [("xa", "gate-source", "gate", "vdd")])
+    assert worst.volts == pytest.approx(1.8)
+
+
+def test_stress_without_a_trace_fails():
+    with pytest.raises(TuningError, match="no trace for net tail"):
+        largest_stress(stress_traces(), [("xa", "drain-source", "tail", "vss")])
+    broken = stress_traces()
+    broken["outp"][5] = np.nan
+    with pytest.raises(TuningError, match="non-finite"):
+        largest_stress(broken, [("xa", "gate-drain", "outp", "outn")])
+
+
+# start-up margin
+
+def admittance(negative_s=16e-3, loss_s=8e-3, inductance_h=2.4e-9, capacitance_f=4.7e-12):
+    frequency = np.linspace(1.2e9, 1.8e9, 601)
+    omega = 2 * np.pi * frequency
+    susceptance = omega * capacitance_f - 1 / (omega * inductance_h)
+    return frequency, np.full_like(frequency, loss_s - negative_s), susceptance
+
+
+def test_margin_known_answer():
+    print("16 mS of pairs against 8 mS of loss")
+    gm = [20e-3, 20e-3, 12e-3, 12e-3]
+    found = startup_margin(gm, *admittance())
+    assert found.negative_s == pytest.approx(16e-3)
+    assert found.loss_s == pytest.approx(8e-3)
+    assert found.value == pytest.approx(2.0)
+    assert found.resonance_hz == pytest.approx(1 / (2 * np.pi * np.sqrt(2.4e-9 * 4.7e-12)), rel=1e-4)
+
+
+def test_margin_catches_a_factor_of_two():
+    print("pairs giving 32 mS where 16 mS is assumed")
+    found = startup_margin([40e-3, 40e-3, 24e-3, 24e-3], *admittance(negative_s=32e-3))
+    assert found.value == pytest.approx(4.0)
+    assert startup_margin([20e-3, 20e-3, 12e-3, 12e-3], *admittance(loss_s=16e-3)).value == pytest.approx(1.0)
+
+
+def test_margin_bad_input_fails():
+    frequency, conductance, susceptance = admittance()
+    with pytest.raises(TuningError, match="pairs"):
+        startup_margin([20e-3, 20e-3, 12e-3], frequency, conductance, susceptance)
+    with pytest.raises(TuningError, match="no resonance"):
+        startup_margin([20e-3, 20e-3], frequency, conductance, -susceptance)
+    with pytest.raises(TuningError, match="not positive"):
+        startup_margin([20e-3, 20e-3], frequency, conductance - 1e-2, susceptance)
+    with pytest.raises(TuningError, match="one length"):
+        startup_margin([20e-3, 20e-3], frequency, conductance[:-1], susceptance)
+
+
+def test_admittance_file_reads():
+    print("reading tuning_admittance_good.txt")
+    frequency, conductance, susceptance = read_admittance(CASES / "tuning_admittance_good.txt")
+    assert len(frequency) == 9 and frequency[0] == pytest.approx(1.2e9)
+    assert conductance == pytest.approx(np.full(9, -8e-3))
+    found = startup_margin([20e-3, 20e-3, 12e-3, 12e-3], frequency, conductance, susceptance)
+    assert found.value == pytest.approx(2.0)
+    assert 1.45e9 < found.resonance_hz < 1.5e9
+
+
+@pytest.mark.parametrize("name, message", [
+    ("tuning_admittance_garbled.txt", "line 5"),
+    ("tuning_admittance_short_row.txt", "line 4: 2 fields"),
+    ("tuning_admittance_header.txt", "line 1"),
+    ("tuning_admittance_backwards.txt", "do not increase"),
+    ("tuning_empty.txt", "empty"),
+    ("tuning_admittance_missing.txt", "No such file"),
+])
+def test_bad_admittance_files_fail(name, message):
+    print(f"reading {name}")
+    with pytest.raises(TuningError, match=message):
+        read_admittance(CASES / name)
+
+
+# start-up swing and time
+
+def growing(final_v=0.6, rise_s=10e-9, frequency_hz=1.5e9, stop_s=100e-9):
+    time_s = np.arange(0, stop_s, 5e-12)
+    envelope = final_v * (1 - np.exp(-time_s / rise_s))
+    return time_s, envelope * np.sin(2 * np.pi * frequency_hz * time_s)
+
+
+def test_window_swing_known_answer():
+    print("0.6 V sine")
+    time_s = np.arange(0, 10e-9, 5e-12)
+    wave = 0.6 * np.sin(2 * np.pi * 1.5e9 * time_s)
+    assert window_swing(time_s, wave, 2e-9, 8e-9) == pytest.approx(0.6, rel=1e-3)
+    assert window_swing(time_s, 2 * wave, 2e-9, 8e-9) == pytest.approx(1.2, rel=1e-3)
+    with pytest.raises(TuningError, match="fewer than two samples"):
+        window_swing(time_s, wave, 20e-9, 30e-9)
+
+
+def test_startup_time_known_answer():
+    print("envelope rising with a 10 ns time constant")
+    time_s, wave = growing()
+    reached = startup_time(time_s, wave, 1 / 1.5e9, 0.6, 0.9)
+    assert reached == pytest.approx(10e-9 * np.log(10), abs=1 / 1.5e9)
+    slower = startup_time(*growing(rise_s=20e-9), 1 / 1.5e9, 0.6, 0.9)
+    assert slower == pytest.approx(2 * reached, abs=1 / 1.5e9)
+
+
+def test_startup_time_of_a_dead_oscillator_is_none():
+    print("swing that stays at a tenth")
+    time_s, wave = growing(final_v=0.06)
+    assert startup_time(time_s, wave, 1 / 1.5e9, 0.6, 0.9) is None
+    with pytest.raises(TuningError, match="positive"):
+        startup_time(time_s, wave, 0.0, 0.6)
+
+
+# pushing
+
+def test_slope_known_answer_and_sign():
+    print("-41 MHz/V either way round, +20 MHz/V")
+    assert slope(-0.05, 1.60205e9, 0.05, 1.59795e9) == pytest.approx(-41e6)
+    assert slope(0.05, 1.59795e9, -0.05, 1.60205e9) == pytest.approx(-41e6)
+    assert slope(-0.05, 1.599e9, 0.05, 1.601e9) == pytest.approx(20e6)
+    with pytest.raises(TuningError, match="both points"):
+        slope(0.05, 1.6e9, 0.05, 1.61e9)
+    with pytest.raises(TuningError, match="not finite"):
+        slope(0.0, np.nan, 0.05, 1.6e9)
