@@ -426,8 +426,9 @@ def startup(where, tuning, place):
                   f"90% of the final swing at {when}")
         percents.append(percent)
         traces = place.traces(wave)
-        levels = ", ".join(f"{net} {traces[net][-1]:.3f} V" for net in LEVEL_NETS if net in traces)
-        spice.log(f"start-up band {run.band}: at the end of the run {levels}")
+        levels = [f"{net} {traces[net][-1]:.3f} V" for net in LEVEL_NETS if net in traces]
+        if levels:
+            spice.log(f"start-up band {run.band}: varactor bias at the end of the run {', '.join(levels)}")
     return min(percents), worst
 
 
@@ -446,7 +447,8 @@ def margin(where, tuning):
     lines += [f"alterparam bit{bit}={value}" for bit, value in enumerate(bits)]
     lines += [f"alterparam vt={vtune:.4f}", "reset", "op"]
     lines += [f"print @m.xdut.{device.name}.m{device.model}[gm]" for device in pairs]
-    lines += ["print v(outp)"] + [f"print v(xdut.{net})" for net in LEVEL_NETS]
+    levels = [net for net in LEVEL_NETS if net in place.vectors]
+    lines += ["print v(outp)"] + [f"print v(xdut.{net})" for net in levels]
     lines += [
         f"ac lin {MARGIN_POINTS} {0.75 * centre:.6g} {1.25 * centre:.6g}",
         "let admittance = 1/(v(outp)-v(outn))",
@@ -459,7 +461,7 @@ def margin(where, tuning):
     text = spice.run(lines, "vco_margin", where.folder)
     gm = [spice.value(text, f"@m.xdut.{device.name}.m{device.model}[gm]") for device in pairs]
     spice.figure("rest_common_mode_v", spice.value(text, "v(outp)"), "{:.3f}")
-    for net in LEVEL_NETS:
+    for net in levels:
         spice.figure(f"{net}_v", spice.value(text, f"v(xdut.{net})"), "{:.3f}")
     found = startup_margin(gm, *read_admittance(where.folder / "vco_margin_ac.txt"))
     spice.log(f"margin: band {MARGIN_BAND} at {vtune} V, pairs {', '.join(d.name for d in pairs)}, "

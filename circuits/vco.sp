@@ -4,19 +4,19 @@
 
 * cross-coupled NMOS
 * Low-threshold and 360 um, so that gm per current at rest gives a start-up margin of 2 at ss
-* in band 15. L = 0.18 halves the pair's output conductance for a small loss of gm.
+* in band 15. L = 0.18 lowers the pair's output conductance for a small loss of gm.
 xmn1 outp outn tail vss sky130_fd_pr__nfet_01v8_lvt w=360 l=0.18 ad=104.4 as=104.4 pd=720.58 ps=720.58
 xmn2 outn outp tail vss sky130_fd_pr__nfet_01v8_lvt w=360 l=0.18 ad=104.4 as=104.4 pd=720.58 ps=720.58
 
 * cross-coupled PMOS
-* 720 um gives 14 mS at rest at ss. The tank sits near 1.0 V at rest and 1.16 V in oscillation.
+* 720 um gives 14 mS at rest at ss. The tank sits at 0.91 V at rest and 1.16 V in oscillation.
 xmp1 outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=720 l=0.18 ad=208.8 as=208.8 pd=1440.58 ps=1440.58
 xmp2 outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=720 l=0.18 ad=208.8 as=208.8 pd=1440.58 ps=1440.58
 
 * tail source
-* 50 uA in the diode gives about 3.4 mA at tt, which with the bias levels below is as much
-* as the 6.5 mW budget allows, because ibias falls by a fifth at ss and the hot coil loses a
-* quarter of its Q there. The width ratio is 69 and the current ratio near 68.
+* 50 uA in the diode gives 3.1 mA at rest and about 3.4 mA in oscillation at tt, which with
+* the bias levels below is as much as the 6.5 mW budget allows, because ibias falls by a
+* fifth at ss and the hot coil loses a quarter of its Q there. The width ratio is 69.
 xmdiode ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=345 l=0.5 ad=100.05 as=100.05 pd=690.58 ps=690.58
 
@@ -25,10 +25,10 @@ xmtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=345 l=0.5 ad=100.05 as=100.0
 xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=31.23 l=31.23
 
 * varactor group a, gates at vlow behind 1.2 pF
-* 32 fingers a side, with group b sized for a span of about 2.7 band steps
+* 32 fingers a side, with group b sized for a span of about 2.9 band steps
 xccap outp gap sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
 xccan outn gan sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
-* 3.2 kOhm settles the gates in about 5 ns and costs the tank about 2% of its Q.
+* 3.2 kOhm settles the gates in about 5 ns and costs the tank about 2.5% of its Q at tt.
 xrgap gap vlow vss sky130_fd_pr__res_high_po w=0.35 l=2.5
 xrgan gan vlow vss sky130_fd_pr__res_high_po w=0.35 l=2.5
 xvap gap vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=32
@@ -40,16 +40,16 @@ xccbp outp gbp sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
 xccbn outn gbn sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
 xrgbp gbp vhigh vss sky130_fd_pr__res_high_po w=0.35 l=2.5
 xrgbn gbn vhigh vss sky130_fd_pr__res_high_po w=0.35 l=2.5
-* 34 fingers a side, two more than group a for its smaller swing at the top of the window
+* 34 fingers a side, the first design's ratio of 24 to group a's 23
 xvbp gbp vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=34
 xvbn gbn vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=34
 
 * varactor bias levels
 * Both levels are gate-source voltages above vss, so neither follows vdd. That keeps the
 * varactors' bias, and with it the frequency, off the supply.
-* a tenth of ibias
+* 7 uA at tt, less than the width ratio gives because of the narrow device
 xmcopy pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 10 times the diode, about 50 uA into the stack
+* 20 um against 2 um, about 50 uA into the stack
 xmpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsource vhigh pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * vhigh near 1.5 V, low-threshold and wide so that it stays low in impedance
@@ -76,7 +76,7 @@ xmi3p bandb3 band3 vlow vlow sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0
 
 * band line decoupling
 * An on switch couples the tank's common mode onto its gate, which the driving buffer holds
-* only through its output resistance. 1 pF on each line keeps the gate within about 50 mV
+* only through its output resistance. 1 pF on each line keeps the gate within about 60 mV
 * of the supply at start-up.
 xcbd0 band0 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcbd1 band1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22

@@ -453,3 +453,19 @@ def test_slope_known_answer_and_sign():
         slope(0.05, 1.6e9, 0.05, 1.61e9)
     with pytest.raises(TuningError, match="not finite"):
         slope(0.0, np.nan, 0.05, 1.6e9)
+
+
+def test_bias_current_known_answer(tmp_path):
+    from benches.vco import bias_current
+    from measure.waveform import WaveformError
+
+    print("50 uA and 100 uA drawn from the bias supply")
+    write_run(tmp_path / "run.txt", bias_a=-50e-6)
+    assert bias_current(tmp_path / "run.txt") == pytest.approx(50e-6, rel=1e-3)
+    write_run(tmp_path / "double.txt", bias_a=-100e-6)
+    assert bias_current(tmp_path / "double.txt") == pytest.approx(100e-6, rel=1e-3)
+    lines = (tmp_path / "run.txt").read_text().splitlines()
+    cut = [" ".join(line.split()[:4]) for line in lines]
+    (tmp_path / "cut.txt").write_text("\n".join(cut) + "\n")
+    with pytest.raises(WaveformError, match="i\\(vbias\\)"):
+        bias_current(tmp_path / "cut.txt")
