@@ -15,12 +15,15 @@ sys.path.insert(0, str(ROOT))
 from benches import spice  # noqa: E402
 from benches import vco  # noqa: E402
 from benches.loop import preset_level  # noqa: E402
+from benches.model import clocked_delay, filter_values  # noqa: E402
 from measure import noise as measure  # noqa: E402
 from measure.edges import EdgeError, crossings, cycle_means, differential_crossings  # noqa: E402
 from measure.netlist import NetlistError, subcircuits  # noqa: E402
 from measure.tuning import TuningError  # noqa: E402
 from measure.waveform import WaveformError, read_wrdata  # noqa: E402
 from model import noise as model  # noqa: E402
+from model.linear import Loop, ModelError  # noqa: E402
+from model.params import ParameterError, loop_params  # noqa: E402
 
 RATIO = 32
 REF_HZ = 50e6
@@ -691,64 +694,6 @@ def oscillator_noise(where, netlist, lock, osc, core, tail):
 
 # loop filter
 
-@dataclass
-class Filter:
-    r2_ohm: float
-    c1_f: float
-    c2_f: float
-    r3_ohm: float
-    c3_f: float
-
-
-def filter_values_deck(where, netlist):
-    netlist = netlist.fresh()
-    lines = header_lines(where, "loop filter elements")
-    lines += [
-        netlist.instance("xlpf", "lpf", ["vcp", "vtune", "0"]),
-        "vcp vcp 0 dc 0 ac 1",
-        "vtie vtune 0 dc 0 ac 0",
-        ".control",
-        "set num_threads=1",
-        "* R3 alone carries dc from vcp to vtune",
-        "dc vcp 0.1 0.1 0.1",
-        "let r3 = 0.1 / i(vtie)",
-        "echo r3_ohm = $&r3",
-        "set r3 = \"$&r3\"",
-        "* below the zero C1 and C2 add, with R3 to a short in parallel",
-        "ac lin 1 1k 1k",
-        "let ctotal = imag(-i(vcp) - 1 / $r3) / (2 * pi * frequency)",
-        "echo ctotal_f = $&ctotal",
-        "set ctotal = \"$&ctotal\"",
-        "* well above the zero R2 is real and C2 imaginary",
-        "ac lin 1 300meg 300meg",
-        "let omega = 2 * pi * frequency",
-        "let upper = -i(vcp) - 1 / $r3",
-        "let r2 = 1 / real(upper)",
-        "let c2 = (imag(upper) - 1 / (omega * r2 * r2 * $ctotal)) / omega",
-        "echo r2_ohm = $&r2",
-        "echo c2_f = $&c2",
-        "* C3 from vtune with vcp shorted",
-        "alter vcp ac = 0",
-        "alter vtie ac = 1",
-        "ac lin 1 1k 1k",
-        "let c3 = imag(-i(vtie)) / (2 * pi * frequency)",
-        "echo c3_f = $&c3",
-        ".endc",
-    ]
-    return lines
-
-
-def filter_values(where, netlist):
-    text = spice.run(filter_values_deck(where, netlist), "filter_values", where.folder / "filter")
-    ctotal = spice.value(text, "ctotal_f")
-    c2 = spice.value(text, "c2_f")
-    values = Filter(spice.value(text, "r2_ohm"), ctotal - c2, c2, spice.value(text, "r3_ohm"),
-                    spice.value(text, "c3_f"))
-    if min(vars(values).values()) <= 0:
-        raise BenchError(f"filter element values are not all positive: {values}")
-    return values
-
-
 def filter_noise_deck(where, netlist, varactor_f):
     netlist = netlist.fresh()
     lines = header_lines(where, "loop filter noise")
@@ -840,7 +785,6 @@ def pump_deck(where, netlist, vlock_v):
 
 @dataclass
 class Pump:
-    icp_a: float
     up_a: float
     down_a: float
     frequency: np.ndarray
@@ -867,7 +811,7 @@ def pump_noise(where, netlist, vlock_v):
             tables[state, side] = measure.read_spectra(folder / f"pump_{state}_{side}.txt",
                                                        require=("onoise_spectrum",))
     frequency = tables["on", "a"].frequency
-    return Pump((up + down) / 2, up, down, frequency,
+    return Pump(up, down, frequency,
                 *[tables[key]["onoise_spectrum"] ** 2 for key in
                   (("on", "a"), ("off", "a"), ("on", "b"), ("off", "b"))])
 
@@ -1181,7 +1125,7 @@ def feedback_deck(where, netlist):
         "* the detector's fb input as the load",
         netlist.instance("xpfd", "pfd", ["tie_lo", "fb", "up", "upb", "dn", "dnb", "lock_err", "vdd", "0"]),
     ]
-    saved = saved_nodes(netlist, FEEDBACK_CHAINS, ["fb"])
+    saved = saved_nodes(netlist, FEEDBACK_CHAINS, ["ck400", "fb"])
     return lines + transient_control("feedback.txt", saved, 5e-12, FEEDBACK_STOP_S), netlist
 
 
@@ -1230,13 +1174,17 @@ def divider_noise(where, netlist, lock):
 
 
 def feedback_noise(where, netlist):
+    """Edge jitter of the feedback divider, and its delay from the clocking ck400 edge to fb."""
     folder = where.folder / "feedback"
     lines, netlist = feedback_deck(where, netlist)
     spice.run(lines, "feedback", folder)
-    wave = read_wrdata(folder / "feedback.txt")
-    edges = crossings(wave.time, wave["fb"], where.vdd / 2, "rising", min_edges=2)
-    return chain_jitter(where, netlist, "feedback_copies", wave, FEEDBACK_CHAINS, edges[-1] + 10e-12, 500e-12,
-                        10e-9)
+    wave = read_wrdata(folder / "feedback.txt", require=("ck400", "fb"))
+    half = where.vdd / 2
+    edges = crossings(wave.time, wave["fb"], half, "rising", min_edges=2)
+    delay = clocked_delay(crossings(wave.time, wave["ck400"], half, "rising", min_edges=8), edges)
+    totals = chain_jitter(where, netlist, "feedback_copies", wave, FEEDBACK_CHAINS, edges[-1] + 10e-12, 500e-12,
+                          10e-9)
+    return totals, delay
 
 
 # the estimate
@@ -1288,25 +1236,27 @@ def source_parts(loop, rates, pump, duty, filter_spectra, detector, feedback, di
                 + measure.gated_density(pump.frequency, off, 1 - duty, PUMP_WHITE_HZ))
 
     def through_pump(density):
-        return model.pump_to_time(loop, OFFSETS_HZ, measure.log_interpolate(pump.frequency, density, OFFSETS_HZ))
+        return model.output_time(loop, "pump", OFFSETS_HZ,
+                                 measure.log_interpolate(pump.frequency, density, OFFSETS_HZ))
 
     def through_oscillator(rate):
-        return model.vco_to_time(loop, OFFSETS_HZ, rate / omega ** 2)
+        return model.output_time(loop, "vco", OFFSETS_HZ, rate / omega ** 2)
 
     pump_bias = gated(np.clip(pump.on - pump.on_quiet, 0, None), np.clip(pump.off - pump.off_quiet, 0, None))
     filter_density = measure.log_interpolate(filter_spectra.frequency, filter_spectra["onoise_spectrum"] ** 2,
                                              OFFSETS_HZ)
-    lines_density = sum(np.abs(line.shared_s_a * loop.high_pass(OFFSETS_HZ) + line.output_s_a) ** 2 * line.density
+    high_pass = loop.vco_to_output(OFFSETS_HZ)
+    lines_density = sum(np.abs(line.shared_s_a * high_pass + line.output_s_a) ** 2 * line.density
                         for line in bias_lines_found)
     return {
         "oscillator": {name: through_oscillator(rate) for name, rate in rates.items() if name != "bias"},
         "pump": {"pump": through_pump(gated(pump.on_quiet, pump.off_quiet))},
-        "detector": {"detector": chain_density(detector, "detector", loop, model.detector_to_time)},
-        "filter": {"filter": model.vtune_to_time(loop, OFFSETS_HZ, filter_density)},
-        "reference": {"reference": chain_density(detector, "reference", loop, model.detector_to_time)},
+        "detector": {"detector": chain_density(detector, "detector", loop, model.detector_time)},
+        "filter": {"filter": model.output_time(loop, "vtune", OFFSETS_HZ, filter_density)},
+        "reference": {"reference": chain_density(detector, "reference", loop, model.detector_time)},
         "bias": {"through the tail": through_oscillator(rates["bias"]), "through the pump": through_pump(pump_bias)},
-        "feedback": {"feedback": chain_density(feedback, "feedback", loop, model.detector_to_time)},
-        "dividers": {"dividers": chain_density(dividers, "dividers", loop, model.divider_to_time),
+        "feedback": {"feedback": chain_density(feedback, "feedback", loop, model.detector_time)},
+        "dividers": {"dividers": chain_density(dividers, "dividers", loop, model.divider_time),
                      "bias lines": lines_density},
         "output": {"output": chain_density(dividers, "output", loop, all_pass)},
     }
@@ -1337,12 +1287,12 @@ def main():
         rates = oscillator_noise(where, netlist, lock, osc, core, tail)
 
         # measure the filter with the varactor's load
-        values = filter_values(where, netlist)
-        varactor = osc.vtune_tau_s / values.r3_ohm - values.c3_f
+        values = filter_values(where)
+        varactor = osc.vtune_tau_s / values["r3_ohm"] - values["c3_f"]
         if varactor <= 0:
             raise BenchError(f"vtune settles in {osc.vtune_tau_s * 1e9:.2f} ns, less than R3 and C3 alone give")
-        if abs(osc.vtune_tau_s / values.r3_ohm / osc.vtune_capacitance_f - 1) > CHECK_TOLERANCE:
-            raise BenchError(f"vtune's decay gives {osc.vtune_tau_s / values.r3_ohm * 1e12:.3f} pF with R3, "
+        if abs(osc.vtune_tau_s / values["r3_ohm"] / osc.vtune_capacitance_f - 1) > CHECK_TOLERANCE:
+            raise BenchError(f"vtune's decay gives {osc.vtune_tau_s / values['r3_ohm'] * 1e12:.3f} pF with R3, "
                              f"its step {osc.vtune_capacitance_f * 1e12:.3f} pF")
         filter_spectra, filter_f, filter_z = filter_noise(where, netlist, varactor)
 
@@ -1350,19 +1300,23 @@ def main():
         pump = pump_noise(where, netlist, lock.vtune_v)
         detector, width, offset = detector_noise(where, netlist, lock.vtune_v)
         dividers, bias_lines_found = divider_noise(where, netlist, lock)
-        feedback = feedback_noise(where, netlist)
+        feedback, delay = feedback_noise(where, netlist)
 
         # build the loop from the corner's figures
-        loop = model.Loop(pump.icp_a, values.r2_ohm, values.c1_f, values.c2_f, values.r3_ohm, values.c3_f,
-                          varactor, lock.kvco_hz_v, RATIO, REF_HZ)
+        errors, charges = model.dc_pump(pump.up_a, pump.down_a)
+        params = loop_params(dict(
+            f_ref_hz=REF_HZ, ratio=RATIO, i_up_a=pump.up_a, i_dn_a=pump.down_a, reset_s=width,
+            pump_error_s=list(errors), pump_charge_c=list(charges), **values, varactor_f=varactor,
+            kvco_hz_v=lock.kvco_hz_v, lock_v=lock.vtune_v, divider_delay_s=delay), f"lock point in band {lock.band}")
+        loop = Loop(params)
         mismatch = np.max(np.abs(loop.impedance(filter_f) - filter_z) / np.abs(filter_z))
         if mismatch > 0.02:
             raise BenchError(f"the loop's filter differs from the simulated filter by {mismatch * 100:.1f}%")
-        bandwidth = loop.bandwidth_hz()
-        spice.log(f"loop: {pump.icp_a * 1e6:.1f} uA, R2 {values.r2_ohm / 1e3:.2f} kohm, "
-                  f"C1 {values.c1_f * 1e12:.2f} pF, C2 {values.c2_f * 1e12:.3f} pF, R3 {values.r3_ohm / 1e3:.2f} kohm, "
-                  f"C3 {values.c3_f * 1e12:.3f} pF and {varactor * 1e12:.3f} pF of varactor, "
-                  f"{bandwidth / 1e6:.3f} MHz")
+        bandwidth = loop.figures().bandwidth_hz
+        spice.log(f"loop: {loop.pump_gain_a * 1e6:.1f} uA, R2 {params.r2_ohm / 1e3:.2f} kohm, "
+                  f"C1 {params.c1_f * 1e12:.2f} pF, C2 {params.c2_f * 1e12:.3f} pF, R3 {params.r3_ohm / 1e3:.2f} kohm, "
+                  f"C3 {params.c3_f * 1e12:.3f} pF and {varactor * 1e12:.3f} pF of varactor, "
+                  f"divider delay {delay * 1e12:.1f} ps, {bandwidth / 1e6:.3f} MHz")
 
         # refer every source to the outputs and integrate
         parts = source_parts(loop, rates, pump, width * REF_HZ, filter_spectra, detector, feedback, dividers,
@@ -1386,7 +1340,7 @@ def main():
         plot(where.folder / "phase_noise.png", densities,
              f"Phase noise by source at {where.name}, estimate (schematic, .noise and ISF through the loop)")
     except (spice.SpiceError, WaveformError, EdgeError, TuningError, NetlistError, measure.NoiseError,
-            model.ModelError, BenchError) as error:
+            ModelError, ParameterError, BenchError) as error:
         spice.fail(str(error))
 
     spice.figure("jitter_ps", total * 1e12, "{:.4f}")
@@ -1395,7 +1349,7 @@ def main():
     spice.figure("lock_band", lock.band, "{:d}")
     spice.figure("lock_vtune_v", lock.vtune_v, "{:.4f}")
     spice.figure("kvco_mhz_v", lock.kvco_hz_v / 1e6, "{:.2f}")
-    spice.figure("icp_ua", pump.icp_a * 1e6, "{:.1f}")
+    spice.figure("icp_ua", loop.pump_gain_a * 1e6, "{:.1f}")
     spice.figure("varactor_pf", varactor * 1e12, "{:.3f}")
     spice.figure("loop_bandwidth_mhz", bandwidth / 1e6, "{:.3f}")
     spice.figure("pump_on_ps", width * 1e12, "{:.1f}")

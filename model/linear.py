@@ -165,7 +165,9 @@ class Loop:
     def _error_transfer(self, f):
         return 1.0 / (1.0 + self.open_loop_continuous(f))
 
-    def _vtune_to_output(self, f):
+    def vtune_to_output(self, f_hz):
+        """Output phase per open-loop noise voltage on vtune (rad/V)."""
+        f = np.asarray(f_hz, dtype=float)
         s = 2j * np.pi * f
         return 2 * np.pi * self.params.kvco_hz_v / s * self._error_transfer(f)
 
@@ -182,14 +184,14 @@ class Loop:
     def pump_to_output(self, f_hz):
         """Output phase per pump noise current into vcp (rad/A)."""
         f = np.asarray(f_hz, dtype=float)
-        return self.impedance(f) * self._vtune_to_output(f)
+        return self.impedance(f) * self.vtune_to_output(f)
 
     def r2_to_output(self, f_hz):
         """Output phase per noise voltage in series with R2 (rad/V)."""
         f = np.asarray(f_hz, dtype=float)
         s = 2j * np.pi * f
         branch = self.params.r2_ohm + 1 / (s * self.params.c1_f)
-        return self.impedance(f) / branch * self._vtune_to_output(f)
+        return self.impedance(f) / branch * self.vtune_to_output(f)
 
     def r3_to_output(self, f_hz):
         """Output phase per noise voltage in series with R3 (rad/V)."""
@@ -197,7 +199,7 @@ class Loop:
         f = np.asarray(f_hz, dtype=float)
         s = 2j * np.pi * f
         vcp_admittance = s * p.c2_f + 1 / (p.r2_ohm + 1 / (s * p.c1_f))
-        return vcp_admittance * self.impedance(f) * self._vtune_to_output(f)
+        return vcp_admittance * self.impedance(f) * self.vtune_to_output(f)
 
     def noise_transfer(self, source, f_hz):
         """Transfer of one named source (see NOISE_SOURCES) to the output phase."""
@@ -210,6 +212,7 @@ NOISE_SOURCES = {
     "pump": "A",
     "r2": "V",
     "r3": "V",
+    "vtune": "V",
     "vco": "rad",
     "reference": "rad",
 }

@@ -1,118 +1,34 @@
-"""Loop noise transfer and integrated jitter"""
-
-from dataclasses import dataclass
+"""Output time noise and integrated jitter"""
 
 import numpy as np
 
-
-class ModelError(ValueError):
-    pass
-
-
-@dataclass(frozen=True)
-class Loop:
-    """The charge-pump loop at one lock point, in SI units.
-
-    c3_f is the filter's own capacitance on vtune and varactor_f the
-    oscillator's load there. Phases are in radians of the oscillator.
-    """
-
-    icp_a: float
-    r2_ohm: float
-    c1_f: float
-    c2_f: float
-    r3_ohm: float
-    c3_f: float
-    varactor_f: float
-    kvco_hz_v: float
-    ratio: int
-    f_ref_hz: float
-
-    def __post_init__(self):
-        for name in ("icp_a", "r2_ohm", "c1_f", "c2_f", "r3_ohm", "kvco_hz_v", "f_ref_hz"):
-            value = getattr(self, name)
-            if not np.isfinite(value) or value <= 0:
-                raise ModelError(f"{name} must be a positive number, not {value}")
-        for name in ("c3_f", "varactor_f"):
-            value = getattr(self, name)
-            if not np.isfinite(value) or value < 0:
-                raise ModelError(f"{name} must not be negative, not {value}")
-        if self.c3_f + self.varactor_f <= 0:
-            raise ModelError("vtune needs some capacitance")
-        if not isinstance(self.ratio, int) or self.ratio < 1:
-            raise ModelError(f"ratio must be a positive integer, not {self.ratio!r}")
-
-    @property
-    def f_vco_hz(self):
-        return self.ratio * self.f_ref_hz
-
-    def impedance(self, f_hz):
-        """vtune per pump current into vcp (ohm)."""
-        s = 2j * np.pi * np.asarray(f_hz, dtype=float)
-        c3 = self.c3_f + self.varactor_f
-        zero_branch = 1 / (self.r2_ohm + 1 / (s * self.c1_f))
-        third_branch = 1 / (self.r3_ohm + 1 / (s * c3))
-        vcp = 1 / (s * self.c2_f + zero_branch + third_branch)
-        return vcp / (1 + s * self.r3_ohm * c3)
-
-    def open_loop(self, f_hz):
-        """Pump, filter, oscillator and divider, with the detector's half-period sampling delay."""
-        f = np.asarray(f_hz, dtype=float)
-        s = 2j * np.pi * f
-        pump = self.icp_a / (2 * np.pi)
-        oscillator = 2 * np.pi * self.kvco_hz_v / s
-        return pump * self.impedance(f) * oscillator / self.ratio * np.exp(-s / (2 * self.f_ref_hz))
-
-    def low_pass(self, f_hz):
-        """Output time per input time at the detector (reference, feedback, detector edges)."""
-        loop = self.open_loop(f_hz)
-        return loop / (1 + loop)
-
-    def high_pass(self, f_hz):
-        """Output phase per free-running oscillator phase, and per divider delay inside the loop."""
-        return 1 / (1 + self.open_loop(f_hz))
-
-    def bandwidth_hz(self, points=2000):
-        """Closed-loop -3 dB frequency of the low-pass transfer."""
-        f = np.logspace(3, np.log10(self.f_ref_hz / 2), points)
-        magnitude = 20 * np.log10(np.abs(self.low_pass(f)))
-        falls = np.flatnonzero((magnitude[:-1] >= -3.0103) & (magnitude[1:] < -3.0103))
-        if magnitude[0] < -3.0103 or not len(falls):
-            raise ModelError("the closed loop does not fall through -3 dB below half the reference rate")
-        i = falls[-1]
-        fraction = (magnitude[i] + 3.0103) / (magnitude[i] - magnitude[i + 1])
-        return float(np.exp(np.log(f[i]) + fraction * np.log(f[i + 1] / f[i])))
+from model.linear import ModelError
 
 
 # each source as output time (s^2/Hz)
 
-def pump_to_time(loop, f_hz, current_a2_hz):
-    """A pump noise current into vcp, referred to the detector as time and low-passed."""
-    detector = np.asarray(current_a2_hz, dtype=float) / (loop.icp_a * loop.f_ref_hz) ** 2
-    return detector * np.abs(loop.low_pass(f_hz)) ** 2
+def output_time(loop, source, f_hz, density):
+    """A named source's density in its own unit (NOISE_SOURCES), as time at the outputs."""
+    radians_per_second = 2 * np.pi * loop.params.f_out_hz
+    gain = np.abs(loop.noise_transfer(source, f_hz)) ** 2
+    return gain * np.asarray(density, dtype=float) / radians_per_second ** 2
 
 
-def vtune_to_time(loop, f_hz, voltage_v2_hz):
-    """An open-loop noise voltage on vtune, through the oscillator's gain and the loop."""
-    f = np.asarray(f_hz, dtype=float)
-    phase = (loop.kvco_hz_v / f) ** 2 * np.asarray(voltage_v2_hz, dtype=float)
-    return phase / (2 * np.pi * loop.f_vco_hz) ** 2 * np.abs(loop.high_pass(f)) ** 2
+def detector_time(loop, f_hz, time_s2_hz):
+    """Time noise at the detector's inputs (reference path, feedback divider, detector edges)."""
+    phase = (2 * np.pi * loop.params.f_ref_hz) ** 2 * np.asarray(time_s2_hz, dtype=float)
+    return output_time(loop, "reference", f_hz, phase)
 
 
-def vco_to_time(loop, f_hz, phase_rad2_hz):
-    """Free-running oscillator phase noise, high-passed by the loop."""
-    phase = np.asarray(phase_rad2_hz, dtype=float)
-    return phase / (2 * np.pi * loop.f_vco_hz) ** 2 * np.abs(loop.high_pass(f_hz)) ** 2
-
-
-def detector_to_time(loop, f_hz, time_s2_hz):
-    """Time noise at the detector's inputs (reference, feedback divider, detector edges)."""
-    return np.asarray(time_s2_hz, dtype=float) * np.abs(loop.low_pass(f_hz)) ** 2
-
-
-def divider_to_time(loop, f_hz, time_s2_hz):
+def divider_time(loop, f_hz, time_s2_hz):
     """Time noise of a divider stage that is shared by the outputs and the feedback path."""
-    return np.asarray(time_s2_hz, dtype=float) * np.abs(loop.high_pass(f_hz)) ** 2
+    phase = (2 * np.pi * loop.params.f_out_hz) ** 2 * np.asarray(time_s2_hz, dtype=float)
+    return output_time(loop, "vco", f_hz, phase)
+
+
+def dc_pump(i_up_a, i_dn_a, span_s=1e-9):
+    """Charge table of a pump that conducts its DC current for the phase error alone, with no static error."""
+    return (-span_s, 0.0, span_s), (-i_dn_a * span_s, 0.0, i_up_a * span_s)
 
 
 def white_edges(variance_s2, edge_rate_hz, f_hz):

@@ -123,6 +123,12 @@ def test_noise_transfers_at_their_limits():
     assert abs(loop.noise_transfer("vco", 200e6)) == pytest.approx(1, abs=0.02)
     print("pump current appears as 2 pi N / Kq inside the loop")
     assert abs(loop.noise_transfer("pump", 1e3)) == pytest.approx(2 * np.pi * N / PUMP_A, rel=1e-3)
+    print("vtune's noise moves the phase by 2 pi Kvco / s outside the loop, and reaches it through Z from the pump")
+    assert abs(loop.noise_transfer("vtune", 200e6)) == pytest.approx(KVCO / 200e6, rel=0.02)
+    assert abs(loop.noise_transfer("vtune", 1e3)) < 1e-3 * KVCO / 1e3
+    for f in (1e4, 1e6, 20e6):
+        assert loop.noise_transfer("pump", f) == pytest.approx(loop.impedance(f) * loop.noise_transfer("vtune", f),
+                                                               rel=1e-12)
     print("R2's and R3's sources against their Norton currents in a nodal solution")
     c3 = params.c3_f + params.varactor_f
     for f in (1e4, 1e6, 20e6):

@@ -4,7 +4,9 @@ import numpy as np
 import pytest
 
 from model import noise
-from model.noise import Loop, ModelError
+from model.linear import Loop
+from model.noise import ModelError
+from model.params import ParameterError, loop_params
 
 
 def close(value, rel=1e-9):
@@ -12,11 +14,14 @@ def close(value, rel=1e-9):
     return pytest.approx(value, rel=rel, abs=0)
 
 
-def typical_loop(**changes):
-    values = dict(icp_a=400e-6, r2_ohm=15.5e3, c1_f=45.5e-12, c2_f=0.81e-12, r3_ohm=5e3, c3_f=0.11e-12,
-                  varactor_f=1.35e-12, kvco_hz_v=43e6, ratio=32, f_ref_hz=50e6)
+def typical_loop(up=400e-6, down=400e-6, **changes):
+    """The tt loop as the noise bench builds it, with a pump of DC currents and no divider delay."""
+    errors, charges = noise.dc_pump(up, down)
+    values = dict(f_ref_hz=50e6, ratio=32, i_up_a=up, i_dn_a=down, reset_s=240e-12, pump_error_s=list(errors),
+                  pump_charge_c=list(charges), r2_ohm=15.5e3, c1_f=45.5e-12, c2_f=0.81e-12, r3_ohm=5e3,
+                  c3_f=0.11e-12, varactor_f=1.35e-12, kvco_hz_v=43e6, lock_v=0.97, divider_delay_s=0.0)
     values.update(changes)
-    return Loop(**values)
+    return Loop(loop_params(values))
 
 
 # integration
@@ -67,15 +72,25 @@ def test_single_sideband_level():
     assert noise.single_sideband_dbc(1e-30, 400e6) == pytest.approx(-115.0, abs=0.05)
 
 
-# loop
+# loop as the noise bench builds it
+
+def test_dc_pump_gain_is_the_mean_current_in_both_orders():
+    for up, down in ((390e-6, 410e-6), (410e-6, 390e-6)):
+        loop = typical_loop(up, down)
+        print(f"up {up * 1e6:.0f} uA, down {down * 1e6:.0f} uA: gain {loop.pump_gain_a * 1e6:.3f} uA")
+        assert loop.pump_gain_a == close(400e-6)
+        assert loop.params.static_error_s() == 0.0
+        assert loop.params.charge_c(0.5e-9) == close(up * 0.5e-9)
+        assert loop.params.charge_c(-0.5e-9) == close(-down * 0.5e-9)
+
 
 def test_filter_impedance_limits():
     loop = typical_loop()
     total = 45.5e-12 + 0.81e-12 + 0.11e-12 + 1.35e-12
     low = loop.impedance(10.0)
     assert abs(low) == close(1 / (2 * np.pi * 10.0 * total), rel=1e-3)
-    # with R3 and C2 near zero the filter is R2 and C1 beside the capacitance on vtune
-    second_order = typical_loop(r3_ohm=1e-6, c2_f=1e-21)
+    # without R3 and C2 the filter is R2 and C1 beside the capacitance on vtune
+    second_order = typical_loop(r3_ohm=0.0, c2_f=0.0)
     s = 2j * np.pi * 3e6
     branch = 15.5e3 + 1 / (s * 45.5e-12)
     shunt = 1 / (s * (0.11e-12 + 1.35e-12))
@@ -88,12 +103,12 @@ def test_open_loop_at_the_crossover_region():
     s = 2j * np.pi * f
     expected = 400e-6 / (2 * np.pi) * loop.impedance(f) * 2 * np.pi * 43e6 / s / 32 * np.exp(-s * 10e-9)
     assert loop.open_loop(f) == close(expected)
-    assert loop.low_pass(f) + loop.high_pass(f) == close(1.0 + 0j)
+    assert loop.reference_to_output(f) / 32 + loop.vco_to_output(f) == close(1.0 + 0j)
 
 
 def test_bandwidth_follows_the_gain():
-    nominal = typical_loop().bandwidth_hz()
-    stronger = typical_loop(icp_a=800e-6).bandwidth_hz()
+    nominal = typical_loop().figures().bandwidth_hz
+    stronger = typical_loop(800e-6, 800e-6).figures().bandwidth_hz
     print(f"bandwidth {nominal / 1e6:.3f} MHz, {stronger / 1e6:.3f} MHz at twice the pump current")
     assert 1.3e6 < nominal < 2.8e6
     assert stronger > 1.5 * nominal
@@ -101,34 +116,40 @@ def test_bandwidth_follows_the_gain():
 
 def test_pump_refers_to_the_detector_in_band():
     loop = typical_loop()
-    density = noise.pump_to_time(loop, [1e3], [1e-24])
+    density = noise.output_time(loop, "pump", [1e3], [1e-24])
     assert density[0] == close(1e-24 / (400e-6 * 50e6) ** 2, rel=1e-3)
 
 
 def test_oscillator_passes_above_the_bandwidth_and_is_held_below():
     loop = typical_loop()
-    above = noise.vco_to_time(loop, [100e6], [1e-15])[0]
+    above = noise.output_time(loop, "vco", [100e6], [1e-15])[0]
     assert above == close(1e-15 / (2 * np.pi * 1.6e9) ** 2, rel=0.02)
-    below = noise.vco_to_time(loop, [1e3], [1e-15])[0]
+    below = noise.output_time(loop, "vco", [1e3], [1e-15])[0]
     assert below < 1e-6 * above
 
 
 def test_vtune_noise_through_kvco():
     loop = typical_loop()
-    density = noise.vtune_to_time(loop, [200e6], [1e-16])[0]
+    density = noise.output_time(loop, "vtune", [200e6], [1e-16])[0]
     assert density == close((43e6 / 200e6) ** 2 * 1e-16 / (2 * np.pi * 1.6e9) ** 2, rel=0.02)
 
 
 def test_divider_and_detector_transfers_split_the_noise():
     loop = typical_loop()
     f = np.array([1e4, 1e6, 2e7])
-    both = noise.divider_to_time(loop, f, np.ones(3)) + noise.detector_to_time(loop, f, np.ones(3))
+    both = noise.divider_time(loop, f, np.ones(3)) + noise.detector_time(loop, f, np.ones(3))
     assert np.all(both > 0.3)
-    assert noise.detector_to_time(loop, [1e3], [1.0])[0] == close(1.0, rel=1e-3)
+    assert noise.detector_time(loop, [1e3], [1.0])[0] == close(1.0, rel=1e-3)
+    assert noise.divider_time(loop, [200e6], [1.0])[0] == close(1.0, rel=0.02)
 
 
-@pytest.mark.parametrize("name, value", [("icp_a", -1e-6), ("r2_ohm", 0.0), ("kvco_hz_v", np.nan),
-                                         ("varactor_f", -1e-12), ("ratio", 32.0)])
+@pytest.mark.parametrize("name, value", [("r2_ohm", 0.0), ("kvco_hz_v", np.nan), ("varactor_f", -1e-12),
+                                         ("ratio", 32.0)])
 def test_bad_loop_values_fail(name, value):
-    with pytest.raises(ModelError, match=name):
+    with pytest.raises(ParameterError, match=name):
         typical_loop(**{name: value})
+
+
+def test_negative_pump_current_fails():
+    with pytest.raises(ParameterError, match="i_up_a must be above zero"):
+        typical_loop(up=-1e-6)
