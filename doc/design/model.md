@@ -68,8 +68,9 @@ Loop.noise_transfer(source, f_hz) returns the complex transfer of a source to th
 | pump | A into vcp | Z(s) 2 pi Kvco / s / (1 + L) |
 | r2 | V in series with R2 | Z(s) / (R2 + 1/(s C1)) 2 pi Kvco / s / (1 + L) |
 | r3 | V in series with R3 | (s C2 + 1/(R2 + 1/(s C1))) Z(s) 2 pi Kvco / s / (1 + L) |
+| vtune | V of open-loop noise on vtune | 2 pi Kvco / s / (1 + L) |
 
-The same functions are the methods reference_to_output, vco_to_output, pump_to_output, r2_to_output and r3_to_output, and NOISE_SOURCES lists the names with their units. Output phase is in radians at the oscillator, so you divide by 2 pi f_out to get time.
+The same functions are the methods reference_to_output, vco_to_output, pump_to_output, r2_to_output, r3_to_output and vtune_to_output, and NOISE_SOURCES lists the names with their units. Output phase is in radians at the oscillator, so you divide by 2 pi f_out to get time.
 
 ## Parameters and the benches that measure them
 
@@ -88,6 +89,8 @@ The model bench is a command bench with every block in its cell list. At its cor
 | divider delay | t_d | tspc_div8 from a 400 MHz clock, from the clocking ck400 edge to fb's rising edge |
 
 The pump's inputs, the clocks and the preset come from 50 ohm sources through kit inverters, the bias block is wired by its port names, and every bias output that the pump does not use feeds a diode load. The charge runs measure the phase error at the detector's pins, because the two input inverters carry different loads and move it by about 20 ps. The delay of cml_div2 and of the quadrature latches ahead of ck400 is not measured. It adds to t_d, which costs 0.5 degrees of margin for each nanosecond at the crossover.
+
+The noise bench builds its own loop with filter_values() and with clocked_delay() on its own run of the feedback divider (Noise and jitter estimate, section Loop).
 
 The bench prints these figures:
 
@@ -210,4 +213,4 @@ tests/faults/pump_sink_units.patch sets m = 4 on the pump's sink mirror (xsink) 
 
 ## What was not run
 
-Nothing is extracted. The model bench was not run at the crossings of the corners. The delay of cml_div2 and the quadrature latches is left out of t_d. The varactor's load is a charge after a step, which is its capacitance at low frequency, and the loop sees it up to the third pole. No noise figure is computed here; model/noise.py uses the transfers above. The transistor loop's phase-step record has not yet been compared, so model_agreement has no figure from this branch.
+Nothing is extracted. The model bench was not run at the crossings of the corners. The delay of cml_div2 and the quadrature latches is left out of t_d. The varactor's load is a charge after a step, which is its capacitance at low frequency, and the loop sees it up to the third pole. No noise figure is computed here. The noise bench refers its sources to the outputs through the transfers above (Noise and jitter estimate, section Loop). The transistor loop's phase-step record has not yet been compared, so model_agreement has no figure from this branch.

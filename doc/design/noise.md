@@ -28,7 +28,7 @@ The pump is held at the lock level on vcp with up and dn high (the detector's re
 
 ### Filter
 
-.noise of the lpf cell, with a capacitor for the varactor's load on vtune and the pump as an open current source, gives the open-loop noise on vtune from R2 and R3. The element values for the loop come from admittances of the cell at the corner. The varactor's load is vtune's decay time after its kick over R3, less the cell's own C3.
+.noise of the lpf cell, with a capacitor for the varactor's load on vtune and the pump as an open current source, gives the open-loop noise on vtune from R2 and R3.
 
 ### Switching edges
 
@@ -38,40 +38,52 @@ Three bias lines of the dividers are stepped by 2 uA, one after another in the s
 
 ### Loop
 
-model/noise.py holds the loop, written from the standard charge-pump equations. The z-domain loop model is written in parallel and was not available to this bench, so it is not imported. The open-loop gain is Icp/(2 pi) times the filter's transimpedance times 2 pi Kvco/s over N, with the detector's half-period sampling delay, from the corner's measured pump current, filter values and Kvco. The bench fails if the filter's transimpedance in the model differs from the simulated cell's by more than 2%.
+The loop is the loop model's Loop (model/linear.py) at the bench's own lock point, the continuous form with the detector's half-period sampling delay and the divider's delay. Its parameters come from these runs at the corner:
+
+| Parameter | Run |
+|---|---|
+| R2, C1, C2, R3, C3 | the model bench's admittance runs of the lpf cell (filter_values in benches/model.py) |
+| varactor load | vtune's decay time after its kick over R3, less the cell's own C3 |
+| Kvco, lock voltage | the lock point search |
+| up and dn currents | the pump deck with up or dn high |
+| divider delay | the feedback divider's run, from the clocking ck400 edge to fb (clocked_delay in benches/model.py) |
+
+The pump enters as a charge table that grows at the up current for a positive phase error and at the dn current for a negative one, with no static error, so the loop's pump gain is the mean of the two currents. The bench fails if the filter's transimpedance in the model differs from the simulated cell's by more than 2%.
+
+model/noise.py refers each source to the outputs through the loop's noise transfers (Loop model, section Noise transfer) and divides the output phase by 2 pi times 1.6 GHz to give time. L is the open loop.
 
 | Source | Transfer to the outputs |
 |---|---|
-| oscillator | high-pass, 1/(1+G) |
-| pump current | to the detector as time (divided by Icp and the reference rate), then low-pass G/(1+G) |
-| filter noise on vtune | Kvco/f, then 1/(1+G) |
-| reference path, detector, feedback divider | low-pass G/(1+G) |
-| cml_div2, qdiv's latches and converter (before ck400) | high-pass 1/(1+G) |
+| oscillator | vco, high-pass 1/(1+L) |
+| pump current | pump, low-pass L/(1+L) on the pump's time at the detector |
+| filter noise on vtune | vtune, 2 pi Kvco/s, then high-pass |
+| reference path, detector, feedback divider | reference, low-pass, with the time at the detector taken as reference phase |
+| cml_div2, qdiv's latches and converter (before ck400) | vco, high-pass, with the stage's time taken as oscillator phase |
 | qdiv's trim stage and output buffer | all-pass |
 
 Independent edge jitter of variance s^2 at an edge rate r is a flat time density of 2 s^2/r up to r/2. The integration takes each segment between table points as a power law.
 
 ## Results
 
-The run is `signoff sim signoff/pll.toml noise --corner tt` on the schematic with its wire loads, with the bench of commit 29ab31d. It took 165 s on one thread. Every figure is an estimate.
+The run is `signoff sim signoff/pll.toml noise --corner tt` on the schematic with its wire loads, with the bench of commit b630012. It took 160 s on one thread. Every figure is an estimate.
 
 | Row | Limit | Estimate at tt |
 |---|---|---|
-| jitter, 10 kHz to 25 MHz at the outputs | at most 1.5 ps | 0.939 ps |
-| jitter_stretch, the same figure | at most 1.2 ps | 0.939 ps |
+| jitter, 10 kHz to 25 MHz at the outputs | at most 1.5 ps | 0.941 ps |
+| jitter_stretch, the same figure | at most 1.2 ps | 0.941 ps |
 
 | Source | Jitter (ps) | Largest parts |
 |---|---|---|
-| oscillator | 0.855 | input diode of the tail mirror 0.846, tail source 0.112, tank 0.029, core pairs 0.019 to 0.025 each |
-| bias block | 0.254 | through the oscillator's tail 0.254, through the pump 0.017 |
+| oscillator | 0.857 | input diode of the tail mirror 0.848, tail source 0.112, tank 0.029, core pairs 0.019 to 0.025 each |
+| bias block | 0.255 | through the oscillator's tail 0.254, through the pump 0.017 |
 | pump | 0.169 | |
-| dividers | 0.165 | bias lines 0.141, edges 0.084 |
+| dividers | 0.165 | bias lines 0.142, edges 0.084 |
 | detector and pump drivers | 0.105 | |
 | filter resistors | 0.093 | |
 | feedback divider | 0.072 | |
 | trim stage and output buffer | 0.065 | |
 | reference path | 0.034 | |
-| total | 0.939 | |
+| total | 0.941 | |
 
 | Figure at tt | Value |
 |---|---|
@@ -79,7 +91,8 @@ The run is `signoff sim signoff/pll.toml noise --corner tt` on the schematic wit
 | Kvco at the lock point | 43.36 MHz/V |
 | pump current | 400.5 uA |
 | varactor load on vtune | 1.35 pF |
-| closed-loop bandwidth of the model | 2.15 MHz |
+| closed-loop bandwidth of the model | 2.16 MHz |
+| divider delay, ck400 to fb | 414 ps |
 | reset pulse (mean of up and dn) | 243 ps |
 | frequency of the kicked deck | 1.6015 GHz |
 | ISF fit residual | 0.21 fs |
@@ -95,14 +108,15 @@ The row holds at the typical corner alone. The bench was also run once at ss and
 
 | Figure | ss | tt | ff |
 |---|---|---|---|
-| jitter (ps) | 0.425 | 0.939 | 1.332 |
-| oscillator (ps) | 0.160 | 0.855 | 1.283 |
-| of which the input diode (ps) | 0.093 | 0.846 | 1.275 |
-| pump (ps) | 0.214 | 0.169 | 0.124 |
+| jitter (ps) | 0.426 | 0.941 | 1.333 |
+| oscillator (ps) | 0.161 | 0.857 | 1.285 |
+| of which the input diode (ps) | 0.093 | 0.848 | 1.276 |
+| pump (ps) | 0.215 | 0.169 | 0.124 |
 | dividers (ps) | 0.232 | 0.165 | 0.124 |
 | tail check, kicks against a steady current (kHz) | -37.8 and -29.8 | 294.0 and 300.5 | 323.1 and 329.7 |
-| closed-loop bandwidth of the model (MHz) | 1.80 | 2.15 | 1.78 |
-| run time (s) | 155 | 165 | 171 |
+| closed-loop bandwidth of the model (MHz) | 1.81 | 2.16 | 1.79 |
+| divider delay, ck400 to fb (ps) | 551 | 414 | 322 |
+| run time (s) | 164 | 160 | 167 |
 
 The tail's mean sensitivity is small and of the other sign at ss, so the input diode matters little there, while at ff it alone passes the stretch limit. At ss the delays after the bias-line steps still move by up to 4 ps within their 8 ns windows, so the dividers' bias-line share there is rougher than at tt.
 
@@ -112,12 +126,12 @@ The architecture (Quadrature Sampling Clock PLL, section Budgets) splits 0.6 ps 
 
 | Group | Allocation (ps) | Estimate at tt (ps) |
 |---|---|---|
-| oscillator | 0.30 | 0.892 |
-| pump and detector | 0.35 | 0.199 |
+| oscillator | 0.30 | 0.894 |
+| pump and detector | 0.35 | 0.200 |
 | filter resistors | 0.15 | 0.093 |
 | reference path | 0.10 | 0.034 |
 | dividers, trims and buffers | 0.30 | 0.191 |
-| total | 0.60 | 0.939 |
+| total | 0.60 | 0.941 |
 
 The oscillator exceeds its allocation three times over, and the total exceeds that 0.6 ps. The specification's limit of 1.5 ps and its stretch of 1.2 ps are met.
 
