@@ -34,6 +34,11 @@ ifeq ($(CORNER),tt)
 	cp build/signoff/pll.sim.vco/spec/vco/tt/vco_tuning.png doc/vco_tuning.png
 endif
 
+# Jitter estimate at tt, with its plot of phase noise by source
+noise: venv
+	signoff sim $(CONFIG) noise --corner tt
+	cp build/signoff/pll.sim.noise/spec/noise/tt/phase_noise.png doc/phase_noise.png
+
 # Behavioural loop and the linear loop around the filter
 behavioural: venv
 	signoff sim $(CONFIG) behav_loop --corner $(CORNER)
