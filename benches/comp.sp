@@ -1,7 +1,7 @@
-comp decisions and residual offset
+comparator decisions at plus and minus 0.5, 2 and 200 mV
 
 * supplies, bias and kit clock drivers
-.param vcm={vdd/2} vdin=0.02 srch=0 dv=0
+.param vcm={vdd/2} vdin=0.02
 vdd vdd 0 {vdd}
 vss vss 0 0
 vck vck 0 {vdd}
@@ -26,47 +26,47 @@ rsn an vinn 4k
 .param d0=2 d1=2 d2=-2 d3=-2 d4=0.5 d5=0.5 d6=-0.5 d7=-0.5 d8=200 d9=-0.5
 .param d10=-0.5 d11=0.5 d12=-200 d13=0.5 d14=0.5 d15=-0.5 d16=2 d17=-2 d18=0.5 d19=-0.5
 vrp rp0 0 PWL(
-+ 0 {vcm+(vdin-(d0*(1-srch)+dv*srch)*1m)/2}
-+ 10n {vcm+(vdin-(d0*(1-srch)+dv*srch)*1m)/2} 10.1n {vcm+(vdin-(d1*(1-srch)+dv*srch)*1m)/2}
-+ 30n {vcm+(vdin-(d1*(1-srch)+dv*srch)*1m)/2} 30.1n {vcm+(vdin-(d2*(1-srch)+dv*srch)*1m)/2}
-+ 50n {vcm+(vdin-(d2*(1-srch)+dv*srch)*1m)/2} 50.1n {vcm+(vdin-(d3*(1-srch)+dv*srch)*1m)/2}
-+ 70n {vcm+(vdin-(d3*(1-srch)+dv*srch)*1m)/2} 70.1n {vcm+(vdin-(d4*(1-srch)+dv*srch)*1m)/2}
-+ 90n {vcm+(vdin-(d4*(1-srch)+dv*srch)*1m)/2} 90.1n {vcm+(vdin-(d5*(1-srch)+dv*srch)*1m)/2}
-+ 110n {vcm+(vdin-(d5*(1-srch)+dv*srch)*1m)/2} 110.1n {vcm+(vdin-(d6*(1-srch)+dv*srch)*1m)/2}
-+ 130n {vcm+(vdin-(d6*(1-srch)+dv*srch)*1m)/2} 130.1n {vcm+(vdin-(d7*(1-srch)+dv*srch)*1m)/2}
-+ 150n {vcm+(vdin-(d7*(1-srch)+dv*srch)*1m)/2} 150.1n {vcm+(vdin-(d8*(1-srch)+dv*srch)*1m)/2}
-+ 170n {vcm+(vdin-(d8*(1-srch)+dv*srch)*1m)/2} 170.1n {vcm+(vdin-(d9*(1-srch)+dv*srch)*1m)/2}
-+ 190n {vcm+(vdin-(d9*(1-srch)+dv*srch)*1m)/2} 190.1n {vcm+(vdin-(d10*(1-srch)+dv*srch)*1m)/2}
-+ 210n {vcm+(vdin-(d10*(1-srch)+dv*srch)*1m)/2} 210.1n {vcm+(vdin-(d11*(1-srch)+dv*srch)*1m)/2}
-+ 230n {vcm+(vdin-(d11*(1-srch)+dv*srch)*1m)/2} 230.1n {vcm+(vdin-(d12*(1-srch)+dv*srch)*1m)/2}
-+ 250n {vcm+(vdin-(d12*(1-srch)+dv*srch)*1m)/2} 250.1n {vcm+(vdin-(d13*(1-srch)+dv*srch)*1m)/2}
-+ 270n {vcm+(vdin-(d13*(1-srch)+dv*srch)*1m)/2} 270.1n {vcm+(vdin-(d14*(1-srch)+dv*srch)*1m)/2}
-+ 290n {vcm+(vdin-(d14*(1-srch)+dv*srch)*1m)/2} 290.1n {vcm+(vdin-(d15*(1-srch)+dv*srch)*1m)/2}
-+ 310n {vcm+(vdin-(d15*(1-srch)+dv*srch)*1m)/2} 310.1n {vcm+(vdin-(d16*(1-srch)+dv*srch)*1m)/2}
-+ 330n {vcm+(vdin-(d16*(1-srch)+dv*srch)*1m)/2} 330.1n {vcm+(vdin-(d17*(1-srch)+dv*srch)*1m)/2}
-+ 350n {vcm+(vdin-(d17*(1-srch)+dv*srch)*1m)/2} 350.1n {vcm+(vdin-(d18*(1-srch)+dv*srch)*1m)/2}
-+ 370n {vcm+(vdin-(d18*(1-srch)+dv*srch)*1m)/2} 370.1n {vcm+(vdin-(d19*(1-srch)+dv*srch)*1m)/2})
++ 0 {vcm+(vdin-d0*1m)/2}
++ 10n {vcm+(vdin-d0*1m)/2} 10.1n {vcm+(vdin-d1*1m)/2}
++ 30n {vcm+(vdin-d1*1m)/2} 30.1n {vcm+(vdin-d2*1m)/2}
++ 50n {vcm+(vdin-d2*1m)/2} 50.1n {vcm+(vdin-d3*1m)/2}
++ 70n {vcm+(vdin-d3*1m)/2} 70.1n {vcm+(vdin-d4*1m)/2}
++ 90n {vcm+(vdin-d4*1m)/2} 90.1n {vcm+(vdin-d5*1m)/2}
++ 110n {vcm+(vdin-d5*1m)/2} 110.1n {vcm+(vdin-d6*1m)/2}
++ 130n {vcm+(vdin-d6*1m)/2} 130.1n {vcm+(vdin-d7*1m)/2}
++ 150n {vcm+(vdin-d7*1m)/2} 150.1n {vcm+(vdin-d8*1m)/2}
++ 170n {vcm+(vdin-d8*1m)/2} 170.1n {vcm+(vdin-d9*1m)/2}
++ 190n {vcm+(vdin-d9*1m)/2} 190.1n {vcm+(vdin-d10*1m)/2}
++ 210n {vcm+(vdin-d10*1m)/2} 210.1n {vcm+(vdin-d11*1m)/2}
++ 230n {vcm+(vdin-d11*1m)/2} 230.1n {vcm+(vdin-d12*1m)/2}
++ 250n {vcm+(vdin-d12*1m)/2} 250.1n {vcm+(vdin-d13*1m)/2}
++ 270n {vcm+(vdin-d13*1m)/2} 270.1n {vcm+(vdin-d14*1m)/2}
++ 290n {vcm+(vdin-d14*1m)/2} 290.1n {vcm+(vdin-d15*1m)/2}
++ 310n {vcm+(vdin-d15*1m)/2} 310.1n {vcm+(vdin-d16*1m)/2}
++ 330n {vcm+(vdin-d16*1m)/2} 330.1n {vcm+(vdin-d17*1m)/2}
++ 350n {vcm+(vdin-d17*1m)/2} 350.1n {vcm+(vdin-d18*1m)/2}
++ 370n {vcm+(vdin-d18*1m)/2} 370.1n {vcm+(vdin-d19*1m)/2})
 vrn rn0 0 PWL(
-+ 0 {vcm-(vdin-(d0*(1-srch)+dv*srch)*1m)/2}
-+ 10n {vcm-(vdin-(d0*(1-srch)+dv*srch)*1m)/2} 10.1n {vcm-(vdin-(d1*(1-srch)+dv*srch)*1m)/2}
-+ 30n {vcm-(vdin-(d1*(1-srch)+dv*srch)*1m)/2} 30.1n {vcm-(vdin-(d2*(1-srch)+dv*srch)*1m)/2}
-+ 50n {vcm-(vdin-(d2*(1-srch)+dv*srch)*1m)/2} 50.1n {vcm-(vdin-(d3*(1-srch)+dv*srch)*1m)/2}
-+ 70n {vcm-(vdin-(d3*(1-srch)+dv*srch)*1m)/2} 70.1n {vcm-(vdin-(d4*(1-srch)+dv*srch)*1m)/2}
-+ 90n {vcm-(vdin-(d4*(1-srch)+dv*srch)*1m)/2} 90.1n {vcm-(vdin-(d5*(1-srch)+dv*srch)*1m)/2}
-+ 110n {vcm-(vdin-(d5*(1-srch)+dv*srch)*1m)/2} 110.1n {vcm-(vdin-(d6*(1-srch)+dv*srch)*1m)/2}
-+ 130n {vcm-(vdin-(d6*(1-srch)+dv*srch)*1m)/2} 130.1n {vcm-(vdin-(d7*(1-srch)+dv*srch)*1m)/2}
-+ 150n {vcm-(vdin-(d7*(1-srch)+dv*srch)*1m)/2} 150.1n {vcm-(vdin-(d8*(1-srch)+dv*srch)*1m)/2}
-+ 170n {vcm-(vdin-(d8*(1-srch)+dv*srch)*1m)/2} 170.1n {vcm-(vdin-(d9*(1-srch)+dv*srch)*1m)/2}
-+ 190n {vcm-(vdin-(d9*(1-srch)+dv*srch)*1m)/2} 190.1n {vcm-(vdin-(d10*(1-srch)+dv*srch)*1m)/2}
-+ 210n {vcm-(vdin-(d10*(1-srch)+dv*srch)*1m)/2} 210.1n {vcm-(vdin-(d11*(1-srch)+dv*srch)*1m)/2}
-+ 230n {vcm-(vdin-(d11*(1-srch)+dv*srch)*1m)/2} 230.1n {vcm-(vdin-(d12*(1-srch)+dv*srch)*1m)/2}
-+ 250n {vcm-(vdin-(d12*(1-srch)+dv*srch)*1m)/2} 250.1n {vcm-(vdin-(d13*(1-srch)+dv*srch)*1m)/2}
-+ 270n {vcm-(vdin-(d13*(1-srch)+dv*srch)*1m)/2} 270.1n {vcm-(vdin-(d14*(1-srch)+dv*srch)*1m)/2}
-+ 290n {vcm-(vdin-(d14*(1-srch)+dv*srch)*1m)/2} 290.1n {vcm-(vdin-(d15*(1-srch)+dv*srch)*1m)/2}
-+ 310n {vcm-(vdin-(d15*(1-srch)+dv*srch)*1m)/2} 310.1n {vcm-(vdin-(d16*(1-srch)+dv*srch)*1m)/2}
-+ 330n {vcm-(vdin-(d16*(1-srch)+dv*srch)*1m)/2} 330.1n {vcm-(vdin-(d17*(1-srch)+dv*srch)*1m)/2}
-+ 350n {vcm-(vdin-(d17*(1-srch)+dv*srch)*1m)/2} 350.1n {vcm-(vdin-(d18*(1-srch)+dv*srch)*1m)/2}
-+ 370n {vcm-(vdin-(d18*(1-srch)+dv*srch)*1m)/2} 370.1n {vcm-(vdin-(d19*(1-srch)+dv*srch)*1m)/2})
++ 0 {vcm-(vdin-d0*1m)/2}
++ 10n {vcm-(vdin-d0*1m)/2} 10.1n {vcm-(vdin-d1*1m)/2}
++ 30n {vcm-(vdin-d1*1m)/2} 30.1n {vcm-(vdin-d2*1m)/2}
++ 50n {vcm-(vdin-d2*1m)/2} 50.1n {vcm-(vdin-d3*1m)/2}
++ 70n {vcm-(vdin-d3*1m)/2} 70.1n {vcm-(vdin-d4*1m)/2}
++ 90n {vcm-(vdin-d4*1m)/2} 90.1n {vcm-(vdin-d5*1m)/2}
++ 110n {vcm-(vdin-d5*1m)/2} 110.1n {vcm-(vdin-d6*1m)/2}
++ 130n {vcm-(vdin-d6*1m)/2} 130.1n {vcm-(vdin-d7*1m)/2}
++ 150n {vcm-(vdin-d7*1m)/2} 150.1n {vcm-(vdin-d8*1m)/2}
++ 170n {vcm-(vdin-d8*1m)/2} 170.1n {vcm-(vdin-d9*1m)/2}
++ 190n {vcm-(vdin-d9*1m)/2} 190.1n {vcm-(vdin-d10*1m)/2}
++ 210n {vcm-(vdin-d10*1m)/2} 210.1n {vcm-(vdin-d11*1m)/2}
++ 230n {vcm-(vdin-d11*1m)/2} 230.1n {vcm-(vdin-d12*1m)/2}
++ 250n {vcm-(vdin-d12*1m)/2} 250.1n {vcm-(vdin-d13*1m)/2}
++ 270n {vcm-(vdin-d13*1m)/2} 270.1n {vcm-(vdin-d14*1m)/2}
++ 290n {vcm-(vdin-d14*1m)/2} 290.1n {vcm-(vdin-d15*1m)/2}
++ 310n {vcm-(vdin-d15*1m)/2} 310.1n {vcm-(vdin-d16*1m)/2}
++ 330n {vcm-(vdin-d16*1m)/2} 330.1n {vcm-(vdin-d17*1m)/2}
++ 350n {vcm-(vdin-d17*1m)/2} 350.1n {vcm-(vdin-d18*1m)/2}
++ 370n {vcm-(vdin-d18*1m)/2} 370.1n {vcm-(vdin-d19*1m)/2})
 rrp rp0 vrefp 100k
 rrn rn0 vrefn 100k
 crp vrefp 0 20f
@@ -86,11 +86,12 @@ set num_threads=1
 tran 10p 400n 0 10p
 let vsup = v(vdd)[0]
 let vh = vsup/2
-let vh2 = vh*vsup
-set vhalf = "$&vh"
-let sense = v(xdut.sx)*v(xdut.sy)
+let split = abs(v(xdut.x) - v(xdut.y))
 compose expect values 1 1 0 0 1 1 0 0 1 0 0 1 0 1 1 0 1 0 1 0
+* mark all but the three decisions after each 200 mV step
+compose settled values 1 1 1 1 1 1 1 1 1 0 0 0 1 0 0 0 1 1 1 1
 let right = 0
+let right_settled = 0
 let worst = 0
 let k = 0
 while k < 20
@@ -100,7 +101,7 @@ while k < 20
   meas tran vp find v(outp) at=$&tread
   meas tran vn find v(outn) at=$&tread
   meas tran tck when v(clk)=$&vh fall=1 td=$&tc0
-  meas tran tsense when sense=$&vh2 fall=1 td=$&t0
+  meas tran tsplit when split=0.5 rise=1 td=$&t0
   let said = 0
   if vp > vh
     let said = 1
@@ -111,67 +112,52 @@ while k < 20
   end
   if (said eq expect[k]) and (other ne said)
     let right = right + 1
+    let right_settled = right_settled + settled[k]
   end
-  let delay = tsense - tck
+  let delay = tsplit - tck
   if delay > worst
     let worst = delay
   end
   echo "decision $&k: outp $&vp outn $&vn, delay $&delay"
   let k = k + 1
 end
+* time the switches in the second decision and the autozero after it
+meas tran clock_fall when v(clk)=$&vh fall=2
+meas tran clock_rise when v(clk)=$&vh rise=2
+meas tran s5_opens when v(xdut.g56)=1.5 fall=2
+meas tran s1_closes when v(xdut.gsb)=1.05 rise=2
+meas tran s3_opens when v(xdut.g3)=1.05 fall=2
+meas tran s7_opens when v(xdut.g7)=0.3 rise=2
+meas tran s7_closes when v(xdut.g7)=0.3 fall=2
+meas tran s5_closes when v(xdut.g56)=1.5 rise=2
+meas tran s1_opens when v(xdut.gsb)=1.05 fall=2
+meas tran s3_closes when v(xdut.g3)=1.05 rise=2
+let s5_open_ns = (s5_opens - clock_fall)*1e9
+let s1_close_ns = (s1_closes - clock_fall)*1e9
+let s3_open_ns = (s3_opens - clock_fall)*1e9
+let s7_open_ns = (s7_opens - clock_fall)*1e9
+let s7_close_ns = (s7_closes - clock_rise)*1e9
+let s5_close_ns = (s5_closes - clock_rise)*1e9
+let s1_open_ns = (s1_opens - clock_rise)*1e9
+let s3_close_ns = (s3_closes - clock_rise)*1e9
+echo "s5_open_ns = $&s5_open_ns"
+echo "s1_close_ns = $&s1_close_ns"
+echo "s3_open_ns = $&s3_open_ns"
+echo "s7_open_ns = $&s7_open_ns"
+echo "s7_close_ns = $&s7_close_ns"
+echo "s5_close_ns = $&s5_close_ns"
+echo "s1_open_ns = $&s1_open_ns"
+echo "s3_close_ns = $&s3_close_ns"
+
 let pwr = -mean(i(vdd))*vsup
 echo "decisions_ok = $&right"
 echo "decisions_total = 20"
+echo "decisions_settled_ok = $&right_settled"
+echo "decisions_settled_total = 14"
 let delay_ns = worst*1e9
 echo "decision_delay_ns = $&delay_ns"
 let power_uw = pwr*1e6
 echo "power_uw = $&power_uw"
-
-* read gm and R7 at the autozero point, which the regeneration starts from
-op
-let gmn = @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]
-let gmp = @m.xdut.xm3.msky130_fd_pr__pfet_01v8[gm]
-let r7 = 1/@m.xdut.xms7.msky130_fd_pr__nfet_01v8_lvt[gds]
-let ad = gmn*r7/(2 - gmp*r7)
-let gmn_us = gmn*1e6
-let gmp_us = gmp*1e6
-let r7_kohm = r7/1e3
-echo "gmn_us = $&gmn_us"
-echo "gmp_us = $&gmp_us"
-echo "r7_kohm = $&r7_kohm"
-echo "ad = $&ad"
-
-* search the threshold, six decisions at each input, 1 uV resolution
-setplot const
-let lo = -16m
-let hi = 16m
-let n = 0
-while n < 15
-  setplot const
-  let mid = (lo + hi)/2
-  let mid_mv = mid*1e3
-  alterparam srch = 1
-  alterparam dv = $&mid_mv
-  reset
-  tran 10p 120n 0 10p
-  meas tran vs find v(outp) at=119.7n
-  set said = "$&vs"
-  setplot const
-  if $said > $vhalf
-    let hi = mid
-  else
-    let lo = mid
-  end
-  echo "search $&n: input $&mid_mv mV, outp $said"
-  let n = n + 1
-end
-
-* leave vos_mv unprinted when the threshold lies outside the search range
-if (lo > -16m) and (hi < 16m)
-  let vos_mv = 1e3*(lo + hi)/2
-  echo "vos_mv = $&vos_mv"
-else
-  echo "threshold outside plus or minus 16 mV, no vos_mv"
-end
+rusage all
 .endc
 .end

@@ -1,0 +1,139 @@
+"""Comparator offset and formula tests"""
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from measure.comparator import ComparatorError, elapsed_s, offset, preamp_gain, read_values, threshold_mv
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+def good():
+    return read_values((CASES / "comparator_good.log").read_text())
+
+
+def test_known_answer():
+    result = offset(good())
+    assert result.vos_mv == pytest.approx(0.20390625)
+    assert result.vos1_mv == pytest.approx(7.125)
+    assert result.gain == pytest.approx(36.0)
+    assert result.gmp_r7 == pytest.approx(1.5)
+    assert result.plate_to_gate == pytest.approx(0.5)
+    assert result.input_to_gate == pytest.approx(0.25)
+    assert result.gate_step_mv == pytest.approx(0.05)
+    assert result.dv_mv == pytest.approx(-0.2)
+    assert result.formula_mv == pytest.approx(7.125 / 36 - 0.2)
+    assert result.formula_error_mv == pytest.approx(0.20390625 - (7.125 / 36 - 0.2))
+
+
+def test_gain_formula_and_its_denominator():
+    assert preamp_gain(600e-6, 50e-6, 30e3) == pytest.approx(36.0)
+    assert preamp_gain(600e-6, 25e-6, 30e3) == pytest.approx(18.0 / 1.25)
+    assert preamp_gain(1200e-6, 50e-6, 30e3) == pytest.approx(72.0)
+
+
+def test_latching_preamplifier_fails():
+    with pytest.raises(ComparatorError, match="latch"):
+        preamp_gain(600e-6, 70e-6, 30e3)
+
+
+def test_gate_step_sign_sets_dv_sign():
+    values = good()
+    values["gate_latch_mv"] = 0.8
+    values["coupling_gate_latch_mv"] = 0.8 + 0.25 * 1.99609375
+    values["coupling_gate_open_mv"] = values["coupling_gate_latch_mv"] - 0.5
+    result = offset(values)
+    assert result.gate_step_mv == pytest.approx(-0.15)
+    assert result.dv_mv == pytest.approx(0.6)
+
+
+def test_threshold_below_zero_keeps_its_sign():
+    values = good()
+    values.update(autozero_low_mv=-0.5, autozero_high_mv=-0.4921875, last_input_mv=-0.5,
+                  coupling_input_mv=-2.49609375)
+    values["coupling_gate_latch_mv"] = values["gate_latch_mv"] + 0.25 * (-2.49609375 + 0.5)
+    values["coupling_gate_open_mv"] = values["coupling_gate_latch_mv"] - 0.5
+    result = offset(values)
+    assert result.vos_mv == pytest.approx(-0.49609375)
+    assert result.input_to_gate == pytest.approx(0.25)
+
+
+def test_threshold_interval_checks():
+    assert threshold_mv(1.0, 1.0078125, 8.0) == pytest.approx(1.00390625)
+    with pytest.raises(ComparatorError, match="empty"):
+        threshold_mv(1.0, 1.0, 8.0)
+    with pytest.raises(ComparatorError, match="too wide"):
+        threshold_mv(1.0, 2.0, 8.0)
+    with pytest.raises(ComparatorError, match="outside"):
+        threshold_mv(7.9921875, 8.0, 8.0)
+
+
+def test_threshold_at_the_edge_fails():
+    values = read_values((CASES / "comparator_outside.log").read_text())
+    with pytest.raises(ComparatorError, match="outside"):
+        offset(values)
+
+
+def test_coupling_run_too_close_fails():
+    values = good()
+    values["coupling_plate_latch_mv"] = values["coupling_plate_open_mv"] + 0.03
+    with pytest.raises(ComparatorError, match="too little"):
+        offset(values)
+    values = good()
+    values["coupling_input_mv"] = values["last_input_mv"] + 4.0
+    with pytest.raises(ComparatorError, match="not 2.0 mV"):
+        offset(values)
+
+
+def test_last_value_wins_in_either_order():
+    assert read_values("a = 1\na = 2\n", ("a",))["a"] == 2.0
+    assert read_values("a = 2\na = 1\n", ("a",))["a"] == 1.0
+
+
+def test_missing_garbled_and_nan_values_fail():
+    with pytest.raises(ComparatorError, match="no value for open_high_mv"):
+        read_values((CASES / "comparator_missing.log").read_text())
+    with pytest.raises(ComparatorError, match="not a number"):
+        read_values((CASES / "comparator_garbled.log").read_text())
+    with pytest.raises(ComparatorError, match="nan"):
+        read_values("gmn_us = nan\n", ("gmn_us",))
+
+
+def test_elapsed_time_is_the_last():
+    assert elapsed_s((CASES / "comparator_good.log").read_text()) == pytest.approx(34.2)
+    with pytest.raises(ComparatorError, match="no elapsed time"):
+        elapsed_s((CASES / "comparator_no_time.log").read_text())
+
+
+def run_post(case):
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "comp_offset.py"), str(CASES / case)],
+                          capture_output=True, text=True)
+
+
+def test_post_prints_the_figures():
+    done = run_post("comparator_good.log")
+    assert done.returncode == 0, done.stderr
+    printed = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+    assert float(printed["vos_mv"]) == pytest.approx(0.2039, abs=1e-4)
+    assert float(printed["formula_error_mv"]) == pytest.approx(0.20599, abs=1e-4)
+    assert float(printed["runtime_s"]) == pytest.approx(34.2)
+    assert not math.isnan(float(printed["ad"]))
+
+
+def test_post_fails_on_a_garbled_log():
+    assert run_post("comparator_garbled.log").returncode != 0
+    assert run_post("comparator_missing.log").returncode != 0
+    assert run_post("comparator_no_time.log").returncode != 0
+
+
+def test_post_prints_the_run_time_alone():
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "comp_offset.py"), "--runtime",
+                           str(CASES / "comparator_missing.log")], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert "runtime_s = 34.2" in done.stdout
+    assert "vos_mv" not in done.stdout
