@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/pll.toml
 CORNER ?= tt
 
-.PHONY: all venv lock vco behavioural swaps test pytest signoff clean
+.PHONY: all venv lock vco behavioural swaps profile test pytest signoff clean
 
 all: lock
 
@@ -43,6 +43,10 @@ swaps: venv
 	signoff sim benches/swaps.toml swap_detector --corner $(CORNER)
 	signoff sim benches/swaps.toml swap_feedback --corner $(CORNER)
 	signoff sim benches/swaps.toml swap_oscillator --corner $(CORNER)
+
+# 200 ns of the loop deck with every block and without the monitor, ladder and comp, side by side
+profile: venv
+	signoff sim $(CONFIG) profile --corner $(CORNER)
 
 # Unit tests, then the whole sign-off
 test: pytest signoff

@@ -1,13 +1,11 @@
 Duty and phase monitor: readings against known taps
-* Each tap is a kit inverter fed through 50 ohm by a source with 100 ps edges.
-* The duties and phase offsets below are the sources'; the reference figures are
-* measured at the tap nodes themselves. vinp and vinn carry 0.2 pF MIM loads in
-* place of the comparator's sampling capacitors.
+* Each tap is a kit inverter fed through 50 ohm by a source with 100 ps edges. vinp and vinn
+* each carry a 60 fF MIM load for the comparator's sampling capacitor and 20 fF for its switch.
 
 .param period=2.5n edge=100p start=1n
 .param duty0=0.48 duty90=0.505 duty180=0.48 duty270=0.495
 .param delay90={period/4+7p} delay180={period/2+10p} delay270={3*period/4-6p}
-.param tsettle=2u dwell=0.6u
+.param tsettle=1.5u dwell=0.6u swap=0.6u idle=0.3u
 vdd vdd 0 {vdd}
 vtap vtap 0 {vdd}
 vss vss 0 0
@@ -48,76 +46,73 @@ vm180b drive180b tap180b 0
 vm270 drive270 tap270 0
 vm270b drive270b tap270b 0
 
-* step the select codes through kit buffers
-* (selp, seln) is (0, 1) until tsettle, then (8, 9), then (5, 4) after one dwell
-vp0 q0 0 pwl(0 0 {tsettle} 0 {tsettle+edge} 0 {tsettle+dwell} 0 {tsettle+dwell+edge} {vdd})
-vp1 q1 0 0
-vp2 q2 0 pwl(0 0 {tsettle} 0 {tsettle+edge} 0 {tsettle+dwell} 0 {tsettle+dwell+edge} {vdd})
-vp3 q3 0 pwl(0 0 {tsettle} 0 {tsettle+edge} {vdd} {tsettle+dwell} {vdd} {tsettle+dwell+edge} 0)
-vn0 r0 0 pwl(0 {vdd} {tsettle+dwell} {vdd} {tsettle+dwell+edge} 0)
-vn1 r1 0 0
-vn2 r2 0 pwl(0 0 {tsettle} 0 {tsettle+edge} 0 {tsettle+dwell} 0 {tsettle+dwell+edge} {vdd})
-vn3 r3 0 pwl(0 0 {tsettle} 0 {tsettle+edge} {vdd} {tsettle+dwell} {vdd} {tsettle+dwell+edge} 0)
+* step the codes through kit buffers
+* (selp, seln) is (0, 1) until tsettle, (8, 9) for one dwell, then the swap (9, 8), and
+* mon_en falls for the last idle interval
+.param tpair={tsettle} tswap={tsettle+dwell} toff={tsettle+dwell+swap}
+vp0 q0 0 pwl(0 0 {tswap} 0 {tswap+edge} {vdd})
+vp3 q3 0 pwl(0 0 {tpair} 0 {tpair+edge} {vdd})
+vn0 r0 0 pwl(0 {vdd} {tswap} {vdd} {tswap+edge} 0)
+ven q4 0 pwl(0 {vdd} {toff} {vdd} {toff+edge} 0)
 xbp0 q0 vss vss vdd vdd selp0 sky130_fd_sc_hd__buf_2
-xbp1 q1 vss vss vdd vdd selp1 sky130_fd_sc_hd__buf_2
-xbp2 q2 vss vss vdd vdd selp2 sky130_fd_sc_hd__buf_2
 xbp3 q3 vss vss vdd vdd selp3 sky130_fd_sc_hd__buf_2
 xbn0 r0 vss vss vdd vdd seln0 sky130_fd_sc_hd__buf_2
-xbn1 r1 vss vss vdd vdd seln1 sky130_fd_sc_hd__buf_2
-xbn2 r2 vss vss vdd vdd seln2 sky130_fd_sc_hd__buf_2
-xbn3 r3 vss vss vdd vdd seln3 sky130_fd_sc_hd__buf_2
+xbn3 q3 vss vss vdd vdd seln3 sky130_fd_sc_hd__buf_2
+xben q4 vss vss vdd vdd mon_en sky130_fd_sc_hd__buf_2
+xtie vss vss vdd vdd tie_hi tie_lo sky130_fd_sc_hd__conb_1
 
-xdut tap0 tap0b tap90 tap90b tap180 tap180b tap270 tap270b selp0 selp1 selp2 selp3
-+ seln0 seln1 seln2 seln3 vdd vinp vinn vdd vss monitor
+xdut tap0 tap0b tap90 tap90b tap180 tap180b tap270 tap270b selp0 tie_lo tie_lo selp3
++ seln0 tie_lo tie_lo seln3 mon_en vinp vinn vdd vss monitor
 
 * start every average at its ideal value so that the run settles only the edge effects
-.ic v(xdut.duty0)={duty0*vdd} v(xdut.duty0_mid)={duty0*vdd}
-+ v(xdut.duty0b)={(1-duty0)*vdd} v(xdut.duty0b_mid)={(1-duty0)*vdd}
-+ v(xdut.duty90)={duty90*vdd} v(xdut.duty90_mid)={duty90*vdd}
-+ v(xdut.duty90b)={(1-duty90)*vdd} v(xdut.duty90b_mid)={(1-duty90)*vdd}
-+ v(xdut.duty180)={duty180*vdd} v(xdut.duty180_mid)={duty180*vdd}
-+ v(xdut.duty180b)={(1-duty180)*vdd} v(xdut.duty180b_mid)={(1-duty180)*vdd}
-+ v(xdut.duty270)={duty270*vdd} v(xdut.duty270_mid)={duty270*vdd}
-+ v(xdut.duty270b)={(1-duty270)*vdd} v(xdut.duty270b_mid)={(1-duty270)*vdd}
 .param x01={2*delay90/period+duty90-duty0} x12={2*(delay180-delay90)/period+duty180-duty90}
 .param x23={2*(delay270-delay180)/period+duty270-duty180} x30={2*(period-delay270)/period+duty0-duty270}
-.ic v(xdut.xor01)={x01*vdd} v(xdut.xor01_mid)={x01*vdd} v(xdut.xnor01)={(1-x01)*vdd} v(xdut.xnor01_mid)={(1-x01)*vdd}
+.ic v(xdut.duty0)={duty0*vdd} v(xdut.duty0_mid)={duty0*vdd} v(xdut.duty0b)={(1-duty0)*vdd} v(xdut.duty0b_mid)={(1-duty0)*vdd}
++ v(xdut.duty90)={duty90*vdd} v(xdut.duty90_mid)={duty90*vdd} v(xdut.duty90b)={(1-duty90)*vdd} v(xdut.duty90b_mid)={(1-duty90)*vdd}
++ v(xdut.duty180)={duty180*vdd} v(xdut.duty180_mid)={duty180*vdd} v(xdut.duty180b)={(1-duty180)*vdd} v(xdut.duty180b_mid)={(1-duty180)*vdd}
++ v(xdut.duty270)={duty270*vdd} v(xdut.duty270_mid)={duty270*vdd} v(xdut.duty270b)={(1-duty270)*vdd} v(xdut.duty270b_mid)={(1-duty270)*vdd}
++ v(xdut.xor01)={x01*vdd} v(xdut.xor01_mid)={x01*vdd} v(xdut.xnor01)={(1-x01)*vdd} v(xdut.xnor01_mid)={(1-x01)*vdd}
 + v(xdut.xor12)={x12*vdd} v(xdut.xor12_mid)={x12*vdd} v(xdut.xnor12)={(1-x12)*vdd} v(xdut.xnor12_mid)={(1-x12)*vdd}
 + v(xdut.xor23)={x23*vdd} v(xdut.xor23_mid)={x23*vdd} v(xdut.xnor23)={(1-x23)*vdd} v(xdut.xnor23_mid)={(1-x23)*vdd}
 + v(xdut.xor30)={x30*vdd} v(xdut.xor30_mid)={x30*vdd} v(xdut.xnor30)={(1-x30)*vdd} v(xdut.xnor30_mid)={(1-x30)*vdd}
 + v(vinp)={duty0*vdd} v(vinn)={(1-duty0)*vdd}
 
-* load with the comparator's sampling capacitors
-xcp vinp vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xcn vinn vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+* load with the comparator's sampling capacitors and switches
+xcp vinp vss sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+xcn vinn vss sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+cswp vinp vss 20f
+cswn vinn vss 20f
 
 .control
 set num_threads=1
 
-* run 200 steps a cycle until the end of the second dwell
-tran 12.5p 3.2u 0 12.5p uic
+* run 200 steps a cycle to the end of the idle interval
+tran 12.5p 3.0u 0 12.5p uic
+echo "monitor: transient done"
 let half = v(vdd)[0] / 2
 let supply = v(vdd)[0]
 let period = 2.5e-9
-let tread = 2e-6
+let tread = 1.5e-6
 let dwell = 0.6e-6
+let swap = 0.6e-6
+let idle = 0.3e-6
 let wfrom = tread - 4 * period
 let early = tread - 200e-9 - 4 * period
 let eto = tread - 200e-9
 
-* average every filter output over the last four cycles before the first code change
+* average every filter output over the last four cycles before the pair change
 foreach node duty0 duty0b duty90 duty90b duty180 duty180b duty270 duty270b xor01 xnor01 xor12 xnor12 xor23 xnor23 xor30 xnor30
   meas tran m_$node avg v(xdut.$node) from=$&wfrom to=$&tread
-  meas tran e_$node avg v(xdut.$node) from=$&early to=$&eto
 end
 meas tran m_vinp avg v(vinp) from=$&wfrom to=$&tread
 meas tran m_vinn avg v(vinn) from=$&wfrom to=$&tread
+meas tran e_vinp avg v(vinp) from=$&early to=$&eto
+meas tran e_vinn avg v(vinn) from=$&early to=$&eto
 
 * time the clock edges at the tap inverters' inputs
-* A tap pair's differential average reads the instants where tap and complement
-* cross, which are the input edges plus the mean inverter delay, so the input
-* edges are the reference. The tap's own duty is printed to show the asymmetry
-* that the differential reading removes.
+* A tap pair's differential average reads the instants where tap and complement cross,
+* which are the input edges plus the mean inverter delay, so the input edges are the
+* reference. The tap's own duty shows the asymmetry that the differential reading removes.
 meas tran r0 when v(i0)=$&half fall=1 from=$&wfrom
 meas tran f0 when v(i0)=$&half rise=1 from=$&r0
 meas tran r90 when v(i90)=$&half fall=1 from=$&r0
@@ -140,7 +135,6 @@ let ref_spacing = r180 - r0
 let ref_rise270 = r270 - r180
 let ref_rise0 = r0next - r270
 let tap0_duty_pct = 100 * (tf0 - tr0) / period
-print tap0_duty_pct
 
 * readings from the differential averages
 let rd0 = 0.5 + (m_duty0 - m_duty0b) / (2 * supply)
@@ -159,56 +153,46 @@ let read_rise0 = (rx30 + rd270 - rd0) * period / 2
 * report duties in percent and edges in ps
 let duty0_ref_pct = 100 * ref_duty0
 let duty0_read_pct = 100 * rd0
-let duty180_ref_pct = 100 * ref_duty180
-let duty180_read_pct = 100 * rd180
 let duty0_err_pct = 100 * (rd0 - ref_duty0)
 let duty90_err_pct = 100 * (rd90 - ref_duty90)
 let duty180_err_pct = 100 * (rd180 - ref_duty180)
 let duty270_err_pct = 100 * (rd270 - ref_duty270)
-let rise90_ref_ps = 1e12 * ref_rise90
 let rise90_err_ps = 1e12 * (read_rise90 - ref_rise90)
-let spacing_ref_ps = 1e12 * ref_spacing
 let spacing_err_ps = 1e12 * (read_spacing - ref_spacing)
 let rise270_err_ps = 1e12 * (read_rise270 - ref_rise270)
 let rise0_err_ps = 1e12 * (read_rise0 - ref_rise0)
-print duty0_ref_pct duty0_read_pct duty180_ref_pct duty180_read_pct
+print tap0_duty_pct duty0_ref_pct duty0_read_pct
 print duty0_err_pct duty90_err_pct duty180_err_pct duty270_err_pct
-print rise90_ref_ps rise90_err_ps spacing_ref_ps spacing_err_ps rise270_err_ps rise0_err_ps
+print rise90_err_ps spacing_err_ps rise270_err_ps rise0_err_ps
 
-* check the selector path and the settling
+* check the path to the comparator and its settling
 let select_err_uv = 1e6 * ((m_vinp - m_vinn) - (m_duty0 - m_duty0b))
-let drift_duty0_uv = 1e6 * ((m_duty0 - m_duty0b) - (e_duty0 - e_duty0b))
-let drift_xor01_uv = 1e6 * ((m_xor01 - m_xnor01) - (e_xor01 - e_xnor01))
-let drift_xor30_uv = 1e6 * ((m_xor30 - m_xnor30) - (e_xor30 - e_xnor30))
-print select_err_uv drift_duty0_uv drift_xor01_uv drift_xor30_uv
+let drift_uv = 1e6 * ((m_vinp - m_vinn) - (e_vinp - e_vinn))
+print select_err_uv drift_uv
 
 * measure the ripple over the last cycle
 let pfrom = tread - period
 let dd = v(xdut.duty0) - v(xdut.duty0b)
-let dx = v(xdut.xor01) - v(xdut.xnor01)
 meas tran dd_max max dd from=$&pfrom to=$&tread
 meas tran dd_min min dd from=$&pfrom to=$&tread
-meas tran dx_max max dx from=$&pfrom to=$&tread
-meas tran dx_min min dx from=$&pfrom to=$&tread
 meas tran vp_max max v(vinp) from=$&pfrom to=$&tread
 meas tran vp_min min v(vinp) from=$&pfrom to=$&tread
 let ripple_duty_uv = 1e6 * (dd_max - dd_min)
-let ripple_xor_uv = 1e6 * (dx_max - dx_min)
 let ripple_vinp_uv = 1e6 * (vp_max - vp_min)
-print ripple_duty_uv ripple_xor_uv ripple_vinp_uv
+print ripple_duty_uv ripple_vinp_uv
 
-* read (8, 9) and the swapped (5, 4) at the end of each dwell
+* read (8, 9) at the end of the dwell and the swap (9, 8) at the end of its interval
 let t2 = tread + dwell
 let t2from = t2 - 4 * period
-let t3 = tread + 2 * dwell - 1e-9
+let t3 = t2 + swap
 let t3from = t3 - 4 * period
 meas tran m2_vinp avg v(vinp) from=$&t2from to=$&t2
 meas tran m2_vinn avg v(vinn) from=$&t2from to=$&t2
 meas tran m3_vinp avg v(vinp) from=$&t3from to=$&t3
 meas tran m3_vinn avg v(vinn) from=$&t3from to=$&t3
-let select_xor01_err_uv = 1e6 * ((m2_vinp - m2_vinn) - (m_xor01 - m_xnor01))
-let select_swap180_err_uv = 1e6 * ((m3_vinp - m3_vinn) - (m_duty180b - m_duty180))
-print select_xor01_err_uv select_swap180_err_uv
+let pair_change_err_uv = 1e6 * ((m2_vinp - m2_vinn) - (m_xor01 - m_xnor01))
+let swap_err_uv = 1e6 * ((m3_vinp - m3_vinn) + (m_xor01 - m_xnor01))
+print pair_change_err_uv swap_err_uv
 
 * take the power from the monitor's supply and from its tap pins
 meas tran i_mon avg i(vdd) from=$&wfrom to=$&tread
@@ -218,5 +202,19 @@ let pin = pin + v(tap180) * i(vm180) + v(tap180b) * i(vm180b) + v(tap270) * i(vm
 meas tran p_taps avg pin from=$&wfrom to=$&tread
 let tap_load_power_uw = 1e6 * p_taps
 print monitor_power_uw tap_load_power_uw
+
+* check that the XOR gates rest while mon_en is low
+let t4 = t3 + idle
+let t4from = t4 - period
+meas tran gate_max max v(xdut.xor01_gate) from=$&t4from to=$&t4
+meas tran gate_min min v(xdut.xor01_gate) from=$&t4from to=$&t4
+meas tran buffer_max max v(xdut.s0) from=$&t4from to=$&t4
+meas tran buffer_min min v(xdut.s0) from=$&t4from to=$&t4
+let idle_xor_swing_mv = 1e3 * (gate_max - gate_min)
+let idle_buffer_swing_mv = 1e3 * (buffer_max - buffer_min)
+print idle_xor_swing_mv idle_buffer_swing_mv
+
+* report the run time
+rusage all
 .endc
 .end
