@@ -5,7 +5,7 @@ Duty and phase monitor: readings against known taps
 .param period=2.5n edge=100p start=1n
 .param duty0=0.48 duty90=0.505 duty180=0.48 duty270=0.495
 .param delay90={period/4+7p} delay180={period/2+10p} delay270={3*period/4-6p}
-.param tsettle=1.5u dwell=0.6u swap=0.6u idle=0.3u
+.param tsettle=1.5u dwell=0.6u swap=0.6u rest=0
 vdd vdd 0 {vdd}
 vtap vtap 0 {vdd}
 vss vss 0 0
@@ -47,13 +47,13 @@ vm270 drive270 tap270 0
 vm270b drive270b tap270b 0
 
 * step the codes through kit buffers
-* (selp, seln) is (0, 1) until tsettle, (8, 9) for one dwell, then the swap (9, 8), and
-* mon_en falls for the last idle interval
-.param tpair={tsettle} tswap={tsettle+dwell} toff={tsettle+dwell+swap}
+* (selp, seln) is (0, 1) until tsettle, (8, 9) for one dwell, then the swap (9, 8). mon_en is
+* high unless rest is 1.
+.param tpair={tsettle} tswap={tsettle+dwell}
 vp0 q0 0 pwl(0 0 {tswap} 0 {tswap+edge} {vdd})
 vp3 q3 0 pwl(0 0 {tpair} 0 {tpair+edge} {vdd})
 vn0 r0 0 pwl(0 {vdd} {tswap} {vdd} {tswap+edge} 0)
-ven q4 0 pwl(0 {vdd} {toff} {vdd} {toff+edge} 0)
+ven q4 0 {(1-rest)*vdd}
 xbp0 q0 vss vss vdd vdd selp0 sky130_fd_sc_hd__buf_2
 xbp3 q3 vss vss vdd vdd selp3 sky130_fd_sc_hd__buf_2
 xbn0 r0 vss vss vdd vdd seln0 sky130_fd_sc_hd__buf_2
@@ -64,18 +64,19 @@ xtie vss vss vdd vdd tie_hi tie_lo sky130_fd_sc_hd__conb_1
 xdut tap0 tap0b tap90 tap90b tap180 tap180b tap270 tap270b selp0 tie_lo tie_lo selp3
 + seln0 tie_lo tie_lo seln3 mon_en vinp vinn vdd vss monitor
 
-* start every average at its ideal value so that the run settles only the edge effects
+* start every average at its ideal value so that the run settles only the edge effects, or at
+* vdd, where it rests while mon_en is low
 .param x01={2*delay90/period+duty90-duty0} x12={2*(delay180-delay90)/period+duty180-duty90}
 .param x23={2*(delay270-delay180)/period+duty270-duty180} x30={2*(period-delay270)/period+duty0-duty270}
-.ic v(xdut.duty0)={duty0*vdd} v(xdut.duty0_mid)={duty0*vdd} v(xdut.duty0b)={(1-duty0)*vdd} v(xdut.duty0b_mid)={(1-duty0)*vdd}
-+ v(xdut.duty90)={duty90*vdd} v(xdut.duty90_mid)={duty90*vdd} v(xdut.duty90b)={(1-duty90)*vdd} v(xdut.duty90b_mid)={(1-duty90)*vdd}
-+ v(xdut.duty180)={duty180*vdd} v(xdut.duty180_mid)={duty180*vdd} v(xdut.duty180b)={(1-duty180)*vdd} v(xdut.duty180b_mid)={(1-duty180)*vdd}
-+ v(xdut.duty270)={duty270*vdd} v(xdut.duty270_mid)={duty270*vdd} v(xdut.duty270b)={(1-duty270)*vdd} v(xdut.duty270b_mid)={(1-duty270)*vdd}
-+ v(xdut.xor01)={x01*vdd} v(xdut.xor01_mid)={x01*vdd} v(xdut.xnor01)={(1-x01)*vdd} v(xdut.xnor01_mid)={(1-x01)*vdd}
-+ v(xdut.xor12)={x12*vdd} v(xdut.xor12_mid)={x12*vdd} v(xdut.xnor12)={(1-x12)*vdd} v(xdut.xnor12_mid)={(1-x12)*vdd}
-+ v(xdut.xor23)={x23*vdd} v(xdut.xor23_mid)={x23*vdd} v(xdut.xnor23)={(1-x23)*vdd} v(xdut.xnor23_mid)={(1-x23)*vdd}
-+ v(xdut.xor30)={x30*vdd} v(xdut.xor30_mid)={x30*vdd} v(xdut.xnor30)={(1-x30)*vdd} v(xdut.xnor30_mid)={(1-x30)*vdd}
-+ v(vinp)={duty0*vdd} v(vinn)={(1-duty0)*vdd}
+.ic v(xdut.duty0)={rest*vdd+(1-rest)*duty0*vdd} v(xdut.duty0_mid)={rest*vdd+(1-rest)*duty0*vdd} v(xdut.duty0b)={rest*vdd+(1-rest)*(1-duty0)*vdd} v(xdut.duty0b_mid)={rest*vdd+(1-rest)*(1-duty0)*vdd}
++ v(xdut.duty90)={rest*vdd+(1-rest)*duty90*vdd} v(xdut.duty90_mid)={rest*vdd+(1-rest)*duty90*vdd} v(xdut.duty90b)={rest*vdd+(1-rest)*(1-duty90)*vdd} v(xdut.duty90b_mid)={rest*vdd+(1-rest)*(1-duty90)*vdd}
++ v(xdut.duty180)={rest*vdd+(1-rest)*duty180*vdd} v(xdut.duty180_mid)={rest*vdd+(1-rest)*duty180*vdd} v(xdut.duty180b)={rest*vdd+(1-rest)*(1-duty180)*vdd} v(xdut.duty180b_mid)={rest*vdd+(1-rest)*(1-duty180)*vdd}
++ v(xdut.duty270)={rest*vdd+(1-rest)*duty270*vdd} v(xdut.duty270_mid)={rest*vdd+(1-rest)*duty270*vdd} v(xdut.duty270b)={rest*vdd+(1-rest)*(1-duty270)*vdd} v(xdut.duty270b_mid)={rest*vdd+(1-rest)*(1-duty270)*vdd}
++ v(xdut.xor01)={rest*vdd+(1-rest)*x01*vdd} v(xdut.xor01_mid)={rest*vdd+(1-rest)*x01*vdd} v(xdut.xnor01)={rest*vdd+(1-rest)*(1-x01)*vdd} v(xdut.xnor01_mid)={rest*vdd+(1-rest)*(1-x01)*vdd}
++ v(xdut.xor12)={rest*vdd+(1-rest)*x12*vdd} v(xdut.xor12_mid)={rest*vdd+(1-rest)*x12*vdd} v(xdut.xnor12)={rest*vdd+(1-rest)*(1-x12)*vdd} v(xdut.xnor12_mid)={rest*vdd+(1-rest)*(1-x12)*vdd}
++ v(xdut.xor23)={rest*vdd+(1-rest)*x23*vdd} v(xdut.xor23_mid)={rest*vdd+(1-rest)*x23*vdd} v(xdut.xnor23)={rest*vdd+(1-rest)*(1-x23)*vdd} v(xdut.xnor23_mid)={rest*vdd+(1-rest)*(1-x23)*vdd}
++ v(xdut.xor30)={rest*vdd+(1-rest)*x30*vdd} v(xdut.xor30_mid)={rest*vdd+(1-rest)*x30*vdd} v(xdut.xnor30)={rest*vdd+(1-rest)*(1-x30)*vdd} v(xdut.xnor30_mid)={rest*vdd+(1-rest)*(1-x30)*vdd}
++ v(vinp)={rest*vdd+(1-rest)*duty0*vdd} v(vinn)={rest*vdd+(1-rest)*(1-duty0)*vdd}
 
 * load with the comparator's sampling capacitors and switches
 xcp vinp vss sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
@@ -86,8 +87,8 @@ cswn vinn vss 20f
 .control
 set num_threads=1
 
-* run 200 steps a cycle to the end of the idle interval
-tran 12.5p 3.0u 0 12.5p uic
+* run 200 steps a cycle to the end of the swapped read
+tran 12.5p 2.7u 0 12.5p uic
 echo "monitor: transient done"
 let half = v(vdd)[0] / 2
 let supply = v(vdd)[0]
@@ -95,7 +96,6 @@ let period = 2.5e-9
 let tread = 1.5e-6
 let dwell = 0.6e-6
 let swap = 0.6e-6
-let idle = 0.3e-6
 let wfrom = tread - 4 * period
 let early = tread - 200e-9 - 4 * period
 let eto = tread - 200e-9
@@ -203,16 +203,21 @@ meas tran p_taps avg pin from=$&wfrom to=$&tread
 let tap_load_power_uw = 1e6 * p_taps
 print monitor_power_uw tap_load_power_uw
 
-* check that the XOR gates rest while mon_en is low
-let t4 = t3 + idle
-let t4from = t4 - period
+* start again from rest with mon_en low and check that the buffers and XOR gates stay still
+alterparam rest = 1
+reset
+tran 12.5p 20n 0 12.5p
+let t4 = 20e-9
+let t4from = 15e-9
 meas tran gate_max max v(xdut.xor01_gate) from=$&t4from to=$&t4
 meas tran gate_min min v(xdut.xor01_gate) from=$&t4from to=$&t4
 meas tran buffer_max max v(xdut.s0) from=$&t4from to=$&t4
 meas tran buffer_min min v(xdut.s0) from=$&t4from to=$&t4
+meas tran i_idle avg i(vdd) from=$&t4from to=$&t4
 let idle_xor_swing_mv = 1e3 * (gate_max - gate_min)
 let idle_buffer_swing_mv = 1e3 * (buffer_max - buffer_min)
-print idle_xor_swing_mv idle_buffer_swing_mv
+let idle_power_uw = -1e6 * v(vdd)[0] * i_idle
+print idle_xor_swing_mv idle_buffer_swing_mv idle_power_uw
 
 * report the run time
 rusage all

@@ -8,6 +8,7 @@
 * are low, so the footer's drop is the same for every low level and cancels in each reading.
 * 16/0.15 keeps the footer near 30 ohm under the 80 uA of eight averager loads
 xfoot ground mon_en vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* a minimum PMOS holds the footer node at vdd only while mon_en is low
 xpark ground mon_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 0.2 pF holds the footer node through each edge
 xcfoot ground vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10

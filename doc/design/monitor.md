@@ -1,33 +1,45 @@
 # Duty and phase monitor, window ladder
 
-The monitor turns the eight quadrature-divider taps into sixteen DC averages and hands two of them at a time to the comparator. The ladder gives the comparator its differential reference. Both are hand-written SPICE (circuits/monitor.sp and circuits/ladder.sp), and every figure below is a schematic simulation with estimated wire loads. Nothing is extracted yet.
+The monitor turns the eight quadrature-divider taps into sixteen DC averages and hands a channel and its complement to the comparator. The ladder gives the comparator its differential reference. Both are hand-written SPICE (circuits/monitor.sp and circuits/ladder.sp). Every figure below is a schematic simulation with estimated wire loads, and nothing is extracted.
+
+Both blocks sit still while the loop locks, yet the loop deck pays for every device and node they hold. They were therefore rebuilt with as few transistors as their function allows. The monitor went from 140 to 92 transistors and the ladder from 138 transistors and 162 res_high_po units to 36 transistors and 40 resistors.
 
 ## Monitor
 
+### Ports
+
+| Port | Use |
+|---|---|
+| tap0, tap0b .. tap270, tap270b | divider taps, each into one inverter of about 5 fF |
+| selp3..selp0 | channel on vinp, by the code table below |
+| seln0 | member of the same pair on vinn |
+| seln3..seln1 | not used |
+| mon_en | high to run, low to stop the buffers, XOR gates and averagers |
+| vinp, vinn | held averages for the comparator |
+
+### Tap buffers and enable
+
+Each tap drives one inverter, so the divider sees about 5 fF of gate and the averagers draw their current from the monitor's own supply. The eight inverters share one footer transistor on mon_en. At any instant four of their outputs are low, so the footer carries a nearly constant current and its drop is the same for every low level, which cancels in a differential reading.
+
+While mon_en is low the footer is cut and a small PMOS pulls the footer node to vdd. Every buffer output then rests high, the XOR gates pass a constant high and the averagers charge to vdd, so nothing in the block switches and it draws 4 to 5 uW. The loop deck holds mon_en low. When you raise mon_en, the averagers start from vdd, and by the slow pole they need about 4 us before a reading that has to hold to 0.1 mV (not simulated).
+
+### XOR gates
+
+Each XOR gate is a transmission-gate mux. XOR(a, b) = b ? not a : a selects on b, and its complement XNOR(b, a) = a ? b : not b selects on a, so in the complement the two phases swap roles. A reading is the difference of the two averages, in which every edge of each phase passes once through a select path and once through a data path, so the difference between the two delays cancels. The earlier design reached the same cancellation with two mirrored gates in every average, which took twice the transistors. The pairs are 0-90, 90-180, 180-270 and 270-0.
+
 ### Averagers
 
-Each tap feeds a two-section RC filter of res_high_po and cap_mim_m3_1: R1 = 100 kohm, C1 = 1 pF, R2 = 50 kohm and C2 = 2 pF. You read a duty differentially, tap average against complement average, so the rise and fall asymmetry of the tap inverters and their droop into R1 cancel.
-
-The sizes come from three constraints.
+Every channel has a two-section RC filter of res_high_po and cap_mim_m3_1: R1 = 100 kohm, C1 = 1 pF, R2 = 50 kohm and C2 = 2 pF.
 
 | Constraint | Arithmetic | Result |
 |---|---|---|
-| Ripple | A tap's 400 MHz fundamental is 1.15 V. The attenuation is 1/(w^2 R1 C1 R2 C2) with R1 C1 R2 C2 = 1e-14 s^2. | 18 uV peak on each average, 800 MHz ripple of the XOR averages four times lower |
-| Settling | The poles sit at the roots of 1 + s (R1 C1 + R2 C2 + R1 C2) + s^2 R1 C1 R2 C2. | 0.37 us and 27 ns, so a 2.2 mV trim step settles to 0.05 mV in 1.4 us |
-| Tap drive | R1 is about 50 times the on-resistance of a small tap inverter, and R1 for the XOR averages is two 200 kohm resistors in parallel. | about 28 uW drawn through each tap pin, see the results |
+| Ripple | A 1.15 V fundamental at 400 MHz is attenuated by 1/(w^2 R1 C1 R2 C2) with R1 C1 R2 C2 = 1e-14 s^2. | 18 uV peak on each average |
+| Settling | The poles are the roots of 1 + s (R1 C1 + R2 C2 + R1 C2) + s^2 R1 C1 R2 C2. | 0.37 us and 27 ns |
+| Hold | A sampling capacitor Cs moves C2 by Cs/(Cs + C2) of its difference from the average. | 3% for the comparator's 60 fF |
 
-C2 is the hold capacitor for the comparator's sampling capacitor, since no passive filter can settle that charge within one 10 ns phase. A sampling capacitor Cs that connects at a voltage V_old moves the average by Cs/(Cs + C2) of (V_old - V), which is 9% for 0.2 pF and 3% for the comparator's actual 60 fF. About a third of that recovers with R2 against C1 in 33 ns, and the rest with the slow pole. Two cases follow from this.
+### Selectors and code table
 
-- At a fixed selector code and ladder code, the kick on each side is proportional to that side's residual, so the differential kick is proportional to the difference that the comparator decides and never flips its sign.
-- After a selector change the sampling capacitor carries the old average, and the kick is a fraction of the difference between the two averages. At tt the reading is still 3.5 mV off 0.6 us after a change from (duty0, duty0b) to (xor01, xnor01), so you must allow about 2 us after every selector change, including a swap of selp and seln, before a decision that has to hold to 0.1 mV.
-
-### XOR averages
-
-Each XOR gate is a transmission-gate mux (four minimum devices) that passes a tap or its complement, so it draws no supply current and swings rail to rail. XOR(a, b) = b ? not a : a selects on b, and its mirror XOR(b, a) = a ? not b : b selects on a. Both gates drive the same first section through equal 200 kohm resistors, so every edge of the average is half a select edge and half a data edge, and the difference between the two delays cancels to first order. The complement averages come from XNOR gates built the same way, XNOR(a, b) = b ? a : not a and XNOR(b, a) = a ? b : not b. The pairs are 0-90, 90-180, 180-270 and 270-0.
-
-### Selectors
-
-Two 16:1 trees of 1/0.5 native NMOS (nfet_03v3_nvt) pass the averages to vinp and vinn. Every average lies near mid supply, where a transmission gate of 1.8 V devices nearly turns off at ss and -40 C, and where only the native device conducts well from a 1.71 V gate. Four switches in series add about 10 kohm at tt. Eight inverters make the complements of the select lines. The table gives the code on selp3..0 or seln3..0 and the average that it selects. A complement always differs from its average in bit 0, so you read channel c with selp = c and seln = c xor 1, and the swapped read with the two exchanged.
+selp3..selp1 choose a pair, a channel and its complement, which differ only in bit 0. One tree of native switches carries the even member of the chosen pair and a second tree the odd member. A crossbar on selp0 and seln0 then hands the two held averages to vinp and vinn. Both trees share their select lines, so vinn can only take a member of the pair that selp3..selp1 chose. The reads that the converter makes, (c, c xor 1) and the swapped (c xor 1, c), are unchanged, and seln3..seln1 should simply be driven equal to selp3..selp1.
 
 | Code | Average | Code | Average |
 |---|---|---|---|
@@ -40,100 +52,134 @@ Two 16:1 trees of 1/0.5 native NMOS (nfet_03v3_nvt) pass the averages to vinp an
 | 6 | duty of tap270 | 14 | XOR of 270 and 0 |
 | 7 | duty of tap270b | 15 | XNOR of 270 and 0 |
 
-A reading converts as D = 0.5 + (vinp - vinn)/(2 vdd) for a duty and X = 0.5 + (vinp - vinn)/(2 vdd) for an XOR average, and the edge spacings follow from the measurement equations of the architecture description.
+A reading converts as D = 0.5 + (vinp - vinn)/(2 vdd) for a duty and X = 0.5 + (vinp - vinn)/(2 vdd) for an XOR average, and the edge spacings follow from the measurement equations of the architecture description. Each path passes four 1/0.5 native switches, 10.3 kohm at tt, 16.8 kohm at ss and 6.3 kohm at ff (an operating point of four switches at vdd/2, outside the bench). The comparator therefore sees C2 (2 pF) behind about 10 kohm, with R2 and R1 (150 kohm) behind that.
 
-The monitor holds 140 transistors: 64 in the XOR gates, 60 in the selectors and 16 in the select-line inverters. It draws almost nothing from vdd. Its power comes through the tap pins (averager resistors and input capacitance), 222 uW at tt, which the tap drivers supply.
+### Reading sequence
+
+After a change of selp3..selp1, the comparator's capacitors carry the old pair's levels and move the new averages by a few percent of the difference, which recovers with the 0.37 us pole. You must allow 2 us after every selector change, including a swap of selp0 and seln0, before a decision that has to hold to 0.1 mV. This is the same rule as before.
+
+### Sizes
+
+| Device | Size | Reason |
+|---|---|---|
+| tap buffer | 0.84/0.15 NMOS, 1.68/0.15 PMOS | about 10 mV lost under an averager's 9 uA, 5 fF on the tap |
+| footer | 16/0.15 NMOS | about 30 ohm under the 80 uA of eight averager loads |
+| footer park | 0.42/0.15 PMOS | holds the footer node at vdd only while mon_en is low |
+| footer capacitor | 0.2 pF MIM | holds the footer node through each edge |
+| XOR gates | 0.84/0.15 NMOS, 1.26/0.15 PMOS | pass 9 uA with about 10 mV lost at either rail |
+| averager | 100 kohm, 1 pF, 50 kohm, 2 pF | ripple, settling and hold as above |
+| selector switches | 1/0.5 native NMOS | the only device that conducts at mid supply from a 1.71 V gate at every corner |
+| select inverters | 0.42/0.15, 0.84/0.15 | drive native gates only |
 
 ### Monitor results
 
-Bench benches/monitor.sp, schematic. Each tap is a kit inv_2 fed through 50 ohm by a pulse with 100 ps edges. The clocks have duties of 48.0, 50.5, 48.0 and 49.5% and rise at 0, T/4 + 7 ps, T/2 + 10 ps and 3T/4 - 6 ps (T = 2.5 ns). vinp and vinn carry 0.2 pF each. The averages start at their ideal values, and the run lasts 2 us (800 cycles, 5.4 slow time constants) at 200 steps a cycle before the readings, then 0.6 us at each of two further selector codes. The reference edges are the inverter inputs, because the differential average reads the instant where a tap and its complement cross. The taps themselves come out at 46.0% duty at tt, which shows the asymmetry that the differential reading removes.
+Bench benches/monitor.sp, schematic. Each tap is a kit inv_2 fed through 50 ohm by a pulse with 100 ps edges. The clocks have duties of 48.0, 50.5, 48.0 and 49.5% and rise at 0, T/4 + 7 ps, T/2 + 10 ps and 3T/4 - 6 ps (T = 2.5 ns). vinp and vinn each carry 60 fF of MIM and 20 fF for the comparator's switch. The averages start at their ideal values and the run lasts 1.5 us at 200 steps a cycle before the readings, then 0.6 us on pair (8, 9) and 0.6 us on the swapped (9, 8). A second run of 20 ns starts from rest with mon_en low. The reference edges are the inverter inputs, because the differential average reads the instant where a tap and its complement cross.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Duty of clock 0, reference (%) | 48.00 | 48.00 | 48.00 |
-| Duty of clock 0, read (%) | 48.035 | 48.034 | 48.034 |
-| Duty of tap0 at its own crossing (%) | 45.96 | 45.88 | 45.96 |
-| Duty error, 0 (%) | +0.035 | +0.034 | +0.034 |
-| Duty error, 90 (%) | -0.020 | -0.022 | -0.021 |
-| Duty error, 180 (%) | +0.032 | +0.026 | +0.030 |
-| Duty error, 270 (%) | -0.022 | -0.025 | -0.020 |
-| Rise of 90 after 0, reference (ps) | 632.0 | 632.0 | 632.0 |
-| Rise of 90 after 0, error (ps) | +1.76 | +2.44 | +1.20 |
-| 0/180 spacing, reference (ps) | 1260.0 | 1260.0 | 1260.0 |
-| 0/180 spacing, error (ps) | -0.14 | +0.21 | -0.39 |
-| Rise of 270 after 180, error (ps) | +0.92 | +0.67 | +1.34 |
-| Rise of 0 after 270, error (ps) | -0.83 | -1.00 | -0.95 |
-| Selector path, code (0, 1), error (uV) | -0.3 | -1.0 | -0.1 |
-| Drift of duty0 reading over the last 200 ns (uV) | +15.7 | +29.0 | +5.9 |
-| Drift of XOR 0-90 reading over the last 200 ns (uV) | +29.4 | +85.0 | +7.2 |
-| Drift of XOR 270-0 reading over the last 200 ns (uV) | -2.5 | -11.5 | -1.1 |
-| Ripple, duty0 - duty0b, peak to peak (uV) | 65 | 35 | 119 |
-| Ripple, XOR 0-90 - XNOR 0-90, peak to peak (uV) | 18 | 9 | 34 |
-| Ripple on vinp, peak to peak (uV) | 8 | 8 | 21 |
-| Code (8, 9) 0.6 us after the change, error (mV) | -3.47 | -4.68 | -2.28 |
-| Code (5, 4) 0.6 us after the swap, error (mV) | +0.21 | +0.33 | +0.08 |
-| Power from vdd (uW) | 0.010 | 0.019 | 0.019 |
-| Power drawn through the tap pins (uW) | 222 | 201 | 243 |
+| Duty of clock 0, read (%) | 48.016 | 48.018 | 48.008 |
+| Duty of tap0 at its own crossing (%) | 46.88 | 47.00 | 46.68 |
+| Duty error, 0 (%) | +0.016 | +0.018 | +0.008 |
+| Duty error, 90 (%) | -0.024 | -0.026 | -0.025 |
+| Duty error, 180 (%) | +0.009 | +0.007 | +0.009 |
+| Duty error, 270 (%) | -0.025 | -0.033 | -0.018 |
+| Rise of 90 after 0, error (ps) | +2.40 | +2.83 | +2.04 |
+| 0/180 spacing, error (ps) | -0.63 | -0.21 | -0.17 |
+| Rise of 270 after 180, error (ps) | +1.05 | +1.00 | +0.58 |
+| Rise of 0 after 270, error (ps) | -0.58 | -1.09 | -0.46 |
+| vinp - vinn against the C2 difference (uV) | -0.2 | -0.1 | +0.1 |
+| Drift of vinp - vinn over the last 200 ns (uV) | 30.8 | 43.1 | 15.3 |
+| Ripple, duty0 - duty0b, peak to peak (uV) | 66 | 36 | 121 |
+| Ripple on vinp, peak to peak (uV) | 13 | 6 | 38 |
+| Pair (8, 9) 0.6 us after the change, error (mV) | -1.39 | -1.68 | -0.99 |
+| Swap (9, 8) 0.6 us later, error (mV) | +1.82 | +2.45 | +1.17 |
+| Power from vdd, mon_en high (uW) | 306 | 276 | 340 |
+| Power drawn through the tap pins (uW) | 3.9 | 3.2 | 3.4 |
+| XOR gate output swing, mon_en low (mV) | 10.1 | 7.3 | 14.3 |
+| Buffer output swing, mon_en low (mV) | 205 | 181 | 223 |
+| Power from vdd, mon_en low (uW) | 4.7 | 4.0 | 5.3 |
+| Run time, one thread (s) | 328 | 327 | 321 |
 
-Every duty reads within 0.035% and every edge spacing within 2.5 ps, against the specification's 0.3% and 1 degree (6.9 ps). The spacing errors of 1 to 2.5 ps are systematic residues of the XOR gates, since the readings had settled to within about 0.1 ps (the largest drift is at ss, 85 uV in 200 ns, which leaves about 0.2 mV or 0.07 ps). The ripple is largest at ff, where R and C are low, at 119 uV peak to peak on the differential duty average. A comparator that samples at a fixed phase of the 400 MHz clock turns half of that into a constant error of at most 60 uV. The two dwell figures are the selector-change recovery described above, not static errors.
+Every duty reads within 0.033% and every edge spacing within 2.9 ps, against the specification's 0.3% and 1 degree (6.9 ps), and the 0/180 spacing within 0.7 ps against 3 ps. The edge errors have the same signs and sizes as those of the earlier mirrored design (+1.76, -0.14, +0.92 and -0.83 ps at tt), so most of them come from the test's inverters and edges, not from the gates. The monitor's power moved from the tap pins (222 uW before) to its own supply. While mon_en is low, the buffer outputs that rest high float for half of each cycle and the taps couple up to 0.2 V peak to peak onto them through the gate-drain capacitance, but no gate changes state and the XOR outputs stay within 15 mV.
 
 ## Ladder
 
 ### Structure
 
-The ladder has two identical strings, one for vrefp at tap k and one for vrefn driven with the inverted code, which is tap 511 - k. Each string runs from vss through an end resistor, a lower arm, a fine segment, an upper arm and a second end resistor to vdd.
+The ladder has two R-2R strings of res_high_po, one for vrefp at code k and one for vrefn driven with the inverted code, which is tap 511 - k. In each string, code bit i drives a 2R leg into node i, R joins adjacent nodes, 2R terminates node 0 to vss, and node 8 is the output. The string alone gives k/512 of vdd behind R. Two resistors of 2R/3 from the output to vdd and to vss scale that by 1/4 about vdd/2, so the tap spans 0.375 to 0.625 vdd and vrefp - vrefn runs from -0.25 vdd to +0.25 vdd in 512 steps. One step is 1.76 mV differential at 1.8 V (0.88 mV on each output), which is 0.049% of a duty or 0.61 ps in the T/2 equations.
 
-- The lower arm holds five cells for bits 8 down to 4, with weights of 16, 8, 4, 2 and 1 units. A cell adds its weight while its bit is 1. The upper arm holds the same cells and adds a weight while its bit is 0, so the string current does not depend on the code.
-- A cell is its weight in series with one native switch, bypassed by a second native switch. One switch of every cell is always in the path, so the switch resistance adds a constant offset instead of a code-dependent error.
-- The fine segment is sixteen tapped units in parallel with 16/15 of a unit, which is exactly one unit, and a 16:1 native tree takes tap code3..0 to the output.
-- Every weight is a chain of identical 2 kohm units (res_high_po, 1.41 x 7.47 um), because the poly heads have no temperature coefficient and a single long resistor would drift against a chain.
+Each bit has two inverters, the first for the vrefn leg and the second for the vrefp leg, so both legs take their levels from the ladder's own supply. The strings carry no switch in series, so a code change never opens them and the settling is set by the poly's own capacitance.
 
-The tap voltage is the end resistor plus 16 c + f units below the tap, where c is code8..4 and f is code3..0. One unit is 16 LSB, so an LSB is 125 ohm, and the end resistors (94.25 kohm each, 0.35 um poly) put the window at 0.375 to 0.625 vdd. vrefp - vrefn then runs from -0.25 vdd to +0.25 vdd, and one code step is 1.76 mV differential at 1.8 V (0.88 mV on each output), which is 0.049% of a duty or 0.61 ps in the T/2 equations.
+| Device | Size | Reason |
+|---|---|---|
+| R | 150 kohm, 0.69 x 316.41 um | 37 kohm at the tap for about 50 uW |
+| 2R termination | 300 kohm, 0.69 x 633.94 um | twice R |
+| 2R leg | 0.69 x 633.09 um | twice R less the driver's 400 ohm |
+| window resistors | 100 kohm, 0.69 x 210.57 um | 2R/3 to each rail |
+| leg drivers | 2/0.15 NMOS, 8/0.15 PMOS | 390 and 405 ohm at tt, so the rest that moves with the corner shifts the mid-scale step by a few hundredths of a step |
 
-No tap path passes more than 14 switches (ten arm switches in its string and four in its tree). The ladder holds 138 transistors: 100 switches, eight for the fine-code inverters and 30 for the coarse-line drivers. The two strings of about 254 kohm draw 25 uW at tt.
+Every resistor is a single res_high_po instance. Its head has no temperature coefficient, and the head is 409 ohm of each instance, so a 2R leg drifts against two R by about 0.01% at 125 C, which is negligible. With the kit's mismatch coefficient a 2R leg varies by about 0.1%, which gives an estimated sigma near 0.5 step for the mid-scale step of the two strings together, so a non-monotonic mid-scale step remains possible on a real die, as before.
 
-### Switches and drivers
+### Source impedance
 
-The window spans 0.64 to 1.18 V over the supply range. A transmission gate of 1.8 V devices rises to 142 kohm at 0.9 V at ss and -40 C, the low-threshold NMOS passes 100 kohm above 1.1 V at ss, and only the native NMOS passes the whole window from a 1.71 V gate, at 0.65 to 2.7 kohm for 2/0.5 over the corners and crossings. The arm switches are 8/0.5. Wider switches reduce the DNL at the major transitions, where the arm nodes move by up to 0.22 V and the switch resistance moves with them, but their capacitance slows the string (20/0.5 switches and 4 kohm units took 480 ns to settle).
-
-The coarse lines are driven make before break. Each line has a 2 um pull-up and a 0.42 um pull-down, so it rises in about 0.2 ns and falls in about 1 ns, and a cell's closing switch is on before its opening switch lets go.
-
-### Output impedance
-
-A tap's output impedance is the string on either side in parallel, about 64 kohm at mid scale, plus up to 10 kohm of tree. Into a 0.2 pF sampling capacitor this is a time constant near 15 ns, but a coarse code change also moves every node of the string, which settles more slowly, as the results show. The comparator samples the ladder while clk is high, so you must change the code at the falling clk edge and allow the settling times below before the decision that has to hold.
+A tap's source impedance is R/4, the string's R in parallel with the two window resistors, which is 37.4 kohm at tt, 44.5 kohm at ss and 31.5 kohm at ff, measured with a 1 uA probe at mid code. Into the comparator's 60 fF and 20 fF of switch this is a time constant near 3 ns at tt. A code change moves every node of the string, which settles more slowly, as the results show. Change the code at the falling clk edge and allow the settling times below before a decision that has to hold.
 
 ### Ladder results
 
-Bench benches/ladder.sp, schematic. The code comes from kit buf_2 cells fed with 100 ps edges, each output carries 0.2 pF, static codes are operating points and the steps are 600 ns transients at 20 ps steps. A step is in units of the average LSB from code 0 to 511, and a settling time is the last instant at which vrefp - vrefn is more than 0.1 LSB from its final value, counted from the code change.
+Bench benches/ladder.sp, schematic. The code comes from kit buf_2 cells fed with 100 ps edges, and each output carries 60 fF of MIM and 20 fF for the comparator's switch. Every one of the 512 codes is an operating point, the source impedance comes from a 1 uA probe at code 256, and the steps are 220 ns transients at 20 ps steps. A step is in units of the mean step from code 0 to 511, and a settling time is the last instant at which vrefp - vrefn is more than 0.1 step from its final value, counted from the code change.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| LSB, differential (mV) | 1.760 | 1.689 | 1.825 |
-| Span vrefp - vrefn at code 511 (% of vdd) | 24.99 | 25.23 | 24.68 |
-| Step 0 to 1 (LSB) | 1.001 | 1.002 | 1.001 |
-| Step 15 to 16 (LSB) | 0.988 | 0.978 | 0.996 |
-| Step 31 to 32 (LSB) | 0.981 | 0.972 | 0.991 |
-| Step 255 to 256 (LSB) | 0.868 | 0.835 | 0.900 |
-| Step 510 to 511 (LSB) | 1.001 | 1.002 | 1.001 |
-| Common mode at code 256, from vdd/2 (mV) | -0.91 | -1.02 | -0.82 |
-| Power (uW) | 25.4 | 19.5 | 32.9 |
-| Settling 255 to 256 (ns) | 255 | 333 | 195 |
-| Settling 0 to 511 (ns) | 320 | 418 | 244 |
-| Settling 271 to 272 (ns) | 137 | 180 | 104 |
-| Settling 264 to 265, fine only (ns) | 62 | 83 | 46 |
+| Step, differential (mV) | 1.758 | 1.670 | 1.846 |
+| Span vrefp - vrefn at code 511 (% of vdd) | 24.95 | 24.95 | 24.96 |
+| Smallest step over all codes (steps) | 1.000 | 0.953 | 0.999 |
+| Largest step over all codes (steps) | 1.001 | 1.001 | 1.033 |
+| Step 255 to 256 (steps) | 1.000 | 0.953 | 1.033 |
+| Largest deviation from the straight line (steps) | 0.0003 | 0.023 | 0.016 |
+| Common mode at code 256, from vdd/2 (mV) | -0.44 | -0.39 | -0.48 |
+| Source impedance at code 256 (kohm) | 37.4 | 44.5 | 31.5 |
+| Power at code 256 (uW) | 50.5 | 38.5 | 66.2 |
+| Largest power over all codes (uW) | 79.2 | 60.3 | 103.7 |
+| Settling 255 to 256 (ns) | 96 | 137 | 65 |
+| Settling 0 to 511 (ns) | 97 | 138 | 66 |
+| Settling 271 to 272 (ns) | 84 | 120 | 57 |
+| Settling 264 to 265 (ns) | 66 | 94 | 45 |
+| Run time, one thread (s) | 19 | 19 | 35 |
 
-The ss corner is 1.71 V, 125 C, res and cap high, and ff is 1.89 V, -40 C, res and cap low. Every listed step is positive, and the worst is the mid-scale step at ss (DNL of -0.16 LSB). Only the listed codes were solved, so monotonicity over all 512 codes is not shown by simulation. With the kit's mismatch coefficients a unit varies by about 16 ohm, which gives an estimated sigma of 0.5 LSB (differential) for the mid-scale step, so a non-monotonic step at that transition is possible on a real die.
+The ladder is monotonic over all 512 codes at every corner, and its worst step is the mid-scale step at ss (0.953). Settling is more than 2.5 times faster than in the earlier segmented ladder, whose mid-scale step took 255 ns at tt. The power is above the 0.05 mW of the plan's table, because the lower tap impedance needs a lower R.
+
+## Run time in the loop deck
+
+The loop deck's run time follows the number of its devices and equations, not their activity. A 100 ns run with the monitor's buffer inputs tied to vss took 75.8 s against 74.6 s with live taps, both with the rest of the deck unchanged (a side-by-side pair outside the benches, not kept). Each sky130 transistor brings about five inner nodes, so the transistor count sets both the device load and the matrix.
+
+Bench benches/profile.py (`make profile`) takes the preset level, band and reference timing as the loop bench does and then runs 200 ns of two decks side by side, one thread each, at tt. The whole deck is the loop bench's deck with every block, and the core is the deck of benches/swap_oscillator.py without the monitor, ladder and comparator.
+
+| Run | Deck | Transistors | Equations | Time points | Iterations | CPU time (s) | Added to the core |
+|---|---|---|---|---|---|---|---|
+| earlier monitor and ladder | whole | 732 | 4,574 | 16,139 | 61,950 | 201.9 | 164% |
+| earlier monitor and ladder | core | 404 | 2,432 | 16,139 | 61,946 | 76.5 | |
+| this design, first run | whole | 582 | 3,487 | 16,139 | 62,317 | 147.3 | 90% |
+| this design, first run | core | 404 | 2,432 | 16,139 | 61,949 | 77.6 | |
+| this design, second run | whole | 582 | 3,487 | 16,139 | 62,317 | 202.7 | 82% |
+| this design, second run | core | 404 | 2,432 | 16,139 | 61,949 | 111.3 | |
+
+Measured against the core of the same run, the whole deck fell from 2.64 times the core's time to 1.82 to 1.90 times. Scaled by that ratio, the 2,939 s that 3 us of the loop took at tt would become about 2,100 s against the 1,500 s of the row loop_runtime, so the row stays missed (an estimate from the 200 ns runs, not a run of 3 us). The target of at most 25% over the core is out of reach with these blocks' function. The comparator's 50 transistors alone added 9% in a side-by-side run in which resistor dividers stood in for the monitor and ladder (not kept), and the monitor and ladder still hold 128 transistors and about 800 of the deck's equations. The absolute times vary by up to 40% from one pair to the next with the machine's load (77.6 s and 111.3 s for the same core), which is why both decks always run side by side and only their ratio is compared.
 
 ## Design failures
 
 | Failure | Cause | Fix |
 |---|---|---|
 | Transmission-gate selectors and ladder switches nearly open at mid supply (142 kohm for 2 um devices at 0.9 V, ss and -40 C) | Vtn + Vtp with body effect exceeds 1.71 V at the cold slow corner | Native 03v3 NMOS at L = 0.5 um, which conducts across the window at every corner |
-| A native switch at L = 0.5 um leaks 0.6 nA per 10 um at 125 C (7.5 nA at ff and 125 C) | The shortest length bin has strong drain-induced barrier lowering | Kept short for low and flat on-resistance. Only a bypass switch across a large weight sees a large drain voltage, and for the 8 um arm switches the error is estimated at 0.02 LSB at ss. The ff and 125 C crossing was not run. |
-| A mid-scale code change dragged the fine segment from 0.89 V to 0.53 V for 0.3 ns and the output took 500 ns to recover | Every code line switched its cell's closing switch after the opening one, so the string opened | Make-before-break line drivers with fast pull-ups and slow pull-downs |
-| The ladder took 480 ns to settle a mid-scale step | Wide arm switches (20 um) and a 511 kohm string gave a slow string mode near 65 ns | 8 um switches and a 254 kohm string, which halves the settling and keeps the DNL near -0.15 LSB |
+| A native switch at L = 0.5 um leaks 0.6 nA per 10 um at 125 C (7.5 nA at ff and 125 C) | The shortest length bin has strong drain-induced barrier lowering | The selectors carry no DC current, so the leak moves an average by well under 1 uV. The R-2R ladder has no switch in its strings. |
+| A mid-scale code change of the segmented ladder dragged the fine segment from 0.89 V to 0.53 V for 0.3 ns and the output took 500 ns to recover | Every code line switched its cell's closing switch after the opening one, so the string opened | Make-before-break line drivers, then the R-2R ladder, whose strings hold no switch |
+| The segmented ladder took 480 ns to settle a mid-scale step | Wide arm switches (20 um) and a 511 kohm string gave a slow string mode near 65 ns | 8 um switches and a 254 kohm string, then the R-2R ladder at 96 ns |
 | The first monitor bench read every duty 2% away from its reference | The reference was the tap's own crossing, which the inv_2 rise and fall delays move by 50 ps | The reference is the inverter input, which is what the differential reading measures |
+| The loop deck took 2.6 times the core's time (201.9 s against 76.5 s for 200 ns) | 278 transistors and 202 resistors in two blocks that sit still during lock, and about 2,100 equations | R-2R ladder with two inverters a bit, single XOR and XNOR gates, trees that share their select lines, 128 transistors in all |
+| The R-2R mid-scale step was 0.887 at ss and 1.039 at ff | 1/0.15 and 4/0.15 leg drivers (820 ohm) moved by about 30% with the corner, which changes each leg against 2R | 2/0.15 and 8/0.15 drivers (400 ohm) and legs shortened by 400 ohm |
+| XOR and XNOR averages added to 87 mV less than vdd, and the rise of 90 after 0 read 3.7 ps late | Minimum transmission gates lost about 45 mV under the averager current | 0.84 um NMOS and 1.26 um PMOS in the gates and 0.84/1.68 buffers |
+| With one second section behind each tree, a pair change was still 0.47 mV off after 2 us | The shared R2 and C2 had to charge from the old pair's average to the new one | A second section on every channel again, with the trees behind C2 |
+| With mon_en low an XOR output still moved by 77 mV in the 50 ns after 0.1 us of rest | The footer node floated, so each buffer's NMOS shared charge with it as its input rose | A PMOS parks the footer node at vdd while mon_en is low, and the bench checks the rest state from an operating point with mon_en low |
 
 ## Not run
 
-The monitor and ladder have not been run with mismatch, at the specification's crossings (ss at -40 C, ff at 125 C and 1.71 V), with the comparator's switched sampling capacitors, or with the quadrature divider's own taps. The tap load was estimated (about 20 fF of gates and junctions, 5 fF of wire and the resistive load of R1) and was not extracted.
+The monitor and ladder have not been run with mismatch, at the specification's crossings (ss at -40 C, ff at 125 C and 1.71 V), with the comparator's switched sampling capacitors, or with the quadrature divider's own taps. The tap load and wire loads are estimates and were not extracted. The loop bench itself (3 us at each corner) was not run with these blocks, so its lock figures and run time are not measured here.
