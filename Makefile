@@ -7,7 +7,7 @@ CONFIG := signoff/pll.toml
 CONFIGS := signoff/pll.toml signoff/qdiv.toml
 CORNER ?= tt
 
-.PHONY: all venv lock vco behavioural swaps logic test pytest signoff clean
+.PHONY: all venv lock vco noise behavioural swaps logic profile test pytest signoff clean
 
 all: lock
 
@@ -53,6 +53,10 @@ swaps: venv
 # Logic: reset test in Icarus and the cocotb bench around the loop model
 logic: venv
 	signoff sim $(CONFIG) logic --corner tt
+
+# 200 ns of the loop deck with every block and without the monitor, ladder and comp, side by side
+profile: venv
+	signoff sim $(CONFIG) profile --corner $(CORNER)
 
 # Unit tests, then the whole sign-off
 test: pytest signoff
