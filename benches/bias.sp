@@ -1,6 +1,7 @@
-Bias block currents, supply tracking, vpreset and shutdown
+Bias block currents, supply tracking, preset taps and shutdown
 * Each output feeds a diode-connected NMOS like the pump's input device (w = 10, l = 1),
-* in place of its block. en comes through a kit inverter from a 50 ohm source.
+* in place of its block. en comes through a kit inverter from a 50 ohm source, and the
+* start code through kit buffers.
 * rtrack is a res_high_po of the loop filter's R2 (w = 1.41, about 16 kohm), so
 * track_ratio = ib_cp R2 / vdd stays put when only the supply, the resistor corner or
 * the temperature moves.
@@ -15,7 +16,15 @@ vena ena 0 dc 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)
 rena ena enai 50
 xien enai vss vss vddl vddl en sky130_fd_sc_hd__inv_2
 
-xbias en ibcp ibvco ibdiv ibqdv ibcmp vpreset vddb vss bias
+* start code, 4 (the band search level) until the tap sweep
+vst0 st0 0 dc 0
+vst1 st1 0 dc 0
+vst2 st2 0 dc {vdd}
+xbst0 st0 vss vss vddl vddl start0 sky130_fd_sc_hd__buf_2
+xbst1 st1 vss vss vddl vddl start1 sky130_fd_sc_hd__buf_2
+xbst2 st2 vss vss vddl vddl start2 sky130_fd_sc_hd__buf_2
+
+xbias en start0 start1 start2 ibcp ibvco ibdiv ibqdv ibcmp vpreset vddb vss bias
 
 * receiving diodes, current probes in series
 vmcp ibcp dcp 0
@@ -82,9 +91,37 @@ let track_ratio_189 = 1e-6*i_cp_ua_189*rtrack/1.89
 let vpreset_v_189 = v(vpreset)
 print i_cp_ua_189 track_ratio_189 vpreset_v_189
 
-* disabled
+* preset taps through the selector, each code in turn, at the corner's supply
+* The taps are kept in the constants plot, which every op run can reach.
 alter vddb dc = $supply
 alter vddl dc = $supply
+setplot const
+let taps = vector(8)
+foreach code 0 1 2 3 4 5 6 7
+  let level0 = $supply*($code % 2)
+  let level1 = $supply*(floor($code/2) % 2)
+  let level2 = $supply*floor($code/4)
+  alter vst0 dc = $&level0
+  alter vst1 dc = $&level1
+  alter vst2 dc = $&level2
+  op
+  let const.taps[$code] = v(vpreset)
+end
+let taps = const.taps
+let tap0_v = taps[0]
+let tap4_v = taps[4]
+let tap7_v = taps[7]
+let tap4_ratio = tap4_v/$supply
+let steps = taps[1,7] - taps[0,6]
+let tap_step_min_pct = 100*vecmin(steps)/$supply
+let tap_step_max_pct = 100*vecmax(steps)/$supply
+print taps
+print tap0_v tap4_v tap7_v tap4_ratio tap_step_min_pct tap_step_max_pct
+alter vst0 dc = 0
+alter vst1 dc = 0
+alter vst2 dc = $supply
+
+* disabled
 alter @vena[dc] = $supply
 op
 let i_off_na = -1e9*i(vddb)

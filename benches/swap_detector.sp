@@ -21,7 +21,7 @@ xref ref_in clk_ref vdd 0 ref_buf
 
 * bias
 * The four diodes stand for the inputs of the oscillator, the dividers and the comparator.
-xbias tie_hi ib_cp ib_vco ib_div2 ib_qdiv ib_comp vpreset vdd 0 bias
+xbias tie_hi tie_lo tie_lo tie_hi ib_cp ib_vco ib_div2 ib_qdiv ib_comp vpreset vdd 0 bias
 xlvco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xldiv ib_div2 ib_div2 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xlqdv ib_qdiv ib_qdiv 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

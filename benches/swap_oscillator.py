@@ -45,7 +45,7 @@ def core(band):
     return [
         f".subckt {CORE} ref_in preset code_hi code_lo {' '.join(clocks)} {' '.join(taps)}",
         "+ ib_comp clk_ref fb lock_err vdd vss",
-        "xbias code_hi ib_cp ib_vco ib_div2 ib_qdiv ib_comp vpreset vdd vss bias",
+        "xbias code_hi code_lo code_lo code_hi ib_cp ib_vco ib_div2 ib_qdiv ib_comp vpreset vdd vss bias",
         "xref ref_in clk_ref vdd vss ref_buf",
         "xpfd clk_ref fb up upb dn dnb lock_err vdd vss pfd",
         "xcp up upb dn dnb vcp preset vpreset ib_cp vdd vss cp",

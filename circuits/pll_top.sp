@@ -10,7 +10,7 @@
 + start0 start1 start2 mon_en vdd vss
 
 * bias and preset level
-xbias en ib_cp ib_vco ib_div2 ib_qdiv ib_comp vpreset vdd vss bias
+xbias en start0 start1 start2 ib_cp ib_vco ib_div2 ib_qdiv ib_comp vpreset vdd vss bias
 
 * reference path and detector
 xref ref_in clk_ref vdd vss ref_buf
@@ -42,10 +42,9 @@ xladder code0 code1 code2 code3 code4 code5 code6 code7 code8 vrefp vrefn vdd vs
 xcomp vinp vinn vrefp vrefn comp_clk comp_clkb compp compn ib_comp vdd vss comp
 
 * wire loads between blocks
-cw_vtune vtune vss 20f
+* vtune, fb and clk_ref are not loaded here, because lpf, tspc_div8 and ref_buf already
+* carry their routes.
 cw_d2p d2p vss 15f
 cw_d2n d2n vss 15f
 cw_ck400 ck400 vss 10f
-cw_fb fb vss 15f
-cw_clk_ref clk_ref vss 15f
 .ends pll_top
