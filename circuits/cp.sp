@@ -28,14 +28,15 @@ xsur pd gpr vrep vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 
 xsdo nd gno vcp vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsdr nd gnr vrep vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* sink cascode level vcn, a tenth-size switch at a tenth of the current on 0.38 V
+* sink cascode level vcn, a tenth-size switch at one unit, an eighth of the pump's current,
+* on 0.38 V, so the replica runs 25% denser than the output switch
 xvcns vcn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=2 ad=29 as=29 pd=200.58 ps=200.58
 xvcnd vcn vcn vcns vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 7.6 kohm, so the drop follows the bias current and with it the supply
 xrvcn vcns vss vss sky130_fd_pr__res_high_po w=1.41 l=31.8
 xcvcn vcn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* source cascode level vlo, the same on 0.42 V
+* source cascode level vlo, likewise a tenth-size switch at an eighth of the current, on 0.42 V
 xvlos vlo ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xvlod vlo vlo vlos vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrvlo vdd vlos vss sky130_fd_pr__res_high_po w=1.41 l=35.3
@@ -61,14 +62,18 @@ xgpr1 gpr upb vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=
 xgpr2 gpr upb vlo vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * sink switch drivers, swinging from vss to vcn
-* The same order, with the output switch's gate rising fast through wide series PMOS
+* The same order, with the output switch's gate rising fast through wide series PMOS.
+* The pull-ups are lvt with their well on vcn. Regular PMOS with the well on vdd had only
+* about 0.2 V of overdrive from vcn, so the sink turned on about 110 ps after dnb at every
+* corner while the source side scaled with the corner, and the static phase offset spread
+* over 40 ps between ff and ss.
 * gno = nor(dnb, preset)
-xgno1 gnos dnb vcn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xgno2 gno preset gnos vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xgno1 gnos dnb vcn vcn sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xgno2 gno preset gnos vcn sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xgno3 gno dnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgno4 gno preset vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * gnr = not(dn)
-xgnr1 gnr dn vcn vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xgnr1 gnr dn vcn vcn sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xgnr2 gnr dn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * replica buffer, two single-stage amplifiers sharing the output vrep
