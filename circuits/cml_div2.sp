@@ -20,7 +20,7 @@ xrbn vck ckn vss sky130_fd_pr__res_high_po w=0.35 l=20
 * clock bias, 0.65 vdd from a 36 kohm divider (50 uA)
 xrd1 vdd vck vss sky130_fd_pr__res_high_po w=0.35 l=13
 xrd2 vck vss vss sky130_fd_pr__res_high_po w=0.35 l=24
-* 230 fF holds vck against the gates' kickback
+* about 206 fF holds vck against the gates' kickback
 xcd vck vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * master latch, transparent while inp is high

@@ -16,7 +16,7 @@ xmbt1 vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.5
 xmbt2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbt3 vbt vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbt4 vbt vbt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 230 fF holds vbt while eight trim sources switch
+* about 206 fF holds vbt while eight trim sources switch
 xcbt vbt vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * clock and converter bias, 0.65 and 0.56 vdd from a 36 kohm divider (50 uA)
@@ -97,7 +97,8 @@ xniso0 ck400 co0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 xpwb0 wb0 w0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnwb0 wb0 w0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Node x falls at the constant current of xsx, so each unit capacitor adds
-* C V / I whatever the corner's drive, and the step tracks only the MIM and vdd.
+* C V / I whatever the corner's drive. I is a copy of vdd over the bias block's
+* res_high_po, so the step tracks R times C and not the MIM alone.
 * recharges up to 280 fF within the half period
 xpx0 x0 w0 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * switch, about 0.2 V at the source current
