@@ -16,10 +16,10 @@ vena ena 0 dc 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)
 rena ena enai 50
 xien enai vss vss vddl vddl en sky130_fd_sc_hd__inv_2
 
-* start code, 4 (the band search level) until the tap sweep
-vst0 st0 0 dc 0
-vst1 st1 0 dc 0
-vst2 st2 0 dc {vdd}
+* start code, 3 (the band search tap) until the tap sweep
+vst0 st0 0 dc {vdd}
+vst1 st1 0 dc {vdd}
+vst2 st2 0 dc 0
 xbst0 st0 vss vss vddl vddl start0 sky130_fd_sc_hd__buf_2
 xbst1 st1 vss vss vddl vddl start1 sky130_fd_sc_hd__buf_2
 xbst2 st2 vss vss vddl vddl start2 sky130_fd_sc_hd__buf_2
@@ -109,17 +109,17 @@ foreach code 0 1 2 3 4 5 6 7
 end
 let taps = const.taps
 let tap0_v = taps[0]
-let tap4_v = taps[4]
+let tap3_v = taps[3]
 let tap7_v = taps[7]
-let tap4_ratio = tap4_v/$supply
+let tap3_ratio = tap3_v/$supply
 let steps = taps[1,7] - taps[0,6]
 let tap_step_min_pct = 100*vecmin(steps)/$supply
 let tap_step_max_pct = 100*vecmax(steps)/$supply
 print taps
-print tap0_v tap4_v tap7_v tap4_ratio tap_step_min_pct tap_step_max_pct
-alter vst0 dc = 0
-alter vst1 dc = 0
-alter vst2 dc = $supply
+print tap0_v tap3_v tap7_v tap3_ratio tap_step_min_pct tap_step_max_pct
+alter vst0 dc = $supply
+alter vst1 dc = $supply
+alter vst2 dc = 0
 
 * disabled
 alter @vena[dc] = $supply

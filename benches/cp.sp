@@ -10,9 +10,9 @@ vddb vddb 0 {vdd}
 vddl vddl 0 {vdd}
 vss vss 0 0
 
-* bias block at start code 4, the middle tap, from a tie cell
+* bias block at start code 3, the band search tap, from a tie cell
 xtie vss vss vddl vddl en tielo sky130_fd_sc_hd__conb_1
-xbias en tielo tielo en ibias ibvco ibdiv ibqdv ibcmp vpreset vddb vss bias
+xbias en en en tielo ibias ibvco ibdiv ibqdv ibcmp vpreset vddb vss bias
 xlvco ibvco ibvco vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xldiv ibdiv ibdiv vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xlqdv ibqdv ibqdv vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

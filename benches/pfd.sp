@@ -21,7 +21,7 @@ xdut ref fb up upb dn dnb lock_err vddd vss pfd
 
 * pump with its bias, output held at the middle of the window
 xtie vss vss vdd vdd en tielo sky130_fd_sc_hd__conb_1
-xbias en tielo tielo en ibias ibvco ibdiv ibqdv ibcmp vpreset vdd vss bias
+xbias en en en tielo ibias ibvco ibdiv ibqdv ibcmp vpreset vdd vss bias
 xlvco ibvco ibvco vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xldiv ibdiv ibdiv vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xlqdv ibqdv ibqdv vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

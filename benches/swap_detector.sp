@@ -21,7 +21,7 @@ xref ref_in clk_ref vdd 0 ref_buf
 
 * bias
 * The four diodes stand for the inputs of the oscillator, the dividers and the comparator.
-xbias tie_hi tie_lo tie_lo tie_hi ib_cp ib_vco ib_div2 ib_qdiv ib_comp vpreset vdd 0 bias
+xbias tie_hi tie_hi tie_hi tie_lo ib_cp ib_vco ib_div2 ib_qdiv ib_comp vpreset vdd 0 bias
 xlvco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xldiv ib_div2 ib_div2 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xlqdv ib_qdiv ib_qdiv 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -45,10 +45,8 @@ cvaractor vtune 0 1.2p
 bfb fbramp 0 v = vdd * min(max(0.5 + sin(2 * pi * (fref * time + v(excess))) / (2 * pi * fref * tedge), 0), 1)
 xfbbuf fbramp 0 0 vdd vdd fb sky130_fd_sc_hd__buf_2
 
-* wire loads as in pll_top
-cw_vtune vtune 0 20f
-cw_fb fb 0 15f
-cw_clk_ref clk_ref 0 15f
+* fb's route, which tspc_div8 carries in the full loop
+cw_fb fb 0 10f
 
 * start at the preset level with fb about 1 ns ahead of the reference
 .ic v(vcp) = {vpreset} v(vtune) = {vpreset} v(xlpf.zero) = {vpreset} v(excess) = 0.55

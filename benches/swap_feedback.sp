@@ -23,7 +23,7 @@ xref ref_in clk_ref vdd 0 ref_buf
 
 * bias
 * The four diodes stand for the inputs of the oscillator, the dividers and the comparator.
-xbias tie_hi tie_lo tie_lo tie_hi ib_cp ib_vco ib_div2 ib_qdiv ib_comp vpreset vdd 0 bias
+xbias tie_hi tie_hi tie_hi tie_lo ib_cp ib_vco ib_div2 ib_qdiv ib_comp vpreset vdd 0 bias
 xlvco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xldiv ib_div2 ib_div2 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xlqdv ib_qdiv ib_qdiv 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -48,11 +48,8 @@ bck ckramp 0 v = vdd * min(max(0.5 + sin(2 * pi * 8 * (fref * time + v(excess)))
 xckbuf ckramp 0 0 vdd vdd ck400 sky130_fd_sc_hd__buf_2
 xfbdiv ck400 fb vdd 0 tspc_div8
 
-* wire loads as in pll_top
-cw_vtune vtune 0 20f
+* wire load between blocks as in pll_top
 cw_ck400 ck400 0 10f
-cw_fb fb 0 15f
-cw_clk_ref clk_ref 0 15f
 
 * start at the preset level
 .ic v(vcp) = {vpreset} v(vtune) = {vpreset} v(xlpf.zero) = {vpreset} v(excess) = 0.55

@@ -9,7 +9,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import spice  # noqa: E402
-from benches.loop import measure_run, plot, preset_band, preset_level, print_figures, reference_timing  # noqa: E402
+from benches.loop import (PROBE_REFERENCE_S, code_bits, measure_run, plot, print_figures,  # noqa: E402
+                          reference_timing, start_point)
 
 from measure.edges import EdgeError, crossings  # noqa: E402
 from measure.lock import LockError  # noqa: E402
@@ -36,16 +37,17 @@ def trim_nets():
     return nets
 
 
-def core(band):
+def core(band, code):
     """Every loop block of pll_top except the monitor, ladder and comp."""
-    bands = ["code_hi" if (band >> bit) & 1 else "code_lo" for bit in range(4)]
+    bands = ["code_hi" if level else "code_lo" for level in code_bits(band, 4)]
+    start = ["code_hi" if level else "code_lo" for level in code_bits(code)]
     taps = [f"tap{phase}{side}" for phase in PHASES for side in ("", "b")]
     clocks = [f"clk{phase}" for phase in PHASES]
     trims = trim_nets()
     return [
         f".subckt {CORE} ref_in preset code_hi code_lo {' '.join(clocks)} {' '.join(taps)}",
         "+ ib_comp clk_ref fb lock_err vdd vss",
-        "xbias code_hi code_lo code_lo code_hi ib_cp ib_vco ib_div2 ib_qdiv ib_comp vpreset vdd vss bias",
+        f"xbias code_hi {' '.join(start)} ib_cp ib_vco ib_div2 ib_qdiv ib_comp vpreset vdd vss bias",
         "xref ref_in clk_ref vdd vss ref_buf",
         "xpfd clk_ref fb up upb dn dnb lock_err vdd vss pfd",
         "xcp up upb dn dnb vcp preset vpreset ib_cp vdd vss cp",
@@ -57,17 +59,14 @@ def core(band):
         *[f"+ {' '.join(trims[start:start + 12])}" for start in range(0, len(trims), 12)],
         "+ ib_qdiv vdd vss qdiv",
         "xfbdiv ck400 fb vdd vss tspc_div8",
-        "cw_vtune vtune vss 20f",
         "cw_d2p d2p vss 15f",
         "cw_d2n d2n vss 15f",
         "cw_ck400 ck400 vss 10f",
-        "cw_fb fb vss 15f",
-        "cw_clk_ref clk_ref vss 15f",
         f".ends {CORE}",
     ]
 
 
-def deck(where, band, vpreset_v, ref_delay_s, release_s, stop_s, data, saved):
+def deck(where, band, code, vpreset_v, ref_delay_s, release_s, stop_s, data, saved):
     """The loop at the corner, held at the preset band and voltage until release_s."""
     taps = [f"tap{phase}{side}" for phase in PHASES for side in ("", "b")]
     clocks = [f"clk{phase}" for phase in PHASES]
@@ -76,7 +75,7 @@ def deck(where, band, vpreset_v, ref_delay_s, release_s, stop_s, data, saved):
         *spice.preamble(where),
         f".include {ROOT / 'circuits' / 'coil.sp'}",
         "",
-        *core(band),
+        *core(band, code),
         "",
         "* supply and tie cell",
         "vsup vdd 0 {vdd}",
@@ -132,27 +131,26 @@ def main():
     try:
         where = spice.corner()
 
-        # find the preset level and band
-        vpreset_v = preset_level(where)
-        choice = preset_band(where, vpreset_v)
-        band = choice.band
-        spice.log(f"preset level {vpreset_v:.4f} V, band {band} (1.6 GHz at {choice.vtune_v:.4f} V)")
+        # choose the start point as the loop bench does
+        start = start_point(where)
+        band, code, vpreset_v = start.band, start.code, start.level_v
+        spice.log(f"band {band}, start code {code} ({vpreset_v:.4f} V)")
 
-        # probe fb with the reference still
-        saved = ["v(fb)", "v(xpll.up)", "v(xpll.dn)"]
-        spice.run(deck(where, band, vpreset_v, 1.0, 1.0, PROBE_STOP_S, "probe.txt", saved), "swap_probe",
-                  where.folder)
+        # probe fb with the reference held until after the fb edges that place it
+        saved = ["v(fb)", "v(clk_ref)", "v(xpll.up)", "v(xpll.dn)"]
+        spice.run(deck(where, band, code, vpreset_v, PROBE_REFERENCE_S, 1.0, PROBE_STOP_S, "probe.txt", saved),
+                  "swap_probe", where.folder)
         count = count_files([where.netlist, ROOT / "circuits" / "coil.sp", where.folder / "swap_probe.sp"], CORE)
         spice.log(f"{count} transistors in the loop blocks")
-        wave = read_wrdata(where.folder / "probe.txt", require=("fb", "xpll.up", "xpll.dn"))
+        wave = read_wrdata(where.folder / "probe.txt", require=("fb", "clk_ref", "xpll.up", "xpll.dn"))
         fb_edges = crossings(wave.time, wave["fb"], where.vdd / 2, "rising", min_edges=2)
         delay, release, sign = reference_timing(wave, fb_edges, where.vdd)
-        spice.log(f"fb rises at {fb_edges[0] * 1e9:.3f} ns, reference starts at {delay * 1e9:.3f} ns, "
+        spice.log(f"fb rises at {fb_edges[0] * 1e9:.3f} ns, the reference source at {delay * 1e9:.3f} ns, "
                   f"preset released at {release * 1e9:.3f} ns, fb {'lags' if sign > 0 else 'leads'}")
 
         # run the closed loop
         saved = ["v(clk_ref)", "v(fb)", "v(xpll.outp)", "v(xpll.outn)", "v(xpll.vtune)", "v(xpll.vcp)"]
-        text = spice.run(deck(where, band, vpreset_v, delay, release, stop_s, "swap_oscillator.txt", saved),
+        text = spice.run(deck(where, band, code, vpreset_v, delay, release, stop_s, "swap_oscillator.txt", saved),
                          "swap_oscillator", where.folder, timeout_s=3 * 3600)
         seconds = spice.analysis_seconds(text)
         spice.log(f"closed loop: {stop_s * 1e6:.3f} us in {seconds:.0f} s of analysis")

@@ -14,12 +14,12 @@ xstr ntop enb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58
 xrra ntop vref vss sky130_fd_pr__res_high_po w=1.41 l=194.2
 xrrb vref vss vss sky130_fd_pr__res_high_po w=1.41 l=194.2
 
-* preset string, eight taps from 0.25 to 0.639 vdd in steps of vdd/18
+* preset string, eight taps from 0.306 to 0.694 vdd in steps of vdd/18
 * It has its own string, so the load that the pump puts on vpreset during a precharge
-* never reaches vref or the amplifier's tail. About 28 kohm in all, 64 uA, and tap 4
+* never reaches vref or the amplifier's tail. About 28 kohm in all, 64 uA, and tap 3
 * sits at 0.472 vdd, the middle of the control window where band search runs.
-* 7.0 kohm, a quarter of the string
-xrp0 tap0 vss vss sky130_fd_pr__res_high_po w=1.41 l=29.14
+* 8.56 kohm, 0.306 of the string
+xrp0 tap0 vss vss sky130_fd_pr__res_high_po w=1.41 l=35.89
 * 1.56 kohm a step, vdd/18 or about 0.3% of frequency at the oscillator's gain
 xrp1 tap1 tap0 vss sky130_fd_pr__res_high_po w=1.41 l=5.54
 xrp2 tap2 tap1 vss sky130_fd_pr__res_high_po w=1.41 l=5.54
@@ -28,8 +28,8 @@ xrp4 tap4 tap3 vss sky130_fd_pr__res_high_po w=1.41 l=5.54
 xrp5 tap5 tap4 vss sky130_fd_pr__res_high_po w=1.41 l=5.54
 xrp6 tap6 tap5 vss sky130_fd_pr__res_high_po w=1.41 l=5.54
 xrp7 tap7 tap6 vss sky130_fd_pr__res_high_po w=1.41 l=5.54
-* 9.9 kohm, 0.13 kohm short of 0.361 of the string because the enable switch drops 8 mV
-xrp8 ntop tap7 vss sky130_fd_pr__res_high_po w=1.41 l=41.63
+* 8.34 kohm, 0.22 kohm short of 0.306 of the string because the enable switch drops 8 mV
+xrp8 ntop tap7 vss sky130_fd_pr__res_high_po w=1.41 l=34.95
 
 * start code inverters
 * minimum size, because the code changes only while a tap is being settled

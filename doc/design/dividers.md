@@ -45,7 +45,7 @@ ck400 is taken from phase 0's converter through a small inverter (0.42/0.84 um).
 
 ### Edge trim
 
-Each phase has two trim nodes, x and y. Both fall at a constant current from a 27/0.5 um (x) or 30/0.5 um (y) source on vbt, the gate of a 1/0.5 um diode fed with a 50 uA copy of ibias. That is 1.35 and 1.5 mA. A unit capacitor therefore adds C V / I to the edge whatever the corner's drive, and the step moves only with the MIM corner and the trip voltage.
+Each phase has two trim nodes, x and y. Both fall at a constant current from a 27/0.5 um (x) or 30/0.5 um (y) source on vbt, the gate of a 1/0.5 um diode fed with a 50 uA copy of ibias. That is 1.35 and 1.5 mA. A unit capacitor therefore adds C V / I to the edge whatever the corner's drive. Because ibias is a fixed share of vdd across a res_high_po resistor, I follows vdd over R, and the step moves with R times C (the resistor and MIM corners together) rather than with the MIM alone.
 
 | Node | Falls when | Moves | DAC |
 |---|---|---|---|
