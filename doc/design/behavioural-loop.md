@@ -63,4 +63,4 @@ At a 20 ps maximum step the fb ramp, which places no breakpoints, got five point
 
 ## Use in the settle bench
 
-To build the settle bench, replace the detector and the ideal pump with the pfd and cp cells and the logic, each logic input through a kit cell, and keep the reference, the phase-domain oscillator and divider, the filter and the edge measures. Fit f0, Kvco and the varactor's capacitance to the corner's oscillator bench. The fb ramp must then pass through a kit buffer before the pfd cell.
+The settle bench (benches/settle.py, described in the loop design note) grew from this deck. It replaces the detector and the ideal pump with the pfd, cp and bias cells and the acquisition RTL, keeps the reference, the phase-domain oscillator and the filter, and passes the fb ramp through a kit buffer. Its oscillator is fitted at each corner to the oscillator bench's tuning of the band that band search keeps, instead of the fixed f0 and Kvco of this deck, and its vtune capacitance is measured on the oscillating transistor core.

@@ -106,16 +106,18 @@ ref and fb come from kit inverters fed by 50 ohm sources with 100 ps edges, fb d
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| up_ps_lag, dn_ps_lag (fb 500 ps late) | 684, 222 | 721, 279 | 648, 175 |
-| up_ps_lead, dn_ps_lead (fb 500 ps early) | 235, 782 | 289, 860 | 194, 727 |
-| up_ps_zero, dn_ps_zero | 229, 280 | 284, 359 | 189, 225 |
+| up_ps_lag, dn_ps_lag (fb 500 ps late) | 684, 210 | 721, 267 | 648, 164 |
+| up_ps_lead, dn_ps_lead (fb 500 ps early) | 235, 772 | 289, 849 | 194, 718 |
+| up_ps_zero, dn_ps_zero | 229, 269 | 284, 347 | 189, 215 |
 | reset_pulse_ps | 229 | 284 | 189 |
 | sign | 1 | 1 | 1 |
 | lock_err_out | 0.98 | 0.98 | 0.98 |
 | lock_err_in | 0.008 | 0.010 | 0.007 |
-| fd_slow_pct, fd_fast_pct | 49.8, -50.3 | 49.8, -50.4 | 49.9, -50.2 |
-| up_skew_ps, dn_skew_ps | 3.1, 0.5 | 3.3, 7.9 | 4.9, 2.9 |
-| power_uw | 26.8 | 25.0 | 29.0 |
+| fd_slow_pct, fd_fast_pct | 49.9, -50.2 | 49.8, -50.3 | 49.9, -50.1 |
+| up_skew_ps, dn_skew_ps | 3.1, 17.4 | 3.3, 17.8 | 4.9, 19.7 |
+| power_uw | 28.3 | 26.4 | 30.7 |
+
+These are the runs of 21 December, with the pump's lvt sink driver pull-ups (see the pump design note). Their gates at l = 0.35 load dnb more than the earlier pull-ups did, and dnb now rises 17 to 20 ps after dn falls at the end of a pulse, where the skew was 8 ps at most before. The output sink switch therefore opens after its replica switch has closed, which is the order that keeps nd driven. A dnb driver PMOS of 4.5 um in place of 3.0 um brought the skew back to 4 to 8 ps, but it ended the dn pulse sooner, moved the static phase offset from -15 to -34 ps at tt and widened its spread over the corners from 6 to 10 ps (scratch runs of the detector and pump with ref_buf and tspc_div8 driving them). The 3.0 um driver was kept.
 
 ### Crossings
 
@@ -156,4 +158,4 @@ In the detector bench, a maximum step of 4 ps stopped ngspice with a timestep to
 
 ## Not run
 
-The benches were run at tt, ss and ff and at the two crossings above. No mismatch run, extracted netlist or noise analysis exists for these cells, and the detector has not yet run in a closed loop. The lock window sweep, the reset loop's split, the divider's range beyond 350 to 510 MHz and its power-up come from scratch runs, not from the benches. The detector's output drivers are matched to the pump's input sizes at the time of these runs. If the pump's inputs change, the skew figures of benches/pfd.sp must be checked again.
+The benches were run at tt, ss and ff and at the two crossings above. The crossings were run with the earlier pump drivers and have not been rerun, so their pfd skews are those of the earlier pump. No mismatch run, extracted netlist or noise analysis exists for these cells. The detector runs in a closed loop in the loop and settle benches (see the loop design note). The lock window sweep, the reset loop's split, the divider's range beyond 350 to 510 MHz and its power-up come from scratch runs, not from the benches. The detector's output drivers are matched to the pump's input sizes at the time of these runs. If the pump's inputs change, the skew figures of benches/pfd.sp must be checked again.
