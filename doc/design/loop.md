@@ -164,7 +164,7 @@ Every variant takes the same 8,079 steps and about 31,000 Newton iterations; the
 | Failure | Cause | Fix |
 |---|---|---|
 | The first closed-loop run started with a 20 ns down pulse that threw vcp far below the window. | The detector's power-up state had dn high, and the pump was live from time zero. | Hold preset, which keeps the pump off, until the detector has seen an fb and a reference edge, and read its state from a probe run. |
-| A run stopped at the bench's 60 minute limit. | 3 us of the whole deck takes about 50 minutes on one thread. | The bench allows 120 minutes. The budget miss stands as the row loop_runtime. |
+| A run stopped at the bench's 60 minute limit. | 3 us of the whole deck takes about 50 minutes on one thread. | The bench allows 150 minutes, since the runs with the logic took up to 82 minutes of wall time. The budget misses stand as the rows loop_runtime and loop_minutes. |
 | The preset band search failed after the oscillator's tail was enlarged. | 1.6 GHz needed 0.97 V on the preset band, outside the 0.75 to 0.95 V that the tuning covered. | The tuning covers the whole window. The bench now tunes the kept band at every tap. |
 | The operating point at ff failed with a singular matrix, and the probe run stopped. | Newton's first steps drove the varactor model's cosh out of range, and gmin and source stepping both failed. The oscillator bench's smaller deck converges at ff. | gmin is raised from 1e-12 to 1e-10 S in the loop deck, which leaks 0.1 nA a volt across each junction. Source stepping then completes. |
 | The bench stopped a run whose operating point had converged. | The bench took ngspice's warning of a singular matrix during source stepping for a failure. | The bench fails on an aborted analysis or a failed operating point, not on that warning. |
