@@ -80,7 +80,7 @@ At ss band search leaves the oscillator 0.52% slow at tap 3, and the counts move
 
 The static phase offsets lie within 5.3 ps of each other. The first loop spread from -46.9 ps at ff to +21.6 ps at ss. The cause and the fix are in the pump design note (Static phase offset), together with finer scratch runs that put the offsets near -15 ps, because the loop's time step moves them by several ps.
 
-vtune carries a ripple of about 85 mV amplitude at twice the oscillator frequency. It comes from the varactors and is also seen in the oscillator bench. The filter's third pole does not reach it, because C3 is mostly the varactor itself. The lock transient (doc/lock_transient.png) is the tt run's plot.
+vtune carries a ripple of about 89 mV amplitude at twice the oscillator frequency in the tt run. It comes from the varactors and is also seen in the oscillator bench. The filter's third pole does not reach it, because C3 is mostly the varactor itself. The lock transient (doc/lock_transient.png) is the tt run's plot.
 
 The first closed loop, of 20 December (a deck with a fixed preset level of 0.472 vdd, no logic and 3 us), gave the figures below. ss was not locked at 3 us, because its preset band left the oscillator 0.6% slow.
 
