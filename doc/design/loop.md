@@ -37,7 +37,8 @@ The acquire module runs in Icarus (`simulation="ivlng"`) between adc_bridge and 
 | go | a source that rises 10 ns after the first reference edge | stands for the sequencer entering ACQUIRE |
 | lock_err | lock_err through a kit buffer | the detector's lock window sampler |
 | preset | kit buffer into pll_top's preset | the logic |
-| locked, lost, timeout | recorded | the logic |
+| locked, lost | recorded | the logic |
+| timeout | left open | the logic, 4096 cycles after go |
 
 reset_n starts high and falls at once, because Icarus sees no edge, and so no reset, in a level that holds from time zero. The preset output would then stay low until the first clock edge, and the pump would run from power-up.
 
@@ -48,6 +49,7 @@ Note that ngspice cuts the transient tolerance trtol from 7 to 1 as soon as a de
 The tri-state detector keeps whichever reading of the phase its first edges give it. tspc_div8 has no reset, so the detector's power-up state decides whether fb is seen 1 ns late or 19 ns early. The probe shows that state. When up is high before the first fb edge, the reference is placed so that fb lags by 1 ns, and otherwise so that it leads by 1 ns. At all three corners fb leads.
 
 Because fb leads, the dn pulse of the release comparison has all but ended when preset falls, about 0.2 ns after the reference edge, so the pump does not act on it. The first comparison that the bench reports is therefore the next one, which still sees about 1 ns.
+
 ## Results
 
 Schematic with wire loads: the runs `signoff sim signoff/pll.toml loop --corner C` of 21 December at tt, ss and ff, all three at once on one thread each, with the deck as committed. The settling time counts from the reference edge of the first comparison after release, and it and the offset are taken against the mean phase of the last 20 cycles.
@@ -78,7 +80,7 @@ Every corner locks within 3.5 us, and the RTL raises its lock flag 64 clean cycl
 
 At ss band search leaves the oscillator 0.52% slow at tap 3, and the counts move the start to tap 6, where the tuning puts it 0.21% fast. From there the loop settles in 1.54 us without overshoot. At tt and ff the start taps are 4 and 2, 0.07% and 0.14% from the target by the tuning. The transistor loop runs about 0.1% slower than the tuning bench at the same control voltage, which the first errors include.
 
-The static phase offsets lie within 5.3 ps of each other. The first loop spread from -46.9 ps at ff to +21.6 ps at ss. The cause and the fix are in the pump design note (Static phase offset), together with finer scratch runs that put the offsets near -15 ps, because the loop's time step moves them by several ps.
+The static phase offsets lie within 5.3 ps of each other. The first loop spread from -46.9 ps at ff to +21.6 ps at ss. The cause and the fix are in the pump design note (Static phase offset). Finer scratch runs there put the offsets at -11 to -17 ps, because the loop's time step and tolerance move them by several ps.
 
 vtune carries a ripple of about 89 mV amplitude at twice the oscillator frequency in the tt run. It comes from the varactors and is also seen in the oscillator bench. The filter's third pole does not reach it, because C3 is mostly the varactor itself. The lock transient (doc/lock_transient.png) is the tt run's plot.
 
@@ -90,7 +92,7 @@ The first closed loop, of 20 December (a deck with a fixed preset level of 0.472
 | settling to within 10 ps | 2.28 us | 2.54 us | 1.68 us |
 | static phase offset | -28.4 ps | 21.6 ps | -46.9 ps |
 | spread of fb edges | 3.2 ps | 10.26 ps | 0.48 ps |
-| CPU time of 3 us | 2,939 s | 2,809 s | 3,087 s |
+| run time of the closed loop, 3 us | 2,939 s | 2,809 s | 3,087 s |
 
 ## Settle bench
 
