@@ -278,10 +278,10 @@ def header_lines(where, title):
 
 def bias_lines(netlist):
     return [
-        "* bias block, enabled by a tie cell",
+        "* bias block, enabled by a tie cell, preset at tap 3",
         "xtie 0 0 vdd vdd tie_hi tie_lo sky130_fd_sc_hd__conb_1",
-        netlist.instance("xbias", "bias", ["tie_hi", "ib_cp", "ib_vco", "ib_div2", "ib_qdiv", "ib_comp",
-                                            "vpreset", "vdd", "0"]),
+        netlist.instance("xbias", "bias", ["tie_hi", "tie_hi", "tie_hi", "tie_lo", "ib_cp", "ib_vco", "ib_div2",
+                                            "ib_qdiv", "ib_comp", "vpreset", "vdd", "0"]),
         "* the comparator's input diode stands in for its block",
         "xlcomp ib_comp ib_comp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58",
     ]
