@@ -12,17 +12,18 @@ rsrc src0 src 50
 xck src vss vss vck vck clk sky130_fd_sc_hd__inv_2
 xckb src vss vss vck vck clkb sky130_fd_sc_hd__buf_2
 
-* monitor average, 20 kohm and 2 pF, behind a 4 kohm selector
+* monitor average, 50 kohm and 2 pF, behind a 10 kohm selector
 vip ap0 0 {vcm+vdin/2}
 vin an0 0 {vcm-vdin/2}
-rap ap0 ap 20k
-ran an0 an 20k
+rap ap0 ap 50k
+ran an0 an 50k
 cap ap 0 2p
 can an 0 2p
-rsp ap vinp 4k
-rsn an vinn 4k
+rsp ap vinp 10k
+rsn an vinn 10k
 
-* ladder taps, 100 kohm and 20 fF, new code at each falling clk edge
+* ladder taps at mid scale, 64 kohm of string and 10 kohm of tree, 20 fF, new code at each
+* falling clk edge
 .param d0=2 d1=2 d2=-2 d3=-2 d4=0.5 d5=0.5 d6=-0.5 d7=-0.5 d8=200 d9=-0.5
 .param d10=-0.5 d11=0.5 d12=-200 d13=0.5 d14=0.5 d15=-0.5 d16=2 d17=-2 d18=0.5 d19=-0.5
 vrp rp0 0 PWL(
@@ -67,8 +68,8 @@ vrn rn0 0 PWL(
 + 330n {vcm-(vdin-d16*1m)/2} 330.1n {vcm-(vdin-d17*1m)/2}
 + 350n {vcm-(vdin-d17*1m)/2} 350.1n {vcm-(vdin-d18*1m)/2}
 + 370n {vcm-(vdin-d18*1m)/2} 370.1n {vcm-(vdin-d19*1m)/2})
-rrp rp0 vrefp 100k
-rrn rn0 vrefn 100k
+rrp rp0 vrefp 74k
+rrn rn0 vrefn 74k
 crp vrefp 0 20f
 crn vrefn 0 20f
 
@@ -125,12 +126,12 @@ end
 meas tran clock_fall when v(clk)=$&vh fall=2
 meas tran clock_rise when v(clk)=$&vh rise=2
 meas tran s5_opens when v(xdut.g56)=1.5 fall=2
-meas tran s1_closes when v(xdut.gsb)=1.05 rise=2
+meas tran s1_closes when v(xdut.g56b)=1.05 rise=2
 meas tran s3_opens when v(xdut.g3)=1.05 fall=2
-meas tran s7_opens when v(xdut.g7)=0.3 rise=2
-meas tran s7_closes when v(xdut.g7)=0.3 fall=2
+meas tran s7_opens when v(xdut.g7b)=0.9 fall=2
+meas tran s7_closes when v(xdut.g7b)=0.9 rise=2
 meas tran s5_closes when v(xdut.g56)=1.5 rise=2
-meas tran s1_opens when v(xdut.gsb)=1.05 fall=2
+meas tran s1_opens when v(xdut.g56b)=1.05 fall=2
 meas tran s3_closes when v(xdut.g3)=1.05 rise=2
 let s5_open_ns = (s5_opens - clock_fall)*1e9
 let s1_close_ns = (s1_closes - clock_fall)*1e9

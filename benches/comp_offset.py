@@ -43,11 +43,16 @@ def main():
     print(f"plate_to_gate = {result.plate_to_gate:.4f}")
     print(f"input_to_gate = {result.input_to_gate:.4f}")
     print(f"gate_step_mv = {result.gate_step_mv:.5f}")
+    print(f"dv_gate_mv = {result.dv_gate_mv:.5f}")
+    print(f"input_to_split = {result.input_to_split:.4f}")
+    print(f"growth = {result.growth:.4f}")
+    print(f"residue_mv = {result.residue_mv:.5f}")
+    print(f"latch_step_mv = {result.latch_step_mv:.5f}")
+    print(f"dv_split_mv = {result.dv_split_mv:.5f}")
     print(f"dv_mv = {result.dv_mv:.5f}")
     print(f"formula_mv = {result.formula_mv:.5f}")
     print(f"formula_error_mv = {result.formula_error_mv:.5f}")
     print(f"runtime_s = {runtime:.1f}")
-
 
 if __name__ == "__main__":
     main()

@@ -1,7 +1,8 @@
 comparator residual offset with autozero
 
 * supplies, bias and kit clock drivers
-.param vcm={vdd/2} dv=0 force=1e15 gate_level=1 rladder=100k cladder=20f rselect=10k
+.param vcm={vdd/2} dv=0 force=1e15 gate_level=1 hold=1e15
+.param raverage=50k caverage=2p rselect=10k rladder=74k cladder=20f
 vdd vdd 0 {vdd}
 vss vss 0 0
 vck vck 0 {vdd}
@@ -15,14 +16,15 @@ xckb src vss vss vck vck clkb sky130_fd_sc_hd__buf_2
 * monitor average, last filter section and selector
 vip ap0 0 {vcm}
 vin an0 0 {vcm}
-rap ap0 ap 50k
-ran an0 an 50k
-cap ap 0 2p
-can an 0 2p
+rap ap0 ap {raverage}
+ran an0 an {raverage}
+cap ap 0 {caverage}
+can an 0 {caverage}
 rsp ap vinp {rselect}
 rsn an vinn {rselect}
 
-* ladder taps, so that vinp - vinn - (vrefp - vrefn) = dv
+* ladder taps at mid scale, 64 kohm of string and 10 kohm of tree, so that
+* vinp - vinn - (vrefp - vrefn) = dv
 vrp rp0 0 {vcm-dv/2}
 vrn rn0 0 {vcm+dv/2}
 rrp rp0 vrefp {rladder}
@@ -46,122 +48,172 @@ rg1 gf1 gc {force}
 rg2 gf2 gc {force}
 .model gate_reset sw vt={0.75*vdd} vh=0.05 ron=1 roff=1e13
 
+* S7 hold for the settled preamplifier
+* With hold at 1 ohm, g7 stays low, so S7 stays closed and X - Y settles to what the gates ask
+* for. With hold at 1e15 the comparator runs as drawn.
+rh7 xdut.g7 0 {hold}
+
 .options method=trap
 .control
 set num_threads=1
 
 * read gm and R7 at the autozero point
+* R7 is the two poly halves and the switch between them. The kit's poly body carries its
+* temperature coefficients in its model, which the element's resistance leaves out, so they are
+* applied here.
 op
 let gmn = (@m.xdut.xm1.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xm2.msky130_fd_pr__nfet_01v8[gm])/2
 let gmp = (@m.xdut.xm3.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xdut.xm4.msky130_fd_pr__pfet_01v8_lvt[gm])/2
-let r7 = 1/@m.xdut.xms7.msky130_fd_pr__pfet_01v8_lvt[gds]
+let dtb = @r.xdut.xr7x.rbody[temp] - @xdut.xr7x:rbody_model[tnom]
+let dth = @r.xdut.xr7x.rhead[temp] - @xdut.xr7x:rhead_model[tnom]
+let kb = 1 + @xdut.xr7x:rbody_model[tc1]*dtb + @xdut.xr7x:rbody_model[tc2]*dtb*dtb
+let kh = 1 + @xdut.xr7x:rhead_model[tc1]*dth + @xdut.xr7x:rhead_model[tc2]*dth*dth
+let rpoly = (@r.xdut.xr7x.rbody[resistance] + @r.xdut.xr7y.rbody[resistance])*kb
+let rpoly = rpoly + (@r.xdut.xr7x.rhead[resistance] + @r.xdut.xr7y.rhead[resistance])*kh
+let rswitch = 1/@m.xdut.xms7.msky130_fd_pr__nfet_03v3_nvt[gds]
 let gmn_us = gmn*1e6
 let gmp_us = gmp*1e6
-let r7_kohm = r7*1e-3
+let r7_kohm = (rpoly + rswitch)*1e-3
+let rswitch_kohm = rswitch*1e-3
 let gate_cm = (v(xdut.g1) + v(xdut.g2))/2
 set gate_cm = "$&gate_cm"
 echo "gmn_us = $&gmn_us"
 echo "gmp_us = $&gmp_us"
 echo "r7_kohm = $&r7_kohm"
+echo "rswitch_kohm = $&rswitch_kohm"
 
-* search with autozero, then measure the coupling 2 mV further from zero, then search without
-* offset cancellation
+* search with autozero
 * Each step starts from the operating point and reads the second decision, so the sampled
-* reference has come through one real autozero from the input that the first decision left.
+* reference has come through one real autozero from the input that the first decision left. The
+* decision is the sign of X - Y at the end of the low phase, which the output latch copies.
 setplot const
-let pass = 0
-while pass < 2
+let lo = -4m
+let hi = 4m
+let n = 0
+while n < 9
   setplot const
-  if pass = 1
-    alterparam force = 1e15
-    let coupling_input = $thr - 2m
-    if $thr > 0
-      let coupling_input = $thr + 2m
-    end
-    let coupling_input_mv = coupling_input*1e3
-    echo "coupling_input_mv = $&coupling_input_mv"
-    alterparam dv = $&coupling_input
-    reset
-    tran 5p 40n 0 10p
-    let gate_d = v(xdut.g1) - v(xdut.g2)
-    let plate_d = v(xdut.p) - v(xdut.q)
-    meas tran gk_open find gate_d when v(xdut.g56)=0.9 fall=1 td=30n
-    meas tran pk_open find plate_d when v(xdut.g56)=0.9 fall=1 td=30n
-    meas tran gk_latch find gate_d when v(xdut.g7)=0.1 rise=1 td=30n
-    meas tran pk_latch find plate_d when v(xdut.g7)=0.1 rise=1 td=30n
-    let gk_open_mv = gk_open*1e3
-    let pk_open_mv = pk_open*1e3
-    let gk_latch_mv = gk_latch*1e3
-    let pk_latch_mv = pk_latch*1e3
-    echo "coupling_gate_open_mv = $&gk_open_mv"
-    echo "coupling_plate_open_mv = $&pk_open_mv"
-    echo "coupling_gate_latch_mv = $&gk_latch_mv"
-    echo "coupling_plate_latch_mv = $&pk_latch_mv"
-    setplot const
-    alterparam force = 1
-    alterparam gate_level = $gate_cm
-  end
-  let lo = -8m
-  let hi = 8m
-  let steps = 10
-  if pass = 1
-    let lo = -32m
-    let hi = 32m
-    let steps = 8
-  end
-  let n = 0
-  while n < steps
-    setplot const
-    let mid = (lo + hi)/2
-    alterparam dv = $&mid
-    reset
-    tran 5p 40n 0 10p
-    let gate_d = v(xdut.g1) - v(xdut.g2)
-    let plate_d = v(xdut.p) - v(xdut.q)
-    meas tran said find v(outp) at=39.7n
-    meas tran other find v(outn) at=39.7n
-    meas tran pz find plate_d at=29.9n
-    meas tran gz find gate_d at=29.9n
-    meas tran pt find plate_d when v(xdut.g7)=0.1 rise=1 td=30n
-    meas tran gt find gate_d when v(xdut.g7)=0.1 rise=1 td=30n
-    set said = "$&said"
-    set other = "$&other"
-    set pz = "$&pz"
-    set gz = "$&gz"
-    set pt = "$&pt"
-    set gt = "$&gt"
-    setplot const
-    if $said > $other
-      let hi = mid
-    else
-      let lo = mid
-    end
-    let mid_mv = mid*1e3
-    echo "pass $&pass step $&n: input $&mid_mv mV, outp $said, outn $other"
-    let n = n + 1
-  end
-  let lo_mv = lo*1e3
-  let hi_mv = hi*1e3
-  if pass = 0
-    let thr = (lo + hi)/2
-    set thr = "$&thr"
-    let pz_mv = 1e3*$pz
-    let gz_mv = 1e3*$gz
-    let pt_mv = 1e3*$pt
-    let gt_mv = 1e3*$gt
-    echo "autozero_low_mv = $&lo_mv"
-    echo "autozero_high_mv = $&hi_mv"
-    echo "last_input_mv = $&mid_mv"
-    echo "gate_sample_mv = $&gz_mv"
-    echo "plate_sample_mv = $&pz_mv"
-    echo "gate_latch_mv = $&gt_mv"
-    echo "plate_latch_mv = $&pt_mv"
+  let mid = (lo + hi)/2
+  alterparam dv = $&mid
+  reset
+  tran 5p 40n 0 10p
+  let split_d = v(xdut.x) - v(xdut.y)
+  meas tran split find split_d at=39.7n
+  meas tran said find v(outp) at=39.7n
+  set split = "$&split"
+  set said = "$&said"
+  setplot const
+  if $split < 0
+    let hi = mid
   else
-    echo "open_low_mv = $&lo_mv"
-    echo "open_high_mv = $&hi_mv"
+    let lo = mid
   end
-  let pass = pass + 1
+  let mid_mv = mid*1e3
+  echo "autozero step $&n: input $&mid_mv mV, x - y $split V, outp $said V"
+  let n = n + 1
 end
+let thr = (lo + hi)/2
+let autozero_low_mv = lo*1e3
+let autozero_high_mv = hi*1e3
+echo "autozero_low_mv = $&autozero_low_mv"
+echo "autozero_high_mv = $&autozero_high_mv"
+
+* measure the switch steps 0.5 mV either side of the threshold
+* S7 is still closed as g7 rises through 0.1 V and has opened once g7b has fallen through 0.3 V.
+* X - Y is read again 0.3 ns later, after M3 and M4 have about doubled it. The second pair of
+* runs holds S7 closed and reads X - Y at the end of the low phase.
+let run = 0
+while run < 4
+  setplot const
+  let side = run - 2*floor(run/2)
+  let input = thr - 0.5m + side*1m
+  let input_mv = input*1e3
+  alterparam dv = $&input
+  if run = 2
+    alterparam hold = 1
+  end
+  reset
+  tran 5p 40n 0 10p
+  let gate_d = v(xdut.g1) - v(xdut.g2)
+  let plate_d = v(xdut.p) - v(xdut.q)
+  let split_d = v(xdut.x) - v(xdut.y)
+  if run < 2
+    meas tran gate_end find gate_d at=29.9n
+    meas tran plate_end find plate_d at=29.9n
+    meas tran gate_open find gate_d when v(xdut.g7)=0.1 rise=1 td=30n
+    meas tran plate_open find plate_d when v(xdut.g7)=0.1 rise=1 td=30n
+    meas tran split_open find split_d when v(xdut.g7)=0.1 rise=1 td=30n
+    meas tran opened when v(xdut.g7b)=0.3 fall=1 td=30n
+    let late = opened + 0.3n
+    meas tran split_off find split_d at=$&late
+    let gate_end_mv = gate_end*1e3
+    let plate_end_mv = plate_end*1e3
+    let gate_open_mv = gate_open*1e3
+    let plate_open_mv = plate_open*1e3
+    let split_open_mv = split_open*1e3
+    let split_off_mv = split_off*1e3
+    if side = 0
+      echo "below_input_mv = $&input_mv"
+      echo "below_gate_end_mv = $&gate_end_mv"
+      echo "below_plate_end_mv = $&plate_end_mv"
+      echo "below_gate_open_mv = $&gate_open_mv"
+      echo "below_plate_open_mv = $&plate_open_mv"
+      echo "below_split_open_mv = $&split_open_mv"
+      echo "below_split_off_mv = $&split_off_mv"
+    else
+      echo "above_input_mv = $&input_mv"
+      echo "above_gate_end_mv = $&gate_end_mv"
+      echo "above_plate_end_mv = $&plate_end_mv"
+      echo "above_gate_open_mv = $&gate_open_mv"
+      echo "above_plate_open_mv = $&plate_open_mv"
+      echo "above_split_open_mv = $&split_open_mv"
+      echo "above_split_off_mv = $&split_off_mv"
+    end
+  else
+    meas tran split_held find split_d at=39.7n
+    let split_held_mv = split_held*1e3
+    if side = 0
+      echo "below_held_input_mv = $&input_mv"
+      echo "below_split_held_mv = $&split_held_mv"
+    else
+      echo "above_held_input_mv = $&input_mv"
+      echo "above_split_held_mv = $&split_held_mv"
+    end
+  end
+  setplot const
+  let run = run + 1
+end
+alterparam hold = 1e15
+
+* search without offset cancellation
+setplot const
+alterparam force = 1
+alterparam gate_level = $gate_cm
+let lo = -16m
+let hi = 16m
+let n = 0
+while n < 7
+  setplot const
+  let mid = (lo + hi)/2
+  alterparam dv = $&mid
+  reset
+  tran 5p 40n 0 10p
+  let split_d = v(xdut.x) - v(xdut.y)
+  meas tran split find split_d at=39.7n
+  set split = "$&split"
+  setplot const
+  if $split < 0
+    let hi = mid
+  else
+    let lo = mid
+  end
+  let mid_mv = mid*1e3
+  echo "open step $&n: input $&mid_mv mV, x - y $split V"
+  let n = n + 1
+end
+let open_low_mv = lo*1e3
+let open_high_mv = hi*1e3
+echo "open_low_mv = $&open_low_mv"
+echo "open_high_mv = $&open_high_mv"
 rusage all
 .endc
 .end

@@ -1,76 +1,97 @@
 # Monitor comparator
 
-The comparator follows the fully differential autozeroed comparator of "A 6-bit 800 MSample/s A/D Converter Design for Hard Disk Drive Read Channels", section 3 (Figure 4, equations 1 and 2). C1 and C2 couple the plates P and Q to the gates G1 and G2 of the input pair M1, M2. The cross-coupled PMOS pair M3, M4 regenerates, S7 shorts its drains X and Y through R7 while the offset is stored, and S5, S6 close the gates onto the drains. While clk is high, P and Q take the ladder taps through S3 and S4 and the preamplifier offset is stored on C1 and C2. While clk is low, P and Q take vinp and vinn through S1 and S2, S7 opens and M3, M4 regenerate. outp is high when vinp - vinn > vrefp - vrefn, and a keeper latch holds the decision through the next autozero.
+The comparator follows the fully differential autozeroed comparator of "A 6-bit 800 MSample/s A/D Converter Design for Hard Disk Drive Read Channels", section 3 (Figure 4, equations 1 and 2). C1 and C2 couple the plates P and Q to the gates G1 and G2 of the input pair M1, M2. The cross-coupled PMOS pair M3, M4 regenerates, S7 shorts its drains X and Y through R7 while the offset is stored, and S5, S6 close the gates onto the drains. While clk is high, the ladder taps reach P and Q through S3 and S4 and the preamplifier offset is stored on C1 and C2. While clk is low, vinp and vinn reach P and Q through S1 and S2, S7 opens and M3, M4 regenerate. outp is high when vinp - vinn > vrefp - vrefn, and a keeper latch holds the decision through the next autozero.
 
-The circuit differs from the reference in three ways. Cascodes on M1 and M2 keep the drain swing off the gates. N1 and N2 are PMOS current sources that carry two thirds of the current in both phases, so gmN/gmP is near 12 and the offset that autozero stores is the one that regenerates. S7 is a low-threshold PMOS with its gate at 0 V, so its resistance follows the overdrive of M3 and M4 and gmP R7 stays between 0.9 and 1.7 over corners and mismatch. The comparator has 49 transistors (circuits/comp.sp). Every figure below is a schematic simulation. Nothing is extracted.
+The circuit differs from the reference in five ways.
+
+- A native source follower drives each plate. S1 to S4 switch the follower gate, so the monitor average and the ladder tap see about 4 fF instead of C1, and the input and the reference pass through the same follower, whose offset cancels.
+- Cascodes on M1 and M2 keep the drain swing off the gates.
+- N1 and N2 are PMOS current sources that carry three quarters of the current in both phases, so gmN/gmP is near 17 and the offset that autozero stores is the one that regenerates.
+- R7 is a poly resistor in two halves with a native switch S7 between them. Poly reads high at ss, where gmP is low, and low at ff, where gmP is high, so gmP R7 stays between 1.39 and 1.54 at the three corners without mismatch.
+- S1 and S2 switch on g56b and S3 and S4 on its inverse g3, so the follower gates never float at the start of a decision.
+
+The comparator has 48 transistors (circuits/comp.sp). Every figure below is a schematic simulation. Nothing is extracted.
 
 ## Ports and timing
 
 | Port | Use |
 |---|---|
-| vinp, vinn | monitor average through the selector, connected while clk is low and for the first 4 ns of autozero |
-| vrefp, vrefn | ladder taps, sampled during the last 4.7 ns of autozero |
+| vinp, vinn | monitor average through the selector, connected while clk is low and for the first 1.0 ns of autozero |
+| vrefp, vrefn | ladder taps, sampled during the last 8.8 ns of autozero |
 | clk, clkb | autozero while clk is high, decision while clk is low, from kit cells |
-| outp, outn | decision, held until the next decision. In the slowest of the 20 decisions at tt, X and Y have split by 0.5 V 7.6 ns after the falling clk edge. |
+| outp, outn | decision, held until the next decision. In the slowest of the 20 decisions at tt, X and Y have split by 0.5 V 7.3 ns after the falling clk edge. |
 | ibias | 50 uA into a diode-connected NMOS |
-| vdd, vss | supply, 194 uW at tt (178 at ss, 219 at ff) |
+| vdd, vss | supply, 296 uW at tt (273 at ss, 320 at ff) |
 
 You should change the ladder code at the falling clk edge, because the tap then settles during the decision and is sampled in the autozero after it. Sample outp at the rising clk edge that ends the low phase. In the closed-loop deck the clock is held with comp_clk high, which leaves the comparator in autozero with S7, S5, S6, S3 and S4 closed and all of its bias current flowing.
 
 ## Switch sequence
 
-Every switch gate is derived from clk and clkb. Three ramps set the delays: g56 rises from a mirror on pb, gsb falls and t7 falls into small MIM capacitors through mirrors of ibias, and inverters square up g3 and g7. The table gives the times from bench comp_decide (second decision and the autozero after it), each switch counted open or closed where its gate crosses the level given.
+Every switch gate is derived from clk and clkb. g56 rises from a mirror on pb, t7 falls into a small MIM capacitor through a mirror of ibias, and inverters make g56b, g3, g7 and g7b. The table gives the times from bench comp_decide (second decision and the autozero after it), each switch counted open or closed where its gate crosses the level given.
 
 | Event | Gate crossing | tt (ns) | ss (ns) | ff (ns) |
 |---|---|---|---|---|
-| S5, S6 open, after clk falls | g56 1.5 V | 0.08 | 0.11 | 0.07 |
-| S1, S2 close | gsb 1.05 V | 0.44 | 0.60 | 0.30 |
-| S3, S4 open | g3 1.05 V | 0.58 | 0.79 | 0.41 |
-| S7 opens | g7 0.3 V | 3.29 | 3.51 | 2.94 |
-| S7 closes, after clk rises | g7 0.3 V | 0.27 | 0.39 | 0.20 |
-| S5, S6 close | g56 1.5 V | 1.71 | 2.09 | 1.52 |
-| S1, S2 open | gsb 1.05 V | 4.01 | 3.97 | 3.96 |
-| S3, S4 close | g3 1.05 V | 5.29 | 5.34 | 4.95 |
+| S5, S6 open, after clk falls | g56 1.5 V | 0.09 | 0.12 | 0.08 |
+| S1, S2 close | g56b 1.05 V | 0.23 | 0.31 | 0.18 |
+| S3, S4 open | g3 1.05 V | 0.25 | 0.34 | 0.20 |
+| S7 opens | g7b 0.9 V | 4.89 | 4.97 | 4.48 |
+| S7 closes, after clk rises | g7b 0.9 V | 0.27 | 0.37 | 0.21 |
+| S1, S2 open | g56b 1.05 V | 1.02 | 1.24 | 0.87 |
+| S3, S4 close | g3 1.05 V | 1.21 | 1.51 | 1.00 |
+| S5, S6 close | g56 1.5 V | 1.26 | 1.74 | 1.04 |
 
-At the end of autozero S5 and S6 open first, as in the reference. S1 and S2 close 0.14 ns before S3 and S4 open, which does no harm because the gates already float, and S7 opens 2.9 ns after S1 and S2 close, when P and the preamplifier have settled from the switch steps. At the start of autozero S7 and the equalizer pull X and Y together, S5 and S6 close, and S1 and S2 keep P on the input until the gates have settled, so the charge that the gates return goes into the monitor average and not into the tap. S3 and S4 then close on a floating P, and the dummies on P give back the share of their channel charge that the tap does not replace.
+At the end of autozero S5 and S6 open first, as in the reference. S1 closes 20 ps before S3 opens, so the charge of S3 goes into the 10 kohm selector, which clears it in 0.1 ns, rather than into a floating follower gate. S7 opens 4.9 ns into the decision, when the steps at its start have mostly died away in X - Y, whose time constant with S7 closed is near 1 ns. What is left of them is measured as the residue below. At the start of autozero S7 and the equalizer pull X and Y together, S1 opens before S3 closes, and S5 and S6 close last. The gates return their charge into the follower outputs, so neither the average nor the tap sees it.
 
 ## Sizing
 
-Equation 2 gives A_d = gmN R7/(2 - gmP R7). M1 and M2 (20/0.5) run at 37 uA near moderate inversion, and M3, M4 (low threshold 2.2/1) carry 11 uA, so gmN/gmP is 11 to 12.5. The operating points below come from bench comp at the autozero point, without mismatch.
+Equation 2 gives A_d = gmN R7/(2 - gmP R7). M1 and M2 (40/0.5) run at 38 uA in weak to moderate inversion, and M3, M4 (low threshold 1.4/0.7) carry 9 uA, so gmN/gmP is 15 to 18. The operating points below come from the autozero point of the comparator without mismatch, and the two gains from bench comp without mismatch (runs outside signoff with the same deck and post script).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| gmN (uS) | 632 | 505 | 752 |
-| gmP (uS) | 53.5 | 40.6 | 67.5 |
-| R7 (kohm) | 26.6 | 29.0 | 16.7 |
-| gmP R7 | 1.42 | 1.18 | 1.13 |
-| A_d | 29.0 | 17.9 | 14.4 |
-| gain from the plates to the gates | 0.36 | 0.40 | 0.32 |
-| gain from the input to the gates at S7 opening | 0.22 | 0.20 | 0.22 |
+| gmN (uS) | 747 | 588 | 875 |
+| gmP (uS) | 43.6 | 38.3 | 48.2 |
+| R7 (kohm) | 34.0 | 40.2 | 28.9 |
+| gmP R7 | 1.48 | 1.54 | 1.39 |
+| A_d | 49.0 | 51.2 | 41.7 |
+| gain from the plates to the gates | 0.54 | 0.57 | 0.50 |
+| gain from the input to the gates | 0.46 | 0.49 | 0.43 |
+| X and Y at autozero (V) | 0.98 | 0.90 | 1.10 |
 
-C1 = C2 = 40 fF. The gain from the input to the gates is the plate coupling times the share of the step from the input to the reference that P covers through the 100 kohm tap in the 4.7 ns that S3 and S4 are closed. Every offset on the gates is divided by it when it is referred to the input. A larger C1 couples more of P onto the gates but covers less of the step, and it moves more charge into the monitor average at each decision. kT/C noise is about 0.3 mV rms on each capacitor and is not simulated.
+C1 = C2 = 167 fF at tt against about 145 fF on each gate. The gain from the input to the gates is the follower gain (0.84) times the plate coupling, and every offset on the gates is divided by it when it is referred to the input. The followers (native 4/0.9 at 20 uA, 190 uS) drive C1 in series with the gate with a time constant of 0.45 ns. The 74 kohm tap and its 20 fF with the follower gate have a time constant of 1.8 ns, so in the 8.8 ns that S3 is closed the gate settles to within 1%. kT/C noise is about 0.16 mV rms on each capacitor and is not simulated.
+
+The A_d of equation 2 leaves out the output conductance of M3, N1 and the cascode, about 2.7 uS on each side. With S7 held closed, the gain from the gates to X - Y settles to 0.81 of A_d at tt (one mismatch draw, a run outside the benches). This stays within the formula row, because the stored offset V_OS1/A_d is at most 0.2 mV. M3 and M4 at l = 0.35 had three times the gds.
 
 ## Source assumptions
 
 | Input | Bench comp_decide | Bench comp |
 |---|---|---|
-| vinp, vinn | ideal source, 20 kohm, 2 pF, 4 kohm | ideal source, 50 kohm, 2 pF, 10 kohm (parameter rselect) |
-| vrefp, vrefn | ideal source, 100 kohm, 20 fF | ideal source, 100 kohm, 20 fF (parameters rladder, cladder) |
+| vinp, vinn | ideal source, 50 kohm, 2 pF, 10 kohm | ideal source, 50 kohm, 2 pF, 10 kohm (parameters raverage, caverage, rselect) |
+| vrefp, vrefn | ideal source, 74 kohm, 20 fF | ideal source, 74 kohm, 20 fF (parameters rladder, cladder) |
 | ibias | ideal 50 uA from its own supply | same |
 | clk, clkb | 50 ohm source with 100 ps edges into kit inv_2 and buf_2 | same |
 | outp, outn | kit buf_2 each | same |
 
-100 kohm is the worst case of the present ladder tap, which is about 64 kohm of string and up to 10 kohm of tree at mid scale. The monitor side of bench comp is the last filter section of the monitor and its selector.
+The rebuilt ladder has a tap impedance of about 64 kohm of string at mid scale plus up to 10 kohm of native tree, with about 20 fF, and the rebuilt monitor ends each average in 50 kohm and 2 pF behind a 10 kohm selector. Both benches use these values. The ideal source behind the 50 kohm stands in for the first filter section, which in the monitor is 1 pF behind 100 kohm, so the monitor average recovers more slowly from a kick than the benches show.
 
 ## Residual offset and the formula
 
-Bench comp (benches/comp_offset.sp with benches/comp_offset.py) runs one mismatch sample per run. It reads gmN and gmP as the means over M1, M2 and M3, M4, and R7 as 1/gds of S7, at the autozero operating point, and computes A_d. It then finds three things at the sample's own threshold.
+Bench comp (benches/comp_offset.sp with benches/comp_offset.py) runs one mismatch sample per run. Each decision in it starts from the operating point and is read in the second cycle, so the sampled reference has come through one real autozero. The decision is the sign of X - Y at the end of the low phase (39.7 ns), which the output latch copies. The row comparator_formula compares V_OS with V_OS1/A_d + dV, and each term is simulated as follows.
 
-- The residual offset V_OS is the input (vinp - vinn - vrefp + vrefn) at which the decision changes, found by ten halvings over plus and minus 8 mV. Each step starts from the operating point and reads the second decision, so the reference has gone through one real autozero from the input that the first decision left.
-- V_OS1, the offset without cancellation, is the threshold found the same way with both gates held at their autozero common level by ideal switches while g56 is high. These let go just after S5 and S6 open, so the gates start the decision equal and the charge of S5 and S6 is not counted. Eight halvings over plus and minus 32 mV give it to 0.25 mV, which is below 0.02 mV after the division by A_d.
-- dV is the step that S5 and S6 leave on the gates. It is the change of G1 - G2 from the end of autozero to the opening of S7 at the threshold, less the plate coupling times the change of P - Q in that time, divided by the gain from the input to the gates. Both gains come from one more run at 2 mV further from zero than the threshold.
+| Term | What it is | How the bench finds it |
+|---|---|---|
+| V_OS | input (vinp - vinn - vrefp + vrefn) at which the decision changes, with autozero | nine halvings over plus and minus 4 mV, to 0.016 mV |
+| V_OS1 | the same threshold without offset cancellation | both gates held at their autozero common level by ideal bench switches while g56 is high, released just after S5 and S6 open, seven halvings over plus and minus 16 mV, to 0.25 mV, which is under 0.01 mV after the division by A_d |
+| A_d | gmN R7/(2 - gmP R7) | gmN and gmP are the mean gm of M1, M2 and of M3, M4 at the autozero point. R7 is the two poly halves plus 1/gds of the switch. The kit keeps the temperature coefficients of its poly body in the model, so the bench applies them to the element resistance. |
+| dV, gate part | step that the charge of S5 and S6 leaves on G1 - G2 | change of G1 - G2 from the end of autozero (29.9 ns) to the opening of S7 (g7 rising through 0.1 V), less the plate coupling times the change of P - Q, divided by the gain from the input to the gates. Both gains come from two side runs 0.5 mV either side of V_OS. |
+| dV, split part | step that the switches leave on X - Y when S7 opens | the residue is X - Y at the opening of S7 less the settled X - Y of a run at the same input with S7 held closed (g7 held low by a bench switch). The S7 step s comes from X - Y at the opening and 0.3 ns after g7b has fallen through 0.3 V in the two side runs, fitted as X - Y after = growth (X - Y before + s). Their sum, divided by the settled gain from the input to X - Y, is the split part. |
 
-The row comparator_formula compares V_OS with V_OS1/A_d + dV. The post script fails the run when a threshold lies at the edge of its range, when gmP R7 is 2 or more, or when a gain lies outside 0 to 1.
+The residue holds what the steps at the start of the decision (S3 and S4 opening, the drain side of S5 and S6, the equalizer) leave in X - Y when S7 opens, together with what the preamplifier has not yet settled of the stored offset. The post script fails the run when a threshold lies at the edge of its range, when gmP R7 is 2 or more, when a gain lies outside 0 to 1, when X - Y does not fall with the input, when it does not grow as S7 opens, or when a side run is not 0.5 mV from V_OS.
+
+In the first pass V_OS held 0.2 to 0.7 mV that the formula did not explain. A probe of that circuit at tt, sample 1, run outside the benches, traced it to the first two causes below, and the third appeared once the followers were in place.
+
+- The 100 kohm tap charged P only 60% of the way in the 4.7 ns that S3 was closed, so the charge of S1 to S4 stayed on the plates. At a zero reference P - Q ended autozero at -0.32 mV, which is -0.5 mV at the input, and neither V_OS1/A_d nor the step on the gates contains it. The followers remove it, because the tap now drives only the follower gate.
+- The bench read outp at 39.7 ns. Within 0.1 mV of the threshold X - Y had decided but the output latch had not yet flipped, which moved V_OS by 0.08 mV. The bench now reads X - Y.
+- With followers in place, X - Y still held the response to the dip that S3 left on the floating follower gates when S7 opened, and the first formula took none of it. S1 now closes before S3 opens, S7 opens 4.9 ns into the decision instead of 3.3 ns, M3 and M4 are smaller, and the residue is measured.
 
 ## Results
 
@@ -80,52 +101,54 @@ Bench comp_decide makes 20 decisions at +2, +2, -2, -2, +0.5, +0.5, -0.5, -0.5, 
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| decisions_ok (of 20) | 19 | 16 | 19 |
-| decisions wrong | -0.5 mV, 3 cycles after -200 mV | +0.5 mV (3), -0.5 mV after -200 mV | -0.5 mV, 3 cycles after -200 mV |
-| decisions_settled_ok (of 14) | 14 | 11 | 14 |
-| decision_delay_ns, worst | 7.6 | 9.6 | 6.3 |
-| power_uw | 194 | 178 | 219 |
-| runtime_s | 17.9 | 18.7 | 18.7 |
+| decisions_ok (of 20) | 20 | 20 | 20 |
+| decisions_settled_ok (of 14) | 14 | 14 | 14 |
+| decision_delay_ns, worst | 7.3 | 8.2 | 6.6 |
+| power_uw | 296 | 273 | 320 |
+| runtime_s | 25.3 | 24.7 | 26.6 |
 
-Bench comp, ten samples at each corner (`signoff sim signoff/pll.toml comp --corner tt,ss,ff --samples 10 -j 2`):
+Bench comp, ten samples at each corner (`signoff sim signoff/pll.toml comp --corner tt --samples 10 -j 2`, then ss, then ff):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| largest magnitude of V_OS (mV) | 1.49 | 1.66 | 2.10 |
-| samples above 1 mV | 1 | 1 | 2 |
-| V_OS without mismatch (mV) | -0.02 | +0.13 | -0.01 |
-| V_OS1, range (mV) | -18.9 to +12.1 | -20.6 to +12.1 | -17.9 to +11.4 |
-| A_d, range | 19 to 66 | 15 to 23 | 10 to 26 |
-| gmP R7, range | 1.20 to 1.72 | 1.07 to 1.34 | 0.92 to 1.43 |
-| largest formula error (mV) | 0.60 | 0.60 | 0.70 |
-| samples with a formula error above 0.1 mV | 7 | 7 | 7 |
-| runtime_s per sample | 32 to 34 | 31 to 34 | 32 to 35 |
+| largest magnitude of V_OS (mV) | 0.30 | 0.34 | 0.40 |
+| samples above 1 mV | 0 | 0 | 0 |
+| V_OS without mismatch (mV) | +0.01 | -0.01 | +0.01 |
+| V_OS1, range (mV) | -2.9 to +7.4 | -2.9 to +7.6 | -3.1 to +7.6 |
+| A_d, range | 45 to 58 | 49 to 56 | 38 to 51 |
+| gmP R7, range | 1.44 to 1.56 | 1.52 to 1.58 | 1.34 to 1.50 |
+| dV gate part, range (mV) | -0.01 to +0.09 | -0.01 to +0.08 | -0.01 to +0.10 |
+| dV split part, range (mV) | -0.09 to +0.08 | -0.07 to +0.06 | -0.12 to +0.11 |
+| largest formula error (mV) | 0.025 | 0.064 | 0.036 |
+| samples with a formula error above 0.1 mV | 0 | 0 | 0 |
+| runtime_s per sample | 42 to 53 | 41 to 48 | 41 to 49 |
 
-The 30 samples took 992 s of one thread (16.5 core-minutes). The third sample is the worst at every corner, with V_OS1 near -19 mV. Without mismatch the formula error is 0.02 mV at tt and ff and 0.14 mV at ss.
+The 30 samples took 1364 s of one thread (22.7 core-minutes) on a shared machine, and each corner took about 4 minutes of wall time on two cores. The fourth sample has the largest V_OS at every corner, with V_OS1 near 7.5 mV. Without mismatch the formula error is 0.005 mV at tt, 0.010 at ss and 0.011 at ff.
 
-A threshold search with four decisions at each input and the sources of bench comp_decide, run outside the benches, puts the threshold at -0.02 mV with vinp - vinn = 0 and -0.07 mV with vinp - vinn = 20 mV at tt (-0.13 and +0.08 mV at ss). The first cut moved it from -0.04 to -0.47 mV between the same two levels at tt.
+### Kickback into the monitor average
 
-## Why rows are missed
+Each decision draws the charge of the follower gate and the switches, about 4 fF times the difference between the input and the sampled reference, from the monitor average. A copy of bench comp_decide that also writes the average, run outside the benches at each corner, shows the average 0.33 mV (tt), 0.35 mV (ss) and 0.32 mV (ff) away from its source in the decision after the +200 mV step. The first-pass circuit, which charged C1 from the average, left 1.9 mV. The error decays with the 100 ns of the last filter section. The -200 mV step started from the error that the +200 mV step had left, 0.10 mV the other way.
 
-comparator_decisions misses only the -0.5 mV decision three cycles after the -200 mV one, at tt and ff. Each decision moves about C1 times the gate swing through S1 into the monitor average, so a 200 mV decision pulls the 2 pF average toward the reference by 1.9 mV. It decays with the average's own 40 ns, and three cycles later 0.7 mV is left, more than the 0.5 mV to be decided. With a stiff input source (20 ohm in place of 20 kohm, a run outside the benches) all 20 decisions are right at tt, and so are all 14 settled decisions with the bench's source. You should allow about five cycles after a large code step before a decision that has to hold to 0.5 mV. At ss the +0.5 mV decisions take longer than the 10 ns low phase, because S7 opens at 3.5 ns and M3, M4 regenerate more slowly.
+| Decisions after the step | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|
+| error after +200 mV at tt (mV) | 0.33 | 0.27 | 0.22 | | | | |
+| error after -200 mV at tt (mV) | 0.21 | 0.19 | 0.17 | 0.13 | 0.12 | 0.10 | 0.09 |
 
-comparator_offset misses on 4 of 30 samples. Every offset on the gates is divided by 0.2 when it is referred to the input, so V_OS1 spreads to 20 mV and A_d of 10 to 20 at ss and ff leaves up to 2 mV.
+A decision that has to hold to 0.5 mV needs no wait after a large step. For 0.1 mV you should wait six cycles after a step of 200 mV in this bench, and longer in the monitor, whose first filter section recovers over its 0.37 us pole.
 
-comparator_formula misses on 21 of 30 samples. On the four samples with offsets above 1 mV, V_OS and the formula agree in sign and within 0.3 mV, but on the others V_OS holds 0.2 to 0.7 mV that neither term explains. Autozero stores the balance of M1 to M4 with S7 closed. The likely cause is that S7's channel charge and the regeneration through mismatched M3, M4 and N1, N2 add a step at X and Y when S7 opens, which V_OS1 contains and autozero does not divide by A_d, so V_OS1/A_d + dV misses it. This is supported only in part: opening S7 over 1 ns instead of 0.2 ns moved V_OS by at most 0.1 mV on four samples.
+## Attempts
 
-## Attempts on the unmet rows
+The first pass recorded three attempts on each of the rows comparator_offset, comparator_formula and comparator_decisions, all with the 100 kohm tap, the 20 kohm average and C1 charged from the sources. This pass changed the circuit in the order below. Every attempt before the last was run on a few samples at tt with the same bench, outside signoff.
 
-| Row | Attempt | Result |
-|---|---|---|
-| comparator_offset | S7 1.75/1, gmP R7 of 1.62 at tt, 30 samples | worst 1.48 mV (ss), 3 samples above 1 mV, but gmP R7 reached 1.95 on one sample at tt, too close to 2 |
-| comparator_offset | S7 1.75/1 opening over 1 ns instead of 0.2 ns, four samples at tt | -0.20, -0.01, -1.00, -0.80 mV against -0.26, 0.00, -1.10, -0.78 mV |
-| comparator_offset | S7 2/1 (as committed), 30 samples | worst 2.10 mV (ff), 4 samples above 1 mV |
-| comparator_formula | earlier circuit (60 fF, neutralized gates), dV including the residue of the plate sample, with the share of the step that P covers taken from a 10 mV run | errors of 0.1 to 1.2 mV on four samples at tt |
-| comparator_formula | dV from the gate step alone, gains from a run 2 mV above the threshold | errors of 0.25 and 0.29 mV on two samples at tt, and one run with too small a plate step to measure at ff |
-| comparator_formula | as committed, coupling run 2 mV further from zero | worst 0.70 mV, 21 of 30 samples above 0.1 mV |
-| comparator_decisions | S3 and S4 closing at the start of autozero while S1 and S2 held P | 18 of 20, the average 3.3 mV off after a 200 mV decision |
-| comparator_decisions | S3 and S4 closing after S1 and S2 open, full-size dummies on P | 17 of 20, threshold -0.47 mV at a 20 mV level |
-| comparator_decisions | half-charge dummies, C1 of 60, 40 and 30 fF | 19 of 20, the memory three cycles after -200 mV fell from 0.69 to 0.63 and 0.56 mV, still above 0.5 mV |
+| Attempt | Result |
+|---|---|
+| followers, C1 of 75 fF, PMOS S7 with its gate at 0 V | gmP R7 spread from 0.61 to 1.97 over temperature at tt without mismatch, and A_d fell to 8 at ff over 40 mismatch draws |
+| poly R7 with a native switch on the t7 ramp | gmP R7 within 1.48 to 1.53 at the three corners and decisions 20 of 20 at every corner, but S7 opened over 2 ns as t7 fell |
+| poly R7 with a PMOS switch on g7, S7 at 2.3 ns | formula error of 0.21 mV on the one sample run at tt, from the dip that S3 left on the floating follower gates, which X - Y still held when S7 opened |
+| M3, M4 of 1.1/0.5, S7 step fitted from the two side runs alone | formula errors of 0.01 to 0.35 mV on four samples at tt |
+| S1 on g56b, native S7 on g7b at 4.3 ns, M3, M4 of 0.7/0.35 | formula errors of 0.001 to 0.21 mV and V_OS up to 0.74 mV on six samples at tt, the largest where V_OS1 was 10.9 mV, because the fit took the unsettled response to the stored offset for a step of S7 |
+| M1 of 40/0.5, C1 of 170 fF, M3, M4 of 1.4/0.7 | formula errors of 0.008 to 0.103 mV on six samples at tt |
+| as committed, with the residue from the held runs | all 30 samples within both rows |
 
 ## Design failures
 
@@ -140,9 +163,15 @@ comparator_formula misses on 21 of 30 samples. On the four samples with offsets 
 | Offsets of 0.5 to 1 mV on mismatch samples | the equalizer's outer devices switched on clk as S5 and S6 opened and kicked X and Y in common mode | outer devices on g56b, after S5 and S6 |
 | S7 opened 7.5 ns into the decision on one mismatch sample | the 0.42 um ramp mirrors have the kit's narrow-device mismatch | 0.9 to 1.3 um mirrors at l = 1 |
 | Decisions 11 and 15 failed after 200 mV steps | S3 and S4 closed while S1 and S2 still held P for 3 ns, so the 100 kohm ladder and its 20 fF drove the monitor average, 3.3 mV after a 200 mV decision | S3 and S4 close after S1 and S2 open, dummies on P |
+| First pass: V_OS up to 2.10 mV on 4 of 30 samples, formula error up to 0.70 mV | The 100 kohm tap charged P only 60% of the way, so the gain from the input to the gates was 0.2 and the charge of S1 to S4 stayed on the plates. A_d was 10 to 26 at ss and ff. | plate followers, poly R7, larger M1 and C1 |
+| First pass: the -0.5 mV decision three cycles after -200 mV failed | Each decision drew C1 times the step from the 2 pF average, 1.9 mV after a 200 mV decision | plate followers, 0.33 mV left after 200 mV |
+| PMOS S7 with its gate at 0 V gave gmP R7 from 0.61 at 125 C to 1.97 at -40 C at tt | R7 followed X, which moves with the supply and the thresholds, and gmP followed the current of M3 | poly R7 with a native switch |
+| gmP R7 spread 1.02 to 1.78 over 40 mismatch draws at tt | the current of M3 is the difference of the tail and N1, and the 1.2 um pb mirror had the kit's narrow-device mismatch | 4 um and wider pb mirrors, all NMOS mirrors at l = 2, poly R7 |
+| Formula error of 0.21 mV | S3 opened on a floating follower gate, and the dip reached X - Y, which had not settled when S7 opened | S1 closes before S3 opens, S7 opens later, residue measured |
+| Decisions with outp high stuck at 0.67 V at ff | with M3, M4 of 0.7/0.35, X fell only to 0.49 V and the 0.84 um set PMOS could not overpower the keeper | 1.26 um set PMOS, 0.42/1.5 keeper |
 
 ## Not done
 
-- The crossings of the specification's ranges (slow and cold, fast and hot at low supply) were not run.
+- The crossings of the specification's ranges (slow and cold, fast and hot at low supply) were run only as operating points without mismatch, where gmP R7 lies between 1.14 (ff, 125 C, 1.89 V) and 1.68 (ss, -40 C, 1.89 V). The benches were not run there.
 - Noise is not simulated.
-- The comparator has not been run with the redesigned ladder or monitor, only with the source models above.
+- The comparator has not been run with the ladder and monitor netlists, only with the source models above.
