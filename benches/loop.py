@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import cosim  # noqa: E402
+from benches import model as blocks  # noqa: E402
 from benches import spice  # noqa: E402
 from benches import vco  # noqa: E402
 from measure.edges import EdgeError, crossings, cycle_means, differential_crossings  # noqa: E402
@@ -22,6 +23,9 @@ from measure.lock import LockError, lock_figures, window_mean  # noqa: E402
 from measure.netlist import NetlistError, count_files  # noqa: E402
 from measure.tuning import TuningError  # noqa: E402
 from measure.waveform import WaveformError, read_wrdata  # noqa: E402
+from model.compare import compare, plot_model  # noqa: E402
+from model.linear import ModelError  # noqa: E402
+from model.params import ParameterError  # noqa: E402
 
 RATIO = 32
 REF_PERIOD_S = 20e-9
@@ -416,8 +420,9 @@ def cpu_minutes():
     return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
-def plot(path, times_s, vtune_v, error_times_s, error_ps, title, ref_edges_s=None, marks=()):
-    """vtune above and the phase error below, with (time, label) marks as vertical lines."""
+def plot(path, times_s, vtune_v, error_times_s, error_ps, title, ref_edges_s=None, marks=(), comparison=None):
+    """vtune above and the phase error below, with (time, label) marks as vertical lines and the
+    model's phase error when a comparison is given."""
     import matplotlib
 
     matplotlib.use("Agg")
@@ -431,8 +436,10 @@ def plot(path, times_s, vtune_v, error_times_s, error_ps, title, ref_edges_s=Non
         upper.legend(fontsize=8, loc="upper right")
     upper.set_ylabel("vtune (V)")
     upper.grid(True, alpha=0.3)
-    lower.plot(error_times_s * 1e6, error_ps, marker=".", markersize=3, linewidth=0.8)
+    lower.plot(error_times_s * 1e6, error_ps, marker=".", markersize=3, linewidth=0.8, label="transistors")
     lower.axhspan(-10, 10, color="0.85", zorder=0)
+    if comparison is not None:
+        plot_model(lower, comparison)
     for when, label in marks:
         for axes in (upper, lower):
             axes.axvline(when * 1e6, color="tab:red", linewidth=0.8, linestyle="--")
@@ -508,10 +515,19 @@ def main():
         up, down = pump_currents(where, start.code, vtune_final)
         spice.log(f"pump at {vtune_final:.4f} V: {up * 1e6:.2f} uA up, {down * 1e6:.2f} uA down")
 
+        # run the model from the same start and compare
+        _, params, _ = blocks.measure(where, [blocks.lock_point(where, start.band, TARGET_HZ)])
+        after = errors.fb_s > release
+        comparison = compare(params[0], errors.ref_s[after], errors.error_ps[after] * 1e-12, start.level_v)
+        spice.log(f"model against transistors: largest difference {comparison.error_pct:.1f}% of the first error "
+                  f"over {len(comparison.time_s)} reference edges")
+
         marks = [(release, "release")] + ([(rose, "logic lock")] if rose is not None else [])
         plot(where.folder / "lock_transient.png", wave.time, wave["xpll.vtune"], errors.fb_s, errors.error_ps,
-             f"Lock from preset at {where.name} ({where.vdd} V, {where.temp:g} C), schematic", ref, marks)
-    except (spice.SpiceError, WaveformError, EdgeError, LockError, TuningError, NetlistError, ValueError) as error:
+             f"Lock from preset at {where.name} ({where.vdd} V, {where.temp:g} C), schematic and model", ref,
+             marks, comparison)
+    except (spice.SpiceError, WaveformError, EdgeError, LockError, TuningError, NetlistError, ValueError,
+            ModelError, ParameterError) as error:
         spice.fail(str(error))
 
     budget = {"loop_runtime_s": (seconds[0], "{:.0f}")} if budget_s else {}
@@ -521,7 +537,7 @@ def main():
                   count_tap0=(start.count_low, "{:d}"), count_tap7=(start.count_high, "{:d}"),
                   pump_up_lock_ua=(up * 1e6, "{:.2f}"), pump_dn_lock_ua=(down * 1e6, "{:.2f}"),
                   pump_mismatch_lock_pct=(200 * abs(up - down) / (up + down), "{:.3f}"),
-                  transistors=(count, "{:d}"), **budget, loop_cpu_s=(seconds[-1], "{:.0f}"),
+                  model_error_pct=(comparison.error_pct, "{:.1f}"), transistors=(count, "{:d}"), **budget, loop_cpu_s=(seconds[-1], "{:.0f}"),
                   loop_minutes=(cpu_minutes(), "{:.1f}"), runtime_s=(time.time() - started, "{:.0f}"))
 
 

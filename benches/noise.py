@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import spice  # noqa: E402
 from benches import vco  # noqa: E402
-from benches.loop import preset_level  # noqa: E402
+from benches.loop import SEARCH_CODE, tap_levels  # noqa: E402
 from benches.model import clocked_delay, filter_values  # noqa: E402
 from measure import noise as measure  # noqa: E402
 from measure.edges import EdgeError, crossings, cycle_means, differential_crossings  # noqa: E402
@@ -1274,7 +1274,7 @@ def main():
         netlist = Netlist.read(where)
 
         # find the lock point
-        vpreset = preset_level(where)
+        vpreset = tap_levels(where)[SEARCH_CODE]
         lock = lock_point(where, vpreset)
         spice.log(f"lock point: band {lock.band} at {lock.vtune_v:.4f} V, Kvco {lock.kvco_hz_v / 1e6:.2f} MHz/V "
                   f"({lock.runs} tuning runs)")
