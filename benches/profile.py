@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import loop, spice, swap_oscillator  # noqa: E402
+from benches import cosim, loop, spice, swap_oscillator  # noqa: E402
 from measure.edges import EdgeError  # noqa: E402
 from measure.netlist import NetlistError, count_files  # noqa: E402
 from measure.tuning import TuningError  # noqa: E402
@@ -74,21 +74,25 @@ def main():
     try:
         where = spice.corner()
 
-        # find the preset level, band and reference timing as the loop bench does
-        vpreset_v = loop.preset_level(where)
-        band = loop.preset_band(where, vpreset_v).band
-        wave, fb_edges = loop.probe(where, band, vpreset_v)
-        delay, release, _ = loop.reference_timing(wave, fb_edges, where.vdd)
-        spice.log(f"preset level {vpreset_v:.4f} V, band {band}, reference starts at {delay * 1e9:.3f} ns")
+        # find the start point and reference timing as the loop bench does
+        start = loop.start_point(where)
+        vvp = cosim.compile_logic(where.folder)
+        wave, fb_edges = loop.probe(where, start, vvp)
+        delay, go, _ = loop.reference_timing(wave, fb_edges, where.vdd)
+        level_v = start.level_v
+        spice.log(f"band {start.band}, start code {start.code} ({level_v:.4f} V), "
+                  f"reference starts at {delay * 1e9:.3f} ns")
 
         # build both decks
+        # The core deck releases preset from a source at the logic's go time, one clock edge early.
         saved = ["v(clk_ref)", "v(fb)", "v(xpll.vtune)"]
         decks = {
-            "whole": profiled(loop.deck(where, band, vpreset_v, delay, release, stop_s, "whole.txt", saved)),
-            "core": profiled(swap_oscillator.deck(where, band, vpreset_v, delay, release, stop_s, "core.txt",
-                                                  saved)),
+            "whole": profiled(loop.deck(where, start, vvp, delay, go, stop_s, "whole.txt", saved)),
+            "core": profiled(swap_oscillator.deck(where, start.band, start.code, level_v, delay, go, stop_s,
+                                                  "core.txt", saved)),
         }
-        (where.folder / "core_blocks.sp").write_text("\n".join(swap_oscillator.core(band)) + "\n")
+        core_lines = swap_oscillator.core(start.band, start.code)
+        (where.folder / "core_blocks.sp").write_text("\n".join(core_lines) + "\n")
         counts = {
             "whole": loop.transistors(where),
             "core": count_files([where.netlist, ROOT / "circuits" / "coil.sp", where.folder / "core_blocks.sp"],
