@@ -60,6 +60,10 @@ STARTUP_BANDS = {"ss": (15,), "ff": (0,)}
 
 # supply pushing and bias sensitivity at the lock point
 PUSH_STEP_V = 0.05
+# Read the pushing runs late. The start of oscillation leaves a step on the tail gate's
+# filter, which drains within about 60 ns and differs with the supply.
+PUSH_STOP_S = 200e-9
+PUSH_SETTLE_S = 170e-9
 
 # small-signal start-up margin
 MARGIN_BAND = 15
@@ -264,7 +268,7 @@ def deck(where, runs, temp_c=None, place=None, startup=False, stop_s=STOP_S):
     return lines, divider
 
 
-def measure_run(path, vdd, divider=False):
+def measure_run(path, vdd, divider=False, settle_s=SETTLE_S):
     """Frequency, power, swing, common mode, drift and division ratio of one run's waveform.
 
     The ratio is the tank's frequency over the divider output's on the same
@@ -275,11 +279,11 @@ def measure_run(path, vdd, divider=False):
     wave = read_wrdata(path, require=needed)
     time_s = wave.time
     edges = differential_crossings(time_s, wave["outp"], wave["outn"], "rising", min_edges=CYCLES + 1)
-    frequency = frequency_hz(edges, start_s=SETTLE_S, cycles=CYCLES)
+    frequency = frequency_hz(edges, start_s=settle_s, cycles=CYCLES)
 
     # measure over the same whole cycles
-    first = edges[np.searchsorted(edges, SETTLE_S)]
-    last = edges[np.searchsorted(edges, SETTLE_S) + CYCLES]
+    first = edges[np.searchsorted(edges, settle_s)]
+    last = edges[np.searchsorted(edges, settle_s) + CYCLES]
     inside = (time_s >= first) & (time_s <= last)
     span = last - first
 
@@ -289,8 +293,8 @@ def measure_run(path, vdd, divider=False):
     current = -(wave["i(vsup)"] + wave["i(vbias)"])
     difference = wave["outp"] - wave["outn"]
     half = CYCLES // 2
-    early = frequency_hz(edges, start_s=SETTLE_S, cycles=half)
-    late = frequency_hz(edges, start_s=edges[np.searchsorted(edges, SETTLE_S) + half], cycles=half)
+    early = frequency_hz(edges, start_s=settle_s, cycles=half)
+    late = frequency_hz(edges, start_s=edges[np.searchsorted(edges, settle_s) + half], cycles=half)
 
     # check the divider's output over the same window
     ratio = np.nan
@@ -310,12 +314,12 @@ def measure_run(path, vdd, divider=False):
     )
 
 
-def bias_current(path):
+def bias_current(path, settle_s=SETTLE_S):
     """Mean bias current (A) over the frequency window of one run."""
     wave = read_wrdata(path, require=("outp", "outn", "i(vbias)"))
     edges = differential_crossings(wave.time, wave["outp"], wave["outn"], "rising", min_edges=CYCLES + 1)
-    first = edges[np.searchsorted(edges, SETTLE_S)]
-    last = edges[np.searchsorted(edges, SETTLE_S) + CYCLES]
+    first = edges[np.searchsorted(edges, settle_s)]
+    last = edges[np.searchsorted(edges, settle_s) + CYCLES]
     inside = (wave.time >= first) & (wave.time <= last)
     return float(-np.trapezoid(wave["i(vbias)"][inside], wave.time[inside]) / (last - first))
 
@@ -373,12 +377,13 @@ def pushing(where, band, vtune_v):
         Run(band, vtune_v, "push_bias_low.txt", bias_offset_v=-PUSH_STEP_V),
         Run(band, vtune_v, "push_bias_high.txt", bias_offset_v=PUSH_STEP_V),
     ]
-    lines, divider = deck(where, runs)
-    spice.log(f"pushing: band {band} at {vtune_v:.4f} V, supply and bias supply {PUSH_STEP_V * 1e3:.0f} mV either way")
+    lines, divider = deck(where, runs, stop_s=PUSH_STOP_S)
+    spice.log(f"pushing: band {band} at {vtune_v:.4f} V, supply and bias supply {PUSH_STEP_V * 1e3:.0f} mV either way, "
+              f"{PUSH_STOP_S * 1e9:.0f} ns read from {PUSH_SETTLE_S * 1e9:.0f} ns")
     spice.run(lines, "vco_pushing", where.folder)
     try:
-        frequencies = [measure_run(where.folder / run.name, where.vdd, divider)[0] for run in runs]
-        currents = [bias_current(where.folder / run.name) for run in runs[2:]]
+        frequencies = [measure_run(where.folder / run.name, where.vdd, divider, PUSH_SETTLE_S)[0] for run in runs]
+        currents = [bias_current(where.folder / run.name, PUSH_SETTLE_S) for run in runs[2:]]
     except (WaveformError, EdgeError) as error:
         raise TuningError(f"pushing run: {error}") from error
     supply = slope(-PUSH_STEP_V, frequencies[0], PUSH_STEP_V, frequencies[1])
