@@ -65,60 +65,61 @@ Independent edge jitter of variance s^2 at an edge rate r is a flat time density
 
 ## Results
 
-The run is `signoff sim signoff/pll.toml noise --corner tt` on the schematic with its wire loads, with the bench of commit b630012. It took 160 s on one thread. Every figure is an estimate.
+The run is `signoff sim signoff/pll.toml noise --corner tt` on the schematic with its wire loads, with the bench of commit b630012 and the oscillator whose tail gate is filtered (Oscillator, section Tail noise). It took 233 s on one thread. Every figure is an estimate.
 
 | Row | Limit | Estimate at tt |
 |---|---|---|
-| jitter, 10 kHz to 25 MHz at the outputs | at most 1.5 ps | 0.941 ps |
-| jitter_stretch, the same figure | at most 1.2 ps | 0.941 ps |
+| jitter, 10 kHz to 25 MHz at the outputs | at most 1.5 ps | 0.402 ps |
+| jitter_stretch, the same figure | at most 1.2 ps | 0.402 ps |
 
 | Source | Jitter (ps) | Largest parts |
 |---|---|---|
-| oscillator | 0.857 | input diode of the tail mirror 0.848, tail source 0.112, tank 0.029, core pairs 0.019 to 0.025 each |
-| bias block | 0.255 | through the oscillator's tail 0.254, through the pump 0.017 |
-| pump | 0.169 | |
-| dividers | 0.165 | bias lines 0.142, edges 0.084 |
-| detector and pump drivers | 0.105 | |
-| filter resistors | 0.093 | |
-| feedback divider | 0.072 | |
+| oscillator | 0.278 | tail source 0.250, input diode of the tail mirror 0.063, core pairs 0.040 to 0.056 each, tank 0.039 |
+| dividers | 0.166 | bias lines 0.143, edges 0.084 |
+| pump | 0.164 | |
+| detector and pump drivers | 0.102 | |
+| filter resistors | 0.089 | |
+| feedback divider | 0.070 | |
 | trim stage and output buffer | 0.065 | |
-| reference path | 0.034 | |
-| total | 0.941 | |
+| reference path | 0.033 | |
+| bias block | 0.024 | through the oscillator's tail 0.018, through the pump 0.016 |
+| total | 0.402 | |
 
 | Figure at tt | Value |
 |---|---|
-| lock band, vtune | 7, 0.974 V |
-| Kvco at the lock point | 43.36 MHz/V |
-| pump current | 400.5 uA |
-| varactor load on vtune | 1.35 pF |
-| closed-loop bandwidth of the model | 2.16 MHz |
+| lock band, vtune | 6, 0.719 V |
+| Kvco at the lock point | 40.33 MHz/V |
+| pump current | 400.3 uA |
+| varactor load on vtune | 1.51 pF |
+| closed-loop bandwidth of the model | 2.00 MHz |
 | divider delay, ck400 to fb | 414 ps |
 | reset pulse (mean of up and dn) | 243 ps |
-| frequency of the kicked deck | 1.6015 GHz |
-| ISF fit residual | 0.21 fs |
-| tail check, kicks against a steady current | 294.0 and 300.5 kHz (2.2%) |
-| Gamma_rms, on the differential tank's charge swing (4.29 pF times 1.16 V) | 0.807 |
-| free-running phase noise at 1 MHz, 1.6 GHz | -106.8 dBc/Hz |
+| frequency of the kicked deck | 1.6038 GHz |
+| ISF fit residual | 0.54 fs |
+| tail check, kicks against a steady current | 1120.2 and 1162.8 kHz (3.8%) |
+| Gamma_rms, on the differential tank's charge swing (4.28 pF times 1.19 V) | 1.072 |
+| free-running phase noise at 1 MHz, 1.6 GHz | -117.3 dBc/Hz |
 
-The oscillator's input diode dominates. It is a 5 by 0.5 um device at 50 uA whose noise the tail mirror copies with a ratio near 69, and the tail current moves the frequency by 5.9 MHz/mA through the amplitude. Without that share the estimate would be 0.41 ps. A low-pass filter on the tail source's gate, or a larger input diode at a smaller ratio, should remove most of it, though neither was simulated here. That change belongs to the oscillator cell and its note.
+The same bench on the oscillator before the filter gave 3.196 ps at tt, of which 3.025 ps came from the input diode and 0.917 ps from the bias block through the tail. The oscillator had widened its cross-coupled pairs for start-up margin, which made the frequency four times as sensitive to the tail current. Its tail gate now sits behind a 4 MOhm filter with a corner near 10 kHz, so the tail source's own noise is the largest part left. Two sources lie outside what this bench measures: the filter resistor, which the tail deck counts as part of the mirror and then leaves out, and the noise of the oscillator's varactor bias levels. The oscillator's note estimates them at 0.39 and 0.17 ps at tt, which would bring the total to about 0.59 ps.
 
 ### Other corners
 
-The row holds at the typical corner alone. The bench was also run once at ss and at ff with the same commit, for information. These figures judge no row.
+The row holds at the typical corner alone. The bench was also run once at ss and at ff with the same netlist, for information. These figures judge no row.
 
 | Figure | ss | tt | ff |
 |---|---|---|---|
-| jitter (ps) | 0.426 | 0.941 | 1.333 |
-| oscillator (ps) | 0.161 | 0.857 | 1.285 |
-| of which the input diode (ps) | 0.093 | 0.848 | 1.276 |
-| pump (ps) | 0.215 | 0.169 | 0.124 |
-| dividers (ps) | 0.232 | 0.165 | 0.124 |
-| tail check, kicks against a steady current (kHz) | -37.8 and -29.8 | 294.0 and 300.5 | 323.1 and 329.7 |
-| closed-loop bandwidth of the model (MHz) | 1.81 | 2.16 | 1.79 |
+| jitter (ps) | 0.438 | 0.402 | 0.426 |
+| oscillator (ps) | 0.159 | 0.278 | 0.355 |
+| of which the tail source (ps) | 0.094 | 0.250 | 0.333 |
+| of which the input diode (ps) | 0.016 | 0.063 | 0.085 |
+| pump (ps) | 0.235 | 0.164 | 0.130 |
+| dividers (ps) | 0.219 | 0.166 | 0.121 |
+| tail check, kicks against a steady current (kHz) | 383.0 and 420.7 | 1120.2 and 1162.8 | 1388.0 and 1420.4 |
+| closed-loop bandwidth of the model (MHz) | 2.26 | 2.00 | 2.09 |
 | divider delay, ck400 to fb (ps) | 551 | 414 | 322 |
-| run time (s) | 164 | 160 | 167 |
+| run time (s) | 244 | 233 | 234 |
 
-The tail's mean sensitivity is small and of the other sign at ss, so the input diode matters little there, while at ff it alone passes the stretch limit. At ss the delays after the bias-line steps still move by up to 4 ps within their 8 ns windows, so the dividers' bias-line share there is rougher than at tt.
+The tail source's own flicker noise is the oscillator's largest part at tt and ff, and it is largest at ff, where the frequency depends most on the tail current. At ss the frequency depends least on the tail current, and the core pairs weigh as much. At ss the delays after the bias-line steps still move by up to 4 ps within their 8 ns windows, so the dividers' bias-line share there is rougher than at tt.
 
 ## Budget
 

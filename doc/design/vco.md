@@ -1,13 +1,13 @@
 # Oscillator
 
-The oscillator is an NMOS/PMOS cross-coupled LC core on a 2.4 nH differential coil, with a tail source mirrored from ibias, a fixed MIM capacitor, a 4-bit binary MIM bank and two groups of cap_var_lvt varactors on vtune. Both varactor groups sit behind coupling capacitors, and their gates are biased from two levels, vlow and vhigh, that a small stack inside the cell builds above vss from a copy of ibias. The off plates of the bank sit at vlow as well. Neither the varactors nor the bank therefore see vdd, which keeps the frequency off the supply and keeps every thin-oxide device within the kit's rating. The tank nodes are the outputs (outp, outn) and drive cml_div2 directly. Frequency rises with vtune, and the band code counts the unit capacitors switched in, so code 0 is the fastest band. The cell has 25 MOSFET instances, 27 devices once the kit's m= is expanded, against a budget of 30.
+The oscillator is an NMOS/PMOS cross-coupled LC core on a 2.4 nH differential coil, with a tail source mirrored from the input current through a low-pass filter, a fixed MIM capacitor, a 4-bit binary MIM bank and two groups of cap_var_lvt varactors on vtune. Both varactor groups sit behind coupling capacitors, and their gates are biased from two levels, vlow and vhigh, that a small stack inside the cell builds above vss from a copy of the filtered tail bias. The off plates of the bank sit at vlow as well. Neither the varactors nor the bank therefore see vdd, which keeps the frequency off the supply and keeps every thin-oxide device within the kit's rating. The tank nodes are the outputs (outp, outn) and drive cml_div2 directly. Frequency rises with vtune, and the band code counts the unit capacitors switched in, so code 0 is the fastest band. The cell has 29 MOSFET instances and no m=, against a budget of 30.
 
 | Port | Direction | Description |
 |---|---|---|
 | outp, outn | out | tank nodes, coil between them |
 | vtune | in | control, the varactors' n-wells |
 | band0 .. band3 | in | band code, CMOS levels, bit 0 first |
-| ibias | in | 50 uA sourced into a diode-connected NMOS |
+| ibias_in | in | 50 uA sourced into a diode-connected NMOS |
 | vdd, vss | supply | 1.8 V and ground |
 
 ## Coil
@@ -37,7 +37,7 @@ The fixed MIM is 0.8 pF smaller than the first design's 2.77 pF, because the wid
 
 The kit's varactor changes from about 4.3 to 22 fF a finger (5 x 0.5 um) over a gate-to-well voltage of 0 to 0.5 V. A single group gives a gain that changes by more than two to one over the window, so two groups are used whose C-V steps lie about 0.65 V apart. Group a has its gates at vlow (about 0.85 V) and group b at vhigh (about 1.5 V), each through 3.2 kohm behind a 1.2 pF MIM. The gain at the preset band is then within 6% of its centre value from 0.6 to 1.1 V at tt.
 
-vlow and vhigh are the gate-source voltages of a 4 um NMOS diode and a 40 um low-threshold NMOS diode stacked above vss. A PMOS mirror feeds the stack with about 50 uA from a 7 uA copy of ibias. The levels therefore follow temperature and process as a gate-source voltage does, and vdd only through the mirror's output conductance. Each level carries about 30 pF of NMOS gate capacitance, because the tank's common mode rises by about 0.25 V when oscillation starts and pushes charge through the coupling capacitors into the levels. With 0.45 pF in their place the levels rose by 50 mV and took over 80 ns to return.
+vlow and vhigh are the gate-source voltages of a 5.8 by 1 um NMOS diode and a 40 um low-threshold NMOS diode stacked above vss. A PMOS mirror of L = 2 feeds the stack with about 51 uA from a 26 uA copy taken from the filtered tail gate. The levels therefore follow temperature and process as a gate-source voltage does, and vdd only through the mirror's output conductance. Each level carries about 30 pF of NMOS gate capacitance, because the tank's common mode rises by about 0.25 V when oscillation starts and pushes charge through the coupling capacitors into the levels. With 0.45 pF in their place the levels rose by 50 mV and took over 80 ns to return.
 
 | Operating point at rest, band 15 at 0.35 V (bench vco) | tt | ss | ff |
 |---|---|---|---|
@@ -51,9 +51,56 @@ A unit is two 9.35 um plates in series through a 40 um switch (19 ohm at tt, Q n
 
 ## Bias and swing
 
-The tail is 69 times the 5 um diode (345 um at 0.5 um), so 50 uA gives 3.1 mA at rest and about 3.4 mA in oscillation at tt, where the tail's drain sits higher. The NMOS pair is low-threshold, 360 um at 0.18 um, and the PMOS pair is regular-threshold, 720 um at 0.18 um. The tank sits at 0.91 V at rest and 1.16 V in oscillation at tt. With the coil's 265 ohm, (4/pi) I R gives about 1.15 V peak differential, and the bench measures 1.03 to 1.21 V at tt.
+The tail is 69 times the 10 um diode (692 um at 1 um), so 50 uA gives 3.2 mA at rest and about 3.4 mA in oscillation at tt, where the tail's drain sits higher. Its gate is the filtered node described under Tail noise. The NMOS pair is low-threshold, 360 um at 0.18 um, and the PMOS pair is regular-threshold, 720 um at 0.18 um. The tank sits at 0.91 V at rest and 1.16 V in oscillation at tt. With the coil's 265 ohm, (4/pi) I R gives about 1.15 V peak differential, and the bench measures 1.07 to 1.24 V at tt.
 
 The oscillator runs current-limited at tt and ss, so its swing follows the tail current and the tank's parallel resistance. Both fall at ss. The bias block's current is a fixed fraction of vdd across res_high_po, so ibias, and with it the tail, is about 21% lower at ss (1.71 V, res high). The coil's Q falls to 8.5 at 125 C, and the coil's parallel resistance falls with the square of frequency, so the slowest band at the bottom of the window has the smallest swing and the least start-up margin. The tail takes as much of the 6.5 mW budget at tt as the bias levels leave.
+
+## Tail noise
+
+Low-frequency noise of the tail current moves the frequency, because the swing follows the tail current and the average capacitance of the large cross-coupled pairs follows the swing. At the lock point at tt the bench gives -0.82 MHz per percent of ibias, about 22 MHz/mA of tail current. Removing the varactors or the pairs' junction areas from a scratch copy of the bench's deck changes it by less than 10%, while the first design's narrower pairs gave 0.31 MHz/% without varactors, so it comes mostly from the gate capacitance of the pairs that were widened for start-up margin. The input diode's flicker noise, the bias block's output noise and the tail's own flicker noise all reach the frequency this way.
+
+The tail's gate is therefore fed from the input diode through 4 MOhm of res_high_po, and the tail's own 4 pF of gate capacitance sets a corner near 10 kHz. Its time constant is about 17 us, far longer than any start-up or bench run, so two switches short the resistor whenever the oscillator is not running.
+
+| Device | Role | On while |
+|---|---|---|
+| xmbypass | PMOS short, gate on vhigh | vhigh is below about 0.42 V, after power-up or bias enable |
+| xmshort | NMOS short, gate on rest | rest is high, while the oscillator is at rest |
+| xmsense | discharges rest | the tail node is high, in oscillation or with the bias off |
+| xmpull, xcrest | hold rest at vdd, also through a supply ramp | always |
+
+The tail node sits between 0.23 and 0.31 V at rest and between 0.49 and 0.65 V on average in oscillation at every corner (scratch runs at tt, ss and ff in bands 0, 7 and 15). xmsense is sized so that it wins against xmpull at the oscillating mean and loses at rest, so an operating point with the tail node held at its mean, as the noise bench's .noise decks use, also has the short open. The rest short is needed because the tail's gate charge changes when the tail leaves triode and its drain rises by 0.4 V at the start of oscillation. With the gate isolated, that step lifts the gate by about 18 mV and the tail current by 0.6 mA for the filter's 17 us, which the first tt run with only xmbypass showed as 7.7 mW and a kicked swing 12% too large. With the rest short, the step drains into the input diode with a time constant near 12 ns, and xcrest keeps the short on for about 0.1 us at tt and ss and 0.35 us at ff. With the bias off the tail node floats near 1.5 V, so rest is low, and xmbypass alone shorts the filter when the bias comes on. A scratch run with the bias supply ramped in 20 ns after the supply had settled had the oscillator at full swing 60 ns after the ramp at tt and 110 ns at ss.
+
+The varactor levels carry their own noise. A current step into vlow and vhigh in the oscillator bench's deck gives -15.8 and -26.7 MHz/V at the lock point at tt, so the stack's current moves the frequency about four times as much per ampere as the tail current. The stack's mirror now runs from the filtered tail gate at 26 uA with devices of L = 2, and vlow's diode is 5.8 by 1 um instead of 4 by 0.5 um. The levels stay within 11 mV of their previous values at every corner.
+
+### Jitter
+
+The noise bench (bench noise, an estimate from .noise and the impulse sensitivity through the loop model) gives these figures on the schematic. The run before the change is the same bench on the previous netlist at tt, and every run is one `signoff sim` on the same day.
+
+| Source (ps, 10 kHz to 25 MHz) | tt before | tt | ss | ff |
+|---|---|---|---|---|
+| jitter_ps (rows jitter at most 1.5, jitter_stretch at most 1.2) | 3.196 | 0.402 | 0.438 | 0.426 |
+| oscillator | 3.047 | 0.278 | 0.159 | 0.355 |
+| of which the input diode | 3.025 | 0.063 | 0.016 | 0.085 |
+| of which the tail source | 0.353 | 0.250 | 0.094 | 0.333 |
+| bias block | 0.917 | 0.024 | 0.025 | 0.025 |
+| pump | 0.171 | 0.164 | 0.235 | 0.130 |
+| dividers | 0.170 | 0.166 | 0.219 | 0.121 |
+| lock band, vtune | 7, 0.971 V | 6, 0.719 V | 4, 0.908 V | 8, 0.921 V |
+| closed-loop bandwidth of the model | 2.25 MHz | 2.00 MHz | 2.26 MHz | 2.09 MHz |
+| run time | 168 s | 233 s | 244 s | 234 s |
+
+In the bench's figure the oscillator meets its 0.30 ps share of the plan's budget (Quadrature Sampling Clock PLL, section Budgets) at tt and ss but not at ff, and the total stays below the plan's 0.6 ps at every corner. The tail source's own flicker noise is the largest part that the bench counts.
+
+The bench cannot see two sources, because its tail deck takes everything behind the input port as the tail source's own noise and then leaves it out. Both were estimated once at tt outside the benches, from a .noise run of the cell fed by the bias block with the tank and tail held at the noise bench's levels, the level sensitivities above, the bench's tail sensitivity and the loop at the bench's lock point. The same run reproduces the bench's diode and bias shares within 2 fs.
+
+| Estimate at tt outside the benches | Before | After |
+|---|---|---|
+| filter resistor and the two shorts | none | 0.39 ps |
+| varactor levels | 0.59 ps | 0.17 ps |
+| oscillator and the bias block through its tail, with the bench's parts | about 3.4 ps | about 0.52 ps |
+| total with the bench's figure | about 3.4 ps | about 0.59 ps |
+
+ngspice gives the body of res_xhigh_po no thermal noise, because the kit writes it as a voltage-dependent resistor. A 543 um res_xhigh_po of the same 4 MOhm showed 0.02 ps in place of 0.36 ps, so the filter uses res_high_po, whose noise the simulator models.
 
 ## Start-up
 
@@ -61,20 +108,20 @@ The small-signal start-up margin is the negative conductance of the cross-couple
 
 | Start-up margin, band 15 at 0.35 V (bench vco) | tt | ss | ff |
 |---|---|---|---|
-| negative conductance of the pairs | 24.9 mS | 16.9 mS | 35.7 mS |
-| tank, coil and device loss | 6.39 mS | 7.91 mS | 6.09 mS |
-| margin | 3.89 | 2.14 | 5.86 |
-| margin of the previous netlist | 2.50 | 1.52 | 3.21 |
+| negative conductance of the pairs | 25.51 mS | 17.47 mS | 36.44 mS |
+| tank, coil and device loss | 6.43 mS | 7.93 mS | 6.15 mS |
+| margin | 3.97 | 2.20 | 5.93 |
+| margin before the tail filter | 3.89 | 2.14 | 5.86 |
 
 The bench also starts the oscillator from rest without a kick. The supplies, the bias supply and the band bits rise from 0 V to their levels in 100 ns, the tank starts with 1 mV across it, and neither the tank nor the divider is kicked. The run lasts 200 ns at 0.35 V, in band 15 at ss, in band 0 at ff, and in both at tt. The figure startup_swing_pct is the swing over the last 8 cycles as a percentage of the kicked run's swing in the same band and at the same control voltage, and the row vco_startup requires at least 90%.
 
 | Start-up from a supply ramp (bench vco) | tt, band 0 | tt, band 15 | ss, band 15 | ff, band 0 |
 |---|---|---|---|---|
-| swing at the end of the run, of the kicked run's | 102.4% | 102.6% | 108.9% | 99.9% |
-| time to 90% of the kicked run's swing | 90.5 ns | 101.6 ns | 108.0 ns | 88.5 ns |
-| previous netlist, swing and time | 99.4%, 97.4 ns | 99.3%, 104.0 ns | 97.2%, 133.3 ns | 99.8%, 92.4 ns |
+| swing at the end of the run, of the kicked run's | 100.3% | 99.5% | 103.0% | 99.2% |
+| time to 90% of the kicked run's swing | 109.3 ns | 115.3 ns | 135.0 ns | 101.5 ns |
+| before the tail filter, swing and time | 102.4%, 90.5 ns | 102.6%, 101.6 ns | 108.9%, 108.0 ns | 99.9%, 88.5 ns |
 
-The oscillator starts while the supply is still rising. Note that vlow and vhigh charge their 30 pF from the 50 uA stack, so they are still low when the run ends (at ss vlow is 0.22 V and vhigh 0.48 V). From their charging rate they take about 1.2 us to settle at ss, which is an estimate and has not been simulated. While they are low the varactors sit nearer their minimum and the swing is a little larger than the kicked run's, which is why the ss figure exceeds 100%. The start-up sequencer must let the levels settle before band search counts, and one count of 1024 reference cycles lasts 20 us.
+The oscillator starts while the supply is still rising, 13 to 27 ns later than before because ibias now also charges the larger tail gate through xmbypass. Note that vlow and vhigh charge their 30 pF from the 51 uA stack, so they are still low when the run ends (at ss vlow is 0.22 V and vhigh 0.36 V). A 3 us scratch run from the supply ramp at ss in band 4 at 0.849 V put the frequency within 1 MHz of its final value after 1.45 us and within 0.2 MHz after 2.2 us, against 1.25 us and 1.8 us before the change. While they are low the varactors sit nearer their minimum and the swing is a little larger than the kicked run's, which is why the ss figure exceeds 100%. The start-up sequencer must let the levels settle before band search counts, and one count of 1024 reference cycles lasts 20 us.
 
 ## Device stress
 
@@ -84,9 +131,9 @@ The bench records every net of every thin-oxide device in bands 0, 7 and 15 at a
 
 | Largest thin-oxide voltage (bench vco) | tt | ss | ff |
 |---|---|---|---|
-| stress_max_v | 1.843 V | 1.730 V | 1.947 V |
-| where | band line 3, gate to source of xmi3n | plate of bank bit 0, gate to drain of xms0 | band line 3, gate to source of xmi3n |
-| previous netlist | | | 2.723 V, gate to source of xms3 |
+| stress_max_v | 1.843 V | 1.731 V | 1.947 V |
+| where | band line 3, gate to source of xmi3n | band line 3, gate to source of xmi3n | band line 3, gate to source of xmi3n |
+| before the tail filter | 1.843 V | 1.730 V | 1.947 V |
 
 At ff the band line of an on bit reaches 1.947 V for a few nanoseconds when oscillation starts, and 1.92 V in steady oscillation. The tank nodes reach 1.92 V against vss, which the NMOS pair sees from gate to bulk. Every pair therefore stays below 1.95 V as well.
 
@@ -96,42 +143,41 @@ The bench moves the oscillator's own supply by 50 mV either way at the lock poin
 
 | At the lock point (bench vco) | tt | ss | ff |
 |---|---|---|---|
-| band, control voltage | 7, 0.967 V | 4, 0.849 V | 8, 0.828 V |
-| pushing_mhz_v, oscillator supply | -0.10 MHz/V | +6.56 MHz/V | -8.37 MHz/V |
-| bias_sensitivity_mhz_pct | -0.82 MHz/% | -0.26 MHz/% | -1.08 MHz/% |
-| both, with ibias following vdd as the bias block makes it | -45.7 MHz/V | -8.5 MHz/V | -65.6 MHz/V |
-| previous netlist, pushing_mhz_v | -41.90 MHz/V | -31.86 MHz/V | -36.97 MHz/V |
-| previous netlist, bias_sensitivity_mhz_pct | -0.21 MHz/% | -0.01 MHz/% | -0.25 MHz/% |
-| previous netlist, both | -53.6 MHz/V | -32.6 MHz/V | -50.3 MHz/V |
+| band, control voltage | 6, 0.721 V | 4, 0.907 V | 8, 0.915 V |
+| pushing_mhz_v, oscillator supply | +3.68 MHz/V | +3.23 MHz/V | -0.07 MHz/V |
+| bias_sensitivity_mhz_pct | -0.82 MHz/% | -0.30 MHz/% | -1.22 MHz/% |
+| before the tail filter, pushing_mhz_v | -0.10 MHz/V | +6.56 MHz/V | -8.37 MHz/V |
+| before the tail filter, bias_sensitivity_mhz_pct | -0.82 MHz/% | -0.26 MHz/% | -1.08 MHz/% |
 
-The last line adds 100/vdd percent of ibias per volt to the oscillator's own pushing. It is an estimate from the two simulated figures, and assumes that the bias block's current follows vdd exactly at DC. The bias current now dominates the oscillator's response to the supply. It acts through the swing, because the average capacitance of the varactors and of the large cross-coupled pairs depends on the swing, and the pairs are the larger part. A bias current that does not follow vdd, or a filter on ib_vco, would remove most of what is left.
+The pushing runs last 200 ns and are read from 170 ns, because every run starts from rest and the start of oscillation leaves a step on the tail gate that drains into the input diode with a time constant near 12 ns. The step differs with the supply, so a pair read from 18 ns, as the tuning runs are, gave +16.2 MHz/V at tt and +9.2 MHz/V at ss with a first version of the rest short. The bias current still moves the frequency through the swing at DC, and the tail filter holds it from about 10 kHz up, so the bias block's supply dependence no longer reaches the frequency at the loop's frequencies.
 
 ## Results
 
-The bench benches/vco.py runs the oscillator with the coil and the cml_div2 cell as its load, the divider's outputs on 21 fF MIM stand-ins for the quadrature latches. The band bits come through sky130_fd_sc_hd__buf_2 cells. vtune comes through 2.3 kohm of res_high_po with a 0.5 pF MIM on the node (the filter's last capacitor), and ibias comes from a 20 kohm res_high_po to its own supply, which gives 50 uA at tt and moves with supply and resistor corner as the bias block does. A 0.3 pC differential current pulse at time zero starts the symmetric core, and a smaller one starts the divider. Each of the 80 runs (16 bands at 0.35, 0.6, 0.85, 1.1 and 1.35 V) is 38 ns with an 8 ps step. Frequency counts 24 cycles of outp minus outn from the first rising crossing after 18 ns, and the power is that of the oscillator's supply and its bias current over the same cycles. The pushing, start-up and margin runs follow, as described above.
+The bench benches/vco.py runs the oscillator with the coil and the cml_div2 cell as its load, the divider's outputs on 21 fF MIM stand-ins for the quadrature latches. The band bits come through sky130_fd_sc_hd__buf_2 cells. vtune comes through 2.3 kohm of res_high_po with a 0.5 pF MIM on the node (the filter's last capacitor), and ibias comes from a 20 kohm res_high_po to its own supply, which gives 50 uA at tt and moves with supply and resistor corner as the bias block does. A 0.3 pC differential current pulse at time zero starts the symmetric core, and a smaller one starts the divider. Each of the 80 runs (16 bands at 0.35, 0.6, 0.85, 1.1 and 1.35 V) is 38 ns with an 8 ps step. Frequency counts 24 cycles of outp minus outn from the first rising crossing after 18 ns, and the power is that of the oscillator's supply and its bias current over the same cycles. The four pushing runs last 200 ns and are read from 170 ns. The start-up and margin runs follow, as described above.
 
-All figures are schematic, one run of each bench at each corner with `signoff sim` on 21 December 2026. The figures of the previous netlist come from the same bench run on the first landing's circuits/vco.sp with each corner's header from signoff, on the same day. Its runs at tt and ss stopped at the bias levels that it lacks, so its margin there comes from a scratch deck that computes the margin the same way (it gives the same 3.21 at ff), and its stress was measured at ff only.
+All figures are schematic, one run of each bench at each corner with `signoff sim` on 21 December 2026. The figures before the tail filter are the same benches' runs on the netlist before this change, on the same day.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| fmin_ghz (row vco_low, at most 1.56) | 1.4766 | 1.4172 | 1.5075 |
-| fmax_ghz (row vco_high, at least 1.64) | 1.7260 | 1.6959 | 1.7349 |
-| overlap_mhz (row vco_overlap, at least 1) | 23.13 | 25.83 | 22.62 |
+| fmin_ghz (row vco_low, at most 1.56) | 1.4744 | 1.4180 | 1.5048 |
+| fmax_ghz (row vco_high, at least 1.64) | 1.7212 | 1.6904 | 1.7302 |
+| overlap_mhz (row vco_overlap, at least 1) | 22.70 | 24.72 | 22.48 |
 | divider_fail_runs (row vco_divides, at most 0) | 0 | 0 | 0 |
-| startup_swing_pct (row vco_startup, at least 90) | 102.4 | 108.9 | 99.9 |
-| startup_margin (row vco_startup_margin, at least 2) | 3.89 | 2.14 | 5.86 |
-| stress_max_v (row vco_stress at ff, at most 2.071) | 1.843 | 1.730 | 1.947 |
-| runtime_s (row vco_runtime at tt, at most 480) | 370 | 264 | 276 |
-| preset band, preset vtune (V) | 7, 0.967 | 4, 0.849 | 8, 0.828 |
-| kvco_mhz_v at 0.85 V, preset band | 42.42 | 47.44 | 38.56 |
-| Kvco from 0.6 to 1.1 V (MHz/V) | 40.3 to 44.6 | 44.2 to 50.7 | 34.5 to 42.7 |
-| band_step_pct at the preset band | 0.876 | 1.070 | 0.761 |
-| span in band steps | 2.88 | 2.74 | 3.14 |
-| power_mw (largest run) | 6.26 | 4.80 | 8.01 |
-| swing (V, peak differential) | 1.03 to 1.21 | 0.58 to 0.85 | 1.44 to 1.56 |
-| tank common mode in oscillation (V) | 1.16 | 1.12 | 1.17 |
+| startup_swing_pct (row vco_startup, at least 90) | 99.5 | 103.0 | 99.2 |
+| startup_margin (row vco_startup_margin, at least 2) | 3.97 | 2.20 | 5.93 |
+| stress_max_v (row vco_stress at ff, at most 2.071) | 1.843 | 1.731 | 1.947 |
+| runtime_s (row vco_runtime at tt, at most 480) | 436 | 363 | 443 |
+| preset band, preset vtune (V) | 6, 0.721 | 4, 0.907 | 8, 0.915 |
+| kvco_mhz_v at 0.85 V, preset band | 42.89 | 45.86 | 38.42 |
+| Kvco from 0.6 to 1.1 V (MHz/V) | 40.5 to 45.3 | 43.7 to 48.0 | 34.2 to 42.6 |
+| band_step_pct at the preset band | 0.883 | 1.047 | 0.754 |
+| span in band steps | 2.87 | 2.67 | 3.15 |
+| power_mw (largest run) | 6.48 | 5.14 | 8.12 |
+| swing (V, peak differential) | 1.07 to 1.24 | 0.64 to 0.90 | 1.46 to 1.57 |
+| tank common mode in oscillation (V) | 1.16 | 1.13 | 1.16 |
+| largest frequency change between the two halves of a run | 1096 ppm | 601 ppm | 777 ppm |
 
-The rows hold at the three corners with margins of 52 MHz (vco_low at ff) and 56 MHz (vco_high at ss), against 25 MHz and 33 MHz before. The largest frequency change between the two halves of a run is 193 ppm, at tt, where the varactor gates are still settling after the kick.
+The rows hold at the three corners with margins of 55 MHz (vco_low at ff) and 50 MHz (vco_high at ss), against 52 MHz and 56 MHz before the tail filter. The frequency change between the two halves of a run rose from 193 ppm, because the start's step on the tail gate still drains into the input diode during the window. The longer pushing runs add 60 to 90 s to each run, and other benches shared the machine during these runs.
 
 The bench writes the tuning curves as vco_tuning.png in its run folder, and `make vco` copies the tt plot to doc/vco_tuning.png.
 
@@ -141,12 +187,21 @@ The loop model takes Kvco at 1.56, 1.60 and 1.64 GHz, each in the band that band
 
 | Kvco (MHz/V), band, vtune | tt | ss | ff |
 |---|---|---|---|
-| 1.56 GHz | 41.45, 10, 0.985 V | 41.44, 6, 0.686 V | 32.54, 11, 0.691 V |
-| 1.60 GHz | 44.58, 7, 0.967 V | 44.18, 4, 0.849 V | 34.48, 8, 0.828 V |
-| 1.64 GHz | 48.22, 4, 0.888 V | 52.21, 2, 0.941 V | 45.84, 5, 0.883 V |
-| previous netlist, 1.56, 1.60, 1.64 GHz | 38.95, 44.45, 42.67 | 37.02, 41.19, 54.75 | 31.25, 38.25, 35.09 |
+| 1.56 GHz | 38.51, 9, 0.738 V | 41.09, 6, 0.735 V | 32.70, 11, 0.787 V |
+| 1.60 GHz | 40.46, 6, 0.721 V | 48.02, 4, 0.907 V | 42.60, 8, 0.915 V |
+| 1.64 GHz | 47.72, 4, 0.969 V | 49.59, 2, 1.018 V | 45.79, 5, 0.966 V |
+| before the tail filter, 1.56, 1.60, 1.64 GHz | 41.45, 44.58, 48.22 | 41.44, 44.18, 52.21 | 32.54, 34.48, 45.84 |
 
-Kvco at the lock points now spans 32.5 to 52.2 MHz/V over the corners, against 31.3 to 54.8 MHz/V before, which is -23% to +24% around the 42 MHz/V that the pump current and filter were scaled for. At 1.60 GHz it is 44.6 MHz/V at tt as before, 7% higher at ss (44.2 against 41.2) and 10% lower at ff (34.5 against 38.3). At 1.64 GHz it rose by 13% at tt and 31% at ff and fell by 5% at ss. The tuning range at tt is 1.4766 to 1.7260 GHz against 1.4705 to 1.7391 GHz, with a band step of 0.876% against 0.944% and a span of 2.88 steps against 2.75. The corners moved less than before, so the rows hold with more margin at ss and ff.
+Kvco at the lock points spans 32.7 to 49.6 MHz/V over the corners, against 32.5 to 52.2 MHz/V before, which is -22% to +18% around the 42 MHz/V that the pump current and filter were scaled for. The lock points moved, by one band at tt and by 60 to 90 mV of vtune at ss and ff, so the tuning curves sit a few MHz lower than before. Part of that is the start's step on the tail gate, which the tuning runs still see, about 3 MHz at tt in band 0 at 1.35 V. At 1.60 GHz Kvco is 9% lower at tt (40.5 against 44.6), 9% higher at ss (48.0 against 44.2) and 24% higher at ff (42.6 against 34.5). The model bench at ss (bench model, `signoff sim signoff/pll.toml model --corner ss`, 330 s) takes 39.9, 47.4 and 49.9 MHz/V from its own tuning runs and gives these rows.
+
+| Row (bench model, ss) | Limit | Figure |
+|---|---|---|
+| bandwidth_low, bw_min_mhz | at least 1.3 MHz | 1.882 |
+| bandwidth_high, bw_max_mhz | at most 2.8 MHz | 2.537 |
+| phase_margin | at least 50 deg | 55.49 |
+| lock_time | at most 10 us | 4.697 |
+
+The widest bandwidth at ss was 2.69 MHz before the tail filter, so the margin to 2.8 MHz grew.
 
 ## Temperature drift
 
@@ -154,12 +209,12 @@ Band search picks a band at one temperature with vtune at 0.85 V, and the loop m
 
 | Case (bench vco_drift, tt) | Band | Frequency at 0.85 V where chosen | vtune for 1.6 GHz |
 |---|---|---|---|
-| chosen at -40 C, locked at 125 C | 6 | 1.5997 GHz | 0.613 V |
-| chosen at 125 C, locked at -40 C | 7 | 1.5966 GHz | 1.190 V |
+| chosen at -40 C, locked at 125 C | 6 | 1.5932 GHz | 0.783 V |
+| chosen at 125 C, locked at -40 C | 6 | 1.6030 GHz | 1.008 V |
 
-The control stays inside the window, 0.26 V above its bottom and 0.16 V below its top (drift_vtune_min_v = 0.613, drift_vtune_max_v = 1.190, rows drift_low and drift_high). Frequency now rises with temperature at a fixed band and control voltage, by 11 MHz from -40 to 125 C in bands 6 and 7 at 0.85 V, which is 0.8 of a band step (14.2 MHz). The reason is that vlow and vhigh fall as the gate-source voltages of their stack do (an operating-point run at tt process gives 0.1 V less at vhigh and 18 mV less at vlow at 125 C than at -40 C). Before, the tank's common mode rose with temperature and the frequency fell by 8.8 MHz.
+The control stays inside the window, 0.43 V above its bottom and 0.34 V below its top (drift_vtune_min_v = 0.783, drift_vtune_max_v = 1.008, rows drift_low and drift_high). The run took 183 s. Frequency rises with temperature at a fixed band and control voltage, by 9.8 MHz from -40 to 125 C in band 6 at 0.85 V, which is 0.7 of a band step (14.1 MHz), because vlow and vhigh fall as the gate-source voltages of their stack do. Before the tail filter the same bench chose bands 6 and 7 and needed 0.613 and 1.190 V.
 
-A band left by band search 0.6 of a step below the target when hot would need 19.4 MHz above its 0.85 V frequency when cold, which band 7's cold curve reaches at 1.32 V. A band left 0.6 of a step above the target when cold would need 19.9 MHz below it when hot, which band 6's hot curve reaches at 0.41 V. Both stay inside the window, by 26 mV and 59 mV. These worst cases are estimates from the curves of the two runs above and have not been simulated.
+A band left by band search 0.6 of a step below the target when hot would need about 18 MHz above its 0.85 V frequency when cold, and a band left 0.6 of a step above the target when cold about 18 MHz below it when hot. With 40 to 45 MHz/V over the middle of the window, both need about 0.43 V from 0.85 V and stay inside the window by about 70 mV. These worst cases are estimates and have not been simulated.
 
 ## Design failures
 
@@ -180,7 +235,16 @@ A band left by band search 0.6 of a step below the target when hot would need 19
 | The tuning runs read up to 2 MHz low. | First stacks of 15 uA and 50 uA with 1 pF or less on each level were too soft. The tank's common-mode step at start-up raised the levels by 50 to 110 mV, and they settled over 80 ns. | A 50 uA stack, 30 pF of gate capacitance on each level, and a frequency window from 18 ns. |
 | A PMOS tail source was tried, so that the tank's common mode would be an NMOS gate-source voltage above vss. | The tank then sat at 0.55 V and the tail node at 1.2 V in oscillation, which moved group a's step to the bottom of the window, and the levels moved 0.34 V between rest and oscillation, so the gates settled over 20 ns. | Not kept. The NMOS tail stays, with the varactors on their own levels. |
 | A band line reached 2.02 V at ff when oscillation started. | An on switch couples the tank's common-mode step onto its gate. | 1 pF of MIM on each band line (1.947 V). |
+| The jitter estimate rose from 0.94 to 3.20 ps at tt, 3.02 ps of it from the tail mirror's input diode and 0.92 ps from the bias block. | The pairs widened for start-up margin raised the frequency's dependence on the tail current from -0.21 to -0.82 MHz per percent of ibias, and the tail copied the diode's and the bias block's low-frequency noise 69 times. | The tail gate behind 4 MOhm with its 4 pF of gate, shorted while the oscillator rests or the levels are low, and tail and diode at L = 1. The estimate is 0.40 ps. |
+| A filtered tail gate held only by the resistor and xmbypass gave 7.7 mW and a swing 12% too large at tt. | The tail's gate charge changes when its drain rises at the start of oscillation, which lifted the isolated gate by 18 mV for 17 us in every run that starts from rest. | The rest short, opened by the tail node's peaks once the oscillator runs. |
+| A 5 to 6 pF capacitor beside the tail gate delayed the ss start-up to 230 ns. | ibias alone charges the gate through the short. | No capacitor beside the gate. The tail's own 4 pF at L = 1 is the filter's capacitor. |
+| The noise bench gave 3.04 ps at ff with a sense device of 2 by 0.5 um regular threshold. | At ff the tail node's mean in oscillation (0.49 to 0.55 V) stayed below the cold threshold, so the .noise operating point kept the short on, and the transient discharged rest only slowly on the peaks. | A low-threshold 1 by 0.5 um sense device and a pull-up of 30 to 56 nA with its gate on vlow, checked at the mean of each corner. ff gives 0.43 ps. |
+| With that sense device and 0.29 pF on rest, the short opened 30 ns after the start and froze 5 mV on the tail gate. | The step on the gate had not yet drained. | 1.35 pF on rest. |
+| A bypass with its gate on vlow leaked into the filter. | With the diode at L = 1, vlow sits only 70 mV above ibias at tt. | The gate of xmbypass on vhigh, 0.7 V above its source. |
+| A filtered copy that drove a second, long diode on the tail gate gave 3.7 ps. | Its NMOS copy, PMOS mirror and diode each carried flicker noise comparable to the first diode's, none of it filtered. | Not kept. |
+| The noise bench stopped on an unknown net tailgate. | It holds the tail source's gate at the top-level ibias net. | The filtered node keeps the name ibias, and the port is ibias_in. |
+| The varactor levels added an estimated 0.59 ps of jitter that no bench counts. | The stack's current, copied by a 1 by 0.5 um NMOS and 2 by 0.5 um PMOS, moves both levels. | The stack copied from the filtered gate at 26 uA with L = 2 devices, vlow's diode at L = 1 (0.17 ps). |
 
 ## What was not run
 
-Nothing here is extracted. No mismatch sample, no noise or impulse-sensitivity run, and no crossing of the corners (slow and cold, fast and hot at low supply) has been run on this cell, so the phase noise of the wider pairs is not known. The tail current and the swing are as before, and the wider pairs have the larger gate area, which lowers their flicker noise. The drift case ran at tt process only. The settling of vlow and vhigh after power-up beyond the 200 ns start-up run has not been simulated. The power at tt leaves 0.24 mW of the budget, and no supply or mismatch spread of it has been run.
+Nothing here is extracted. No mismatch sample and no crossing of the corners (slow and cold, fast and hot at low supply) has been run on this cell. The filter resistor's and the varactor levels' jitter are single estimates at tt outside the benches, because the noise bench leaves them out. The settling of the tail filter after band switching, where the swing and so the tail's gate charge change a little, has not been simulated, nor has a bias disable and enable shorter than the time that vhigh takes to fall. The tuning runs of 38 ns start from rest, so their frequency and power figures still carry the decay of the start-up step on the tail gate, about 3 MHz and 2.6% at tt in band 0 at 1.35 V against a 400 ns scratch run. The drift case ran at tt process only.
