@@ -12,7 +12,7 @@ Every analog block is one subcircuit in circuits/, named as its file. The ports 
 | cp | up upb dn dnb vcp preset vpreset ibias vdd vss | up sources current into vcp. While preset is high, the pump is off and vcp is tied to vpreset. |
 | lpf | vcp vtune vss | C1 in series with R2 and C2 across them on vcp, then R3 into C3 on vtune. |
 | coil | p n vss | Pi model with Q of 11 at 1.6 GHz. It is not a cell and stays outside every drawn block. |
-| vco | outp outn vtune band0 band1 band2 band3 ibias vdd vss | outp and outn are the tank nodes and take the coil between them. Frequency rises with vtune. The band code counts the unit capacitors switched in, so code 0 is the fastest band and code 15 the slowest. |
+| vco | outp outn vtune band0 band1 band2 band3 ibias_in vdd vss | outp and outn are the tank nodes and take the coil between them. Frequency rises with vtune. The band code counts the unit capacitors switched in, so code 0 is the fastest band and code 15 the slowest. |
 | cml_div2 | inp inn outp outn ibias vdd vss | Divides the 1.6 GHz tank swing by two, CML out. |
 | qdiv | inp inn clk0 clk90 clk180 clk270 ck400 tap0 tap0b tap90 tap90b tap180 tap180b tap270 tap270b tr0_0 .. tr0_5 tf0_0 .. tf0_5 tr90_0 .. tf90_5 tr180_0 .. tf180_5 tr270_0 .. tf270_5 ibias vdd vss | clk90 rises a quarter period after clk0. Each clk output drives 200 fF outside the block. ck400 is phase 0 ahead of its trim stage. tapK and tapKb are the monitor tap's phase and complement. trK is the rising-edge trim code of phase K and tfK the falling-edge code, bit 0 first. A larger code delays its edge, and code 32 is the middle. |
 | tspc_div8 | ck400 fb vdd vss | fb is ck400 divided by 8. |
@@ -36,7 +36,7 @@ The transistor counts are those of the subcircuits in circuits/. The loop deck a
 | ref_buf | 8 | 8 | 0.2 mW |
 | pfd | 59 | 60 | 0.2 mW |
 | cp | 39 | 40 | 2.0 mW |
-| vco | 25 | 30 | 6.5 mW |
+| vco | 29 | 30 | 6.5 mW |
 | cml_div2 | 15 | 20 | 3.5 mW |
 | qdiv | 215 | 220 | 8.0 mW |
 | tspc_div8 | 35 | 36 | 0.3 mW |
