@@ -1,8 +1,6 @@
 # Quadrature sampling clock PLL
 
-This IP is an integer-N LC PLL in SKY130 at 1.8 V. It locks a 1.6 GHz LC oscillator to a 50 MHz reference and divides it into four 400 MHz phases (clk0, clk90, clk180, clk270) for an 800 MS/s two-way interleaved flash ADC. Phases 0 and 180 sample the two sub-ADCs on their rising edges, and phases 90 and 270 release the comparators' autozero. A monitor averages each phase and each adjacent XOR pair on RC filters and converts them with an autozeroed comparator and a resistor ladder, so that the control logic can trim duty, 0/180 spacing and quadrature.
-
-Every analog block is a first-cut transistor circuit, and the closed loop locks on transistors at the typical corner. The control logic, the loop model, the trim and the layout are not built yet, and signoff/pending lists every part and row still open.
+This IP is an integer-N LC PLL in SKY130 at 1.8 V. It locks a 1.6 GHz LC oscillator to a 50 MHz reference and divides it into four 400 MHz phases (clk0, clk90, clk180, clk270) for an 800 MS/s two-way interleaved flash ADC. Phases 0 and 180 sample the two sub-ADCs on their rising edges, and phases 90 and 270 release the comparators' autozero. A monitor averages each phase and each adjacent XOR pair on RC filters and converts them with an autozeroed comparator and an R-2R ladder. The control logic, clocked by the reference, finds the oscillator band, picks the loop's starting point, releases the loop, trims duty, 0/180 spacing and quadrature from the comparator's decisions, and watches the lock.
 
 ```
  ref_in 50 MHz -- ref_buf --+-- pfd -- cp -- lpf -- vtune -- vco == coil (pi model, outside the blocks)
@@ -10,81 +8,104 @@ Every analog block is a first-cut transistor circuit, and the closed loop locks 
                             |    | fb 50 MHz                   cml_div2 == 800 MHz
                             |    +--- tspc_div8 <-- ck400 --- qdiv == clk0 clk90 clk180 clk270 (200 fF each)
                             |                                  | taps
-                            +-- clk_ref -- logic <-- comp <-- monitor, ladder
+                            +-- clk_ref -- pll_logic <-- comp <-- monitor, ladder
 ```
+
+## Selective starting point
+
+The technique that sets this design apart is the loop's selective starting point, after the fast-lock DLL reference ("A Fast Lock-on Time Delay-Locked Loop with Selective Starting Point", section III). Band search alone leaves the oscillator up to 0.6 of a band step off, which at the slow corner is too far for the loop to settle in time. So the bias block gives the filter eight preset taps, and after band search the logic counts the oscillator at taps 0 and 7, interpolates the tap whose frequency is nearest the target, holds it for 256 reference cycles so that C1 follows, and only then releases the loop. Every corner starts within about 0.25% of the target and settles on transistors within 3.5 us. The loop bench chooses its band and tap exactly as the logic does, from counts at its own corner.
 
 ## Getting started
 
-You need the `signoff` command, ngspice and the SKY130 PDK under $PDK_ROOT. signoff is the project's sign-off tool: it runs the benches at each corner and judges every figure against the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+You need the `signoff` command, ngspice with its d_cosim code model, Icarus Verilog (iverilog and vvp), and the SKY130 PDK under $PDK_ROOT. signoff is the project's sign-off tool and the project needs it: it runs the benches at each corner and judges every figure against the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. Python packages (numpy, scipy, matplotlib, pytest and cocotb) go into a virtual environment under build/.
 
 ```
 make          # closed loop on transistors at tt, and its plot in doc/lock_transient.png
-make test     # unit tests, then signoff run signoff/pll.toml
+make test     # unit tests, then signoff run on signoff/pll.toml and signoff/qdiv.toml
 ```
 
-`make vco` runs the oscillator bench and writes doc/vco_tuning.png. `make behavioural` runs the behavioural loop and the loop's AC deck, and `make swaps` runs the three steps between the behavioural and the transistor loop (doc/design/loop-swaps.md). Set CORNER=ss or CORNER=ff for another corner. Python packages go into a virtual environment under build/.
+Other targets run one bench: `make vco` (tuning plot), `make noise` (jitter estimate and its plot), `make logic` (reset test and the logic's bench around the model), `make behavioural`, `make swaps` and `make profile` (the loop deck's run time with and without the idle blocks). Set CORNER=ss or CORNER=ff for another corner. While you work, `signoff sim signoff/pll.toml BENCH --corner tt` runs one bench at one corner.
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads. Nothing is extracted and nothing comes from the model yet.
+Every figure is from the schematic with estimated wire loads, from the model fed by the corner's block runs, or an estimate where it says so. Nothing is extracted yet. The runs are those of 21 December named beside each row, one ngspice thread each.
 
-| Row | Limit | tt | ss | ff | Run |
+| Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
-| vco_low, lowest frequency of band 15 | at most 1.56 GHz | 1.4705 | 1.3951 | 1.5353 | bench vco |
-| vco_high, highest frequency of band 0 | at least 1.64 GHz | 1.7391 | 1.6731 | 1.7972 | bench vco |
-| vco_overlap, smallest overlap of adjacent bands | at least 1 MHz | 22.22 | 21.63 | 22.58 | bench vco |
-| lock_typical and lock_corners, lock from preset with a 1 ns phase error | 1 | 1 | 0 | 1 | bench loop |
-| settling to within 10 ps of the final phase, from the first comparison | | 2.28 us | 2.54 us | 1.68 us | bench loop |
-| static phase offset, fb against ref | | -28.4 ps | 21.6 ps | -46.9 ps | bench loop |
-| transistors in the loop deck | at most 900 | 732 | | | bench loop |
-| wall time of 3 us of the loop, one thread | at most 1500 s | 2939 s | 2809 s | 3087 s | bench loop |
-| Kvco at 0.85 V on the preset band | | 41.7 MHz/V | 45.3 MHz/V | 35.4 MHz/V | bench vco |
-| closed-loop bandwidth of the linear loop around the filter, Kvco within 20% | 1.3 to 2.8 MHz | 1.57 to 2.52 | 1.49 to 2.37 | 1.67 to 2.68 | bench loop_ac |
-| phase margin of the same loop | at least 50 deg | 54.7 | 53.8 | 54.8 | bench loop_ac |
+| vco_low, lowest frequency of band 15 | at most 1.56 GHz | 1.4744 | 1.4180 | 1.5048 | schematic, bench vco |
+| vco_high, highest frequency of band 0 | at least 1.64 GHz | 1.7212 | 1.6904 | 1.7302 | schematic, bench vco |
+| vco_overlap, smallest overlap of adjacent bands | at least 1 MHz | 22.70 | 24.72 | 22.48 | schematic, bench vco |
+| bandwidth_low and bandwidth_high, closed-loop -3 dB at 1.56, 1.60 and 1.64 GHz | 1.3 to 2.8 MHz | 2.05 to 2.51 | 1.88 to 2.54 | 1.97 to 2.42 | model, bench model |
+| phase_margin, smallest of the three lock points | at least 50 deg | 54.1 | 55.5 | 53.8 | model, bench model |
+| lock_time, stretch, lock from the selected start | at most 10 us | 3.49 | 4.70 | 2.24 | model, bench model |
+| lock_typical and lock_corners, lock from the selected start with a 1 ns phase error | locked | locked | locked | locked | schematic, bench loop |
+| settling to within 10 ps of the final phase, from the first comparison | | 2.20 us | 1.54 us | 1.78 us | schematic, bench loop |
+| static phase offset, fb against ref | | -4.0 ps | -9.0 ps | -3.7 ps | schematic, bench loop |
+| settle_locked, behavioural oscillator and dividers | locked | locked | locked | locked | schematic, bench settle |
+| hold_ratio, hold_sign, hold_locked, ten cycles started in lock | 32, +1, locked | met | met | met | schematic, bench hold |
+| power, whole IP in lock with a conversion running | at most 40 mW | 17.8 mW | | | schematic, bench hold |
+| reference_spur | at most -42 dBc | -95.9 | -93.5 | -93.3 | schematic, bench spur |
+| jitter, 10 kHz to 25 MHz, estimate | at most 1.5 ps | 0.40 ps | | | estimate, bench noise |
+| comparator_offset, worst of ten samples | at most 1 mV | 0.30 | 0.34 | 0.40 | schematic, bench comp |
+| comparator_formula, worst of ten samples | at most 0.1 mV | 0.025 | 0.064 | 0.036 | schematic, bench comp |
+| logic_bench and logic_reset | 0 failures, 0 unknown bits | 0, 0 | | | RTL in Icarus around the model, bench logic |
+| loop_runtime, CPU time of the first 3 us at tt | at most 1500 s | 3637 s | | | bench loop, three corners side by side |
 
-The oscillator figures are one run of the vco bench at each corner. The tuning curves at tt are in doc/vco_tuning.png, and the lock transient at tt is in doc/lock_transient.png, both written by the benches. The loop's run time misses its budget of 1500 s; in a whole `signoff run`, where the other benches run beside it, the closed-loop run at tt took 3271 s in one such run and 3004 s in the next. A whole `signoff run` took 58 minutes on this machine (the CI run of 20 December on a clean clone), most of it the loop bench at the three corners side by side. The loop without the monitor, ladder and comparator runs in 1200 s (doc/design/loop-swaps.md), so those three blocks, which do nothing in this run, take 60% of it (doc/design/loop.md).
-
-The bandwidth and margin rows of the specification are judged on the loop model, which is not built yet. The linear loop around the kit's filter (benches/loop_ac.sp) stands in for it. doc/datasheet.md gives the block figures, and the block's design note in doc/design/ gives each result by run.
+The loop, settle, hold and spur figures come from runs on the pump, bias and start-point design of 21 December before the rebuilt monitor, ladder and comparator and the oscillator's tail filter were merged. The CI run gives the figures of the merged design. The trim rows, the monitor's readings on the trim bench and the logic's flow are not built yet, and the loop's run time misses its budget. signoff/pending lists every one with its reason.
 
 ## Blocks
 
-doc/blocks.md lists the ports, conventions and budgets of every cell. Each block has a design note in doc/design/ with its sizing, its results by run and the design failures met on the way.
+doc/blocks.md lists the ports, conventions and budgets of every cell, and each block has a design note in doc/design/ with its sizing, its results by run and the design failures met on the way. The logic (rtl/) is described in doc/design/logic.md and its registers in doc/registers.md.
 
 | Cell | Function | Transistors | Power at tt |
 |---|---|---|---|
-| bias | res_high_po reference current, five 50 uA outputs, preset level | 15 | 0.65 mW |
+| bias | res_high_po reference current, five 50 uA outputs, eight preset taps on a 3-bit start code | 49 | 0.65 mW |
 | ref_buf | reference receiver | 8 | 0.015 mW |
 | pfd | tri-state detector of TSPC flops with a delayed reset, lock-window sampler | 59 | 0.027 mW |
 | cp | current-steering pump, 400 uA, with replica buffer and preset switch | 39 | 1.15 mW |
 | lpf | third-order filter of cap_mim_m3_1 and res_high_po | 0 | |
-| vco | NMOS/PMOS cross-coupled LC core, 4-bit MIM bank, MOS varactors | 18 | 6.26 mW |
+| vco | NMOS/PMOS cross-coupled LC core, 4-bit MIM bank, coupled MOS varactors, filtered tail | 29 | 6.48 mW |
 | cml_div2 | CML divide-by-2 | 15 | 2.43 mW |
 | qdiv | CML latch pair, CML-to-CMOS converters, edge trim with two 6-bit DACs a phase, output buffers, monitor taps | 215 | 6.96 mW |
 | tspc_div8 | three TSPC divide-by-2 stages | 35 | 0.023 mW |
-| monitor | RC averagers, mirrored XOR pairs, two 16:1 selectors | 140 | 0.22 mW from the taps |
-| ladder | 512-step window ladder, mirror taps | 138 | 0.025 mW |
-| comp | fully differential autozeroed comparator | 50 | 0.047 mW |
+| monitor | tap buffers, XOR gates, RC averagers, native selector trees, enable | 92 | 0.31 mW while enabled |
+| ladder | two R-2R strings, vrefp at code k and vrefn at 511 minus k | 36 | 0.05 mW |
+| comp | fully differential autozeroed comparator with plate followers | 48 | 0.30 mW |
+| pll_logic | sequencer, lock detector, band search, start select, converter, SAR trim, registers (SystemVerilog) | | |
 
 ## Benches
 
 | Bench | Kind | What it runs |
 |---|---|---|
-| vco | command, benches/vco.py | oscillator with the coil and cml_div2 as its load, 16 bands at five control voltages |
-| loop | command, benches/loop.py | preset level and band from the corner's own bias and oscillator runs, then the whole transistor loop from preset with a 1 ns phase error for 3 us |
-| vco_drift | command, benches/vco_drift.py | band chosen at -40 C and locked at 125 C, and the reverse |
-| loop_ac | deck | linear phase-domain loop around the kit's filter, Kvco within 20% |
-| behav_loop | deck | behavioural oscillator, divider, detector and pump around the kit's filter |
-| bias, cp, ref_buf, pfd, tspc_div8, div2, div2_sense, qdiv, qdiv_dac, monitor, ladder, comp_decide | deck | one block with its neighbours as loads, figures for the rows of signoff/pll.toml; no row reads the bias bench's figures yet, so `signoff run` skips it and says so, and `signoff sim signoff/pll.toml bias` runs it |
+| vco | command, benches/vco.py | oscillator with the coil and cml_div2 as its load, 16 bands at five control voltages, start-up without a kick, device stress, supply pushing |
+| vco_drift | command | band chosen at -40 C and locked at 125 C, and the reverse |
+| model | command, benches/model.py | pump, filter, oscillator and dividers at the corner, then the sampled loop model |
+| loop | command, benches/loop.py | start point as the logic picks it, then the whole transistor loop with the acquisition RTL through d_cosim for 3.5 us, and the model from the same start |
+| settle | command | transistor reference path, detector, pump and filter with the RTL, around a behavioural oscillator and dividers fitted at the corner |
+| hold | command | the whole IP in READY with the monitor enabled and a conversion running, started in lock at the balance point plus and minus 100 ps, ten reference cycles each |
+| spur | command | reference buffer, detector, pump and filter in lock, ripple times Kvco |
+| noise | command | .noise at the cycle's bias points and the oscillator's impulse sensitivity, through the model's noise transfer (an estimate) |
+| comp | deck and script | comparator with the ladder's and the monitor's source impedances, ten mismatch samples a corner, residual offset and its formula |
+| logic | command | Icarus reset test, then the cocotb bench of the RTL around the loop model |
+| loop_ac, behav_loop | deck | linear loop around the kit's filter, behavioural loop |
+| bias, cp, ref_buf, pfd, tspc_div8, div2, div2_sense, qdiv, qdiv_dac, monitor, ladder, comp_decide | deck | one block with its neighbours as loads |
 
-The loop bench took 51 minutes at tt on one thread, of which 49 were the closed-loop run (the run of 20 December, with the ss and ff runs beside it). `signoff run signoff/pll.toml` runs every bench at the corners that its rows need, with the loop at all three corners.
+Three planted faults (tests/faults/) are run by signoff on a copy of the project: a pump sink mirror with half its units, which the model's bandwidth row catches; a band search that keeps the faster neighbour, which the logic's bench catches; and comparator switches that open late, which the decision row catches.
+
+## Run time
+
+CI must finish within 60 minutes on 8 cores and within 240 core-minutes. The loop bench at each corner is the longest path. The CI run's wall time and each bench's core-minutes are given below once that run is made.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one subcircuit a block, the coil's pi model, pll_top |
+| rtl/ | the SystemVerilog logic |
+| tb/ | the Icarus reset test and the cocotb bench |
 | benches/ | ngspice decks and the scripts that run and measure them |
-| measure/ | Python measurement code (waveforms, edges, lock, phases, tuning, device counts) |
-| signoff/ | pll.toml, the copied limits and the pending list |
-| doc/ | block interfaces, design notes, the design review and plots |
-| tests/ | unit tests, tests/cases (written here) and tests/fixtures (from elsewhere) |
+| model/ | the sampled z-domain loop model, its plant for the logic bench and the noise transfer |
+| measure/ | Python measurement code (waveforms, edges, lock, phases, tuning, comparator, hold, spur, noise) |
+| signoff/ | pll.toml, qdiv.toml, the copied limits and the pending list |
+| doc/ | datasheet, block interfaces, registers, design notes, the design review and plots |
+| tests/ | unit tests, tests/cases (written here), tests/faults (planted bugs as patches) |
