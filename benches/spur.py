@@ -295,7 +295,7 @@ def spur_run(where, point, balance, folder):
         "* filter, and the oscillator with its coil and first divider as the filter's load",
         *instance(text, "lpf", "xlpf", {"vcp": "vcp", "vtune": "vtune", "vss": "0"}),
         "cw_vtune vtune 0 20f",
-        *instance(text, "vco", "xvco", {"outp": "outp", "outn": "outn", "vtune": "vtune", "ibias": "ib_vco",
+        *instance(text, "vco", "xvco", {"outp": "outp", "outn": "outn", "vtune": "vtune", "ibias_in": "ib_vco",
                                        "vdd": "vdd", "vss": "0", **band}),
         "xcoil outp outn 0 coil",
         *instance(text, "cml_div2", "xdiv2", {"inp": "outp", "inn": "outn", "outp": "d2p", "outn": "d2n",
