@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from benches.profile import ProfileError, profiled, share, statistics
+from benches.deck_profile import ProfileError, profiled, share, statistics
 
 CASES = Path(__file__).resolve().parent / "cases"
 
