@@ -34,8 +34,10 @@ STOP_S = 3.5e-6
 BUDGET_S = 3e-6
 STEP_S = 12.5e-12
 PHASE_ERROR_S = 1e-9
-PROBE_STOP_S = 50e-9
-PROBE_REFERENCE_S = 40e-9
+PROBE_STOP_S = 60e-9
+# fb's period is 20 ns and the oscillator's start moves its first edges by up to one period
+# between decks, so 4 to 50 ns always holds two of them
+PROBE_REFERENCE_S = 50e-9
 REFERENCE_EDGE_S = 100e-12
 GO_DELAY_S = 10e-9
 LOAD_F = 200e-15

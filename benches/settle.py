@@ -25,7 +25,7 @@ from measure.waveform import WaveformError, read_wrdata  # noqa: E402
 
 STOP_S = 3.5e-6
 STEP_S = 25e-12
-PROBE_STOP_S = 50e-9
+PROBE_STOP_S = 60e-9
 WINDOW_V = (0.35, 1.35)
 FB_EDGE_S = 100e-12
 START_PHASE = 0.55

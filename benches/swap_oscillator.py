@@ -20,7 +20,7 @@ from measure.waveform import WaveformError, read_wrdata  # noqa: E402
 
 STOP_S = 3e-6
 STEP_S = 12.5e-12
-PROBE_STOP_S = 50e-9
+PROBE_STOP_S = 60e-9
 LOAD_F = 200e-15
 TAP_LOAD_F = 20e-15
 MID_CODE = 32
