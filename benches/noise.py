@@ -291,11 +291,15 @@ def band_nets(band):
     return ["tie_hi" if (band >> bit) & 1 else "tie_lo" for bit in range(4)]
 
 
-def oscillator_lines(netlist, band, vlock_v, ibias="ibias"):
+def oscillator_nets(band, ibias="ib_vco"):
+    return ["outp", "outn", "vtune", *band_nets(band), ibias, "vdd", "0"]
+
+
+def oscillator_lines(netlist, band, vlock_v, ibias="ib_vco"):
     return [
         "* oscillator at the lock point, vtune through the loop filter from a held vcp",
         "xcoil outp outn 0 coil",
-        netlist.instance("xdut", "vco", ["outp", "outn", "vtune", *band_nets(band), ibias, "vdd", "0"]),
+        netlist.instance("xdut", "vco", oscillator_nets(band, ibias)),
         netlist.instance("xlpf", "lpf", ["vcp", "vtune", "0"]),
         f"vcp vcp 0 dc {vlock_v:.5f}",
         "* Start the symmetric core with 0.3 pC across the tank, as the oscillator bench does.",
@@ -309,18 +313,16 @@ def kick_source(name, node, times, amplitude):
     return f"{name} 0 {node} pwl(0 0 {points})"
 
 
-def isf_deck(where, netlist, band, vlock_v, tail, schedule, stop_s):
-    netlist = netlist.fresh()
-    lines = header_lines(where, "oscillator impulse sensitivity")
-    lines += [
-        ".param kick=1",
+def loaded_oscillator_lines(netlist, band, vlock_v):
+    """The oscillator as in the oscillator bench, with its own supplies, bias resistor and divider load."""
+    return [
         "vsup vdd 0 {vdd}",
         "vbias vddb 0 {vdd}",
         "vlogic vddl 0 {vdd}",
         "vdivider vddd 0 {vdd}",
         "xtie 0 0 vddl vddl tie_hi tie_lo sky130_fd_sc_hd__conb_1",
         "* bias current, 50 uA at tt from a res_high_po to vdd, as in the oscillator bench",
-        "xribias vddb ibias 0 sky130_fd_pr__res_high_po w=0.35 l=20.5",
+        "xribias vddb ib_vco 0 sky130_fd_pr__res_high_po w=0.35 l=20.5",
         *oscillator_lines(netlist, band, vlock_v),
         "* divider load with stand-ins for the quadrature latches, as in the oscillator bench",
         netlist.instance("xdivider", "cml_div2", ["outp", "outn", "divp", "divn", "ibdiv", "vddd", "0"]),
@@ -328,6 +330,15 @@ def isf_deck(where, netlist, band, vlock_v, tail, schedule, stop_s):
         "xcdivp divp 0 sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1",
         "xcdivn divn 0 sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1",
         "ikickdiv divn divp pulse(0 100u 0 50p 50p 250p 1)",
+    ]
+
+
+def isf_deck(where, netlist, band, vlock_v, tail, saved, schedule, stop_s):
+    netlist = netlist.fresh()
+    lines = header_lines(where, "oscillator impulse sensitivity")
+    lines += [
+        ".param kick=1",
+        *loaded_oscillator_lines(netlist, band, vlock_v),
         "* charge kicks, 16 fC each on the tank and the tail, 13 fC on vtune",
         kick_source("iktank", "outp", schedule["tank"], KICK_CURRENT_A),
         kick_source("iktail", f"xdut.{tail}", schedule["tail"], KICK_CURRENT_A),
@@ -344,7 +355,7 @@ def isf_deck(where, netlist, band, vlock_v, tail, schedule, stop_s):
         "alterparam kick=0",
         "reset",
         f"tran {KICK_STEP_S:.3g} {stop_s:.6e} 0 {KICK_STEP_S:.3g}",
-        f"wrdata reference.txt v(outp) v(outn) v(xdut.{tail}) v(ibias) v(vtune) v(vdd)",
+        "wrdata reference.txt " + " ".join(save_names(saved)),
         "destroy all",
         f"alterparam steady={CHECK_CURRENT_A:g}",
         "reset",
@@ -442,15 +453,24 @@ def kick_schedule():
     return {"tank": tank, "tail": tail, "vtune": vtune}, stop
 
 
-def oscillator_isf(where, netlist, lock, tail):
+def oscillator_node(netlist, band, node):
+    """The name in the oscillator decks of a node of the instance xdut."""
+    return dict(zip(netlist.ports["vco"], oscillator_nets(band))).get(node, f"xdut.{node}")
+
+
+def oscillator_isf(where, netlist, lock, structure):
     """Impulse sensitivity of the tank and the tail node, from charge kicks in one transient."""
     schedule, stop = kick_schedule()
     folder = where.folder / "isf"
+    tail = structure.tail_node
+    saved = [oscillator_node(netlist, lock.band, node)
+             for node in ("outp", "outn", "vtune", "vdd", tail, structure.bias_input, structure.tail_gate,
+                          *structure.levels, *[plate for plates in structure.levels.values() for plate in plates])]
     spice.log(f"kicks: {TANK_KICKS} on the tank, {TAIL_KICKS} on the tail and one on vtune, "
               f"{stop * 1e9:.0f} ns twice")
-    spice.run(isf_deck(where, netlist, lock.band, lock.vtune_v, tail, schedule, stop), "isf", folder)
+    spice.run(isf_deck(where, netlist, lock.band, lock.vtune_v, tail, saved, schedule, stop), "isf", folder)
     kicked = read_wrdata(folder / "kicked.txt", require=("outp", "outn", "vtune"))
-    reference = read_wrdata(folder / "reference.txt", require=("outp", "outn", f"xdut.{tail}", "vtune"))
+    reference = read_wrdata(folder / "reference.txt", require=[name for name in saved if name != "0"])
     edges_kicked = differential_crossings(kicked.time, kicked["outp"], kicked["outn"], "rising", min_edges=100)
     edges = differential_crossings(reference.time, reference["outp"], reference["outn"], "rising",
                                    min_edges=100)
@@ -513,33 +533,29 @@ def frequency_hz_in(edges, window):
     return (len(inside) - 1) / (inside[-1] - inside[0])
 
 
-def core_elements(netlist):
-    """The cross-coupled devices and the tail source of the oscillator cell, and the tail node."""
-    devices = [element for element in netlist.cell_elements("vco") if "fet" in element.rest[0]]
-    core = [element for element in devices if {"outp", "outn"} & {element.nodes[0], element.nodes[2]}]
-    inner = {node for element in core for node in (element.nodes[0], element.nodes[2])} - {"outp", "outn", "vdd",
-                                                                                              "vss"}
-    if len(core) != 4 or len(inner) != 1:
-        raise BenchError(f"expected two cross-coupled pairs on one tail node, found {len(core)} devices "
-                         f"on {sorted(inner)}")
-    tail = inner.pop()
-    core += [element for element in devices if element.nodes[0] == tail and element not in core]
-    if len(core) != 5:
-        raise BenchError("expected one tail source on the tail node")
-    return core, tail
+def oscillator_structure(netlist):
+    """The oscillator's core devices with its tail source, and where its bias noise enters."""
+    structure = measure.oscillator_bias(measure.cell_devices(netlist.bodies["vco"]), netlist.ports["vco"])
+    elements = {element.name.lower(): element for element in netlist.cell_elements("vco")}
+    core = [elements[name] for name in structure.core + [structure.tail_source]]
+    spice.log(f"oscillator: tail {structure.tail_node} from {structure.tail_source}, its gate "
+              f"{structure.tail_gate} fed from {structure.bias_input} through "
+              f"{', '.join(structure.filter_resistors) or 'no filter'}"
+              + (f" with the switches {', '.join(structure.switches)}" if structure.switches else "")
+              + "; varactor levels " + ", ".join(f"{level} ({', '.join(gates)})"
+                                                  for level, gates in structure.levels.items()))
+    return core, structure
 
 
-def device_phases(where, core, tail, osc):
+def device_phases(where, netlist, lock, core, osc):
     """Drain noise of each core device at its node levels, at phases over one cycle."""
-    global_name = {"outp": "outp", "outn": "outn", tail: f"xdut.{tail}", "vdd": "vdd", "vss": "0",
-                   "ibias": "ibias"}
     wave = osc.reference
     first = np.searchsorted(osc.edges, KICK_START_S) - 9
     cycles = osc.edges[first:first + 9]
     phases = np.arange(DEVICE_PHASES) / DEVICE_PHASES
 
     def voltage(node, phase):
-        name = global_name[node]
+        name = oscillator_node(netlist, lock.band, node)
         if name == "0":
             return 0.0
         times = cycles[:-1] + phase * np.diff(cycles)
@@ -564,9 +580,9 @@ def tank_deck(where, netlist, lock, core, tail, common_v):
         ".ends vco_tank",
         "vsup vdd 0 {vdd}",
         "xtie 0 0 vdd vdd tie_hi tie_lo sky130_fd_sc_hd__conb_1",
-        "xribias vdd ibias 0 sky130_fd_pr__res_high_po w=0.35 l=20.5",
+        "xribias vdd ib_vco 0 sky130_fd_pr__res_high_po w=0.35 l=20.5",
         "xcoil outp outn 0 coil",
-        f"xtank outp outn vtune {' '.join(band_nets(lock.band))} ibias vdd 0 vco_tank",
+        f"xtank {' '.join(oscillator_nets(lock.band))} vco_tank",
         netlist.instance("xlpf", "lpf", ["vcp", "vtune", "0"]),
         f"vcp vcp 0 dc {lock.vtune_v:.5f}",
         netlist.instance("xdivider", "cml_div2", ["outp", "outn", "divp", "divn", "ibdiv", "vdd", "0"]),
@@ -590,18 +606,46 @@ def tank_deck(where, netlist, lock, core, tail, common_v):
     return lines
 
 
-def tail_deck(where, netlist, lock, common_v, tail_v, tail):
-    """Tail current noise of three oscillator copies with different feeds.
+TAIL_COPIES = "abcdef"
+TAIL_SHARES = ("bias", "input diode", "tail filter", "level stack", "gate resistors")
+FILTER_CHECK_HZ = 1e6
+# A tail gate filter whose corner lies this high is shorted by one of its switches.
+FILTER_CORNER_LIMIT_HZ = 100e3
 
-    Copy a takes the bias block's output, copy b a noiseless copy of that
-    current and copy c its gate voltage from an ideal source. Each holds the
-    tank nodes and the tail node at their mean levels, so a minus b is the bias
-    block's share and b minus c the share of the oscillator's own input diode.
+
+def held_nodes(structure, ports):
+    """The nodes that each tail copy holds with an ideal source, beyond its bias input."""
+    gate = [] if structure.tail_gate in ports else [structure.tail_gate]
+    levels = list(structure.levels)
+    gates = [plate for plates in structure.levels.values() for plate in plates]
+    return {"a": [], "b": [], "c": [], "d": gate, "e": gate + levels, "f": gate + levels + gates}
+
+
+def tail_deck(where, netlist, lock, common_v, tail_v, structure, start, weights):
+    """Frequency noise from the tail current and the varactor gates, in six copies of the oscillator.
+
+    Every copy holds the tank nodes and the tail node at their mean levels and
+    adds its tail current and its varactor gates into one frequency (MHz)
+    through their sensitivities. Copy a takes the bias block's output, copy b
+    a noiseless copy of that current and copy c its voltage from an ideal
+    source. Copy d holds the tail gate as well, e the varactor levels and f the
+    varactor gates, so that neighbouring copies differ by the bias block, the
+    input diode, the tail gate filter, the level stack and the gate resistors.
+    start gives a first level for each held node, which the deck then replaces
+    by copy a's operating point.
     """
     netlist = netlist.fresh()
-    lines = header_lines(where, "tail current noise")
-    lines += ["vsup vdd 0 {vdd}", *bias_lines(netlist)]
-    for suffix, feed in (("a", "ibfed"), ("b", "ibquiet"), ("c", "ibheld")):
+    tail = structure.tail_node
+    held = held_nodes(structure, netlist.ports["vco"])
+    lines = header_lines(where, "tail and varactor bias noise")
+    lines += [
+        "vsup vdd 0 {vdd}",
+        *bias_lines(netlist),
+        "* Current into a held tail node counts as current injected into the tail, which the ISF's",
+        "* mean turns into frequency.",
+    ]
+    for suffix in TAIL_COPIES:
+        feed = {"a": "ibfed", "b": "ibquiet"}.get(suffix, "ibheld")
         lines += [
             netlist.instance(f"xosc{suffix}", "vco", [f"p{suffix}", f"n{suffix}", "vtune", *band_nets(lock.band),
                                                      feed, "vdd", "0"]),
@@ -609,11 +653,17 @@ def tail_deck(where, netlist, lock, common_v, tail_v, tail):
             f"vholdn{suffix} n{suffix} 0 dc {common_v:.5f}",
             f"vholdt{suffix} xosc{suffix}.{tail} 0 dc {tail_v:.5f}",
             f"hsense{suffix} sense{suffix} 0 vholdt{suffix} 1",
+            *[f"vheld{suffix}_{index} xosc{suffix}.{node} 0 dc {start[node]:.5f}"
+              for index, node in enumerate(held[suffix])],
+            f"hfreq{suffix} f{suffix}_0 0 vholdt{suffix} {weights['tail'] / 1e6:.6e}",
+            *[f"efreq{suffix}_{index} f{suffix}_{index} f{suffix}_{index - 1} xosc{suffix}.{plate} 0 "
+              f"{weights[plate] / 1e6:.6e}" for index, plate in enumerate(weights["gates"], 1)],
         ]
+    output = len(weights["gates"])
     lines += [
         "vmeasure ib_vco ibfed dc 0",
         "iquiet vdd ibquiet dc 50u",
-        "vgate ibheld 0 dc 0.8",
+        "vgate ibheld 0 dc 0.8 ac 1",
         "* loads for the other bias outputs",
         "xlcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58",
         "xldiv ib_div2 ib_div2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58",
@@ -627,19 +677,100 @@ def tail_deck(where, netlist, lock, common_v, tail_v, tail):
         "let gate = v(ibfed)",
         "alter iquiet dc = $&feed",
         "alter vgate dc = $&gate",
+    ]
+    nodes = sorted({node for names in held.values() for node in names})
+    for index, node in enumerate(nodes):
+        lines.append(f"let held_{index} = v(xosca.{node})")
+        lines += [f"alter vheld{suffix}_{held[suffix].index(node)} dc = $&held_{index}"
+                  for suffix in TAIL_COPIES if node in held[suffix]]
+    lines += [
         "op",
-        *[f"echo tail_current_{suffix} = $&v(sense{suffix})" for suffix in "abc"],
+        *[f"echo tail_current_{suffix} = $&v(sense{suffix})" for suffix in TAIL_COPIES],
+        "destroy all",
+        "* transfer from the held bias input to the tail gate, with the filter at its lock state",
+        f"ac lin 1 {FILTER_CHECK_HZ:g} {FILTER_CHECK_HZ:g}",
+        f"let filter_gain = mag(v(xoscc.{structure.tail_gate}))",
+        "echo filter_gain = $&filter_gain",
         "destroy all",
     ]
-    for suffix in "abc":
-        lines += noise_lines(f"sense{suffix}", f"tail_{suffix}.txt")
+    for suffix in TAIL_COPIES:
+        lines += noise_lines(f"f{suffix}_{output}", f"tail_{suffix}.txt")
     lines.append(".endc")
     return lines
 
 
-def oscillator_noise(where, netlist, lock, osc, core, tail):
-    """Density of d(phase)/dt (rad^2/s^2/Hz) at the offsets from every oscillator source, by the ISF."""
-    phases, results = device_phases(where, core, tail, osc)
+# varactor levels
+
+LEVEL_STEP_V = 0.025
+LEVEL_STEP_S = 5e-12
+LEVEL_WINDOW_S = (18e-9, 38e-9)
+LEVEL_STOP_S = 39e-9
+# Both levels together move the varactors as vtune does with the opposite sign, so their sum
+# is checked against Kvco within this share.
+LEVEL_TOLERANCE = 0.25
+
+
+def level_deck(where, netlist, band, vlock_v, base):
+    """The oscillator of the kicked deck with its varactor levels held, each stepped in a run of its own."""
+    netlist = netlist.fresh()
+    lines = header_lines(where, "frequency against the varactor levels")
+    lines += [
+        *loaded_oscillator_lines(netlist, band, vlock_v),
+        "* levels held at their mean in the kicked deck's reference run",
+        ".param " + " ".join(f"step{index}=0" for index in range(len(base))),
+        *[f"vlevel{index} xdut.{level} 0 dc {{{value:.6f}+step{index}}}"
+          for index, (level, value) in enumerate(base.items())],
+        ".options method=trap",
+        *control_lines(),
+        "option numdgt=12",
+    ]
+    for run in range(-1, len(base)):
+        if run >= 0:
+            lines += [*(["alterparam step{}=0".format(run - 1)] if run > 0 else []),
+                      f"alterparam step{run}={LEVEL_STEP_V:g}", "reset"]
+        name = "base" if run < 0 else f"step{run}"
+        lines += [f"tran {LEVEL_STEP_S:.3g} {LEVEL_STOP_S:.4e} 0 {LEVEL_STEP_S:.3g}",
+                  f"wrdata level_{name}.txt v(outp) v(outn)", "destroy all"]
+    lines.append(".endc")
+    return lines
+
+
+def level_sensitivity(where, netlist, lock, osc, structure, kvco_hz_v):
+    """Frequency per volt on each varactor level (Hz/V), from runs with the levels held and stepped."""
+    wave = osc.reference
+    window = (wave.time > KICK_START_S - 5e-9) & (wave.time < KICK_START_S)
+    base = {level: float(np.mean(wave[f"xdut.{level}"][window])) for level in structure.levels}
+    folder = where.folder / "levels"
+    spice.log(f"levels: {', '.join(f'{level} {value:.4f} V' for level, value in base.items())}, "
+              f"each {LEVEL_STEP_V * 1e3:.0f} mV up, {len(base) + 1} runs of {LEVEL_STOP_S * 1e9:.0f} ns")
+    spice.run(level_deck(where, netlist, lock.band, lock.vtune_v, base), "levels", folder)
+
+    def frequency(name):
+        run = read_wrdata(folder / f"level_{name}.txt", require=("outp", "outn"))
+        edges = differential_crossings(run.time, run["outp"], run["outn"], "rising", min_edges=20)
+        return frequency_hz_in(edges, LEVEL_WINDOW_S)
+
+    held = frequency("base")
+    sensitivity = {level: measure.slope(held, frequency(f"step{index}"), LEVEL_STEP_V)
+                   for index, level in enumerate(base)}
+    total = sum(sensitivity.values())
+    spice.log(f"levels: {held / 1e9:.5f} GHz held, "
+              + ", ".join(f"{level} {value / 1e6:+.2f} MHz/V" for level, value in sensitivity.items())
+              + f", together {total / 1e6:+.2f} MHz/V against Kvco {kvco_hz_v / 1e6:.2f} MHz/V")
+    if abs(total + kvco_hz_v) > LEVEL_TOLERANCE * abs(kvco_hz_v):
+        raise BenchError(f"the levels together give {total / 1e6:+.2f} MHz/V, but vtune gives "
+                         f"{kvco_hz_v / 1e6:+.2f} MHz/V, which they should mirror")
+    return sensitivity
+
+
+def oscillator_noise(where, netlist, lock, osc, core, structure, levels):
+    """Density of d(phase)/dt (rad^2/s^2/Hz) at the offsets from every oscillator source.
+
+    Returns the densities by source and the tail gate filter's corner (Hz, or
+    None without a filter).
+    """
+    tail = structure.tail_node
+    phases, results = device_phases(where, netlist, lock, core, osc)
     isf = {"outp": measure.fourier_value(osc.tank, phases),
            "outn": measure.fourier_value(measure.shifted(osc.tank, 0.5), phases),
            tail: measure.fourier_value(osc.tail, phases), "vdd": np.zeros_like(phases),
@@ -672,24 +803,31 @@ def oscillator_noise(where, netlist, lock, osc, core, tail):
 
     rate["tank"] = measure.stationary_rate(osc.tank, OFFSETS_HZ, tank_density)
 
-    # feed the tail's mean sensitivity with the bias block's and the input diode's noise
+    # feed the tail's mean sensitivity and the varactor gates from each bias source
+    gate_weights = measure.gate_weights(structure.levels, levels)
+    weights = {"tail": osc.tail[0].real / (2 * np.pi), "gates": list(gate_weights), **gate_weights}
+    held = {node for names in held_nodes(structure, netlist.ports["vco"]).values() for node in names}
+    start = {node: float(np.mean(wave[f"xdut.{node}"][window])) for node in held}
     folder = where.folder / "tail"
-    text = spice.run(tail_deck(where, netlist, lock, common, tail_v, tail), "tail", folder)
-    currents = [spice.value(text, f"tail_current_{suffix}") for suffix in "abc"]
+    text = spice.run(tail_deck(where, netlist, lock, common, tail_v, structure, start, weights), "tail", folder)
+    currents = [spice.value(text, f"tail_current_{suffix}") for suffix in TAIL_COPIES]
     if max(abs(current - currents[0]) for current in currents) > 1e-3 * abs(currents[0]):
-        raise BenchError("the three tail feeds give different tail currents: "
+        raise BenchError("the tail copies give different tail currents: "
                          + ", ".join(f"{current:.4e} A" for current in currents))
+    corner = None
+    if structure.filter_resistors:
+        corner = measure.first_order_corner(FILTER_CHECK_HZ, spice.value(text, "filter_gain"))
+        spice.log(f"tail gate filter: corner {corner / 1e3:.2f} kHz at the lock point")
+        if corner > FILTER_CORNER_LIMIT_HZ:
+            raise BenchError(f"the tail gate filter's corner is {corner / 1e3:.1f} kHz at the lock point, so a "
+                             f"switch across it ({', '.join(structure.switches)}) conducts")
     spectra = [measure.read_spectra(folder / f"tail_{suffix}.txt", require=("onoise_spectrum",))
-               for suffix in "abc"]
-    densities = [table["onoise_spectrum"] ** 2 for table in spectra]
-
-    def share(high, low):
-        excess = np.clip(high - low, 0, None)
-        return abs(osc.tail[0]) ** 2 * measure.log_interpolate(spectra[0].frequency, excess, OFFSETS_HZ)
-
-    rate["bias"] = share(densities[0], densities[1])
-    rate["input diode"] = share(densities[1], densities[2])
-    return rate
+               for suffix in TAIL_COPIES]
+    densities = [(table["onoise_spectrum"] * 1e6) ** 2 for table in spectra]
+    shares = measure.nested_shares(spectra[0].frequency, densities, OFFSETS_HZ)
+    for name, share in zip(TAIL_SHARES, shares):
+        rate[name] = measure.phase_rate(share)
+    return rate, corner
 
 
 # loop filter
@@ -1280,11 +1418,12 @@ def main():
                   f"({lock.runs} tuning runs)")
 
         # measure the oscillator's sensitivity and its sources
-        core, tail = core_elements(netlist)
-        osc = oscillator_isf(where, netlist, lock, tail)
+        core, structure = oscillator_structure(netlist)
+        osc = oscillator_isf(where, netlist, lock, structure)
         spice.log(f"kicks: {osc.frequency_hz / 1e9:.5f} GHz, amplitude recovery {osc.amplitude_tau_s * 1e12:.0f} ps, "
                   f"fit residual {osc.residual_s * 1e15:.2f} fs, vtune settles in {osc.vtune_tau_s * 1e9:.2f} ns")
-        rates = oscillator_noise(where, netlist, lock, osc, core, tail)
+        levels = level_sensitivity(where, netlist, lock, osc, structure, lock.kvco_hz_v)
+        rates, corner = oscillator_noise(where, netlist, lock, osc, core, structure, levels)
 
         # measure the filter with the varactor's load
         values = filter_values(where)
@@ -1328,6 +1467,8 @@ def main():
             if len(items) > 1:
                 spice.log(f"{name}: " + ", ".join(f"{part} {band_jitter(density) * 1e15:.1f} fs"
                                                    for part, density in items.items()))
+        part_jitter = {f"{name}_{re.sub(r'[^a-z0-9]+', '_', part.lower())}": band_jitter(density)
+                       for name, items in parts.items() if len(items) > 1 for part, density in items.items()}
 
         # summarise the free-running oscillator
         omega = 2 * np.pi * OFFSETS_HZ
@@ -1346,6 +1487,12 @@ def main():
     spice.figure("jitter_ps", total * 1e12, "{:.4f}")
     for name in SOURCES:
         spice.figure(f"jitter_{name}_ps", jitter[name] * 1e12, "{:.4f}")
+    for name, value in part_jitter.items():
+        spice.figure(f"jitter_{name}_ps", value * 1e12, "{:.4f}")
+    for level, value in levels.items():
+        spice.figure(f"kvco_{level}_mhz_v", value / 1e6, "{:.2f}")
+    if corner is not None:
+        spice.figure("tail_filter_khz", corner / 1e3, "{:.2f}")
     spice.figure("lock_band", lock.band, "{:d}")
     spice.figure("lock_vtune_v", lock.vtune_v, "{:.4f}")
     spice.figure("kvco_mhz_v", lock.kvco_hz_v / 1e6, "{:.2f}")

@@ -1,6 +1,7 @@
 """Noise, impulse sensitivity and edge jitter"""
 
-from dataclasses import dataclass
+import re
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -369,3 +370,208 @@ def slow_gain(conductance_s, capacitance_f, slew_v_s, swing_v):
     decay = conductance_s * duration / capacitance_f
     share = -np.expm1(-decay) / decay if decay > 1e-12 else 1.0
     return duration / (capacitance_f * abs(slew_v_s)) * share
+
+
+# oscillator bias structure
+
+@dataclass
+class Device:
+    name: str
+    model: str
+    nodes: list
+
+
+@dataclass
+class OscillatorBias:
+    """Where the oscillator's bias noise enters, as found in its cell.
+
+    levels maps each internal node that biases varactor gates through a
+    resistor to the gates that it biases.
+    """
+    core: list
+    tail_node: str
+    tail_source: str
+    tail_gate: str
+    bias_input: str
+    filter_resistors: list = field(default_factory=list)
+    switches: list = field(default_factory=list)
+    levels: dict = field(default_factory=dict)
+
+
+def cell_devices(body):
+    """The kit devices of a cell body (lists of words), each with its model and terminals."""
+    devices = []
+    for words in body:
+        if words[0][0].lower() != "x":
+            continue
+        positional = [word.lower() for word in words[1:] if "=" not in word]
+        if len(positional) < 3:
+            raise NoiseError(f"instance {words[0]} has fewer than two terminals")
+        devices.append(Device(words[0].lower(), positional[-1], positional[:-1]))
+    return devices
+
+
+def _kind(device):
+    if re.search(r"__[np]fet_", device.model):
+        return "fet"
+    if "__res_" in device.model:
+        return "resistor"
+    if "__cap_var" in device.model:
+        return "varactor"
+    return "other"
+
+
+def oscillator_bias(devices, ports, tank=("outp", "outn"), supplies=("vdd", "vss")):
+    """The core, the tail source and the paths that bias its gate and the varactor gates.
+
+    The core is the devices with a gate on one tank node and a channel on the
+    other, on one tail node. The tail source is the transistor whose drain is
+    that node. Its gate either is a port or reaches exactly one port through
+    resistors (the filter), and transistors with both channel ends on the
+    filter are its switches. Each varactor's gate (terminal c0) must meet one
+    resistor, whose other end is an internal level. Raises NoiseError, naming
+    what is missing, when the cell does not have this structure.
+    """
+    ports = [port.lower() for port in ports]
+    tank, supplies = set(tank), set(supplies)
+    missing = sorted((tank | supplies) - set(ports))
+    if missing:
+        raise NoiseError(f"the oscillator cell has no port {missing[0]}")
+    fets = [device for device in devices if _kind(device) == "fet"]
+    for device in fets:
+        if len(device.nodes) != 4:
+            raise NoiseError(f"transistor {device.name} has {len(device.nodes)} terminals, not 4")
+
+    # find the cross-coupled core and its tail node
+    core = [device for device in fets
+            if device.nodes[1] in tank and ({device.nodes[0], device.nodes[2]} & (tank - {device.nodes[1]}))]
+    inner = {node for device in core for node in (device.nodes[0], device.nodes[2])} - tank - supplies
+    if len(core) != 4 or len(inner) != 1:
+        raise NoiseError(f"expected two cross-coupled pairs on one tail node, found {len(core)} devices "
+                         f"on {sorted(inner) or 'no tail node'}")
+    tail = inner.pop()
+    sources = [device for device in fets if device.nodes[0] == tail and device not in core]
+    if len(sources) != 1:
+        raise NoiseError(f"expected one tail source with its drain on {tail}, found {len(sources)}")
+    source = sources[0]
+    gate = source.nodes[1]
+    found = OscillatorBias([device.name for device in core], tail, source.name, gate, gate)
+
+    # walk from the tail gate through resistors to the bias input
+    if gate not in ports:
+        resistors = [device for device in devices if _kind(device) == "resistor"]
+        reached, frontier, used = {gate}, [gate], []
+        while frontier:
+            node = frontier.pop()
+            for device in resistors:
+                ends = device.nodes[:2]
+                if node in ends and device.name not in used:
+                    used.append(device.name)
+                    other = ends[1] if ends[0] == node else ends[0]
+                    if other not in reached:
+                        reached.add(other)
+                        if other not in ports:
+                            frontier.append(other)
+        inputs = sorted((reached & set(ports)) - supplies)
+        if len(inputs) != 1:
+            raise NoiseError(f"the tail gate {gate} reaches {len(inputs)} input ports through resistors "
+                             f"({', '.join(inputs) or 'none'}), not one")
+        if reached & supplies:
+            raise NoiseError(f"the tail gate {gate} reaches a supply through resistors")
+        found.bias_input = inputs[0]
+        found.filter_resistors = used
+        found.switches = [device.name for device in fets
+                          if device.nodes[0] != device.nodes[2] and {device.nodes[0], device.nodes[2]} <= reached]
+
+    # find the level behind each varactor gate
+    varactors = [device for device in devices if _kind(device) == "varactor"]
+    if not varactors:
+        raise NoiseError("the oscillator cell has no varactor")
+    for varactor in varactors:
+        plate = varactor.nodes[0]
+        if plate in ports:
+            raise NoiseError(f"varactor {varactor.name} has its gate on the port {plate}")
+        biasing = [device for device in devices if _kind(device) == "resistor" and plate in device.nodes[:2]]
+        if len(biasing) != 1:
+            raise NoiseError(f"varactor {varactor.name}: its gate {plate} meets {len(biasing)} resistors, not one")
+        ends = biasing[0].nodes[:2]
+        level = ends[1] if ends[0] == plate else ends[0]
+        if level in ports:
+            raise NoiseError(f"varactor {varactor.name}: its gate is biased from the port {level}, not a level")
+        found.levels.setdefault(level, [])
+        if plate not in found.levels[level]:
+            found.levels[level].append(plate)
+    found.levels = {level: sorted(plates) for level, plates in sorted(found.levels.items())}
+    return found
+
+
+def gate_weights(levels, sensitivity):
+    """Frequency per volt on each varactor gate, a level's sensitivity shared by its gates.
+
+    A level moves all of its gates together, and a gate alone moves the
+    capacitance on its side only, so each of n gates carries 1/n of it.
+    """
+    weights = {}
+    for level, plates in levels.items():
+        if level not in sensitivity:
+            raise NoiseError(f"no sensitivity for the level {level}")
+        if not plates:
+            raise NoiseError(f"the level {level} biases no gate")
+        for plate in plates:
+            weights[plate] = sensitivity[level] / len(plates)
+    return weights
+
+
+def slope(base, stepped, step):
+    """Change per unit of a one-sided step."""
+    if step == 0 or not np.isfinite(step):
+        raise NoiseError(f"step {step} must be finite and nonzero")
+    if not (np.isfinite(base) and np.isfinite(stepped)):
+        raise NoiseError(f"values {base} and {stepped} must be finite")
+    return (stepped - base) / step
+
+
+def first_order_corner(frequency_hz, transfer):
+    """Corner of a first-order low pass from its transfer at one frequency."""
+    gain = abs(transfer)
+    if not 0 < gain < 1 or frequency_hz <= 0:
+        raise NoiseError(f"a gain of {gain:.4g} at {frequency_hz:.4g} Hz is no first-order low pass")
+    return frequency_hz * gain / np.sqrt(1 - gain ** 2)
+
+
+def phase_rate(frequency_density):
+    """Density of d(phase)/dt (rad^2/s^2/Hz) from a density of frequency (Hz^2/Hz)."""
+    return (2 * np.pi) ** 2 * np.asarray(frequency_density, dtype=float)
+
+
+def nested_shares(frequency, densities, offsets, tolerance=0.01):
+    """Each source's density at the offsets, from copies that each silence one more source.
+
+    densities holds the output density of every copy over `frequency`, the
+    copy that silences least first, so the difference of two neighbours is the
+    share of the source that the second silences. The differences are taken at
+    the tabulated frequencies and then interpolated. A difference below zero by
+    more than `tolerance` of the larger copy, at a tabulated frequency that
+    reaches into the offsets' span, means that the copies do not nest (a held
+    node changed more than one source), and raises NoiseError. Smaller negative
+    differences are rounding and count as zero.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    offsets = np.atleast_1d(np.asarray(offsets, dtype=float))
+    if len(densities) < 2:
+        raise NoiseError("two or more copies are needed")
+    tables = [np.asarray(density, dtype=float) for density in densities]
+    if any(table.shape != frequency.shape for table in tables):
+        raise NoiseError("every copy needs one density a frequency")
+    low = max(np.searchsorted(frequency, offsets.min(), side="right") - 1, 0)
+    high = np.searchsorted(frequency, offsets.max(), side="left") + 1
+    shares = []
+    for index, (more, less) in enumerate(zip(tables[:-1], tables[1:])):
+        difference = more - less
+        excess = (-difference - tolerance * np.maximum(more, less))[low:high]
+        if np.any(excess > 0):
+            worst = low + int(np.argmax(excess))
+            raise NoiseError(f"copy {index + 1} holds {less[worst]:.4g} at {frequency[worst]:.4g} Hz, "
+                             f"more than copy {index} ({more[worst]:.4g}); the copies do not nest")
+        shares.append(log_interpolate(frequency, np.clip(difference, 0.0, None), offsets))
+    return shares
