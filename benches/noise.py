@@ -608,9 +608,14 @@ def tank_deck(where, netlist, lock, core, tail, common_v):
 
 TAIL_COPIES = "abcdef"
 TAIL_SHARES = ("bias", "input diode", "tail filter", "level stack", "gate resistors")
-FILTER_CHECK_HZ = 1e6
+# Read the filter's transfer near its corner, because above a few MHz the junction of a switch
+# across it leaves a capacitive floor of about 0.5%.
+FILTER_CHECK_HZ = 10e3
 # A tail gate filter whose corner lies this high is shorted by one of its switches.
 FILTER_CORNER_LIMIT_HZ = 100e3
+# Holding a level stiffens it, which raises its gate resistors' noise on the gates by a few
+# percent near 25 MHz, so a copy may hold this much more than the one before it.
+NEST_TOLERANCE = 0.05
 
 
 def held_nodes(structure, ports):
@@ -816,15 +821,17 @@ def oscillator_noise(where, netlist, lock, osc, core, structure, levels):
                          + ", ".join(f"{current:.4e} A" for current in currents))
     corner = None
     if structure.filter_resistors:
-        corner = measure.first_order_corner(FILTER_CHECK_HZ, spice.value(text, "filter_gain"))
-        spice.log(f"tail gate filter: corner {corner / 1e3:.2f} kHz at the lock point")
+        gain = spice.value(text, "filter_gain")
+        corner = measure.first_order_corner(FILTER_CHECK_HZ, gain) if gain < 0.999 else np.inf
+        spice.log(f"tail gate filter: {gain:.4f} at {FILTER_CHECK_HZ / 1e3:g} kHz, corner {corner / 1e3:.2f} kHz "
+                  f"at the lock point")
         if corner > FILTER_CORNER_LIMIT_HZ:
             raise BenchError(f"the tail gate filter's corner is {corner / 1e3:.1f} kHz at the lock point, so a "
                              f"switch across it ({', '.join(structure.switches)}) conducts")
     spectra = [measure.read_spectra(folder / f"tail_{suffix}.txt", require=("onoise_spectrum",))
                for suffix in TAIL_COPIES]
     densities = [(table["onoise_spectrum"] * 1e6) ** 2 for table in spectra]
-    shares = measure.nested_shares(spectra[0].frequency, densities, OFFSETS_HZ)
+    shares = measure.nested_shares(spectra[0].frequency, densities, OFFSETS_HZ, NEST_TOLERANCE)
     for name, share in zip(TAIL_SHARES, shares):
         rate[name] = measure.phase_rate(share)
     return rate, corner

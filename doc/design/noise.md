@@ -18,9 +18,32 @@ The impulse sensitivity function (ISF) comes from one transient of the oscillato
 
 Each device of the core (the two cross-coupled pairs and the tail source) is copied alone into a .noise deck with its terminals held at their levels from the reference run, at 32 phases of the cycle. This gives its drain noise density at each phase. Its white part converts to phase through the mean over the cycle of the ISF squared times the density, and its slow part above the white level through the square of the mean of the ISF times the root density. The tank's losses (coil, bank switches, varactors, the band resistors, the divider's input network and the filter behind vtune) come from a .noise run of the cell with the core devices taken out and both tank nodes held at their mean level. Harmonic n of the ISF converts the sum of the two node currents for even n and their difference for odd n.
 
-The tail node's mean ISF turns slow noise of the tail current into frequency. Three copies of the oscillator, with the tank and the tail held at their mean levels, are fed by the bias block, by a noiseless copy of its current, and by an ideal source at the mirror's gate voltage. Their differences give the bias block's share and the share of the oscillator's own input diode.
-
 The bench checks the ISF's mean on the tail against a run with a steady 50 uA into the tail, and fails if the two frequency shifts differ by more than 20% plus 10 kHz. It also checks the capacitance on vtune, from the decay of vtune after its kick with R3, against the charge over the step, within 20%.
+
+### Oscillator bias and varactor levels
+
+The oscillator's bias reaches its frequency along two paths. Slow noise of the tail current moves the frequency through the tail node's mean ISF. Slow noise on the varactor levels (vlow and vhigh) moves it through the varactors' C-V, and vlow also through the off bank plates that sit at it. The bench finds both paths in the oscillator cell's netlist, not by net names:
+
+- The tail source is the transistor whose drain is the common source node of the cross-coupled pairs, and its gate is the tail gate.
+- From the tail gate the bench follows resistors to the one port that they reach, the bias input (ibias_in). These resistors form the tail gate filter, and every transistor whose channel lies across that path is one of its switches.
+- Each varactor's gate (its c0 terminal) must meet one resistor, whose other end is an internal node. That node is a level.
+
+If the cell lacks any of these, the bench stops and names the missing part.
+
+The levels' sensitivities come from the kicked deck's oscillator without kicks, in three more transients of 39 ns with a 5 ps step. Ideal sources hold both levels at their mean in the kicked deck's reference run, and in the second and third run one level is 25 mV higher. The frequency from 18 to 38 ns against the first run gives each level's slope in Hz/V. A level and vtune set the same gate-to-well voltage on the varactors, so the bench fails if the two slopes do not add to minus Kvco within 25%. Each varactor gate carries its level's slope divided by the number of gates on that level, because a gate alone moves the capacitance on its own side of the tank only.
+
+Six copies of the oscillator then share one .noise deck. Each holds its tank nodes and tail node at their mean levels and adds two things into one frequency through noiseless controlled sources: its tail current times the tail's mean ISF over 2 pi, and each varactor gate's voltage times that gate's slope. A source that reaches both the tail and the levels, such as the filter resistor through the tail gate and the level stack's mirror, therefore adds its two paths before they are squared. Each copy holds one more node than the one before, so the difference between neighbours is one source's share.
+
+| Copy | Bias input | Also held | Difference to the next copy |
+|---|---|---|---|
+| a | bias block | | bias block |
+| b | noiseless copy of the bias block's current | | input diode of the tail mirror |
+| c | ideal source | | tail gate filter (resistor and switches) |
+| d | ideal source | tail gate | level stack |
+| e | ideal source | tail gate, vlow and vhigh | varactor gate resistors |
+| f | ideal source | tail gate, levels and varactor gates | |
+
+Copy f holds the tail source's own noise alone, which the phase copies above already count, so it is not used. Every held node takes copy a's operating point. The filter's switches are in the state that this operating point gives them, with the tail node at its mean level in oscillation, which is their state in lock (both open). An AC run of copy c gives the filter's corner at the lock point from its transfer at 1 MHz. The bench fails if the corner lies above 100 kHz, because a switch across the filter would then conduct. It also fails if a copy holds more noise than the one before it by more than 1% at a frequency in the band, because the copies would then not nest, and it fails if the six copies' tail currents differ by more than 0.1%.
 
 ### Pump
 
@@ -54,7 +77,7 @@ model/noise.py refers each source to the outputs through the loop's noise transf
 
 | Source | Transfer to the outputs |
 |---|---|
-| oscillator | vco, high-pass 1/(1+L) |
+| oscillator, with its bias and levels | vco, high-pass 1/(1+L) |
 | pump current | pump, low-pass L/(1+L) on the pump's time at the detector |
 | filter noise on vtune | vtune, 2 pi Kvco/s, then high-pass |
 | reference path, detector, feedback divider | reference, low-pass, with the time at the detector taken as reference phase |
