@@ -43,7 +43,7 @@ Six copies of the oscillator then share one .noise deck. Each holds its tank nod
 | e | ideal source | tail gate, vlow and vhigh | varactor gate resistors |
 | f | ideal source | tail gate, levels and varactor gates | |
 
-Copy f holds the tail source's own noise alone, which the phase copies above already count, so it is not used. Every held node takes copy a's operating point. The filter's switches are in the state that this operating point gives them, with the tail node at its mean level in oscillation, which is their state in lock (both open). An AC run of copy c gives the filter's corner at the lock point from its transfer at 1 MHz. The bench fails if the corner lies above 100 kHz, because a switch across the filter would then conduct. It also fails if a copy holds more noise than the one before it by more than 1% at a frequency in the band, because the copies would then not nest, and it fails if the six copies' tail currents differ by more than 0.1%.
+Copy f holds the tail source's own noise alone, which the phase copies above already count, so it is not used. Every held node takes copy a's operating point. The filter's switches are in the state that this operating point gives them, with the tail node at its mean level in oscillation, which is their state in lock (both open). An AC run of copy c gives the filter's corner at the lock point from its transfer at 10 kHz, taken as first order. The bench fails if the corner lies above 100 kHz, because a switch across the filter would then conduct. It also fails if the six copies' tail currents differ by more than 0.1%, or if a copy holds more noise than the one before it by more than 5% at a frequency in the band, because the copies would then not nest. A held level is stiffer than the real one, which raises the gate resistors' noise on the gates by up to about 2% of the total near 25 MHz, so a smaller negative difference counts as zero.
 
 ### Pump
 
