@@ -88,46 +88,48 @@ Independent edge jitter of variance s^2 at an edge rate r is a flat time density
 
 ## Results
 
-The run is `signoff sim signoff/pll.toml noise --corner tt` on the schematic with its wire loads, with the bench of commit b630012 and the oscillator whose tail gate is filtered (Oscillator, section Tail noise). It took 233 s on one thread. Every figure is an estimate.
+The run is `signoff sim signoff/pll.toml noise --corner tt` on the schematic with its wire loads, with the bench that counts the tail filter, the varactor level stack and the gate resistors (run of 21 December, 09:01 to 09:05), and the oscillator whose tail gate is filtered (Oscillator, section Tail noise). It took 228 s on one thread. Every figure is an estimate.
 
 | Row | Limit | Estimate at tt |
 |---|---|---|
-| jitter, 10 kHz to 25 MHz at the outputs | at most 1.5 ps | 0.402 ps |
-| jitter_stretch, the same figure | at most 1.2 ps | 0.402 ps |
+| jitter, 10 kHz to 25 MHz at the outputs | at most 1.5 ps | 0.605 ps |
+| jitter_stretch, the same figure | at most 1.2 ps | 0.605 ps |
 
 | Source | Jitter (ps) | Largest parts |
 |---|---|---|
-| oscillator | 0.278 | tail source 0.250, input diode of the tail mirror 0.063, core pairs 0.040 to 0.056 each, tank 0.039 |
+| oscillator | 0.533 | tail filter resistor 0.432, tail source 0.254, varactor level stack 0.133, input diode of the tail mirror 0.066, core pairs 0.040 to 0.056 each, tank 0.039, varactor gate resistors 0.023 |
 | dividers | 0.166 | bias lines 0.143, edges 0.084 |
-| pump | 0.164 | |
-| detector and pump drivers | 0.102 | |
+| pump | 0.162 | |
+| detector and pump drivers | 0.098 | |
 | filter resistors | 0.089 | |
 | feedback divider | 0.070 | |
 | trim stage and output buffer | 0.065 | |
 | reference path | 0.033 | |
-| bias block | 0.024 | through the oscillator's tail 0.018, through the pump 0.016 |
-| total | 0.402 | |
+| bias block | 0.024 | through the oscillator's tail 0.019, through the pump 0.016 |
+| total | 0.605 | |
 
 | Figure at tt | Value |
 |---|---|
 | lock band, vtune | 6, 0.719 V |
 | Kvco at the lock point | 40.33 MHz/V |
+| Kvco through vlow and vhigh | -28.21 and -9.57 MHz/V |
+| tail filter corner | 9.27 kHz |
 | pump current | 400.3 uA |
 | varactor load on vtune | 1.51 pF |
 | closed-loop bandwidth of the model | 2.00 MHz |
 | divider delay, ck400 to fb | 414 ps |
-| reset pulse (mean of up and dn) | 243 ps |
+| reset pulse (mean of up and dn) | 238 ps |
 | frequency of the kicked deck | 1.6038 GHz |
-| ISF fit residual | 0.54 fs |
-| tail check, kicks against a steady current | 1120.2 and 1162.8 kHz (3.8%) |
-| Gamma_rms, on the differential tank's charge swing (4.28 pF times 1.19 V) | 1.072 |
-| free-running phase noise at 1 MHz, 1.6 GHz | -117.3 dBc/Hz |
+| ISF fit residual | 0.56 fs |
+| tail check, kicks against a steady current | 3.8% |
+| Gamma_rms, on the differential tank's charge swing | 1.070 |
+| free-running phase noise at 1 MHz, 1.6 GHz | -114.0 dBc/Hz |
 
-The same bench on the oscillator before the filter gave 3.196 ps at tt, of which 3.025 ps came from the input diode and 0.917 ps from the bias block through the tail. The oscillator had widened its cross-coupled pairs for start-up margin, which made the frequency four times as sensitive to the tail current. Its tail gate now sits behind a 4 MOhm filter with a corner near 10 kHz, so the tail source's own noise is the largest part left. Two sources lie outside what this bench measures: the filter resistor, which the tail deck counts as part of the mirror and then leaves out, and the noise of the oscillator's varactor bias levels. The oscillator's note estimates them at 0.39 and 0.17 ps at tt, which would bring the total to about 0.59 ps.
+The same bench on the oscillator before the filter gave 3.196 ps at tt, of which 3.025 ps came from the input diode and 0.917 ps from the bias block through the tail. The oscillator had widened its cross-coupled pairs for start-up margin, which made the frequency four times as sensitive to the tail current. Its tail gate now sits behind a 4 MOhm filter with a corner near 10 kHz. The filter's own resistor is now the largest part: its thermal noise reaches the tail gate below the corner, and the loop passes what lies below its 2 MHz bandwidth only weakly, so what remains sits near the corner and above it. An earlier version of this bench left the resistor and the level stack out and gave 0.402 ps; the oscillator's note had estimated them at 0.39 and 0.17 ps, and the bench now finds 0.43 and 0.13 ps.
 
 ### Other corners
 
-The row holds at the typical corner alone. The bench was also run once at ss and at ff with the same netlist, for information. These figures judge no row.
+The row holds at the typical corner alone. The earlier version of the bench, without the tail filter resistor and the level stack, was also run once at ss and at ff with the same netlist, for information. These figures judge no row, and the present bench has not been run at ss and ff.
 
 | Figure | ss | tt | ff |
 |---|---|---|---|
