@@ -125,7 +125,7 @@ The run is `signoff sim signoff/pll.toml noise --corner tt` on the schematic wit
 | Gamma_rms, on the differential tank's charge swing | 1.070 |
 | free-running phase noise at 1 MHz, 1.6 GHz | -114.0 dBc/Hz |
 
-The same bench on the oscillator before the filter gave 3.196 ps at tt, of which 3.025 ps came from the input diode and 0.917 ps from the bias block through the tail. The oscillator had widened its cross-coupled pairs for start-up margin, which made the frequency four times as sensitive to the tail current. Its tail gate now sits behind a 4 MOhm filter with a corner near 10 kHz. The filter's own resistor is now the largest part: its thermal noise reaches the tail gate below the corner, and the loop passes what lies below its 2 MHz bandwidth only weakly, so what remains sits near the corner and above it. An earlier version of this bench left the resistor and the level stack out and gave 0.402 ps; the oscillator's note had estimated them at 0.39 and 0.17 ps, and the bench now finds 0.43 and 0.13 ps.
+The same bench on the oscillator before the filter gave 3.196 ps at tt, of which 3.025 ps came from the input diode and 0.917 ps from the bias block through the tail. The oscillator had widened its cross-coupled pairs for start-up margin, which made the frequency four times as sensitive to the tail current. Its tail gate now sits behind a 4 MOhm filter with a corner near 10 kHz. The filter's own resistor is now the largest part. An earlier version of this bench left the resistor and the level stack out and gave 0.402 ps; the oscillator's note had estimated them at 0.39 and 0.17 ps, and the bench now finds 0.43 and 0.13 ps.
 
 ### Other corners
 
