@@ -18,9 +18,32 @@ The impulse sensitivity function (ISF) comes from one transient of the oscillato
 
 Each device of the core (the two cross-coupled pairs and the tail source) is copied alone into a .noise deck with its terminals held at their levels from the reference run, at 32 phases of the cycle. This gives its drain noise density at each phase. Its white part converts to phase through the mean over the cycle of the ISF squared times the density, and its slow part above the white level through the square of the mean of the ISF times the root density. The tank's losses (coil, bank switches, varactors, the band resistors, the divider's input network and the filter behind vtune) come from a .noise run of the cell with the core devices taken out and both tank nodes held at their mean level. Harmonic n of the ISF converts the sum of the two node currents for even n and their difference for odd n.
 
-The tail node's mean ISF turns slow noise of the tail current into frequency. Three copies of the oscillator, with the tank and the tail held at their mean levels, are fed by the bias block, by a noiseless copy of its current, and by an ideal source at the mirror's gate voltage. Their differences give the bias block's share and the share of the oscillator's own input diode.
-
 The bench checks the ISF's mean on the tail against a run with a steady 50 uA into the tail, and fails if the two frequency shifts differ by more than 20% plus 10 kHz. It also checks the capacitance on vtune, from the decay of vtune after its kick with R3, against the charge over the step, within 20%.
+
+### Oscillator bias and varactor levels
+
+The oscillator's bias reaches its frequency along two paths. Slow noise of the tail current moves the frequency through the tail node's mean ISF. Slow noise on the varactor levels (vlow and vhigh) moves it through the varactors' C-V, and vlow also through the off bank plates that sit at it. The bench finds both paths in the oscillator cell's netlist, not by net names:
+
+- The tail source is the transistor whose drain is the common source node of the cross-coupled pairs, and its gate is the tail gate.
+- From the tail gate the bench follows resistors to the one port that they reach, the bias input (ibias_in). These resistors form the tail gate filter, and every transistor whose channel lies across that path is one of its switches.
+- Each varactor's gate (its c0 terminal) must meet one resistor, whose other end is an internal node. That node is a level.
+
+If the cell lacks any of these, the bench stops and names the missing part.
+
+The levels' sensitivities come from the kicked deck's oscillator without kicks, in three more transients of 39 ns with a 5 ps step. Ideal sources hold both levels at their mean in the kicked deck's reference run, and in the second and third run one level is 25 mV higher. The frequency from 18 to 38 ns against the first run gives each level's slope in Hz/V. A level and vtune set the same gate-to-well voltage on the varactors, so the bench fails if the two slopes do not add to minus Kvco within 25%. Each varactor gate carries its level's slope divided by the number of gates on that level, because a gate alone moves the capacitance on its own side of the tank only.
+
+Six copies of the oscillator then share one .noise deck. Each holds its tank nodes and tail node at their mean levels and adds two things into one frequency through noiseless controlled sources: its tail current times the tail's mean ISF over 2 pi, and each varactor gate's voltage times that gate's slope. A source that reaches both the tail and the levels, such as the filter resistor through the tail gate and the level stack's mirror, therefore adds its two paths before they are squared. Each copy holds one more node than the one before, so the difference between neighbours is one source's share.
+
+| Copy | Bias input | Also held | Difference to the next copy |
+|---|---|---|---|
+| a | bias block | | bias block |
+| b | noiseless copy of the bias block's current | | input diode of the tail mirror |
+| c | ideal source | | tail gate filter (resistor and switches) |
+| d | ideal source | tail gate | level stack |
+| e | ideal source | tail gate, vlow and vhigh | varactor gate resistors |
+| f | ideal source | tail gate, levels and varactor gates | |
+
+Copy f holds the tail source's own noise alone, which the phase copies above already count, so it is not used. Every held node takes copy a's operating point. The filter's switches are in the state that this operating point gives them, with the tail node at its mean level in oscillation, which is their state in lock (both open). An AC run of copy c gives the filter's corner at the lock point from its transfer at 10 kHz, taken as first order. The bench fails if the corner lies above 100 kHz, because a switch across the filter would then conduct. It also fails if the six copies' tail currents differ by more than 0.1%, or if a copy holds more noise than the one before it by more than 5% at a frequency in the band, because the copies would then not nest. A held level is stiffer than the real one, which raises the gate resistors' noise on the gates by up to about 2% of the total near 25 MHz, so a smaller negative difference counts as zero.
 
 ### Pump
 
@@ -54,7 +77,7 @@ model/noise.py refers each source to the outputs through the loop's noise transf
 
 | Source | Transfer to the outputs |
 |---|---|
-| oscillator | vco, high-pass 1/(1+L) |
+| oscillator, with its bias and levels | vco, high-pass 1/(1+L) |
 | pump current | pump, low-pass L/(1+L) on the pump's time at the detector |
 | filter noise on vtune | vtune, 2 pi Kvco/s, then high-pass |
 | reference path, detector, feedback divider | reference, low-pass, with the time at the detector taken as reference phase |
@@ -65,46 +88,48 @@ Independent edge jitter of variance s^2 at an edge rate r is a flat time density
 
 ## Results
 
-The run is `signoff sim signoff/pll.toml noise --corner tt` on the schematic with its wire loads, with the bench of commit b630012 and the oscillator whose tail gate is filtered (Oscillator, section Tail noise). It took 233 s on one thread. Every figure is an estimate.
+The run is `signoff sim signoff/pll.toml noise --corner tt` on the schematic with its wire loads, with the bench that counts the tail filter, the varactor level stack and the gate resistors (run of 21 December, 09:01 to 09:05), and the oscillator whose tail gate is filtered (Oscillator, section Tail noise). It took 228 s on one thread. Every figure is an estimate.
 
 | Row | Limit | Estimate at tt |
 |---|---|---|
-| jitter, 10 kHz to 25 MHz at the outputs | at most 1.5 ps | 0.402 ps |
-| jitter_stretch, the same figure | at most 1.2 ps | 0.402 ps |
+| jitter, 10 kHz to 25 MHz at the outputs | at most 1.5 ps | 0.605 ps |
+| jitter_stretch, the same figure | at most 1.2 ps | 0.605 ps |
 
 | Source | Jitter (ps) | Largest parts |
 |---|---|---|
-| oscillator | 0.278 | tail source 0.250, input diode of the tail mirror 0.063, core pairs 0.040 to 0.056 each, tank 0.039 |
+| oscillator | 0.533 | tail filter resistor 0.432, tail source 0.254, varactor level stack 0.133, input diode of the tail mirror 0.066, core pairs 0.040 to 0.056 each, tank 0.039, varactor gate resistors 0.023 |
 | dividers | 0.166 | bias lines 0.143, edges 0.084 |
-| pump | 0.164 | |
-| detector and pump drivers | 0.102 | |
+| pump | 0.162 | |
+| detector and pump drivers | 0.098 | |
 | filter resistors | 0.089 | |
 | feedback divider | 0.070 | |
 | trim stage and output buffer | 0.065 | |
 | reference path | 0.033 | |
-| bias block | 0.024 | through the oscillator's tail 0.018, through the pump 0.016 |
-| total | 0.402 | |
+| bias block | 0.024 | through the oscillator's tail 0.019, through the pump 0.016 |
+| total | 0.605 | |
 
 | Figure at tt | Value |
 |---|---|
 | lock band, vtune | 6, 0.719 V |
 | Kvco at the lock point | 40.33 MHz/V |
+| Kvco through vlow and vhigh | -28.21 and -9.57 MHz/V |
+| tail filter corner | 9.27 kHz |
 | pump current | 400.3 uA |
 | varactor load on vtune | 1.51 pF |
 | closed-loop bandwidth of the model | 2.00 MHz |
 | divider delay, ck400 to fb | 414 ps |
-| reset pulse (mean of up and dn) | 243 ps |
+| reset pulse (mean of up and dn) | 238 ps |
 | frequency of the kicked deck | 1.6038 GHz |
-| ISF fit residual | 0.54 fs |
-| tail check, kicks against a steady current | 1120.2 and 1162.8 kHz (3.8%) |
-| Gamma_rms, on the differential tank's charge swing (4.28 pF times 1.19 V) | 1.072 |
-| free-running phase noise at 1 MHz, 1.6 GHz | -117.3 dBc/Hz |
+| ISF fit residual | 0.56 fs |
+| tail check, kicks against a steady current | 3.8% |
+| Gamma_rms, on the differential tank's charge swing | 1.070 |
+| free-running phase noise at 1 MHz, 1.6 GHz | -114.0 dBc/Hz |
 
-The same bench on the oscillator before the filter gave 3.196 ps at tt, of which 3.025 ps came from the input diode and 0.917 ps from the bias block through the tail. The oscillator had widened its cross-coupled pairs for start-up margin, which made the frequency four times as sensitive to the tail current. Its tail gate now sits behind a 4 MOhm filter with a corner near 10 kHz, so the tail source's own noise is the largest part left. Two sources lie outside what this bench measures: the filter resistor, which the tail deck counts as part of the mirror and then leaves out, and the noise of the oscillator's varactor bias levels. The oscillator's note estimates them at 0.39 and 0.17 ps at tt, which would bring the total to about 0.59 ps.
+The same bench on the oscillator before the filter gave 3.196 ps at tt, of which 3.025 ps came from the input diode and 0.917 ps from the bias block through the tail. The oscillator had widened its cross-coupled pairs for start-up margin, which made the frequency four times as sensitive to the tail current. Its tail gate now sits behind a 4 MOhm filter with a corner near 10 kHz. The filter's own resistor is now the largest part. An earlier version of this bench left the resistor and the level stack out and gave 0.402 ps; the oscillator's note had estimated them at 0.39 and 0.17 ps, and the bench now finds 0.43 and 0.13 ps.
 
 ### Other corners
 
-The row holds at the typical corner alone. The bench was also run once at ss and at ff with the same netlist, for information. These figures judge no row.
+The row holds at the typical corner alone. The earlier version of the bench, without the tail filter resistor and the level stack, was also run once at ss and at ff with the same netlist, for information. These figures judge no row, and the present bench has not been run at ss and ff.
 
 | Figure | ss | tt | ff |
 |---|---|---|---|
