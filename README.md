@@ -45,7 +45,7 @@ Every figure is from the schematic with estimated wire loads, from the model fed
 | hold_ratio, hold_sign, hold_locked, ten cycles started in lock | 32, +1, locked | met | met | met | schematic, bench hold |
 | power, whole IP in lock with a conversion running | at most 40 mW | 17.8 mW | | | schematic, bench hold |
 | reference_spur | at most -42 dBc | -95.9 | -93.5 | -93.3 | schematic, bench spur |
-| jitter, 10 kHz to 25 MHz, estimate | at most 1.5 ps | 0.40 ps | | | estimate, bench noise |
+| jitter, 10 kHz to 25 MHz, estimate | at most 1.5 ps | 0.61 ps | | | estimate, bench noise |
 | comparator_offset, worst of ten samples | at most 1 mV | 0.30 | 0.34 | 0.40 | schematic, bench comp |
 | comparator_formula, worst of ten samples | at most 0.1 mV | 0.025 | 0.064 | 0.036 | schematic, bench comp |
 | logic_bench and logic_reset | 0 failures, 0 unknown bits | 0, 0 | | | RTL in Icarus around the model, bench logic |

@@ -64,7 +64,7 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors hi
 | Settling with the behavioural oscillator and dividers | 1.98 us | 1.92 us | 1.59 us | locked | schematic, settle |
 | Oscillator cycles per reference cycle, started in lock | 32 | 32 | 32 | exactly 32 | schematic, hold |
 | Reference spur at the oscillator | -95.9 dBc | -93.5 dBc | -93.3 dBc | at most -42 dBc | schematic, spur |
-| Integrated jitter, 10 kHz to 25 MHz | 0.40 ps | | | at most 1.5 ps | estimate, noise |
+| Integrated jitter, 10 kHz to 25 MHz | 0.61 ps | | | at most 1.5 ps | estimate, noise, schematic at tt |
 | Pump current, up and down at the lock voltage | 398.8 / 402.0 uA | 319.2 / 320.5 uA | 499.2 / 503.9 uA | | schematic, loop |
 | Detector reset pulse | 229 ps | | | | schematic, pfd |
 | Duty of phases 0 and 180 at mid code, before trim | 47.98% | 49.17% | 47.31% | 47.5 to 48.5% after trim | schematic, qdiv |

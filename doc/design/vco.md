@@ -89,6 +89,8 @@ The noise bench (bench noise, an estimate from .noise and the impulse sensitivit
 | closed-loop bandwidth of the model | 2.25 MHz | 2.00 MHz | 2.26 MHz | 2.09 MHz |
 | run time | 168 s | 233 s | 244 s | 234 s |
 
+These runs left the tail filter's resistor and the varactor level stack out. The noise bench now counts them, and its tt run of 21 December gives 0.605 ps, with 0.432 ps from the filter resistor and 0.133 ps from the level stack (Noise and jitter estimate, section Results); it has not been run again at ss and ff.
+
 In the bench's figure the oscillator meets its 0.30 ps share of the plan's budget (Quadrature Sampling Clock PLL, section Budgets) at tt and ss but not at ff, and the total stays below the plan's 0.6 ps at every corner. The tail source's own flicker noise is the largest part that the bench counts.
 
 The bench cannot see two sources, because its tail deck takes everything behind the input port as the tail source's own noise and then leaves it out. Both were estimated once at tt outside the benches, from a .noise run of the cell fed by the bias block with the tank and tail held at the noise bench's levels, the level sensitivities above, the bench's tail sensitivity and the loop at the bench's lock point. The same run reproduces the bench's diode and bias shares within 2 fs.
