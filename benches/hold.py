@@ -36,6 +36,10 @@ REF_PERIOD_S = 20e-9
 TARGET_HZ = RATIO / REF_PERIOD_S
 CYCLES = 10
 OFFSET_S = 100e-12
+# The oscillator's frequency settles by about 0.3% over the first 60 ns after its start at tt,
+# while the tail gate's start step drains, so the loop runs at its balance point for ten
+# cycles before the reference steps by OFFSET_S and the ten judged cycles begin.
+WARMUP_CYCLES = 10
 LOCK_WINDOW_PS = 150.0
 STEP_S = 12.5e-12
 LOAD_F = 200e-15
@@ -45,9 +49,10 @@ LOGIC_DELAY_S = 0.5e-9
 EDGE_S = 100e-12
 LOCK_ERR_LEAD_S = 0.5e-9
 
-# frequency probe, preset held
-PRESET_STOP_S = 36e-9
-PRESET_WINDOW_S = (16e-9, 36e-9)
+# frequency probe, preset held, read after the start has settled
+PRESET_STOP_S = 120e-9
+PRESET_WINDOW_S = (80e-9, 120e-9)
+PRESET_HALVES_LIMIT = 100e-6
 
 # start probes, pump idle until fb's first edge
 PUSH_WINDOW_S = (6.5e-9, 10e-9)
@@ -80,6 +85,7 @@ class Run:
     power_w: float
     trend_ps: float
     vtune_v: float
+    warmup_ps: float
 
 
 def sar_codes(target, bits=9):
@@ -141,12 +147,34 @@ def constant_levels(band, preset):
     return levels
 
 
-def deck(where, band, start, ref_delay_s, stop_s, data, saved, first_s=None, preset=0):
+def reference_source(ref_delay_s, stop_s, step_s=0.0, step_cycle=None):
+    """The reference's source line: 100 ps edges, 20 ns period, the first rising edge at
+    ref_delay_s, and every rising edge from cycle step_cycle on moved by step_s."""
+    if step_cycle is None:
+        return f"vref refsrc 0 pulse(0 {{vdd}} {ref_delay_s:.6e} 100p 100p 9.9n 20n)"
+    if step_cycle < 1 or abs(step_s) >= REF_PERIOD_S / 4:
+        raise HoldError(f"a reference step of {step_s * 1e12:.0f} ps at cycle {step_cycle} can't be built")
+    points = [(0.0, 0)]
+    cycle = 0
+    while True:
+        rise = ref_delay_s + cycle * REF_PERIOD_S + (step_s if cycle >= step_cycle else 0.0)
+        if rise > stop_s:
+            break
+        fall = ref_delay_s + cycle * REF_PERIOD_S + REF_PERIOD_S / 2
+        points += [(rise, 0), (rise + EDGE_S, 1), (fall, 1), (fall + EDGE_S, 0)]
+        cycle += 1
+    pwl = " ".join(f"{t:.6e} {{{level}*vdd}}" for t, level in points)
+    return f"vref refsrc 0 pwl({pwl})"
+
+
+def deck(where, band, start, ref_delay_s, stop_s, data, saved, first_s=None, preset=0, step_s=0.0,
+         step_cycle=None):
     """The whole IP at the corner with its monitor converting.
 
     C1 starts at start.zero_v and vcp and vtune at start.node_v, and the detector starts with
     up and dn low, so the pump is idle until the first comparison. With preset high the
-    preset switch then pulls the filter to the preset level.
+    preset switch then pulls the filter to the preset level. With step_cycle given, the
+    reference's rising edges from that cycle on move by step_s.
     """
     levels = constant_levels(band, preset)
     waves = bit_waves(converter_steps(first_s if first_s is not None else 2 * stop_s))
@@ -161,7 +189,7 @@ def deck(where, band, start, ref_delay_s, stop_s, data, saved, first_s=None, pre
         "vlogic vddl 0 {vdd}",
         "",
         "* reference, 50 ohm source with 100 ps edges",
-        f"vref refsrc 0 pulse(0 {{vdd}} {ref_delay_s:.6e} 100p 100p 9.9n 20n)",
+        reference_source(ref_delay_s, stop_s, step_s, step_cycle),
         "rref refsrc ref_in 50",
         "",
         "* constant levels",
@@ -260,7 +288,14 @@ def preset_probe(where, point):
     spur.run(deck(where, point.band, start, never, PRESET_STOP_S, data, saved, preset=1), "hold_preset",
              where.folder)
     wave = read_wrdata(where.folder / data, require=("xpll.outp", "xpll.outn", "xpll.vtune"))
-    frequency, (vtune,) = window_means(wave, oscillator(wave), PRESET_WINDOW_S, ["xpll.vtune"])
+    osc = oscillator(wave)
+    frequency, (vtune,) = window_means(wave, osc, PRESET_WINDOW_S, ["xpll.vtune"])
+    middle = sum(PRESET_WINDOW_S) / 2
+    first, _ = window_means(wave, osc, (PRESET_WINDOW_S[0], middle), ["xpll.vtune"])
+    second, _ = window_means(wave, osc, (middle, PRESET_WINDOW_S[1]), ["xpll.vtune"])
+    if abs(second - first) > PRESET_HALVES_LIMIT * frequency:
+        raise HoldError(f"the preset probe's frequency still moves from {first / 1e9:.5f} to "
+                        f"{second / 1e9:.5f} GHz across its window")
     return frequency, vtune
 
 
@@ -338,30 +373,34 @@ def find_start(where, band, vlock_v):
     return start, first, excess
 
 
-def hold_run(where, band, start, ref_delay_s, stop_s, first_s, label):
+def hold_run(where, band, start, ref_delay_s, stop_s, first_s, label, step_s):
     data = f"hold_{label}.txt"
     saved = ["v(clk_ref)", "v(fb)", "v(xpll.outp)", "v(xpll.outn)", "v(lock_err)", "i(vsup)", "v(xpll.vtune)"]
     started = time.time()
-    spur.run(deck(where, band, start, ref_delay_s, stop_s, data, saved, first_s=first_s), f"hold_{label}",
-             where.folder, timeout_s=2 * 3600)
+    spur.run(deck(where, band, start, ref_delay_s, stop_s, data, saved, first_s=first_s, step_s=step_s,
+                  step_cycle=WARMUP_CYCLES), f"hold_{label}", where.folder, timeout_s=2 * 3600)
     spice.log(f"run {label}: {stop_s * 1e9:.1f} ns in {time.time() - started:.0f} s")
     return read_wrdata(where.folder / data, require=("clk_ref", "fb", "xpll.outp", "xpll.outn", "lock_err",
                                                      "i(vsup)", "xpll.vtune"))
 
 
 def measure_run(wave, vdd, label, balance_ps):
+    """The ten judged cycles from the reference's step on, and the warm-up's last error."""
     half = vdd / 2
-    ref = crossings(wave.time, wave["clk_ref"], half, "rising", min_edges=CYCLES + 1)
-    fb = crossings(wave.time, wave["fb"], half, "rising", min_edges=CYCLES + 1)
+    ref = crossings(wave.time, wave["clk_ref"], half, "rising", min_edges=WARMUP_CYCLES + CYCLES + 1)
+    fb = crossings(wave.time, wave["fb"], half, "rising", min_edges=WARMUP_CYCLES + CYCLES + 1)
     osc = oscillator(wave)
-    errors = paired_errors(ref, fb, ref[0], CYCLES)
-    window = ref[:CYCLES + 1]
+    warmup = paired_errors(ref, fb, ref[0], WARMUP_CYCLES - 1)
+    errors = paired_errors(ref, fb, ref[WARMUP_CYCLES], CYCLES)
+    window = ref[WARMUP_CYCLES:WARMUP_CYCLES + CYCLES + 1]
     paired = np.array([fb[np.argmin(np.abs(fb - edge))] for edge in window])
     counts = cycle_counts(paired, osc)
     lock_err = samples_at(wave.time, wave["lock_err"], window[1:], LOCK_ERR_LEAD_S)
     power = mean_power(wave.time, wave["i(vsup)"], vdd, window)
     _, vtune = cycle_means(wave.time, wave["xpll.vtune"], window)
-    run = Run(label, errors, counts, lock_err, power, trend(errors), float(np.mean(vtune)))
+    run = Run(label, errors, counts, lock_err, power, trend(errors), float(np.mean(vtune)),
+              float(warmup[-1] - balance_ps))
+    spice.log(f"run {label}: warm-up fb minus clk_ref " + " ".join(f"{error:.1f}" for error in warmup) + " ps")
     spice.log(f"run {label}: fb minus clk_ref " + " ".join(f"{error:.1f}" for error in errors) + " ps")
     spice.log(f"run {label}: oscillator cycles " + " ".join(str(count) for count in counts))
     spice.log(f"run {label}: lock_err " + " ".join(f"{level:.2f}" for level in lock_err) + " V, "
@@ -395,13 +434,14 @@ def main():
         start, first_fb, excess = find_start(where, point.band, vlock)
         spice.log(f"fb first rises at {first_fb * 1e9:.4f} ns")
 
-        # run late and early
+        # run late and early: in lock at the balance point through the warm-up, then the
+        # reference steps earlier (fb late) or later (fb early) by OFFSET_S
         runs = []
+        ref_delay = first_fb - balance.offset_s - balance.ref_delay_s
+        step_fb = first_fb + WARMUP_CYCLES * REF_PERIOD_S
+        stop = step_fb + CYCLES * REF_PERIOD_S + 1e-9
         for label, sign in (("late", 1), ("early", -1)):
-            target = balance.offset_s + sign * OFFSET_S
-            ref_delay = first_fb - target - balance.ref_delay_s
-            stop = first_fb + CYCLES * REF_PERIOD_S + 1e-9
-            wave = hold_run(where, point.band, start, ref_delay, stop, first_fb, label)
+            wave = hold_run(where, point.band, start, ref_delay, stop, step_fb, label, -sign * OFFSET_S)
             runs.append(measure_run(wave, where.vdd, label, balance_ps))
 
         # judge both runs
@@ -421,6 +461,7 @@ def main():
         spice.figure(f"last_{run.label}_ps", run.errors_ps[-1], "{:.1f}")
         spice.figure(f"trend_{run.label}_ps", run.trend_ps, "{:.2f}")
         spice.figure(f"power_{run.label}_mw", run.power_w * 1e3, "{:.3f}")
+        spice.figure(f"warmup_{run.label}_ps", run.warmup_ps, "{:.1f}")
     spice.figure("common_trend_ps", (late.trend_ps + early.trend_ps) / 2, "{:.2f}")
     spice.figure("balance_ps", balance_ps, "{:.2f}")
     spice.figure("band", point.band, "{:d}")

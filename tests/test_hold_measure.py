@@ -125,6 +125,42 @@ def test_sar_codes_of_a_reading():
     assert sar_codes(0) == [256, 128, 64, 32, 16, 8, 4, 2, 1]
 
 
+
+def _pwl_rises(line):
+    values = [float(token.strip("{}*vd")) if token[0] != "{" else float(token[1:].split("*")[0])
+              for token in line.split("pwl(")[1].rstrip(")").split()]
+    times, levels = np.array(values[0::2]), np.array(values[1::2])
+    assert np.all(np.diff(times) > 0)
+    return times[:-1][(levels[:-1] == 0) & (levels[1:] == 1)]
+
+
+@pytest.mark.parametrize("step", [-100e-12, 100e-12])
+def test_reference_steps_at_its_cycle(step):
+    print(f"reference edges every 20 ns from 11.8 ns, moved by {step * 1e12:+.0f} ps from cycle 3 on")
+    from benches.hold import reference_source
+
+    line = reference_source(11.8e-9, 130e-9, step, 3)
+    rises = _pwl_rises(line)
+    expected = 11.8e-9 + REF_PERIOD * np.arange(6) + np.where(np.arange(6) >= 3, step, 0.0)
+    assert len(rises) == 6
+    np.testing.assert_allclose(rises, expected, atol=1e-15)
+
+
+def test_reference_without_a_step_is_a_pulse():
+    from benches.hold import reference_source
+
+    assert reference_source(11.8e-9, 130e-9) == "vref refsrc 0 pulse(0 {vdd} 1.180000e-08 100p 100p 9.9n 20n)"
+
+
+@pytest.mark.parametrize("step, cycle", [(100e-12, 0), (6e-9, 3)])
+def test_reference_step_out_of_range_fails(step, cycle):
+    from benches.hold import HoldError as BenchHoldError
+    from benches.hold import reference_source
+
+    with pytest.raises(BenchHoldError, match="can't be built"):
+        reference_source(11.8e-9, 130e-9, step, cycle)
+
+
 # faults that must fail
 
 def test_a_missing_comparison_fails():
