@@ -15,18 +15,20 @@ Two command benches judge the loop in lock on transistors. The hold bench (bench
 ### Sequence
 
 1. The oscillator bench's deck (benches/vco.py, oscillator, coil and cml_div2) picks the preset band, the band nearest 1.6 GHz at 0.85 V, by bisection over the codes in four or five runs of 32 ns. The chosen band then runs at seven control voltages from 0.45 to 1.35 V.
-2. A preset probe runs the whole IP for 36 ns with preset held high and no reference. The oscillator's frequency and the mean of vtune over whole oscillator cycles from 16 to 36 ns give one point of the IP's own tuning curve. The band's curve from step 1 is shifted through that point, and the lock voltage is read where the shifted curve crosses 1.6 GHz.
+2. A preset probe runs the whole IP for 120 ns with preset held high and no reference. The oscillator's frequency and the mean of vtune over whole oscillator cycles from 80 to 120 ns give one point of the IP's own tuning curve. The bench fails if the frequencies of the two halves of that window differ by more than 100 ppm, because the oscillator would then still be settling from its start. The band's curve from step 1 is shifted through that point, and the lock voltage is read where the shifted curve crosses 1.6 GHz.
 3. A balance run finds the phase offset at which the pump's net charge a cycle is zero at the lock voltage (below).
 4. Push probes, at most three of 10 ns each, set the filter's starting voltages, and a start probe of 25 ns finds fb's first rising edge (below).
-5. Two runs of the whole IP, late and early, each from time zero to 1 ns after the tenth reference cycle that follows the first comparison.
+5. Two runs of the whole IP, late and early, each from time zero to 1 ns after the twentieth reference cycle that follows the first comparison. The first ten cycles are a warm-up in lock, and the ten after the reference's step are judged.
 
 Step 2 matters because the oscillator bench does not carry the bias block's current, the quadrature divider's load or the loop filter on vtune. At tt the IP needs 1.021 V for 1.6 GHz where the oscillator bench gives 0.973 V, and a start 48 mV low would let fb drift by about 26 ps a cycle, more than the correction of 8 to 12 ps a cycle that the runs show. Two preset probes at tt, one without initial filter voltages (vtune at 0.870 V) and one with them (0.936 V), gave the same lock voltage within 0.1 mV.
 
 ### Start in lock
 
-The runs start with preset low. C1 (the filter's node `zero`) starts at the lock voltage, and the detector's nodes upi_b and dni_b start high, so up and dn are low and the pump stays idle until the first comparison. Both are set with `.ic`. The reference source is placed so that the first clk_ref edge comes exactly at fb's first rising edge minus the balance point minus or plus 100 ps. clk_ref's delay after its source is taken from the balance run, which loads clk_ref as the IP does.
+The runs start with preset low. C1 (the filter's node `zero`) starts at the lock voltage, and the detector's nodes upi_b and dni_b start high, so up and dn are low and the pump stays idle until the first comparison. Both are set with `.ic`. The reference source is placed so that the first clk_ref edge comes exactly at fb's first rising edge minus the balance point, so the loop runs at its balance point from the first comparison. After ten cycles of this warm-up every later rising edge of the reference moves by 100 ps, earlier for the late run (fb then lags by 100 ps more) and later for the early run. clk_ref's delay after its source is taken from the balance run, which loads clk_ref as the IP does.
 
-The oscillator starts from a 250 ps kick. As its swing grows over the first 5 ns the varactors move charge onto vtune, which would leave vtune and vcp 37 mV (ss) to 92 mV (ff) above the lock voltage at 10 ns and relax through R2 over several reference cycles. vcp and vtune therefore start below the lock voltage by an offset that the push probes find. Each probe runs the first 10 ns with the reference absent and measures how far the mean of vcp and vtune stands from the lock voltage between 6.5 and 10 ns. The next offset follows by the secant, and the search stops within 3 mV. The start probe then repeats the chosen start up to 25 ns, checks that up and dn stay low before fb's first edge and that this edge comes after 6 ns, and gives its time. The runs are identical to the start probe until their first reference edge.
+The warm-up is there because the oscillator with the filtered tail gate (Oscillator, section Tail noise) is not at its final frequency when fb first rises. Its start lifts the tail gate, which then drains through the filter's short and the input diode over some tens of ns. A scratch run of the preset probe's deck at tt for 160 ns (not one of the benches) read 1.5987 GHz from 16 to 24 ns, 1.6024 GHz from 40 to 48 ns and 1.6035 GHz from 96 to 104 ns with vtune within 8 mV, while the tail gate fell by 5 mV. With the ten cycles judged from the first comparison, as before, the drift of about 0.3% swamped the correction: the late run at tt fell from +115 to -203 ps and the early run fell too, so correction_sign was 0 at tt and ff and locked was 0 at tt.
+
+The oscillator starts from a 250 ps kick. As its swing grows over the first 5 ns the varactors move charge onto vtune, which would leave vtune and vcp 37 mV (ss) to 92 mV (ff) above the lock voltage at 10 ns and relax through R2 over several reference cycles. vcp and vtune therefore start below the lock voltage by an offset that the push probes find. Each probe runs the first 10 ns with the reference absent and measures how far the mean of vcp and vtune stands from the lock voltage between 6.5 and 10 ns. The next offset follows by the secant, and the search stops within 3 mV. The start probe then repeats the chosen start up to 25 ns, checks that up and dn stay low before fb's first edge and that this edge comes after 6 ns, and gives its time. The runs are identical to the start probe until their first reference edge, and to each other until the step.
 
 ### Monitor and converter
 
@@ -36,7 +38,7 @@ The IP is in READY with mon_en high and a conversion under way. No RTL converter
 |---|---|---|---|
 | operating point | 0 | 0 | 256 |
 | from 1 ns | 0 | 1 | 215, the last reading of the duty of tap0 |
-| first comparison plus 0.5 ns, then every reference cycle | 0 | 1 | 256, 128, 192, 224, 208, 216, 212, 214, 215 (a 9-bit search) |
+| the step's comparison plus 0.5 ns, then every reference cycle | 0 | 1 | 256, 128, 192, 224, 208, 216, 212, 214, 215 (a 9-bit search) |
 | ninth cycle plus 0.5 ns | 1 | 0 | 256, the swapped read begins |
 
 The operating point is taken with the converter idle, because with code 215 and selectors 0 and 1 ngspice's operating point does not converge at ff. The sequence does not follow the comparator's decisions. The monitor's averagers start from the operating point, where the taps are static, and are far from their steady state during the runs. This affects the tap load a little but not the loop.
@@ -46,11 +48,12 @@ The operating point is taken with the converter idle, because with code 215 and 
 | Figure | Meaning |
 |---|---|
 | ratio | oscillator rising edges (outp minus outn) after each fb rising edge up to the next, in each of the ten cycles of both runs; the count farthest from 32 |
-| correction_sign | +1 when the late run's phase error falls and the early run's rises, each judged by the least-squares slope over the eleven comparisons, -1 when both move the wrong way, 0 otherwise |
+| correction_sign | +1 when the late run's phase error falls and the early run's rises, each judged by the least-squares slope over the eleven comparisons from the step on, -1 when both move the wrong way, 0 otherwise |
 | locked | 1 when every phase error of both runs lies within 150 ps of the balance point and lock_err, read 0.5 ns before each of the ten following clk_ref edges, stays below vdd/2 |
 | power_mw | the IP's supply power averaged over the ten whole reference cycles, the larger of the two runs, with 200 fF on each clock output |
-| first_late_ps, first_early_ps | fb minus clk_ref at the first comparison |
-| last_late_ps, last_early_ps | fb minus clk_ref at the eleventh comparison |
+| first_late_ps, first_early_ps | fb minus clk_ref at the step's comparison |
+| warmup_late_ps, warmup_early_ps | fb minus clk_ref minus the balance point at the last comparison before the step |
+| last_late_ps, last_early_ps | fb minus clk_ref at the eleventh comparison from the step on |
 | trend_late_ps, trend_early_ps | the slopes, in ps a cycle |
 | common_trend_ps | their mean, which is the drift that both runs share |
 | balance_ps, vlock_v, vlock_bench_v, push_mv | balance point, lock voltage of the IP and of the oscillator bench, and the start probe's residual push |
@@ -70,7 +73,7 @@ The sideband of narrow-band FM for a ripple of peak A at k times f_ref is Kvco A
 
 ## Results
 
-The runs `signoff sim signoff/pll.toml hold --corner C` and `signoff sim signoff/pll.toml spur --corner C` of 21 December 2026, from the committed benches, two at a time on one thread each while other simulations shared the machine.
+Hold: the runs `signoff sim signoff/pll.toml hold --corner C` of 21 December 2026 from 09:21, with the bench's warm-up and step, three at a time on one thread each while three loop runs shared the machine. Spur: the runs `signoff sim signoff/pll.toml spur --corner C` of the same day, made before the oscillator's tail filter was merged (the CI run gives the spur figures of the merged design).
 
 Schematic with estimated wire loads. The hold rows judge the runs below, and every one is met at every corner.
 
@@ -79,33 +82,37 @@ Schematic with estimated wire loads. The hold rows judge the runs below, and eve
 | ratio, every cycle of both runs | 32 | 32 | 32 |
 | correction_sign | 1 | 1 | 1 |
 | locked | 1 | 1 | 1 |
-| power_mw | 17.79 | 14.41 | 21.88 |
+| power_mw | 17.96 | 14.77 | 22.22 |
 | lock_err, highest sample | 0.00 V | 0.00 V | 0.00 V |
-| band | 7 | 3 | 11 |
-| lock voltage, oscillator bench | 0.9729 V | 1.0068 V | 0.8532 V |
-| lock voltage, whole IP | 1.0213 V | 1.0300 V | 0.9464 V |
-| mean vtune over the runs | 1.0180 V | 1.0259 V | 0.9464 V |
-| balance point | -31.13 ps | -8.81 ps | -44.21 ps |
-| push at 10 ns from a start at the lock voltage | 68.5 mV | 36.9 mV | 92.0 mV |
-| vcp and vtune start below the lock voltage by | 94.2 mV | 44.7 mV | 134.3 mV |
-| fb's first rising edge | 13.62 ns | 18.26 ns | 11.55 ns |
-| trend_late_ps | -12.45 | -12.06 | -9.77 |
-| trend_early_ps | +9.82 | +7.82 | +10.92 |
-| common_trend_ps | -1.31 | -2.12 | +0.57 |
-| transistors (with the bench's kit cells) | 732 (844) | 732 (844) | 732 (844) |
+| band | 6 | 4 | 8 |
+| lock voltage, oscillator bench | 0.7223 V | 0.9089 V | 0.9203 V |
+| lock voltage, whole IP | 0.7415 V | 0.9185 V | 1.0313 V |
+| mean vtune over the judged cycles | 0.7460 V | 0.9206 V | 1.0329 V |
+| balance point | -28.09 ps | -33.56 ps | -17.92 ps |
+| push at 10 ns from a start at the lock voltage | 64.3 mV | 50.1 mV | 56.5 mV |
+| vcp and vtune start below the lock voltage by | 84.4 mV | 55.7 mV | 74.1 mV |
+| fb's first rising edge | 14.26 ns | 16.38 ns | 12.76 ns |
+| warm-up residual, last error before the step less the balance point | +57.4 ps | +41.2 ps | +34.0 ps |
+| trend_late_ps | -17.00 | -14.09 | -15.76 |
+| trend_early_ps | +2.84 | +8.09 | +6.51 |
+| common_trend_ps | -7.08 | -3.00 | -4.63 |
+| transistors (with the bench's kit cells) | 625 (737) | 625 (737) | 625 (737) |
 
-The phase error fb minus clk_ref at each comparison, in ps:
+The phase error fb minus clk_ref at each comparison, in ps. The warm-up is the same in both runs; comparison 0 is the step's.
 
 | Run | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt late | 68.1 | 81.3 | 78.2 | 67.7 | 52.3 | 35.6 | 18.9 | 2.1 | -12.3 | -24.3 | -34.2 |
-| tt early | -131.6 | -107.3 | -89.7 | -74.9 | -62.8 | -53.0 | -45.0 | -38.7 | -33.9 | -30.6 | -28.3 |
-| ss late | 90.9 | 102.4 | 96.4 | 85.0 | 70.5 | 55.0 | 39.6 | 24.7 | 11.2 | -0.7 | -10.5 |
-| ss early | -109.0 | -88.8 | -78.0 | -68.1 | -59.1 | -51.3 | -44.5 | -38.6 | -33.6 | -29.4 | -25.9 |
-| ff late | 54.1 | 62.8 | 60.4 | 51.6 | 41.4 | 28.6 | 15.0 | 2.8 | -8.7 | -19.5 | -28.8 |
-| ff early | -144.3 | -125.8 | -110.1 | -95.7 | -82.8 | -71.1 | -61.1 | -51.9 | -45.2 | -39.5 | -33.9 |
+| tt warm-up | -18.7 | 47.1 | 66.9 | 73.4 | 72.6 | 67.4 | 60.1 | 50.9 | 40.5 | 29.3 | |
+| tt late | 118.4 | 103.9 | 87.3 | 67.5 | 48.6 | 29.2 | 11.6 | -4.7 | -20.4 | -33.5 | -44.8 |
+| tt early | -81.6 | -87.6 | -89.7 | -88.9 | -86.3 | -82.6 | -77.9 | -73.2 | -68.3 | -63.5 | -59.2 |
+| ss warm-up | -21.8 | 13.9 | 25.4 | 30.1 | 30.5 | 28.3 | 24.2 | 19.0 | 13.5 | 7.6 | |
+| ss late | 102.0 | 91.5 | 77.1 | 60.6 | 43.5 | 27.0 | 12.0 | -1.7 | -13.4 | -23.1 | -30.8 |
+| ss early | -98.0 | -97.9 | -92.9 | -84.7 | -75.0 | -64.9 | -54.9 | -45.7 | -37.8 | -31.3 | -26.0 |
+| ff warm-up | -10.3 | 35.5 | 46.7 | 49.3 | 47.1 | 42.7 | 35.8 | 29.5 | 23.2 | 16.1 | |
+| ff late | 108.7 | 95.9 | 80.2 | 61.1 | 42.5 | 24.2 | 7.3 | -8.1 | -20.5 | -31.8 | -40.8 |
+| ff early | -91.2 | -91.8 | -87.9 | -81.4 | -73.2 | -65.6 | -57.8 | -50.1 | -43.7 | -37.6 | -33.4 |
 
-Both runs move later by 9 to 24 ps in the first cycle, the late run away from the balance point. The pump's first charge reaches the oscillator only through C2 and the third pole, while the oscillator is still settling from its start, which both runs share. From the second cycle on, the late run falls and the early run rises at every corner, and both pass or approach the balance point within the ten cycles. The early run at ff starts 144 ps ahead, which is near the detector's narrowest window (fb leading at ff), and lock_err stays low. The power at tt, 17.79 mW, is also within the plan's budget of 22.4 mW.
+Through the warm-up fb first falls behind by 50 to 100 ps, because the oscillator runs slow while its start settles, and the loop is still pulling it back when the reference steps. That residual, 34 to 57 ps late and still falling, is shared by both runs. It is why the late run starts 127 to 147 ps from the balance point and the early run only 54 to 73 ps, and why the early run's trend is the smaller. The early run's trend at tt, +2.84 ps a cycle, is the thinnest margin of the hold rows. A longer warm-up would shrink the residual at the cost of about 50 s of CPU a cycle for each run. The power at tt, 17.96 mW, is also within the plan's budget of 22.4 mW.
 
 Spur bench:
 
@@ -128,18 +135,18 @@ The spur is sensitive to the placement of fb. A run at tt with fb 2.7 ps from th
 
 ## Run time
 
-The plan gives the hold bench about 4 minutes a corner on one thread. It takes 12 to 16 minutes, and it misses that budget.
+The plan gives the hold bench about 4 minutes a corner on one thread. It takes 22 to 25 minutes with the warm-up, and it misses that budget.
 
 | Step | tt | ss | ff |
 |---|---|---|---|
-| band search and tuning, oscillator bench's deck | 26 s | 36 s | 27 s |
-| preset probe, 36 ns of the whole IP | 48 s | 49 s | 63 s |
-| balance run, 15 cycles of detector and pump | 54 s | 47 s | 50 s |
-| three push probes of 10 ns and the start probe of 25 ns | 94 s | 104 s | 147 s |
-| late and early runs | 248 s and 258 s | 296 s and 264 s | 329 s and 330 s |
-| whole bench, runtime_s | 728 s | 796 s | 944 s |
+| band search and tuning, oscillator bench's deck | 52 s | 41 s | 44 s |
+| preset probe, 120 ns of the whole IP | 142 s | 146 s | 154 s |
+| balance run, 15 cycles of detector and pump | 78 s | 77 s | 82 s |
+| push probes of 10 ns and the start probe of 25 ns | 101 s | 74 s | 149 s |
+| late and early runs, 415 ns each | 540 s and 466 s | 515 s and 449 s | 601 s and 487 s |
+| whole bench, runtime_s | 1379 s | 1302 s | 1517 s |
 
-The two runs alone simulate 2 x 215 ns at 1.15 to 1.55 s a nanosecond, where the budget implies about 0.5 s a nanosecond. That speed is set by the deck's size (the idle monitor, ladder and comparator, as "Closed loop on transistors", section Run time, shows), not by this bench, so the rebuilt monitor and ladder are what can bring the bench near its budget. The probes and the balance run add about 3.5 minutes.
+The two runs alone simulate 2 x 415 ns at 1.1 to 1.5 s a nanosecond. That speed is set by the whole deck's size, not by this bench ("Closed loop on transistors", section Run time). The probes and the balance run add about 6 minutes.
 
 The spur bench takes 125 s (tt), 121 s (ss) and 140 s (ff): about 25 s of tuning, 50 s of balance and 50 s for the 19 cycles of the spur run.
 
@@ -163,3 +170,4 @@ The benches were built against the blocks on this branch and assume only their p
 | The push measurement stopped with 4 oscillator edges in its window. | A window of 2.5 ns holds only four cycles at 1.6 GHz. | The window runs from 6.5 to 10 ns and needs four edges, since it measures voltages, not frequency. |
 | The balance point at tt came out 2.7 ps early, and the spur read 123 uV and -85.4 dBc instead of 37 uV and -95.9 dBc. | A straight line fitted to all six offsets averaged two slopes, 0.48 fC/ps near zero and 0.40 fC/ps beyond. | The balance point is interpolated between the two offsets that bracket zero. |
 | A start at the oscillator bench's lock voltage would drift by tens of ps a cycle. | The oscillator bench lacks the bias block's current, the quadrature divider's load and the filter on vtune, and puts 1.6 GHz 48 mV (tt) to 93 mV (ff) low. | The preset probe measures the IP's own tuning point. |
+| The hold rows failed with the filtered oscillator: correction_sign 0 at tt and ff, locked 0 at tt (CI run before this repair; late run at tt from +115 to -203 ps, early run falling too). | The oscillator's frequency settles by about 0.3% over its first 60 ns while its tail gate's start step drains. The preset probe read the lock voltage inside that settling, 75 mV high at tt, and the ten judged cycles began at the first comparison. | The preset probe reads from 80 to 120 ns and checks that the frequency has settled, and the runs hold the balance point for ten cycles of warm-up before the reference steps by 100 ps. |
