@@ -68,7 +68,7 @@ doc/blocks.md lists the ports, conventions and budgets of every cell, and each b
 | cml_div2 | CML divide-by-2 | 15 | 2.43 mW |
 | qdiv | CML latch pair, CML-to-CMOS converters, edge trim with two 6-bit DACs a phase, output buffers, monitor taps | 215 | 6.96 mW |
 | tspc_div8 | three TSPC divide-by-2 stages | 35 | 0.023 mW |
-| monitor | tap buffers, XOR gates, RC averagers, native selector trees, enable | 92 | 0.31 mW while enabled |
+| monitor | tap buffers, XOR gates, RC averagers, native selector trees, enable | 100 | 0.31 mW while enabled |
 | ladder | two R-2R strings, vrefp at code k and vrefn at 511 minus k | 36 | 0.05 mW |
 | comp | fully differential autozeroed comparator with plate followers | 48 | 0.30 mW |
 | pll_logic | sequencer, lock detector, band search, start select, converter, SAR trim, registers (SystemVerilog) | | |

@@ -40,7 +40,7 @@ The transistor counts are those of the subcircuits in circuits/. The loop deck a
 | cml_div2 | 15 | 20 | 3.5 mW |
 | qdiv | 215 | 220 | 8.0 mW |
 | tspc_div8 | 35 | 36 | 0.3 mW |
-| monitor | 92 | 100 | 0.3 mW |
+| monitor | 100 | 100 | 0.3 mW |
 | ladder | 36 | 40 | 0.05 mW |
 | comp | 48 | 50 | 0.5 mW |
 

@@ -178,6 +178,7 @@ Every variant takes the same 8,079 steps and about 31,000 Newton iterations; the
 | The ss run with the logic stopped at 0.899 us with a timestep too small, after the varactor model's cosh went out of range. | A numerical failure of Newton's method; nothing in the waveforms was out of the ordinary. The run had trtol at 1, which ngspice sets for XSPICE devices. | With xtrtol=7 the same corner runs to 3.5 us. The failure may come back with another deck or corner, because the cause is numerical. |
 | The loop with the logic took 375 s for its first 0.25 us at tt and 2,485 s for 0.899 us at ss. | ngspice cut trtol to 1 for the XSPICE devices, which more than doubled the CPU time of each time point. | xtrtol=7, recorded as the fourth attempt on the budget. |
 | The settle bench took 599 s of CPU at tt. | A largest step of 10 ps, which set 101,000 time points a microsecond. | 25 ps, 205 s, which moved the offset by 1.2 ps and the settling time by 0.01 us. |
+| The loop runs of 21 December from 09:04 with the filtered oscillator did not lock: vtune ran to the rail at tt and ff, and sat at 0.26 V at ss. | The shunt of 10 Gohm on every node (rshunt), added for the operating point at ff, moved the oscillator about 3% fast in the loop deck (probe at tt: 1.648 GHz with it, 1.600 GHz without it and 1.601 GHz with 1e12 ohm), so no tap or band brought it to 1.6 GHz. The hold deck, without the shunt, had shown the IP's lock voltage in range. | The floating nodes that the operating point needed the shunt for were in the disabled monitor, which now holds them (monitor note, Design failures). The shunt is gone. |
 
 ## Not run
 

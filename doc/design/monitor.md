@@ -179,6 +179,7 @@ Measured against the core of the same run, the whole deck fell from 2.64 times t
 | XOR and XNOR averages added to 87 mV less than vdd, and the rise of 90 after 0 read 3.7 ps late | Minimum transmission gates lost about 45 mV under the averager current | 0.84 um NMOS and 1.26 um PMOS in the gates and 0.84/1.68 buffers |
 | With one second section behind each tree, a pair change was still 0.47 mV off after 2 us | The shared R2 and C2 had to charge from the old pair's average to the new one | A second section on every channel again, with the trees behind C2 |
 | With mon_en low an XOR output still moved by 77 mV in the 50 ns after 0.1 us of rest | The footer node floated, so each buffer's NMOS shared charge with it as its input rose | A PMOS parks the footer node at vdd while mon_en is low, and the bench checks the rest state from an operating point with mon_en low |
+| The loop deck's operating point failed at ff with mon_en low unless every node had a 10 Gohm shunt, and that shunt moved the oscillator 3% fast (1.648 against 1.600 GHz at tt in the probe), so the loops of 21 December from 09:04 did not lock at any corner | With the footer parked at vdd, a buffer whose input was high had both devices off, so its output, the XOR gates and the averagers behind it floated at rest. Newton's method, gmin stepping and source stepping then failed at ff | A minimum PMOS on each buffer output, on only while mon_en is low, holds it at vdd. The loop deck's operating point at ff then converges without the shunt (a scratch probe deck at ff, not one of the benches), and the shunt is gone from the loop deck |
 
 ## Not run
 
