@@ -48,13 +48,13 @@ The plan was reviewed against the requirements before any circuit was designed, 
      - CI cannot finish.
      - Segmented ladder under 200 transistors, one divider transient per code set, one swapped comparator pair per trim decision, full conversions only before and after trim, and a budget of transistors and run time for each bench.
      - Rows loop_transistors and loop_runtime on the loop bench. The README gives the CI wall time.
-     - Ladder rebuilt (36 transistors) and monitor rebuilt (92). The loop still misses loop_runtime, which is pending with its time
+     - Ladder rebuilt (36 transistors) and monitor rebuilt (100). The loop still misses loop_runtime, which is pending with its time
    * - R7
      - The hold run starts 20 ps from alignment, which is the pump's own static offset, so the net charge is near zero and the sign can read -1 on a healthy loop.
      - Blocks hold_sign at a corner.
      - Start at the corner's balance point plus and minus 100 ps, require corrections of opposite sign, judge the sign from the trend, and match the pump within 3% at the lock voltage.
      - Rows hold_sign, hold_ratio, hold_locked at every corner. Row pump_match_mid on the pump bench (0.55 to 1.15 V, which holds the lock voltage).
-     - hold_ratio, hold_sign and hold_locked met at tt, ss and ff (bench hold), started at each corner's balance point
+     - hold_ratio, hold_sign and hold_locked met at tt, ss and ff (bench hold, runs of 21 December from 09:21), after ten cycles in lock at each corner's balance point and a 100 ps reference step each way; the early run's trend at tt, +2.8 ps a cycle, is the thinnest margin
    * - R8
      - The settle run starts 1% off in frequency, beyond the varactor's reach of 0.72% from the preset, where the behavioural oscillator has no fitted points.
      - Blocks settle_locked.

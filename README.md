@@ -42,8 +42,8 @@ Every figure is from the schematic with estimated wire loads, from the model fed
 | settling to within 10 ps of the final phase, from the first comparison | | 2.20 us | 1.54 us | 1.78 us | schematic, bench loop |
 | static phase offset, fb against ref | | -4.0 ps | -9.0 ps | -3.7 ps | schematic, bench loop |
 | settle_locked, behavioural oscillator and dividers | locked | locked | locked | locked | schematic, bench settle |
-| hold_ratio, hold_sign, hold_locked, ten cycles started in lock | 32, +1, locked | met | met | met | schematic, bench hold |
-| power, whole IP in lock with a conversion running | at most 40 mW | 17.8 mW | | | schematic, bench hold |
+| hold_ratio, hold_sign, hold_locked, ten cycles after a 100 ps reference step from lock | 32, +1, locked | met | met | met | schematic, bench hold |
+| power, whole IP in lock with a conversion running | at most 40 mW | 17.96 mW | 14.77 mW | 22.22 mW | schematic, bench hold |
 | reference_spur | at most -42 dBc | -95.9 | -93.5 | -93.3 | schematic, bench spur |
 | jitter, 10 kHz to 25 MHz, estimate | at most 1.5 ps | 0.61 ps | | | estimate, bench noise |
 | comparator_offset, worst of ten samples | at most 1 mV | 0.30 | 0.34 | 0.40 | schematic, bench comp |
@@ -82,7 +82,7 @@ doc/blocks.md lists the ports, conventions and budgets of every cell, and each b
 | model | command, benches/model.py | pump, filter, oscillator and dividers at the corner, then the sampled loop model |
 | loop | command, benches/loop.py | start point as the logic picks it, then the whole transistor loop with the acquisition RTL through d_cosim for 3.5 us, and the model from the same start |
 | settle | command | transistor reference path, detector, pump and filter with the RTL, around a behavioural oscillator and dividers fitted at the corner |
-| hold | command | the whole IP in READY with the monitor enabled and a conversion running, started in lock at the balance point plus and minus 100 ps, ten reference cycles each |
+| hold | command | the whole IP in READY with the monitor enabled and a conversion running, ten reference cycles in lock at the balance point, then a reference step of plus and minus 100 ps and ten judged cycles each |
 | spur | command | reference buffer, detector, pump and filter in lock, ripple times Kvco |
 | noise | command | .noise at the cycle's bias points and the oscillator's impulse sensitivity, through the model's noise transfer (an estimate) |
 | comp | deck and script | comparator with the ladder's and the monitor's source impedances, ten mismatch samples a corner, residual offset and its formula |

@@ -79,7 +79,7 @@ The loop, settle, hold and spur figures come from runs made before the rebuilt m
 
 ## Power
 
-The whole IP in lock, with the monitor enabled and a conversion running and each output loaded with 200 fF, draws 17.8 mW at tt (bench hold, schematic), against the 40 mW limit.
+The whole IP in lock, with the monitor enabled and a conversion running and each output loaded with 200 fF, draws 17.96 mW at tt, 14.77 mW at ss and 22.22 mW at ff (bench hold, schematic, runs of 21 December from 09:21), against the 40 mW limit.
 
 ## Jitter
 
