@@ -21,7 +21,7 @@ Both blocks sit still while the loop locks, yet the loop deck pays for every dev
 
 Each tap drives one inverter, so the divider sees about 5 fF of gate and the averagers draw their current from the monitor's own supply. The eight inverters share one footer transistor on mon_en. At any instant four of their outputs are low, so the footer carries a nearly constant current and its drop is the same for every low level, which cancels in a differential reading.
 
-While mon_en is low the footer is cut and a small PMOS pulls the footer node to vdd. Every buffer output then rests high, the XOR gates pass a constant high and the averagers charge to vdd, so nothing in the block switches and it draws 4 to 5 uW. The loop deck holds mon_en low. When you raise mon_en, the averagers start from vdd, and by the slow pole they need about 4 us before a reading that has to hold to 0.1 mV (not simulated).
+While mon_en is low the footer is cut and a small PMOS pulls the footer node to vdd. Every buffer output then rests high, the XOR gates pass a constant high and the averagers charge to vdd, so nothing in the block switches and it draws under 0.5 uW. A minimum PMOS on each buffer output, on only while mon_en is low, holds the outputs whose inputs are high, which would otherwise float with both devices off. The loop deck holds mon_en low. When you raise mon_en, the averagers start from vdd, and by the slow pole they need about 4 us before a reading that has to hold to 0.1 mV (not simulated).
 
 ### XOR gates
 
@@ -95,12 +95,12 @@ Bench benches/monitor.sp, schematic. Each tap is a kit inv_2 fed through 50 ohm 
 | Swap (9, 8) 0.6 us later, error (mV) | +1.82 | +2.45 | +1.17 |
 | Power from vdd, mon_en high (uW) | 306 | 276 | 340 |
 | Power drawn through the tap pins (uW) | 3.9 | 3.2 | 3.4 |
-| XOR gate output swing, mon_en low (mV) | 10.1 | 7.3 | 14.3 |
-| Buffer output swing, mon_en low (mV) | 205 | 181 | 223 |
-| Power from vdd, mon_en low (uW) | 4.7 | 4.0 | 5.3 |
+| XOR gate output swing, mon_en low (mV) | 7.6 | 5.9 | 10.2 |
+| Buffer output swing, mon_en low (mV) | 167 | 154 | 173 |
+| Power from vdd, mon_en low (uW) | 0.38 | 0.41 | 0.35 |
 | Run time, one thread (s) | 328 | 327 | 321 |
 
-Every duty reads within 0.033% and every edge spacing within 2.9 ps, against the specification's 0.3% and 1 degree (6.9 ps), and the 0/180 spacing within 0.7 ps against 3 ps. The edge errors have the same signs and sizes as those of the earlier mirrored design (+1.76, -0.14, +0.92 and -0.83 ps at tt), so most of them come from the test's inverters and edges, not from the gates. The monitor's power moved from the tap pins (222 uW before) to its own supply. While mon_en is low, the buffer outputs that rest high float for half of each cycle and the taps couple up to 0.2 V peak to peak onto them through the gate-drain capacitance, but no gate changes state and the XOR outputs stay within 15 mV.
+Every duty reads within 0.033% and every edge spacing within 2.9 ps, against the specification's 0.3% and 1 degree (6.9 ps), and the 0/180 spacing within 0.7 ps against 3 ps. The edge errors have the same signs and sizes as those of the earlier mirrored design (+1.76, -0.14, +0.92 and -0.83 ps at tt), so most of them come from the test's inverters and edges, not from the gates. The monitor's power moved from the tap pins (222 uW before) to its own supply. While mon_en is low, the taps still couple up to 0.17 V peak to peak onto the buffer outputs through the gate-drain capacitance against the weak park devices, but no gate changes state and the XOR outputs stay within 11 mV. The three mon_en-low rows of the table come from the runs `signoff sim signoff/pll.toml monitor --corner C` of 21 December at 10:20, with the park devices; the rest of the table is from the runs before them, and those runs gave duty readings within 0.018% and 0/180 spacing readings of -0.62 ps (tt), -0.20 ps (ss) and -0.18 ps (ff).
 
 ## Ladder
 
