@@ -100,7 +100,7 @@ Bench benches/monitor.sp, schematic. Each tap is a kit inv_2 fed through 50 ohm 
 | Power from vdd, mon_en low (uW) | 0.38 | 0.41 | 0.35 |
 | Run time, one thread (s) | 328 | 327 | 321 |
 
-Every duty reads within 0.033% and every edge spacing within 2.9 ps, against the specification's 0.3% and 1 degree (6.9 ps), and the 0/180 spacing within 0.7 ps against 3 ps. The edge errors have the same signs and sizes as those of the earlier mirrored design (+1.76, -0.14, +0.92 and -0.83 ps at tt), so most of them come from the test's inverters and edges, not from the gates. The monitor's power moved from the tap pins (222 uW before) to its own supply. While mon_en is low, the taps still couple up to 0.17 V peak to peak onto the buffer outputs through the gate-drain capacitance against the weak park devices, but no gate changes state and the XOR outputs stay within 11 mV. The three mon_en-low rows of the table come from the runs `signoff sim signoff/pll.toml monitor --corner C` of 21 December at 10:20, with the park devices; the rest of the table is from the runs before them, and those runs gave duty readings within 0.018% and 0/180 spacing readings of -0.62 ps (tt), -0.20 ps (ss) and -0.18 ps (ff).
+Every duty reads within 0.033% and every edge spacing within 2.9 ps, against the specification's 0.3% and 1 degree (6.9 ps), and the 0/180 spacing within 0.7 ps against 3 ps. The edge errors have the same signs and sizes as those of the earlier mirrored design (+1.76, -0.14, +0.92 and -0.83 ps at tt), so most of them come from the test's inverters and edges, not from the gates. The monitor's power moved from the tap pins (222 uW before) to its own supply. While mon_en is low, the taps still couple up to 0.17 V peak to peak onto the buffer outputs through the gate-drain capacitance against the weak park devices, but no gate changes state and the XOR outputs stay within 11 mV. The three mon_en-low rows of the table come from the runs `signoff sim signoff/pll.toml monitor --corner C` of 21 December at 10:20, with the park devices; the rest of the table is from the runs before them. The runs with them gave rows monitor_duty_reading within 0.018% and monitor_spacing_reading of -0.62 ps (tt), -0.20 ps (ss) and -0.18 ps (ff).
 
 ## Ladder
 
