@@ -39,8 +39,9 @@ Every figure is from the schematic with estimated wire loads, from the model fed
 | phase_margin, smallest of the three lock points | at least 50 deg | 54.1 | 55.5 | 53.8 | model, bench model |
 | lock_time, stretch, lock from the selected start | at most 10 us | 3.49 | 4.70 | 2.24 | model, bench model |
 | lock_typical and lock_corners, lock from the selected start with a 1 ns phase error | locked | locked | locked | locked | schematic, bench loop |
-| settling to within 10 ps of the final phase, from the first comparison | | 2.20 us | 1.54 us | 1.78 us | schematic, bench loop |
-| static phase offset, fb against ref | | -4.0 ps | -9.0 ps | -3.7 ps | schematic, bench loop |
+| settling to within 10 ps of the final phase, from the first comparison | | 1.26 us | 1.96 us | 1.92 us | schematic, bench loop |
+| static phase offset, fb against ref | | +3.2 ps | -2.6 ps | +3.9 ps | schematic, bench loop |
+| model_agreement, largest difference of the phase error at each reference edge, share of the first error | at most 20% | 3.8% | 3.8% | 38.9% (missed) | schematic against model, bench loop |
 | settle_locked, behavioural oscillator and dividers | locked | locked | locked | locked | schematic, bench settle |
 | hold_ratio, hold_sign, hold_locked, ten cycles after a 100 ps reference step from lock | 32, +1, locked | met | met | met | schematic, bench hold |
 | power, whole IP in lock with a conversion running | at most 40 mW | 17.96 mW | 14.77 mW | 22.22 mW | schematic, bench hold |
@@ -49,9 +50,10 @@ Every figure is from the schematic with estimated wire loads, from the model fed
 | comparator_offset, worst of ten samples | at most 1 mV | 0.30 | 0.34 | 0.40 | schematic, bench comp |
 | comparator_formula, worst of ten samples | at most 0.1 mV | 0.025 | 0.064 | 0.036 | schematic, bench comp |
 | logic_bench and logic_reset | 0 failures, 0 unknown bits | 0, 0 | | | RTL in Icarus around the model, bench logic |
-| loop_runtime, CPU time of the first 3 us at tt | at most 1500 s | 3637 s | | | bench loop, three corners side by side |
+| loop_runtime, CPU time of the first 3 us | at most 1500 s at tt | 2207 s | 2138 s | 2470 s | bench loop, three corners side by side |
+| loop_minutes, CPU time of the whole loop bench | at most 30 min | 46.2 | 44.5 | 51.2 | bench loop |
 
-The loop, settle, hold and spur figures come from runs on the pump, bias and start-point design of 21 December before the rebuilt monitor, ladder and comparator and the oscillator's tail filter were merged. The CI run gives the figures of the merged design. The trim rows, the monitor's readings on the trim bench and the logic's flow are not built yet, and the loop's run time misses its budget. signoff/pending lists every one with its reason.
+The loop figures come from the runs of 21 December from 10:15 and the hold figures from those from 09:21, both on the merged design. The settle and spur figures come from runs before the oscillator's tail filter was merged, and the CI run gives them for the merged design. At ff the transistor loop starts about 0.35% slow, because the start point is counted on the oscillator bench's deck, which puts 1.6 GHz 110 mV lower than the whole IP does, and that is why model_agreement misses there. The trim rows, the monitor's readings on the trim bench and the logic's flow are not built yet, and the loop's run time misses its budget. signoff/pending lists every one with its reason.
 
 ## Blocks
 

@@ -58,14 +58,15 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors hi
 | Phase margin, smallest lock point | 54.1 deg | 55.5 deg | 53.8 deg | at least 50 deg | model, model |
 | Lock from the selected start on the model | 3.49 us | 4.70 us | 2.24 us | at most 10 us (stretch) | model, model |
 | Closed loop on transistors locks from the selected start with a 1 ns phase error | yes | yes | yes | | schematic, loop |
-| Settling to within 10 ps, from the first comparison | 2.20 us | 1.54 us | 1.78 us | | schematic, loop |
-| Static phase offset, fb against ref | -4.0 ps | -9.0 ps | -3.7 ps | | schematic, loop |
+| Settling to within 10 ps, from the first comparison | 1.26 us | 1.96 us | 1.92 us | | schematic, loop |
+| Static phase offset, fb against ref | +3.2 ps | -2.6 ps | +3.9 ps | | schematic, loop |
+| Model against transistors, phase error at each reference edge | 3.8% | 3.8% | 38.9% | at most 20% | schematic and model, loop |
 | Preset taps (tap 0 to tap 7) | 0.550 to 1.250 V | 0.524 to 1.186 V | 0.576 to 1.314 V | | schematic, loop |
 | Settling with the behavioural oscillator and dividers | 1.98 us | 1.92 us | 1.59 us | locked | schematic, settle |
 | Oscillator cycles per reference cycle, started in lock | 32 | 32 | 32 | exactly 32 | schematic, hold |
 | Reference spur at the oscillator | -95.9 dBc | -93.5 dBc | -93.3 dBc | at most -42 dBc | schematic, spur |
 | Integrated jitter, 10 kHz to 25 MHz | 0.61 ps | | | at most 1.5 ps | estimate, noise, schematic at tt |
-| Pump current, up and down at the lock voltage | 398.8 / 402.0 uA | 319.2 / 320.5 uA | 499.2 / 503.9 uA | | schematic, loop |
+| Pump current, up and down at the lock voltage | 399.5 / 401.1 uA | 319.5 / 320.3 uA | 498.9 / 504.3 uA | | schematic, loop |
 | Detector reset pulse | 229 ps | | | | schematic, pfd |
 | Duty of phases 0 and 180 at mid code, before trim | 47.98% | 49.17% | 47.31% | 47.5 to 48.5% after trim | schematic, qdiv |
 | Trim step, phase 0 | 1.72 ps | 2.14 ps | 1.25 ps | at most 3 ps at ss | schematic, qdiv_dac |
@@ -75,7 +76,7 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors hi
 | Comparator residual offset, worst of ten samples | 0.30 mV | 0.34 mV | 0.40 mV | at most 1 mV | schematic, comp |
 | Comparator offset against V_OS1/A_d + dV, worst of ten samples | 0.025 mV | 0.064 mV | 0.036 mV | at most 0.1 mV | schematic, comp |
 
-The loop, settle, hold and spur figures come from runs made before the rebuilt monitor, ladder and comparator and the oscillator's tail filter joined the loop. The trim limits apply after trim, which the trim bench (not built yet) will judge on the transistors. The monitor's readings against the transistors are judged there too.
+The loop figures come from the runs of 21 December from 10:15 and the hold figures from those from 09:21, on the merged design; the settle and spur figures from runs before the oscillator's tail filter joined the loop. The trim limits apply after trim, which the trim bench (not built yet) will judge on the transistors. The monitor's readings against the transistors are judged there too.
 
 ## Power
 

@@ -94,6 +94,29 @@ The first closed loop, of 20 December (a deck with a fixed preset level of 0.472
 | spread of fb edges | 3.2 ps | 10.26 ps | 0.48 ps |
 | run time of the closed loop, 3 us | 2,939 s | 2,809 s | 3,087 s |
 
+### Runs on the merged design
+
+The runs `signoff sim signoff/pll.toml loop --corner C` of 21 December from 10:15, all three at once on one thread each, with the rebuilt monitor, ladder and comparator, the oscillator's filtered tail and the monitor's park devices (schematic with wire loads). The table above is from the earlier design.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| locked, and the RTL's flag at the end | 1, 1 | 1, 1 | 1, 1 |
+| band, start code, start level | 6, 2, 0.750 V | 4, 4, 0.903 V | 8, 3, 0.892 V |
+| first error after release | -986 ps | -977 ps | -917 ps |
+| overshoot | 126 ps | 181 ps | 571 ps |
+| settling to 10 ps, from the first comparison | 1.26 us | 1.96 us | 1.92 us |
+| the RTL's lock flag set | 1.48 us | 1.40 us | 2.08 us |
+| static phase offset | +3.19 ps | -2.56 ps | +3.89 ps |
+| spread and frequency error at the end | 0.03 ps, 0.05 ppm | 0.56 ps, 2.7 ppm | 0.25 ps, 0.9 ppm |
+| vtune at the end | 0.742 V | 0.913 V | 1.031 V |
+| pump up and down at that vtune | 399.5, 401.1 uA | 319.5, 320.3 uA | 498.9, 504.3 uA |
+| model_agreement, largest difference over the reference edges, share of the first error | 3.8% | 3.8% | 38.9% |
+| loop_runtime, CPU of the first 3 us | 2207 s | 2138 s | 2470 s |
+| loop_minutes, the whole bench | 46.2 | 44.5 | 51.2 |
+| transistors in the deck's IP | 633 | 633 | 633 |
+
+At ff the start point is 0.35% slow. The bench counts the taps on the oscillator bench's deck, as the model takes its lock point there, and at ff that deck puts 1.6 GHz at 0.921 V where the whole IP needs 1.031 V (the hold bench's preset probe finds 1.0313 V). The transistor loop therefore pulls in a frequency error as well as the 1 ns phase error and overshoots by 571 ps, which the model, started near the target, does not show. Counting the taps on the whole IP would remove the difference; it has not been tried.
+
 ## Settle bench
 
 Where the loop run takes over 30 minutes a corner, the settling run with a behavioural oscillator and dividers serves in its place. The settle bench (benches/settle.py) runs ref_buf, pfd, cp, bias and lpf as transistors with the acquire RTL through d_cosim, and replaces vco, the coil, cml_div2, qdiv and tspc_div8 with a phase-domain oscillator fitted at its own corner.
@@ -182,4 +205,4 @@ Every variant takes the same 8,079 steps and about 31,000 Newton iterations; the
 
 ## Not run
 
-The loop and settle benches ran only at tt, ss and ff, without mismatch and on schematics. The model comparison (row model_agreement) is not part of these runs. The monitor, ladder and comparator are those of this branch, before their redesign, so the run-time figures must be taken again after it.
+The loop and settle benches ran only at tt, ss and ff, without mismatch and on schematics. The run-time table above is from the earlier design; the runs on the merged design give 2207, 2138 and 2470 s for 3 us.
