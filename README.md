@@ -13,7 +13,7 @@ This IP is an integer-N LC PLL in SKY130 at 1.8 V. It locks a 1.6 GHz LC oscilla
 
 ## Selective starting point
 
-The technique that sets this design apart is the loop's selective starting point, after the fast-lock DLL reference ("A Fast Lock-on Time Delay-Locked Loop with Selective Starting Point", section III). Band search alone leaves the oscillator up to 0.6 of a band step off, which at the slow corner is too far for the loop to settle in time. So the bias block gives the filter eight preset taps, and after band search the logic counts the oscillator at taps 0 and 7, interpolates the tap whose frequency is nearest the target, holds it for 256 reference cycles so that C1 follows, and only then releases the loop. By the counts on the oscillator bench's deck every corner starts within about 0.25% of the target (the whole IP at ff starts 0.35% slow, because that deck puts 1.6 GHz 110 mV lower than the IP does), and every corner settles on transistors within 2 us of release. The loop bench chooses its band and tap exactly as the logic does, from counts at its own corner.
+The technique that sets this design apart is the loop's selective starting point, after the fast-lock DLL reference ("A Fast Lock-on Time Delay-Locked Loop with Selective Starting Point", section III). Band search alone leaves the oscillator up to 0.6 of a band step off, which at the slow corner is too far for the loop to settle in time. So the bias block gives the filter eight preset taps, and after band search the logic counts the oscillator at taps 0 and 7, interpolates the tap whose frequency is nearest the target, holds it for 256 reference cycles so that C1 follows, and only then releases the loop. By the counts on the oscillator bench's deck every corner starts within about 0.25% of the target (the whole IP at ff starts 0.35% slow, because that deck puts 1.6 GHz 110 mV lower than the IP does), and every corner settles to 10 ps on transistors within 2 us of the first comparison after release. The loop bench chooses its band and tap exactly as the logic does, from counts at its own corner.
 
 ## Getting started
 
