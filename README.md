@@ -35,17 +35,17 @@ Every figure is from the schematic with estimated wire loads, from the model fed
 | vco_low, lowest frequency of band 15 | at most 1.56 GHz | 1.4744 | 1.4180 | 1.5048 | schematic, bench vco |
 | vco_high, highest frequency of band 0 | at least 1.64 GHz | 1.7212 | 1.6904 | 1.7302 | schematic, bench vco |
 | vco_overlap, smallest overlap of adjacent bands | at least 1 MHz | 22.70 | 24.72 | 22.48 | schematic, bench vco |
-| bandwidth_low and bandwidth_high, closed-loop -3 dB at 1.56, 1.60 and 1.64 GHz | 1.3 to 2.8 MHz | 2.05 to 2.51 | 1.88 to 2.54 | 1.97 to 2.42 | model, bench model |
-| phase_margin, smallest of the three lock points | at least 50 deg | 54.1 | 55.5 | 53.8 | model, bench model |
-| lock_time, stretch, lock from the selected start | at most 10 us | 3.49 | 4.70 | 2.24 | model, bench model |
+| bandwidth_low and bandwidth_high, closed-loop -3 dB at 1.56, 1.60 and 1.64 GHz | 1.3 to 2.8 MHz | 1.95 to 2.67 | 2.02 to 2.74 | 1.73 to 2.52 | model, bench model, CI run |
+| phase_margin, smallest of the three lock points | at least 50 deg | 53.2 | 54.2 | 52.4 | model, bench model, CI run |
+| lock_time, stretch, lock from the selected start | at most 10 us | 3.48 | 4.66 | 2.54 | model, bench model, CI run |
 | lock_typical and lock_corners, lock from the selected start with a 1 ns phase error | locked | locked | locked | locked | schematic, bench loop |
 | settling to within 10 ps of the final phase, from the first comparison | | 1.26 us | 1.96 us | 1.92 us | schematic, bench loop |
 | static phase offset, fb against ref | | +3.2 ps | -2.6 ps | +3.9 ps | schematic, bench loop |
 | model_agreement, largest difference of the phase error at each reference edge, share of the first error | at most 20% | 3.8% | 3.8% | 38.9% (missed) | schematic against model, bench loop |
-| settle_locked, behavioural oscillator and dividers | locked | locked | locked | locked | schematic, bench settle |
+| settle_locked, behavioural oscillator and dividers | locked | locked (1.62 us) | locked (2.15 us) | locked (1.60 us) | schematic, bench settle, CI run |
 | hold_ratio, hold_sign, hold_locked, ten cycles after a 100 ps reference step from lock | 32, +1, locked | met | met | met | schematic, bench hold |
 | power, whole IP in lock with a conversion running | at most 40 mW | 17.96 mW | 14.77 mW | 22.22 mW | schematic, bench hold |
-| reference_spur | at most -42 dBc | -95.9 | -93.5 | -93.3 | schematic, bench spur |
+| reference_spur | at most -42 dBc | -97.6 | -90.6 | -92.6 | schematic, bench spur, CI run |
 | jitter, 10 kHz to 25 MHz, estimate | at most 1.5 ps | 0.61 ps | | | estimate, bench noise |
 | comparator_offset, worst of ten samples | at most 1 mV | 0.30 | 0.34 | 0.40 | schematic, bench comp |
 | comparator_formula, worst of ten samples | at most 0.1 mV | 0.025 | 0.064 | 0.036 | schematic, bench comp |
@@ -53,7 +53,7 @@ Every figure is from the schematic with estimated wire loads, from the model fed
 | loop_runtime, CPU time of the first 3 us | at most 1500 s at tt | 2207 s | 2138 s | 2470 s | bench loop, three corners side by side |
 | loop_minutes, CPU time of the whole loop bench | at most 30 min | 46.2 | 44.5 | 51.2 | bench loop |
 
-The loop figures come from the runs of 21 December from 10:15 and the hold figures from those from 09:21, both on the merged design. The settle and spur figures come from runs before the oscillator's tail filter was merged, and the CI run gives them for the merged design. At ff the transistor loop starts about 0.35% slow, because the start point is counted on the oscillator bench's deck, which puts 1.6 GHz 110 mV lower than the whole IP does, and that is why model_agreement misses there. The trim rows, the monitor's readings on the trim bench and the logic's flow are not built yet, and the loop's run time misses its budget. signoff/pending lists every one with its reason.
+The loop figures come from the runs of 21 December from 10:15 and the hold figures from those from 09:21, both on the merged design. The model, settle and spur figures come from the CI run of 21 December from 11:10 (commit d4d9439), which also repeated the loop and hold rows with the same verdicts. At ff the transistor loop starts about 0.35% slow, because the start point is counted on the oscillator bench's deck, which puts 1.6 GHz 110 mV lower than the whole IP does, and that is why model_agreement misses there. The trim rows, the monitor's readings on the trim bench and the logic's flow are not built yet, and the loop's run time misses its budget. signoff/pending lists every one with its reason.
 
 ## Blocks
 
@@ -96,7 +96,26 @@ Three planted faults (tests/faults/) are run by signoff on a copy of the project
 
 ## Run time
 
-CI must finish within 60 minutes on 8 cores and within 240 core-minutes. The loop bench at each corner is the longest path. The CI run's wall time and each bench's core-minutes are given below once that run is made.
+CI must finish within 60 minutes on 8 cores and within 240 core-minutes in all. The last CI run (commit d4d9439, `.ci/run` on a fresh clone beside ../shared with an empty HOME, 8 cores, 21 December from 11:10) ended in 4690 s, 78 minutes of wall time, with both configurations OPEN and exit 0, and used about 370 core-minutes. It misses both budgets, and signoff/pending says so (ci_budget). The loop bench at each corner is the longest path: spec took 3958 s of wall time, and the faults that follow it 696 s.
+
+| Bench | Core-minutes in that run | Source of the time |
+|---|---|---|
+| loop, tt, ss and ff | 164.8 (53.7, 49.6, 61.5) | runtime_s |
+| hold, tt, ss and ff | 60.4 (20.1, 18.3, 22.0) | runtime_s |
+| comp, ten samples at each corner | 22.3 | file times of its runs |
+| vco | 16.4 | runtime_s |
+| settle | 14.2 | runtime_s |
+| model | 13.8 | runtime_s |
+| qdiv_dac | 11.7 | file times |
+| spur | 9.4 | runtime_s |
+| monitor | 8.2 | file times |
+| pfd, cp, div2_sense, div2, behav_loop, tspc_div8, qdiv, ladder, comp_decide, bias, ref_buf, loop_ac | 17.0 together | file times |
+| noise | 3.2 | runtime_s |
+| vco_drift | 2.7 | runtime_s |
+| logic | 2.5 | runtime_s |
+| faults: pump_sink_units (model at three corners), band_faster_neighbour (logic), comp_s5_late (comp_decide) | 20.4 | runtime_s and file times |
+
+The command benches print runtime_s, their own wall time on one ngspice thread. The deck benches print no time of their own, so their figures are the spread of their run folder's file times. Eight jobs shared the machine, which makes each bench slower than alone: the loop's 3 us took 2547 s at tt in CI against 2207 s with the three loop runs alone.
 
 ## Repository
 

@@ -54,17 +54,17 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors hi
 | Largest thin-oxide voltage in the oscillator | 1.843 V | 1.731 V | 1.947 V | at most 2.071 V at ff | schematic, vco |
 | Oscillator power | 6.48 mW | 5.14 mW | 8.12 mW | | schematic, vco |
 | Control for 1.6 GHz, band chosen at the other temperature end | 0.783 to 1.008 V | | | 0.35 to 1.35 V | schematic, vco_drift |
-| Closed-loop bandwidth at 1.56 to 1.64 GHz | 2.05 to 2.51 MHz | 1.88 to 2.54 MHz | 1.97 to 2.42 MHz | 1.3 to 2.8 MHz | model, model |
-| Phase margin, smallest lock point | 54.1 deg | 55.5 deg | 53.8 deg | at least 50 deg | model, model |
-| Lock from the selected start on the model | 3.49 us | 4.70 us | 2.24 us | at most 10 us (stretch) | model, model |
+| Closed-loop bandwidth at 1.56 to 1.64 GHz | 1.95 to 2.67 MHz | 2.02 to 2.74 MHz | 1.73 to 2.52 MHz | 1.3 to 2.8 MHz | model, model |
+| Phase margin, smallest lock point | 53.2 deg | 54.2 deg | 52.4 deg | at least 50 deg | model, model |
+| Lock from the selected start on the model | 3.48 us | 4.66 us | 2.54 us | at most 10 us (stretch) | model, model |
 | Closed loop on transistors locks from the selected start with a 1 ns phase error | yes | yes | yes | | schematic, loop |
 | Settling to within 10 ps, from the first comparison | 1.26 us | 1.96 us | 1.92 us | | schematic, loop |
 | Static phase offset, fb against ref | +3.2 ps | -2.6 ps | +3.9 ps | | schematic, loop |
 | Model against transistors, phase error at each reference edge | 3.8% | 3.8% | 38.9% | at most 20% | schematic and model, loop |
 | Preset taps (tap 0 to tap 7) | 0.550 to 1.250 V | 0.524 to 1.186 V | 0.576 to 1.314 V | | schematic, loop |
-| Settling with the behavioural oscillator and dividers | 1.98 us | 1.92 us | 1.59 us | locked | schematic, settle |
+| Settling with the behavioural oscillator and dividers | 1.62 us | 2.15 us | 1.60 us | locked | schematic, settle |
 | Oscillator cycles per reference cycle, started in lock | 32 | 32 | 32 | exactly 32 | schematic, hold |
-| Reference spur at the oscillator | -95.9 dBc | -93.5 dBc | -93.3 dBc | at most -42 dBc | schematic, spur |
+| Reference spur at the oscillator | -97.6 dBc | -90.6 dBc | -92.6 dBc | at most -42 dBc | schematic, spur |
 | Integrated jitter, 10 kHz to 25 MHz | 0.61 ps | | | at most 1.5 ps | estimate, noise, schematic at tt |
 | Pump current, up and down at the lock voltage | 399.5 / 401.1 uA | 319.5 / 320.3 uA | 498.9 / 504.3 uA | | schematic, loop |
 | Detector reset pulse | 229 ps | | | | schematic, pfd |
@@ -76,7 +76,7 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors hi
 | Comparator residual offset, worst of ten samples | 0.30 mV | 0.34 mV | 0.40 mV | at most 1 mV | schematic, comp |
 | Comparator offset against V_OS1/A_d + dV, worst of ten samples | 0.025 mV | 0.064 mV | 0.036 mV | at most 0.1 mV | schematic, comp |
 
-The loop figures come from the runs of 21 December from 10:15 and the hold figures from those from 09:21, on the merged design; the settle and spur figures from runs before the oscillator's tail filter joined the loop. The trim limits apply after trim, which the trim bench (not built yet) will judge on the transistors. The monitor's readings against the transistors are judged there too.
+The loop figures come from the runs of 21 December from 10:15 and the hold figures from those from 09:21, on the merged design; the model, settle and spur figures from the CI run of 21 December from 11:10. The trim limits apply after trim, which the trim bench (not built yet) will judge on the transistors. The monitor's readings against the transistors are judged there too.
 
 ## Power
 
