@@ -13,8 +13,8 @@ sys.path.insert(0, str(ROOT))
 from benches import cosim  # noqa: E402
 from benches import spice  # noqa: E402
 from benches import vco  # noqa: E402
-from benches.loop import (PHASE_ERROR_S, PROBE_REFERENCE_S, RATIO, REF_PERIOD_S, REFERENCE_EDGE_S,  # noqa: E402
-                          TARGET_HZ, code_bits, cpu_minutes, cpu_seconds, logic_lines, logic_lock, plot,
+from benches.loop import (PHASE_ERROR_S, PROBE_REFERENCE_S, PROBE_STOP_S, RATIO, REF_PERIOD_S,  # noqa: E402
+                          REFERENCE_EDGE_S, TARGET_HZ, code_bits, cpu_minutes, cpu_seconds, logic_lines, logic_lock, plot,
                           print_figures, reference_timing, release_time, start_point)
 from benches.swap_detector import phase_edges  # noqa: E402
 from measure.edges import EdgeError, crossings, differential_crossings  # noqa: E402
@@ -25,7 +25,6 @@ from measure.waveform import WaveformError, read_wrdata  # noqa: E402
 
 STOP_S = 3.5e-6
 STEP_S = 25e-12
-PROBE_STOP_S = 60e-9
 WINDOW_V = (0.35, 1.35)
 FB_EDGE_S = 100e-12
 START_PHASE = 0.55

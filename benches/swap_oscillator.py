@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import spice  # noqa: E402
-from benches.loop import (PROBE_REFERENCE_S, code_bits, measure_run, plot, print_figures,  # noqa: E402
+from benches.loop import (PROBE_REFERENCE_S, PROBE_STOP_S, code_bits, measure_run, plot, print_figures,  # noqa: E402
                           reference_timing, start_point)
 
 from measure.edges import EdgeError, crossings  # noqa: E402
@@ -20,7 +20,6 @@ from measure.waveform import WaveformError, read_wrdata  # noqa: E402
 
 STOP_S = 3e-6
 STEP_S = 12.5e-12
-PROBE_STOP_S = 60e-9
 LOAD_F = 200e-15
 TAP_LOAD_F = 20e-15
 MID_CODE = 32

@@ -125,7 +125,6 @@ def test_sar_codes_of_a_reading():
     assert sar_codes(0) == [256, 128, 64, 32, 16, 8, 4, 2, 1]
 
 
-
 def _pwl_rises(line):
     values = [float(token.strip("{}*vd")) if token[0] != "{" else float(token[1:].split("*")[0])
               for token in line.split("pwl(")[1].rstrip(")").split()]
