@@ -14,8 +14,8 @@ from benches import cosim  # noqa: E402
 from benches import spice  # noqa: E402
 from benches import vco  # noqa: E402
 from benches.loop import (PHASE_ERROR_S, PROBE_REFERENCE_S, PROBE_STOP_S, RATIO, REF_PERIOD_S,  # noqa: E402
-                          REFERENCE_EDGE_S, TARGET_HZ, code_bits, cpu_minutes, cpu_seconds, logic_lines, logic_lock, plot,
-                          print_figures, reference_timing, release_time, start_point)
+                          REFERENCE_EDGE_S, TARGET_HZ, code_bits, cpu_minutes, cpu_seconds, logic_lines,
+                          logic_lock, plot, print_figures, reference_timing, release_time, start_point)
 from benches.swap_detector import phase_edges  # noqa: E402
 from measure.edges import EdgeError, crossings, differential_crossings  # noqa: E402
 from measure.lock import LockError, lock_figures, window_mean  # noqa: E402
