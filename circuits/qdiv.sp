@@ -393,32 +393,4 @@ xnt270 tap270 p2270 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 xptb270 tap270b clk270 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xntb270 tap270b clk270 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wire loads, at about 0.1 fF/um
-* latch outputs, 100 um to the coupling capacitors and the other latch
-cw_ip ip vss 10f
-cw_im im vss 10f
-cw_qp qp vss 10f
-cw_qm qm vss 10f
-* coupled nodes, 60 um to two converters each
-cw_cip cip vss 6f
-cw_cim cim vss 6f
-cw_cqp cqp vss 6f
-cw_cqm cqm vss 6f
-* clock gates, 50 um
-cw_ckp ckp vss 5f
-cw_ckn ckn vss 5f
-* trim nodes, 50 um across each DAC
-cw_x0 x0 vss 5f
-cw_y0 y0 vss 5f
-cw_x90 x90 vss 5f
-cw_y90 y90 vss 5f
-cw_x180 x180 vss 5f
-cw_y180 y180 vss 5f
-cw_x270 x270 vss 5f
-cw_y270 y270 vss 5f
-* buffer outputs, 50 um to the pins
-cw_clk0 clk0 vss 5f
-cw_clk90 clk90 vss 5f
-cw_clk180 clk180 vss 5f
-cw_clk270 clk270 vss 5f
 .ends qdiv

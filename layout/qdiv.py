@@ -290,11 +290,12 @@ def mim(cell, x, y, w, l):
     box(cell, MET4, x + 0.075, y + 0.075, x + w - 0.075, y + l - 0.075)
     top_x = x + 0.3
     bottom_x = x + w - 0.3
-    # bottom plate: met3 tongue, via3 beyond the capm, then met4
-    box(cell, MET3, bottom_x - 0.2, y - 0.94, bottom_x + 0.2, y - 0.14)
-    via3(cell, bottom_x, y - 0.74)
-    box(cell, MET4, top_x - 0.2, y - 0.54, top_x + 0.2, y + l / 2)
-    return top_x, bottom_x, y - 0.54
+    # Magic counts the bottom plate's own via3 as unrelated metal3, so the
+    # tongue carries it 1.5 um clear of the capm.
+    box(cell, MET3, bottom_x - 0.25, y - 1.95, bottom_x + 0.25, y - 0.14)
+    via3(cell, bottom_x, y - 1.7)
+    box(cell, MET4, top_x - 0.2, y - 1.45, top_x + 0.2, y + l / 2)
+    return top_x, bottom_x, y - 1.45
 
 
 def lead(cell, row, net, x, y_start):
@@ -467,3 +468,279 @@ def slice_cell():
     dac_y = row.channel_top + 2.0
     top = max(rise.draw(cell, row, dac_y), fall.draw(cell, row, dac_y))
     return cell, row, width, top
+
+
+# Latch pair and bias
+
+CORE_LEFT = ["cip", "cim", "ibias", "vbt", "vdd", "vss", "ip", "im", "qp", "qm", "ckp", "ckn"]
+CORE_RIGHT = ["cqp", "cqm", "ibias", "vbt", "vdd", "vss"]
+
+
+def interleave(row, pattern, devices, w, l):
+    """Single-finger devices in the order of pattern (A and B)."""
+    for letter in pattern:
+        row.mosfet("n", devices[letter], w, l, 1, lvt=True)
+
+
+def latch_cell(name, tail, clock, data, hold):
+    cell = gdstk.Cell(name)
+    row = Row(cell, x=0.5)
+
+    # tail, then the pairs it feeds, each pair common-centroid
+    row.mosfet("n", tail, 40, 0.5, 20)
+    interleave(row, "ABBAABBA", clock, 2, 0.15)
+    interleave(row, "ABBAABBA", data, 1.5, 0.15)
+    interleave(row, "ABBA", hold, 1.5, 0.15)
+    return cell, row
+
+
+def bias_cell():
+    cell = gdstk.Cell("qdiv_bias")
+    row = Row(cell, x=0.5)
+
+    # bias mirrors
+    row.mosfet("n", ("ibias", "ibias", "vss"), 4, 0.5, 2)
+    row.mosfet("n", ("vbp", "ibias", "vss"), 4, 0.5, 2)
+    row.mosfet("n", ("vbt", "vbt", "vss"), 1, 0.5)
+    row.mosfet("p", ("vbp", "vbp", "vdd"), 4, 0.5, 2)
+    row.mosfet("p", ("vbt", "vbp", "vdd"), 4, 0.5, 2)
+
+    # latch loads side by side, so they track
+    for net in ("ip", "im", "qm", "qp"):
+        row.resistor(("vdd", net), 0.69, 1.6)
+
+    # bias divider and clock bias
+    row.resistor(("vdd", "vck"), 0.35, 13)
+    row.resistor(("vbc", "vck"), 0.35, 2.6)
+    row.resistor(("vss", "vbc"), 0.35, 21)
+    row.resistor(("vck", "ckp"), 0.35, 20)
+    row.resistor(("vck", "ckn"), 0.35, 20)
+
+    # converter bias, one resistor a coupled node
+    for net in ("cip", "cim", "cqm", "cqp"):
+        row.resistor(("vbc", net), 0.35, 10, extra_high=True)
+
+    # capacitors above the channel, leads down
+    caps = [("vbt", "vss", 10), ("vck", "vss", 10), ("vbc", "vss", 10),
+            ("inp", "ckp", 8), ("inn", "ckn", 8),
+            ("ip", "cip", 5), ("im", "cim", 5), ("qm", "cqm", 5), ("qp", "cqp", 5)]
+    x = 1.0
+    placed = []
+    for top, bottom, size in caps:
+        placed.append((x, top, bottom, size))
+        row.land(top, x + 0.3)
+        row.land(bottom, x + size - 0.3)
+        x += size + 2.0
+    return cell, row, placed
+
+
+def draw_caps(cell, row, placed):
+    y = row.channel_top + 2.0
+    for x, top, bottom, size in placed:
+        top_x, bottom_x, start = mim(cell, x, y, size, size)
+        lead(cell, row, top, top_x, start)
+        lead(cell, row, bottom, bottom_x, start)
+    return y + max(size for *_, size in placed)
+
+
+# Top cell
+
+PHASES = {
+    # phase: (corner, ina, inb); 0 and 180 share the I pair, 90 and 270 the Q pair
+    0: ("top left", "cim", "cip"),
+    180: ("bottom left", "cip", "cim"),
+    90: ("top right", "cqm", "cqp"),
+    270: ("bottom right", "cqp", "cqm"),
+}
+
+
+def placement(corner, origin_x, origin_y):
+    """Reference settings and a point map for one slice corner."""
+    mirror_x = "left" in corner
+    mirror_y = "bottom" in corner
+    rotation = 3.141592653589793 if mirror_x else 0.0
+    reflect = mirror_x != mirror_y
+
+    def point(x, y):
+        return (origin_x - x if mirror_x else origin_x + x,
+                origin_y - y if mirror_y else origin_y + y)
+
+    return dict(origin=(origin_x, origin_y), rotation=rotation, x_reflection=reflect), point
+
+
+def riser_points(cell, x, points, layer_low=2):
+    """A met3 riser at x joining met2 tracks at the given y."""
+    ys = sorted(points)
+    box(cell, MET3, x - 0.2, ys[0] - 0.25, x + 0.2, ys[-1] + 0.25)
+    for y in ys:
+        via2(cell, x, y)
+
+
+def build():
+    top = gdstk.Cell("qdiv")
+    slice_body, slice_row, slice_width, slice_height = slice_cell()
+    cells = [slice_body]
+    clearance = 1.5
+    gap = 18.0
+    core_width = 92.0
+    center = 0.0
+
+    # core rows, stacked upward from below the centre line
+    master, master_row = latch_cell(
+        "qdiv_master", ("tm", "ibias", "vss"),
+        {"A": ("sm", "ckp", "tm"), "B": ("hm", "ckn", "tm")},
+        {"A": ("ip", "qp", "sm"), "B": ("im", "qm", "sm")},
+        {"A": ("ip", "im", "hm"), "B": ("im", "ip", "hm")})
+    slave, slave_row = latch_cell(
+        "qdiv_slave", ("ts", "ibias", "vss"),
+        {"A": ("ss", "ckn", "ts"), "B": ("hs", "ckp", "ts")},
+        {"A": ("qm", "ip", "ss"), "B": ("qp", "im", "ss")},
+        {"A": ("qp", "qm", "hs"), "B": ("qm", "qp", "hs")})
+    bias, bias_row, caps = bias_cell()
+    core_x = slice_width + gap
+    left_core = [core_x - 1.0 - i * 0.8 for i in range(len(CORE_LEFT))]
+    right_core = [core_x + core_width + 1.0 + i * 0.8 for i in range(len(CORE_RIGHT))]
+    for row in (master_row, slave_row, bias_row):
+        nets = {n for n, _, _ in row.stubs} | {n for n, _ in row.landings}
+        for net, x in zip(CORE_LEFT, left_core):
+            if net in nets:
+                row.land(net, x - core_x)
+        for net, x in zip(CORE_RIGHT, right_core):
+            if net in nets:
+                row.land(net, x - core_x)
+        assert row.x < core_width, f"core row {row.cell.name} is {row.x:.1f} um wide"
+    for row in (master_row, slave_row):
+        row.finish()
+    bias_row.finish()
+    bias_top = draw_caps(bias, bias_row, caps)
+
+    # stack: master, slave, bias with its capacitors
+    core_rows = []
+    y = center - 34.0
+    for cell, row, height in ((master, master_row, master_row.channel_top),
+                              (slave, slave_row, slave_row.channel_top),
+                              (bias, bias_row, bias_top)):
+        y += 1.5
+        top.add(gdstk.Reference(cell, (core_x, y)))
+        cells.append(cell)
+        core_rows.append((row, y))
+        y += height
+    assert y < center + slice_height, "core taller than the slices"
+
+    # slices in the four corners, mirrored about the core
+    right_x = core_x + core_width + gap
+    slice_points = {}
+    for phase, (corner, ina, inb) in PHASES.items():
+        origin_x = slice_width if "left" in corner else right_x
+        origin_y = center + clearance if "top" in corner else center - clearance
+        settings, point = placement(corner, origin_x, origin_y)
+        top.add(gdstk.Reference(slice_body, **settings))
+        slice_points[phase] = (corner, ina, inb, point)
+
+    # slice inner tracks out to the slice risers, then over to the core risers
+    links = {"left": {}, "right": {}}
+    for phase, (corner, ina, inb, point) in slice_points.items():
+        side = "left" if "left" in corner else "right"
+        names = {"ina": ina, "inb": inb}
+        for local in SLICE_INNER:
+            net = names.get(local, local)
+            links[side].setdefault(net, []).append(point(0.0, slice_row.tracks[local]))
+    for side, nets in links.items():
+        for i, (net, points) in enumerate(sorted(nets.items())):
+            if side == "left":
+                slice_x = slice_width + 1.0 + i * 0.8
+                core_riser = left_core[CORE_LEFT.index(net)]
+            else:
+                slice_x = right_x - 1.0 - i * 0.8
+                core_riser = right_core[CORE_RIGHT.index(net)]
+            for px, py in points:
+                box(top, MET2, min(px, slice_x) - 0.16, py - 0.13, max(px, slice_x) + 0.16, py + 0.13)
+            link_y = center - 6.0 + i * 1.0
+            ys = [py for _, py in points]
+            box(top, MET3, slice_x - 0.2, min(ys + [link_y]) - 0.25, slice_x + 0.2,
+                max(ys + [link_y]) + 0.25)
+            for py in ys:
+                via2(top, slice_x, py)
+            via3(top, slice_x, link_y)
+            via3(top, core_riser, link_y)
+            box(top, MET4, min(slice_x, core_riser), link_y - 0.2, max(slice_x, core_riser),
+                link_y + 0.2)
+            links[side][net] = link_y
+
+    # core risers
+    for side, names, xs in (("left", CORE_LEFT, left_core), ("right", CORE_RIGHT, right_core)):
+        for net, x in zip(names, xs):
+            ys = [y + row.tracks[net] for row, y in core_rows if net in row.tracks]
+            if net in links[side]:
+                ys.append(links[side][net])
+                box(top, MET3, x - 0.2, min(ys) - 0.25, x + 0.2, max(ys) + 0.25)
+                for y in ys[:-1]:
+                    via2(top, x, y)
+            elif len(ys) > 1:
+                riser_points(top, x, ys)
+
+    # outer edge: ports, and the dummy ck400 loads on three phases
+    dummy = dummy_cell(slice_row, slice_width)
+    cells.append(dummy)
+    for phase, (corner, ina, inb, point) in slice_points.items():
+        names = {"clk": f"clk{phase}", "tap": f"tap{phase}", "tapb": f"tap{phase}b"}
+        names.update({f"tr{k}": f"tr{phase}_{k}" for k in range(6)})
+        names.update({f"tf{k}": f"tf{phase}_{k}" for k in range(6)})
+        if phase == 0:
+            names["iso"] = "ck400"
+        else:
+            settings, _ = placement(corner, *point(0.0, 0.0))
+            top.add(gdstk.Reference(dummy, **settings))
+        for local, port in names.items():
+            label(top, MET2, port, *point(slice_width, slice_row.tracks[local]))
+
+    # core ports
+    bias_row_y = core_rows[2][1]
+    for net in ("inp", "inn", "ibias", "vdd", "vss"):
+        xs = [x for n, x in bias_row.landings if n == net]
+        xs += [x for n, x, _ in bias_row.stubs if n == net]
+        label(top, MET2, net, core_x + min(xs), bias_row_y + bias_row.tracks[net])
+    return top, cells
+
+
+def dummy_cell(row, width):
+    """17 fF on the ck400 inverter of phases 90, 180 and 270."""
+    cell = gdstk.Cell("qdiv_dummy")
+    x = width + 1.5
+    for net in ("iso", "vss"):
+        box(cell, MET2, width - 0.16, row.tracks[net] - 0.13, x + 2.6, row.tracks[net] + 0.13)
+    top_x, bottom_x, start = mim(cell, x, row.channel_top + 2.0, 2.6, 2.6)
+    lead(cell, row, "iso", top_x, start)
+    lead(cell, row, "vss", bottom_x, start)
+    return cell
+
+
+def main():
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    gds = os.path.join(root, "build", "layout", "qdiv.gds")
+    png = os.path.join(root, "doc", "qdiv_layout.png")
+    os.makedirs(os.path.dirname(gds), exist_ok=True)
+
+    print("layout: drawing qdiv")
+    top, cells = build()
+    library = gdstk.Library()
+    library.add(top, *cells)
+    library.write_gds(gds)
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"layout: wrote {gds}, {x1 - x0:.1f} x {y1 - y0:.1f} um")
+    if "--png" in sys.argv:
+        render(gds, png)
+        print(f"layout: wrote {png}")
+
+
+def render(gds, png):
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(gds)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, 1600, 700)
+
+
+if __name__ == "__main__":
+    main()
