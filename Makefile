@@ -7,7 +7,7 @@ CONFIG := signoff/pll.toml
 CONFIGS := signoff/pll.toml signoff/qdiv.toml
 CORNER ?= tt
 
-.PHONY: all venv lock vco noise behavioural swaps logic profile test pytest signoff clean
+.PHONY: all venv layout layout-png lock vco noise behavioural swaps logic profile test pytest signoff clean
 
 all: lock
 
@@ -19,6 +19,14 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 venv: $(VENV)/ready
+
+# Drawn divider: build/layout/qdiv.gds, which signoff reads but does not build
+layout: venv
+	$(PYTHON) layout/qdiv.py
+
+# The same, with its picture in doc/
+layout-png: venv
+	$(PYTHON) layout/qdiv.py --png
 
 # Closed loop on transistors, with its plot
 lock: venv
@@ -65,7 +73,7 @@ pytest: venv
 	$(PYTHON) -m pytest -v
 
 # Run every configuration whole, and fail if any of them fails
-signoff: venv
+signoff: venv layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:

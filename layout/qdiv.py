@@ -87,14 +87,7 @@ def stack(cell, x, y, low, high):
         steps[level](cell, x, y)
 
 
-# Wires
-
-def wire(cell, layer, x0, y0, x1, y1, width):
-    if abs(x0 - x1) < 1e-9:
-        box(cell, layer, x0 - width / 2, min(y0, y1), x0 + width / 2, max(y0, y1))
-    else:
-        box(cell, layer, min(x0, x1), y0 - width / 2, max(x0, x1), y0 + width / 2)
-
+# Labels
 
 def label(cell, layer, text, x, y):
     centred(cell, PIN[layer], x, y, 0.2, 0.2)
@@ -115,6 +108,7 @@ class Row:
         self.cell = cell
         self.x = x
         self.top = 0.0
+        self.bottom = -0.7
         self.stubs = []
         self.landings = []
         self.well = []
@@ -191,12 +185,16 @@ class Row:
         self.x = x1 + DEVICE_GAP
 
     def resistor(self, nets, w, l, extra_high=False):
-        """Straight poly resistor standing on y = 0, nets = (bottom, top)."""
+        """Straight poly resistor hanging from y = 6, nets = (bottom, top).
+
+        The top head sits just under the channel, so the net on top gets the
+        short stub and the bottom net climbs beside the body.
+        """
         cell = self.cell
         head = 2.08
         cx = self.x + 0.8
         x0, x1 = cx - w / 2, cx + w / 2
-        y0, y1 = 0.0, l + 2 * head
+        y0, y1 = 6.0 - l - 2 * head, 6.0
         box(cell, POLY, x0, y0, x1, y1)
         box(cell, POLYRES, x0, y0 + head, x1, y1 - head)
         box(cell, PSDM, x0 - 0.11, y0 - 0.11, x1 + 0.11, y1 + 0.11)
@@ -226,13 +224,14 @@ class Row:
         self.stub(nets[0], side, y1)
         self.stub(nets[1], cx, y1 - 0.105)
         self.top = max(self.top, y1 + 0.4)
+        self.bottom = min(self.bottom, y0 - 0.3)
         self.x = side + 0.13 + 1.3
 
     def land(self, net, x):
         """A point where a wire from outside the row meets the track of net."""
         self.landings.append((net, x))
 
-    def finish(self, exports=None, left=0.0, right=None, base=None):
+    def finish(self, exports=None, left=0.0, right=None, base=None, pitch=TRACK_PITCH):
         """Wells and tracks; exports maps a net to the edge its track runs to."""
         cell = self.cell
         exports = exports or {}
@@ -254,7 +253,11 @@ class Row:
         for net in list(dict.fromkeys([n for n, _ in self.landings] + list(exports))):
             if net not in order:
                 order.append(net)
-        tracks = {net: base + i * TRACK_PITCH for i, net in enumerate(order)}
+
+        # nets with the most stubs nearest the devices, for short stubs
+        count = {net: sum(1 for n, _, _ in self.stubs if n == net) for net in order}
+        order.sort(key=lambda net: -count[net])
+        tracks = {net: base + i * pitch for i, net in enumerate(order)}
         for net, x, y in self.stubs:
             box(cell, MET1, x - 0.13, y - 0.1, x + 0.13, tracks[net] + 0.16)
             via1(cell, x, tracks[net])
@@ -272,7 +275,7 @@ class Row:
         for a, b in zip(landed, landed[1:]):
             assert b - a > 0.79, f"landings too close at {a:.3f}"
         self.tracks = tracks
-        self.channel_top = base + len(order) * TRACK_PITCH
+        self.channel_top = base + len(order) * pitch
         return tracks
 
 
@@ -581,7 +584,7 @@ def build():
     slice_body, slice_row, slice_width, slice_height = slice_cell()
     cells = [slice_body]
     clearance = 1.5
-    gap = 18.0
+    gap = 22.0
     core_width = 92.0
     center = 0.0
 
@@ -598,8 +601,8 @@ def build():
         {"A": ("qp", "qm", "hs"), "B": ("qm", "qp", "hs")})
     bias, bias_row, caps = bias_cell()
     core_x = slice_width + gap
-    left_core = [core_x - 1.0 - i * 0.8 for i in range(len(CORE_LEFT))]
-    right_core = [core_x + core_width + 1.0 + i * 0.8 for i in range(len(CORE_RIGHT))]
+    left_core = [core_x - 1.0 - i * 1.2 for i in range(len(CORE_LEFT))]
+    right_core = [core_x + core_width + 1.0 + i * 1.2 for i in range(len(CORE_RIGHT))]
     for row in (master_row, slave_row, bias_row):
         nets = {n for n, _, _ in row.stubs} | {n for n, _ in row.landings}
         for net, x in zip(CORE_LEFT, left_core):
@@ -609,9 +612,10 @@ def build():
             if net in nets:
                 row.land(net, x - core_x)
         assert row.x < core_width, f"core row {row.cell.name} is {row.x:.1f} um wide"
-    for row in (master_row, slave_row):
-        row.finish()
-    bias_row.finish()
+    # The latch outputs swing in opposite senses on neighbouring tracks, so the
+    # core channels take twice the pitch to halve their coupling.
+    for row in (master_row, slave_row, bias_row):
+        row.finish(pitch=2 * TRACK_PITCH)
     bias_top = draw_caps(bias, bias_row, caps)
 
     # stack: master, slave, bias with its capacitors
@@ -620,7 +624,7 @@ def build():
     for cell, row, height in ((master, master_row, master_row.channel_top),
                               (slave, slave_row, slave_row.channel_top),
                               (bias, bias_row, bias_top)):
-        y += 1.5
+        y += 1.5 - row.bottom
         top.add(gdstk.Reference(cell, (core_x, y)))
         cells.append(cell)
         core_rows.append((row, y))
@@ -729,17 +733,33 @@ def main():
     (x0, y0), (x1, y1) = top.bounding_box()
     print(f"layout: wrote {gds}, {x1 - x0:.1f} x {y1 - y0:.1f} um")
     if "--png" in sys.argv:
-        render(gds, png)
+        render(top, png)
         print(f"layout: wrote {png}")
 
 
-def render(gds, png):
-    import klayout.lay as lay
-    view = lay.LayoutView()
-    view.load_layout(gds)
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(png, 1600, 700)
+def render(top, png):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.collections import PolyCollection
+
+    colours = [(NWELL, "#c8e6c9"), (DIFF, "#66bb6a"), (POLY, "#e53935"),
+               (MET1, "#1e88e5"), (MET2, "#8e24aa"), (MET3, "#fb8c00"),
+               (CAPM, "#6d4c41"), (MET4, "#00897b")]
+    polygons = top.get_polygons()
+    figure, axes = plt.subplots(figsize=(16, 3.6), dpi=100)
+    for layer, colour in colours:
+        shapes = [p.points for p in polygons if (p.layer, p.datatype) == layer]
+        axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none",
+                                           alpha=0.45))
+    (x0, y0), (x1, y1) = top.bounding_box()
+    axes.set_xlim(x0, x1)
+    axes.set_ylim(y0, y1)
+    axes.set_aspect("equal")
+    axes.set_xlabel("um")
+    axes.set_title("qdiv, drawn by layout/qdiv.py")
+    figure.tight_layout()
+    figure.savefig(png)
 
 
 if __name__ == "__main__":
