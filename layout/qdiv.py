@@ -316,62 +316,151 @@ def riser(cell, row, net, x, y_top):
 
 
 class Dac:
-    """Unit MIM array on a grid; bottom plates by row on met2, top plates on met4."""
+    """Unit MIM array with a switch under every unit.
 
-    def __init__(self, x, pattern, nets, top_net):
+    Top plates are strapped on met4. Each unit's bottom plate drops straight
+    onto the drain of its own switch, because any wire on that node stays in
+    series with the unit when the switch is off and shrinks the step. Units of
+    one bit share a met2 line in their row and a met3 riser between rows.
+    """
+
+    def __init__(self, x, pattern, prefixes, top_net):
         self.x = x
         self.pattern = pattern
-        self.nets = nets
+        self.prefixes = prefixes
         self.top_net = top_net
         columns = max(len(entries) for entries in pattern)
+        spread = {}
+        for entries in pattern:
+            for b in set(entries) - {None}:
+                spread[b] = spread.get(b, 0) + 1
         order = []
         for entries in pattern:
             for entry in entries:
-                if entry is not None and nets[entry] not in order:
-                    order.append(nets[entry])
+                if entry is None:
+                    continue
+                nets = self.nets(entry)
+                if entry != "f" and spread[entry] == 1:
+                    nets = nets[1:]
+                for net in nets:
+                    if net not in order:
+                        order.append(net)
         first = x + (columns - 1) * UNIT_PITCH_X + 1.0 + 1.6
         self.risers = {net: first + i * 0.8 for i, net in enumerate(order)}
         self.spine = x - 0.8
         self.right = first + len(order) * 0.8
 
+    def nets(self, entry):
+        """Plate net and gate net of one unit; a fixed unit sits on vss."""
+        if entry == "f":
+            return ["vss"]
+        return [f"{self.prefixes[0]}{entry}", f"{self.prefixes[1]}{entry}", "vss"]
+
     def plan(self, row):
         row.land(self.top_net, self.spine)
         for net, x in self.risers.items():
-            row.land(net, x)
+            if net == "vss" or net.startswith(self.prefixes[1]):
+                row.land(net, x)
+
+    def switch(self, cell, cx, cy, via_y, gate_y):
+        """0.42/0.15 nfet under the unit at (cx, cy), drain up to via_y."""
+        box(cell, DIFF, cx + 0.625, cy - 0.2, cx + 1.395, cy + 0.22)
+        box(cell, NSDM, cx + 0.5, cy - 0.325, cx + 1.52, cy + 0.345)
+        for sx in (0.77, 1.25):
+            centred(cell, LICON, cx + sx, cy + 0.01, 0.17, 0.17)
+            box(cell, LI, cx + sx - 0.085, cy - 0.155, cx + sx + 0.085, cy + 0.175)
+            centred(cell, MCON, cx + sx, cy + 0.01, 0.17, 0.17)
+        box(cell, MET1, cx + 0.625, cy - 0.68, cx + 0.915, cy + 0.155)
+        box(cell, MET1, cx + 1.105, cy - 0.135, cx + 1.395, via_y + 0.16)
+        centred(cell, VIA1, cx + 1.25, via_y, 0.15, 0.15)
+        centred(cell, MET2, cx + 1.25, via_y, 0.32, 0.26)
+
+        # gate down to its line
+        box(cell, POLY, cx + 0.935, gate_y - 0.165, cx + 1.085, cy + 0.35)
+        box(cell, POLY, cx + 0.875, gate_y - 0.165, cx + 1.145, gate_y + 0.165)
+        centred(cell, LICON, cx + 1.01, gate_y, 0.17, 0.17)
+        centred(cell, NPC, cx + 1.01, gate_y, 0.37, 0.37)
+        box(cell, LI, cx + 0.925, gate_y - 0.165, cx + 1.095, gate_y + 0.165)
+        centred(cell, MCON, cx + 1.01, gate_y, 0.17, 0.17)
 
     def draw(self, cell, row, y):
-        tops = {}
+        lines = {}
+        spread = {}
+        for entries in self.pattern:
+            for b in set(entries) - {None}:
+                spread[b] = spread.get(b, 0) + 1
+        cy = y + 1.2
         for r, entries in enumerate(self.pattern):
-            cy = y + r * UNIT_PITCH_Y
-            present = []
+            bits = []
             for entry in entries:
-                if entry is not None and self.nets[entry] not in present:
-                    present.append(self.nets[entry])
-            offsets = {net: (0.0, -0.4, 0.4)[i] for i, net in enumerate(present)}
+                if entry is not None and entry not in bits:
+                    bits.append(entry)
+            switched = [b for b in bits if b != "f"]
+            if len(switched) > 1:
+                cy += 1.0
+            plates = {b: (0.0, -0.4, 0.4)[i] for i, b in enumerate(bits)}
+            gates = {b: -1.0 - 0.5 * i for i, b in enumerate(switched)}
             last = 0
             for c, entry in enumerate(entries):
                 if entry is None:
                     continue
-                net = self.nets[entry]
                 cx = self.x + c * UNIT_PITCH_X
+                via_y = cy + 0.5 + plates[entry]
                 box(cell, CAPM, cx, cy, cx + 1.0, cy + 1.0)
                 box(cell, MET3, cx - 0.14, cy - 0.14, cx + 1.45, cy + 1.14)
                 centred(cell, VIA3, cx + 0.5, cy + 0.5, 0.2, 0.2)
-                via2(cell, cx + 1.25, cy + 0.5 + offsets[net], pad=0.4)
+                via2(cell, cx + 1.25, via_y, pad=0.4)
+                if entry != "f":
+                    self.switch(cell, cx, cy, via_y, cy + gates[entry])
                 last = cx + 0.5
-            for net, offset in offsets.items():
+            first = {b: min(self.x + c * UNIT_PITCH_X for c, e in enumerate(entries) if e == b)
+                     for b in bits}
+
+            # plate lines on met2, out to the riser only where a bit spans rows
+            for b, offset in plates.items():
+                net = self.nets(b)[0]
                 ly = cy + 0.5 + offset
-                start = min(self.x + c * UNIT_PITCH_X for c, e in enumerate(entries)
-                            if e is not None and self.nets[e] == net) + 1.25
-                box(cell, MET2, start - 0.185, ly - 0.1, self.risers[net] + 0.185, ly + 0.1)
-                via2(cell, self.risers[net], ly)
-                tops[net] = ly
+                if spread[b] > 1 or b == "f":
+                    box(cell, MET2, first[b] + 1.065, ly - 0.1, self.risers[net] + 0.185, ly + 0.1)
+                    via2(cell, self.risers[net], ly)
+                    lines.setdefault(net, []).append(ly)
+                else:
+                    end = max(self.x + c * UNIT_PITCH_X for c, e in enumerate(entries) if e == b)
+                    box(cell, MET2, first[b] + 1.065, ly - 0.1, end + 1.435, ly + 0.1)
+
+            # gate lines and the vss line on met1, with a tap at each end
+            if switched:
+                for b, offset in gates.items():
+                    net = self.nets(b)[1]
+                    gy = cy + offset
+                    box(cell, MET1, first[b] + 0.8, gy - 0.13, self.risers[net] + 0.13, gy + 0.13)
+                    via1(cell, self.risers[net], gy)
+                    via2(cell, self.risers[net], gy)
+                    lines.setdefault(net, []).append(gy)
+                vy = cy - 0.55
+                ends = (self.x - 0.8, self.x + (len(entries) - 1) * UNIT_PITCH_X + 2.0)
+                for tap_x in ends:
+                    box(cell, TAP, tap_x - 0.205, vy - 0.21, tap_x + 0.205, vy + 0.21)
+                    box(cell, PSDM, tap_x - 0.33, vy - 0.335, tap_x + 0.33, vy + 0.335)
+                    centred(cell, LICON, tap_x, vy, 0.17, 0.17)
+                    centred(cell, LI, tap_x, vy, 0.17, 0.33)
+                    centred(cell, MCON, tap_x, vy, 0.17, 0.17)
+                box(cell, MET1, ends[0] - 0.2, vy - 0.13, self.risers["vss"] + 0.13, vy + 0.13)
+                via1(cell, self.risers["vss"], vy)
+                via2(cell, self.risers["vss"], vy)
+                lines.setdefault("vss", []).append(vy)
             box(cell, MET4, self.spine - 0.2, cy + 0.3, last + 0.2, cy + 0.7)
-        for net, top in tops.items():
-            riser(cell, row, net, self.risers[net], top)
-        top_row = y + (len(self.pattern) - 1) * UNIT_PITCH_Y + 0.7
+            top_row = cy + 0.7
+            cy += 2.6
+
+        for net, ys in lines.items():
+            x = self.risers[net]
+            if net in row.tracks:
+                riser(cell, row, net, x, max(ys))
+            else:
+                box(cell, MET3, x - 0.2, min(ys) - 0.25, x + 0.2, max(ys) + 0.25)
         lead(cell, row, self.top_net, self.spine, top_row)
-        return y + len(self.pattern) * UNIT_PITCH_Y
+        return cy
 
 
 # Phase slice
@@ -379,14 +468,14 @@ class Dac:
 RISE_PATTERN = [
     ["f"] * 8, ["f"] * 8,
     [5] * 8, [4] * 8, [5] * 8, [3] * 8,
-    [2, 1, 2, 0, None, 2, 1, 2],
+    [2, 2, 2, 2, 1, 1, 0, None],
     [5] * 8, [4] * 8, [5] * 8,
     ["f"] * 8, ["f"] * 8,
 ]
 FALL_PATTERN = [
     ["f"] * 8,
     [5] * 8, [4] * 8, [5] * 8, [3] * 8,
-    [2, 1, 2, 0, None, 2, 1, 2],
+    [2, 2, 2, 2, 1, 1, 0, None],
     ["f"] * 8,
     [5] * 8, [4] * 8, [5] * 8,
     ["f"] * 8,
@@ -423,28 +512,20 @@ def slice_cell():
     row.mosfet("p", ("bb", "y", "nb"), 4, 0.15, 2)
     row.mosfet("p", ("bb", "wb", "nb"), 2, 0.15, 1)
 
-    # rise side: x stage, its switches under its DAC
+    # rise side
     row.x += 0.5
     row.mosfet("n", ("wb", "w", "vss"), 2, 0.15)
     row.mosfet("n", ("x", "w", "mx"), 8, 0.15, 4)
     row.mosfet("n", ("mx", "vbt", "vss"), 27, 0.5, 9)
     row.mosfet("n", ("a", "wb", "vss"), 2, 0.15)
     row.mosfet("n", ("a", "x", "vss"), 0.42, 0.15)
-    rise_x = row.x + 1.0
-    for k in range(6):
-        row.mosfet("n", (f"r{k}", f"tr{k}", "vss"), 0.42 * 2 ** k, 0.15, 2 ** k)
 
     # fall side
-    row.x = max(row.x, rise_x + 30.0)
-    fall_x = row.x + 1.0
     row.mosfet("n", ("y", "wb", "my"), 8, 0.15, 4)
     row.mosfet("n", ("my", "vbt", "vss"), 30, 0.5, 10)
     row.mosfet("n", ("bb", "a", "vss"), 1.5, 0.15)
     row.mosfet("n", ("bb", "y", "nd"), 1.5, 0.15)
     row.mosfet("n", ("nd", "wb", "vss"), 1.5, 0.15)
-    for k in range(6):
-        row.mosfet("n", (f"f{k}", f"tf{k}", "vss"), 0.42 * 2 ** k, 0.15, 2 ** k)
-    row.x = max(row.x, fall_x + 30.0)
 
     # output buffer and monitor taps
     row.mosfet("n", ("p1", "bb", "vss"), 1, 0.15)
@@ -458,11 +539,12 @@ def slice_cell():
     row.mosfet("p", ("tap", "p2", "vdd"), 0.84, 0.15)
     row.mosfet("p", ("tapb", "clk", "vdd"), 0.84, 0.15)
 
-    # DACs above the channel, each over its own switches
-    rise = Dac(rise_x + 1.0, RISE_PATTERN, {**{k: f"r{k}" for k in range(6)}, "f": "vss"}, "x")
-    fall = Dac(fall_x + 1.0, FALL_PATTERN, {**{k: f"f{k}" for k in range(6)}, "f": "vss"}, "y")
+    # DACs above the channel, side by side
+    rise = Dac(8.0, RISE_PATTERN, ("r", "tr"), "x")
+    fall = Dac(rise.right + 4.0, FALL_PATTERN, ("f", "tf"), "y")
     rise.plan(row)
     fall.plan(row)
+    row.x = max(row.x, fall.right + 1.0)
     width = row.x + 1.0
     exports = {net: "left" for net in SLICE_INNER}
     for net in SLICE_OUTER:
