@@ -231,7 +231,11 @@ class Row:
         """A point where a wire from outside the row meets the track of net."""
         self.landings.append((net, x))
 
-    def finish(self, exports=None, left=0.0, right=None, base=None, pitch=TRACK_PITCH):
+    def nets(self):
+        return {n for n, _, _ in self.stubs} | {n for n, _ in self.landings}
+
+    def finish(self, exports=None, left=0.0, right=None, base=None, pitch=TRACK_PITCH,
+               top_order=None):
         """Wells and tracks; exports maps a net to the edge its track runs to."""
         cell = self.cell
         exports = exports or {}
@@ -257,7 +261,16 @@ class Row:
         # nets with the most stubs nearest the devices, for short stubs
         count = {net: sum(1 for n, _, _ in self.stubs if n == net) for net in order}
         order.sort(key=lambda net: -count[net])
-        tracks = {net: base + i * pitch for i, net in enumerate(order)}
+        if top_order:
+            order = [net for net in order if net not in top_order]
+            for net in top_order:
+                if net in self.nets() or net == "":
+                    order.append(net)
+        tracks = {}
+        for i, net in enumerate(order):
+            if net:
+                tracks[net] = base + i * pitch
+        order = [net for net in order if net]
         for net, x, y in self.stubs:
             box(cell, MET1, x - 0.13, y - 0.1, x + 0.13, tracks[net] + 0.16)
             via1(cell, x, tracks[net])
@@ -275,7 +288,7 @@ class Row:
         for a, b in zip(landed, landed[1:]):
             assert b - a > 0.79, f"landings too close at {a:.3f}"
         self.tracks = tracks
-        self.channel_top = base + len(order) * pitch
+        self.channel_top = base + (max(tracks.values()) - base) + pitch
         return tracks
 
 
@@ -557,8 +570,16 @@ def slice_cell():
 
 # Latch pair and bias
 
-CORE_LEFT = ["cip", "cim", "ibias", "vbt", "vdd", "vss", "ip", "im", "qp", "qm", "ckp", "ckn"]
-CORE_RIGHT = ["cqp", "cqm", "ibias", "vbt", "vdd", "vss"]
+# Risers beside the core, nearest first. Each differential pair sits mirrored
+# about a quiet riser or about ckp, so that both members see the same neighbours.
+CORE_LEFT = ["vdd", "qp", "ip", "ckp", "im", "qm", "vss", "cip", "vbt", "cim", "", "ibias"]
+CORE_RIGHT = ["ckn", "vdd", "vbt", "ibias", "cqp", "vss", "cqm"]
+SLICE_LINKS = {"left": ["ibias", "vbt", "cip", "vss", "cim", "vdd"],
+               "right": ["ibias", "vbt", "cqp", "vss", "cqm", "vdd"]}
+
+# Channel tracks above the rest, the I pair mirrored about ckp, the Q pair about ckn
+CORE_TRACKS = ["inp", "inn", "", "", "cip", "ip", "ckp", "im", "cim", "", "cqp", "qp", "ckn",
+               "qm", "cqm"]
 
 
 def interleave(row, pattern, devices, w, l):
@@ -688,7 +709,7 @@ def build():
     for row in (master_row, slave_row, bias_row):
         nets = {n for n, _, _ in row.stubs} | {n for n, _ in row.landings}
         for net, x in zip(CORE_LEFT, left_core):
-            if net in nets:
+            if net and net in nets:
                 row.land(net, x - core_x)
         for net, x in zip(CORE_RIGHT, right_core):
             if net in nets:
@@ -697,21 +718,23 @@ def build():
     # The latch outputs swing in opposite senses on neighbouring tracks, so the
     # core channels take twice the pitch to halve their coupling.
     for row in (master_row, slave_row, bias_row):
-        row.finish(pitch=2 * TRACK_PITCH)
+        row.finish(pitch=2 * TRACK_PITCH, top_order=CORE_TRACKS)
     bias_top = draw_caps(bias, bias_row, caps)
 
     # stack: master, slave, bias with its capacitors
     core_rows = []
-    y = center - 34.0
-    for cell, row, height in ((master, master_row, master_row.channel_top),
-                              (slave, slave_row, slave_row.channel_top),
-                              (bias, bias_row, bias_top)):
+    stacked = ((master, master_row, master_row.channel_top),
+               (slave, slave_row, slave_row.channel_top),
+               (bias, bias_row, bias_top))
+    total = sum(1.5 - row.bottom + height for _, row, height in stacked)
+    y = center - total / 2
+    for cell, row, height in stacked:
         y += 1.5 - row.bottom
         top.add(gdstk.Reference(cell, (core_x, y)))
         cells.append(cell)
         core_rows.append((row, y))
         y += height
-    assert y < center + slice_height, "core taller than the slices"
+    assert total < 2 * slice_height, f"core is {total:.1f} um tall"
 
     # slices in the four corners, mirrored about the core
     right_x = core_x + core_width + gap
@@ -732,7 +755,8 @@ def build():
             net = names.get(local, local)
             links[side].setdefault(net, []).append(point(0.0, slice_row.tracks[local]))
     for side, nets in links.items():
-        for i, (net, points) in enumerate(sorted(nets.items())):
+        for i, net in enumerate(SLICE_LINKS[side]):
+            points = nets[net]
             if side == "left":
                 slice_x = slice_width + 1.0 + i * 0.8
                 core_riser = left_core[CORE_LEFT.index(net)]
@@ -756,6 +780,8 @@ def build():
     # core risers
     for side, names, xs in (("left", CORE_LEFT, left_core), ("right", CORE_RIGHT, right_core)):
         for net, x in zip(names, xs):
+            if not net:
+                continue
             ys = [y + row.tracks[net] for row, y in core_rows if net in row.tracks]
             if net in links[side]:
                 ys.append(links[side][net])
