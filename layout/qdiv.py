@@ -235,7 +235,7 @@ class Row:
         return {n for n, _, _ in self.stubs} | {n for n, _ in self.landings}
 
     def finish(self, exports=None, left=0.0, right=None, base=None, pitch=TRACK_PITCH,
-               top_order=None):
+               top_order=None, pairs=None):
         """Wells and tracks; exports maps a net to the edge its track runs to."""
         cell = self.cell
         exports = exports or {}
@@ -274,6 +274,7 @@ class Row:
         for net, x, y in self.stubs:
             box(cell, MET1, x - 0.13, y - 0.1, x + 0.13, tracks[net] + 0.16)
             via1(cell, x, tracks[net])
+        spans = {}
         for net in order:
             xs = [x for n, x, _ in self.stubs if n == net]
             xs += [x for n, x in self.landings if n == net]
@@ -282,8 +283,16 @@ class Row:
                 xs.append(left)
             if "right" in side:
                 xs.append(right)
-            box(cell, MET2, min(xs) - 0.16, tracks[net] - 0.13, max(xs) + 0.16,
-                tracks[net] + 0.13)
+            spans[net] = (min(xs), max(xs))
+
+        # both tracks of a differential pair span the same length
+        for first, second in pairs or ():
+            if first in spans and second in spans:
+                joint = (min(spans[first][0], spans[second][0]),
+                         max(spans[first][1], spans[second][1]))
+                spans[first] = spans[second] = joint
+        for net, (start, end) in spans.items():
+            box(cell, MET2, start - 0.16, tracks[net] - 0.13, end + 0.16, tracks[net] + 0.13)
         landed = sorted(x for _, x in self.landings)
         for a, b in zip(landed, landed[1:]):
             assert b - a > 0.79, f"landings too close at {a:.3f}"
@@ -478,6 +487,10 @@ class Dac:
 
 # Phase slice
 
+# Rows of eight units, bottom row first. The bit 5 and bit 4 rows sit mirrored
+# about the middle, so gradients cancel in the large bits, and the fixed units
+# take the outer rows. The three low bits share the middle row in contiguous
+# groups, so their plates need no line past other bits' units.
 RISE_PATTERN = [
     ["f"] * 8, ["f"] * 8,
     [5] * 8, [4] * 8, [5] * 8, [3] * 8,
@@ -504,7 +517,7 @@ def slice_cell():
     cell = gdstk.Cell("qdiv_slice")
     row = Row(cell, x=0.5)
 
-    # converter
+    # converter at the inner edge, nearest the coupled inputs
     row.mosfet("n", ("cs", "ibias", "vss"), 8, 0.5, 4)
     row.mosfet("n", ("cd", "ina", "cs"), 2, 0.15, 1, lvt=True)
     row.mosfet("n", ("co", "inb", "cs"), 2, 0.15, 1, lvt=True)
@@ -515,7 +528,7 @@ def slice_cell():
     row.mosfet("p", ("w", "co", "vdd"), 2, 0.15)
     row.mosfet("p", ("iso", "co", "vdd"), 0.84, 0.15)
 
-    # trim stage pull-ups
+    # trim pull-ups in one well with the converter's
     row.mosfet("p", ("wb", "w", "vdd"), 4, 0.15, 2)
     row.mosfet("p", ("x", "w", "vdd"), 6, 0.15, 2)
     row.mosfet("p", ("na", "wb", "vdd"), 4, 0.15, 2)
@@ -540,7 +553,7 @@ def slice_cell():
     row.mosfet("n", ("bb", "y", "nd"), 1.5, 0.15)
     row.mosfet("n", ("nd", "wb", "vss"), 1.5, 0.15)
 
-    # output buffer and monitor taps
+    # buffer and taps at the outer edge, nearest the clock and tap pins
     row.mosfet("n", ("p1", "bb", "vss"), 1, 0.15)
     row.mosfet("n", ("p2", "p1", "vss"), 2.5, 0.15)
     row.mosfet("n", ("clk", "p2", "vss"), 6, 0.15, 2)
@@ -552,7 +565,7 @@ def slice_cell():
     row.mosfet("p", ("tap", "p2", "vdd"), 0.84, 0.15)
     row.mosfet("p", ("tapb", "clk", "vdd"), 0.84, 0.15)
 
-    # DACs above the channel, side by side
+    # DACs above the channel, clear of the device row
     rise = Dac(8.0, RISE_PATTERN, ("r", "tr"), "x")
     fall = Dac(rise.right + 4.0, FALL_PATTERN, ("f", "tf"), "y")
     rise.plan(row)
@@ -570,16 +583,16 @@ def slice_cell():
 
 # Latch pair and bias
 
-# Risers beside the core, nearest first. Each differential pair sits mirrored
-# about a quiet riser or about ckp, so that both members see the same neighbours.
-CORE_LEFT = ["vdd", "qp", "ip", "ckp", "im", "qm", "vss", "cip", "vbt", "cim", "", "ibias"]
+# Risers beside the core, nearest first, and channel tracks above the rest. The
+# order is a mirror about ckp that swaps each pair's members, which is the
+# symmetry that sets the 0/180 spacing, so ip sees exactly what im sees.
+CORE_LEFT = ["cip", "qp", "ip", "ckp", "im", "qm", "cim", "vdd", "vss", "vbt", "", "ibias"]
 CORE_RIGHT = ["ckn", "vdd", "vbt", "ibias", "cqp", "vss", "cqm"]
 SLICE_LINKS = {"left": ["ibias", "vbt", "cip", "vss", "cim", "vdd"],
                "right": ["ibias", "vbt", "cqp", "vss", "cqm", "vdd"]}
-
-# Channel tracks above the rest, the I pair mirrored about ckp, the Q pair about ckn
-CORE_TRACKS = ["inp", "inn", "", "", "cip", "ip", "ckp", "im", "cim", "", "cqp", "qp", "ckn",
-               "qm", "cqm"]
+CORE_TRACKS = ["inp", "inn", "", "", "cqp", "cip", "qp", "ip", "ckp", "im", "qm", "cim", "cqm",
+               "", "", "", "ckn"]
+CORE_PAIRS = [("ip", "im"), ("qp", "qm"), ("cip", "cim"), ("cqp", "cqm")]
 
 
 def interleave(row, pattern, devices, w, l):
@@ -604,7 +617,7 @@ def bias_cell():
     cell = gdstk.Cell("qdiv_bias")
     row = Row(cell, x=0.5)
 
-    # bias mirrors
+    # bias mirrors first, their tracks run to both edges anyway
     row.mosfet("n", ("ibias", "ibias", "vss"), 4, 0.5, 2)
     row.mosfet("n", ("vbp", "ibias", "vss"), 4, 0.5, 2)
     row.mosfet("n", ("vbt", "vbt", "vss"), 1, 0.5)
@@ -615,20 +628,20 @@ def bias_cell():
     for net in ("ip", "im", "qm", "qp"):
         row.resistor(("vdd", net), 0.69, 1.6)
 
-    # bias divider and clock bias
+    # bias divider with the clock bias inside it, quiet heads either side of the clocks
     row.resistor(("vdd", "vck"), 0.35, 13)
     row.resistor(("vbc", "vck"), 0.35, 2.6)
-    row.resistor(("vss", "vbc"), 0.35, 21)
     row.resistor(("vck", "ckp"), 0.35, 20)
     row.resistor(("vck", "ckn"), 0.35, 20)
+    row.resistor(("vss", "vbc"), 0.35, 21)
 
     # converter bias, one resistor a coupled node
     for net in ("cip", "cim", "cqm", "cqp"):
         row.resistor(("vbc", net), 0.35, 10, extra_high=True)
 
-    # capacitors above the channel, leads down
-    caps = [("vbt", "vss", 10), ("vck", "vss", 10), ("vbc", "vss", 10),
-            ("inp", "ckp", 8), ("inn", "ckn", 8),
+    # capacitors above the channel, clock couplings apart from the converter ones
+    caps = [("inp", "ckp", 8), ("inn", "ckn", 8),
+            ("vbt", "vss", 10), ("vck", "vss", 10), ("vbc", "vss", 10),
             ("ip", "cip", 5), ("im", "cim", 5), ("qm", "cqm", 5), ("qp", "cqp", 5)]
     x = 1.0
     placed = []
@@ -691,7 +704,7 @@ def build():
     core_width = 92.0
     center = 0.0
 
-    # core rows, stacked upward from below the centre line
+    # core rows in the middle, so the slices' inner edges face it from both sides
     master, master_row = latch_cell(
         "qdiv_master", ("tm", "ibias", "vss"),
         {"A": ("sm", "ckp", "tm"), "B": ("hm", "ckn", "tm")},
@@ -718,7 +731,7 @@ def build():
     # The latch outputs swing in opposite senses on neighbouring tracks, so the
     # core channels take twice the pitch to halve their coupling.
     for row in (master_row, slave_row, bias_row):
-        row.finish(pitch=2 * TRACK_PITCH, top_order=CORE_TRACKS)
+        row.finish(pitch=2 * TRACK_PITCH, top_order=CORE_TRACKS, pairs=CORE_PAIRS)
     bias_top = draw_caps(bias, bias_row, caps)
 
     # stack: master, slave, bias with its capacitors
@@ -736,7 +749,7 @@ def build():
         y += height
     assert total < 2 * slice_height, f"core is {total:.1f} um tall"
 
-    # slices in the four corners, mirrored about the core
+    # slices in the four corners, mirrored, so every route to the core is the same
     right_x = core_x + core_width + gap
     slice_points = {}
     for phase, (corner, ina, inb) in PHASES.items():
@@ -855,12 +868,12 @@ def render(top, png):
                (MET1, "#1e88e5"), (MET2, "#8e24aa"), (MET3, "#fb8c00"),
                (CAPM, "#6d4c41"), (MET4, "#00897b")]
     polygons = top.get_polygons()
-    figure, axes = plt.subplots(figsize=(16, 3.6), dpi=100)
+    (x0, y0), (x1, y1) = top.bounding_box()
+    figure, axes = plt.subplots(figsize=(16, 16 * (y1 - y0) / (x1 - x0) + 0.8), dpi=100)
     for layer, colour in colours:
         shapes = [p.points for p in polygons if (p.layer, p.datatype) == layer]
         axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none",
                                            alpha=0.45))
-    (x0, y0), (x1, y1) = top.bounding_box()
     axes.set_xlim(x0, x1)
     axes.set_ylim(y0, y1)
     axes.set_aspect("equal")
