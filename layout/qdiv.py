@@ -786,8 +786,16 @@ def build():
                 via2(top, slice_x, py)
             via3(top, slice_x, link_y)
             via3(top, core_riser, link_y)
-            box(top, MET4, min(slice_x, core_riser), link_y - 0.2, max(slice_x, core_riser),
-                link_y + 0.2)
+
+            # a pair's links run to the farther of its two core risers, for equal length
+            ends = [slice_x, core_riser]
+            for pair in CORE_PAIRS:
+                if net in pair:
+                    partner = pair[1 - pair.index(net)]
+                    names = CORE_LEFT if side == "left" else CORE_RIGHT
+                    xs = left_core if side == "left" else right_core
+                    ends.append(xs[names.index(partner)])
+            box(top, MET4, min(ends), link_y - 0.2, max(ends), link_y + 0.2)
             links[side][net] = link_y
 
     # core risers

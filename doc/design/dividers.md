@@ -2,14 +2,14 @@
 
 Two cells divide the 1.6 GHz tank swing down to the four 400 MHz phases. cml_div2 halves the tank frequency with two CML latches in a loop and hands an 800 MHz CML pair to qdiv. qdiv halves it again with a master-slave CML latch pair, which gives I and Q a quarter period apart, and turns each of the four phases into a CMOS clock through a converter, an edge-trim stage and an output buffer. It also gives ck400 to the feedback divider and a tap pair of every phase to the monitor.
 
-Every figure in this note comes from schematic simulations with the kit's models, the cells' own cw_ wire loads and junction areas. Nothing is extracted, and no mismatch sample has been run.
+Every figure in this note comes from schematic simulations with the kit's models, the cells' own cw_ wire loads and junction areas, and no mismatch sample has been run. qdiv is now drawn (see the note Quadrature divider layout), and its schematic has lost its cw_ wire loads, because the extraction gives the wiring. The qdiv figures below were taken before that, with the estimated loads.
 
 | Cell | Transistors | Budget | Power at tt | Budget |
 |---|---|---|---|---|
 | cml_div2 | 15 | 20 | 2.43 mW | 3.5 mW |
 | qdiv | 215 | 220 | 6.96 mW | 8.0 mW |
 
-Each DAC switch of qdiv is one kit device with m equal to its bit weight, so the 215 are simulator devices. The drawn block will hold 504 unit switch fingers in their place. Power includes each cell's own 50 uA reference and, for qdiv, the four 200 fF loads.
+Each DAC switch of qdiv is one kit device with m equal to its bit weight, so the 215 are simulator devices. The drawn block holds 504 unit switches in their place, one under every DAC unit, and the LVS merges them back into the schematic's devices. Power includes each cell's own 50 uA reference and, for qdiv, the four 200 fF loads.
 
 ## cml_div2
 
