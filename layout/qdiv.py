@@ -301,11 +301,11 @@ class Row:
         return tracks
 
 
-def mim(cell, x, y, w, l):
+def mim(cell, x, y, w, l, mirror=False):
     """MIM with its lower left at (x, y); both plates lead down on met4.
 
-    Returns the x of the top plate's lead, the x of the bottom plate's lead and
-    the y where both leads start.
+    Returns the x of the top plate's lead (left, or right if mirrored), the x of
+    the bottom plate's lead and the y where both leads start.
     """
     box(cell, CAPM, x, y, x + w, y + l)
     box(cell, MET3, x - 0.14, y - 0.14, x + w + 0.14, y + l + 0.14)
@@ -313,8 +313,10 @@ def mim(cell, x, y, w, l):
         for vy in column(y, y + l, 0.2, 0.2, 0.14):
             centred(cell, VIA3, vx, vy, 0.2, 0.2)
     box(cell, MET4, x + 0.075, y + 0.075, x + w - 0.075, y + l - 0.075)
-    top_x = x + 0.3
-    bottom_x = x + w - 0.3
+    top_x, bottom_x = x + 0.3, x + w - 0.3
+    if mirror:
+        top_x, bottom_x = bottom_x, top_x
+
     # Magic counts the bottom plate's own via3 as unrelated metal3, so the
     # tongue carries it 1.5 um clear of the capm.
     box(cell, MET3, bottom_x - 0.25, y - 1.95, bottom_x + 0.25, y - 0.14)
@@ -583,15 +585,16 @@ def slice_cell():
 
 # Latch pair and bias
 
-# Risers beside the core, nearest first, and channel tracks above the rest. The
-# order is a mirror about ckp that swaps each pair's members, which is the
-# symmetry that sets the 0/180 spacing, so ip sees exactly what im sees.
-CORE_LEFT = ["cip", "qp", "ip", "ckp", "im", "qm", "cim", "vdd", "vss", "vbt", "", "ibias"]
-CORE_RIGHT = ["ckn", "vdd", "vbt", "ibias", "cqp", "vss", "cqm"]
+# Risers beside the core, nearest first, and channel tracks above the rest. The I
+# pair sits mirrored about ckp on the left, the Q pair about ckn on the right. The
+# mirror swaps each pair's members, which is the symmetry that sets the 0/180
+# spacing, and the two sides are alike, which keeps I and Q alike.
+CORE_LEFT = ["cip", "ip", "ckp", "im", "cim", "vdd", "vss", "vbt", "", "ibias"]
+CORE_RIGHT = ["cqp", "qp", "ckn", "qm", "cqm", "vdd", "vss", "vbt", "", "ibias"]
 SLICE_LINKS = {"left": ["ibias", "vbt", "cip", "vss", "cim", "vdd"],
                "right": ["ibias", "vbt", "cqp", "vss", "cqm", "vdd"]}
-CORE_TRACKS = ["inp", "inn", "", "", "cqp", "cip", "qp", "ip", "ckp", "im", "qm", "cim", "cqm",
-               "", "", "", "ckn"]
+CORE_TRACKS = ["inp", "inn", "", "", "cip", "ip", "ckp", "im", "cim", "", "", "cqp", "qp", "ckn",
+               "qm", "cqm"]
 CORE_PAIRS = [("ip", "im"), ("qp", "qm"), ("cip", "cim"), ("cqp", "cqm")]
 
 
@@ -613,53 +616,56 @@ def latch_cell(name, tail, clock, data, hold):
     return cell, row
 
 
-def bias_cell():
+def bias_cell(start=0.5):
     cell = gdstk.Cell("qdiv_bias")
-    row = Row(cell, x=0.5)
+    row = Row(cell, x=start)
 
-    # bias mirrors first, their tracks run to both edges anyway
+    # I side on the left and Q side on the right, mirrored about the row's middle,
+    # so each pair and each clock sees the same route to its own risers
+    for net in ("ip", "im"):
+        row.resistor(("vdd", net), 0.69, 1.6)
+    for net in ("cip", "cim"):
+        row.resistor(("vbc", net), 0.35, 10, extra_high=True)
+    row.resistor(("vck", "ckp"), 0.35, 20)
+    row.resistor(("vdd", "vck"), 0.35, 13)
+
+    # bias mirrors and the rest of the divider in the middle
     row.mosfet("n", ("ibias", "ibias", "vss"), 4, 0.5, 2)
     row.mosfet("n", ("vbp", "ibias", "vss"), 4, 0.5, 2)
     row.mosfet("n", ("vbt", "vbt", "vss"), 1, 0.5)
     row.mosfet("p", ("vbp", "vbp", "vdd"), 4, 0.5, 2)
     row.mosfet("p", ("vbt", "vbp", "vdd"), 4, 0.5, 2)
-
-    # latch loads side by side, so they track
-    for net in ("ip", "im", "qm", "qp"):
-        row.resistor(("vdd", net), 0.69, 1.6)
-
-    # bias divider with the clock bias inside it, quiet heads either side of the clocks
-    row.resistor(("vdd", "vck"), 0.35, 13)
     row.resistor(("vbc", "vck"), 0.35, 2.6)
-    row.resistor(("vck", "ckp"), 0.35, 20)
-    row.resistor(("vck", "ckn"), 0.35, 20)
     row.resistor(("vss", "vbc"), 0.35, 21)
 
-    # converter bias, one resistor a coupled node
-    for net in ("cip", "cim", "cqm", "cqp"):
+    row.resistor(("vck", "ckn"), 0.35, 20)
+    for net in ("cqm", "cqp"):
         row.resistor(("vbc", net), 0.35, 10, extra_high=True)
+    for net in ("qm", "qp"):
+        row.resistor(("vdd", net), 0.69, 1.6)
 
-    # capacitors above the channel, clock couplings apart from the converter ones
-    caps = [("inp", "ckp", 8), ("inn", "ckn", 8),
+    # capacitors above the channel, sizes mirrored about the middle
+    caps = [("ip", "cip", 5), ("im", "cim", 5), ("inp", "ckp", 8),
             ("vbt", "vss", 10), ("vck", "vss", 10), ("vbc", "vss", 10),
-            ("ip", "cip", 5), ("im", "cim", 5), ("qm", "cqm", 5), ("qp", "cqp", 5)]
+            ("inn", "ckn", 8), ("qm", "cqm", 5), ("qp", "cqp", 5)]
     x = 1.0
     placed = []
-    for top, bottom, size in caps:
-        placed.append((x, top, bottom, size))
-        row.land(top, x + 0.3)
-        row.land(bottom, x + size - 0.3)
+    for i, (top, bottom, size) in enumerate(caps):
+        mirror = i > len(caps) // 2
+        placed.append((x, top, bottom, size, mirror))
+        row.land(top, x + size - 0.3 if mirror else x + 0.3)
+        row.land(bottom, x + 0.3 if mirror else x + size - 0.3)
         x += size + 2.0
     return cell, row, placed
 
 
 def draw_caps(cell, row, placed):
     y = row.channel_top + 2.0
-    for x, top, bottom, size in placed:
-        top_x, bottom_x, start = mim(cell, x, y, size, size)
+    for x, top, bottom, size, mirror in placed:
+        top_x, bottom_x, start = mim(cell, x, y, size, size, mirror)
         lead(cell, row, top, top_x, start)
         lead(cell, row, bottom, bottom_x, start)
-    return y + max(size for *_, size in placed)
+    return y + max(size for _, _, _, size, _ in placed)
 
 
 # Top cell
@@ -687,7 +693,7 @@ def placement(corner, origin_x, origin_y):
     return dict(origin=(origin_x, origin_y), rotation=rotation, x_reflection=reflect), point
 
 
-def riser_points(cell, x, points, layer_low=2):
+def riser_points(cell, x, points):
     """A met3 riser at x joining met2 tracks at the given y."""
     ys = sorted(points)
     box(cell, MET3, x - 0.2, ys[0] - 0.25, x + 0.2, ys[-1] + 0.25)
@@ -715,23 +721,32 @@ def build():
         {"A": ("ss", "ckn", "ts"), "B": ("hs", "ckp", "ts")},
         {"A": ("qm", "ip", "ss"), "B": ("qp", "im", "ss")},
         {"A": ("qp", "qm", "hs"), "B": ("qm", "qp", "hs")})
-    bias, bias_row, caps = bias_cell()
+    # bias row centred in the core, so its two halves are as far from their risers
+    _, trial, _ = bias_cell()
+    bias, bias_row, caps = bias_cell(0.5 + (core_width - trial.x) / 2)
     core_x = slice_width + gap
     left_core = [core_x - 1.0 - i * 1.2 for i in range(len(CORE_LEFT))]
     right_core = [core_x + core_width + 1.0 + i * 1.2 for i in range(len(CORE_RIGHT))]
+    # The slave row is drawn mirrored, so that its clock and Q devices sit where
+    # the master's clock and I devices sit, seen from the other side.
+    def local(row, x):
+        return core_x + core_width - x if row is slave_row else x - core_x
+
     for row in (master_row, slave_row, bias_row):
-        nets = {n for n, _, _ in row.stubs} | {n for n, _ in row.landings}
-        for net, x in zip(CORE_LEFT, left_core):
+        nets = row.nets()
+        for net, x in zip(CORE_LEFT + CORE_RIGHT, left_core + right_core):
             if net and net in nets:
-                row.land(net, x - core_x)
-        for net, x in zip(CORE_RIGHT, right_core):
-            if net in nets:
-                row.land(net, x - core_x)
+                row.land(net, local(row, x))
         assert row.x < core_width, f"core row {row.cell.name} is {row.x:.1f} um wide"
     # The latch outputs swing in opposite senses on neighbouring tracks, so the
     # core channels take twice the pitch to halve their coupling.
     for row in (master_row, slave_row, bias_row):
-        row.finish(pitch=2 * TRACK_PITCH, top_order=CORE_TRACKS, pairs=CORE_PAIRS)
+        order = CORE_TRACKS
+        if row is slave_row:
+            # Q group nearest the devices here, I group in the master, so that the
+            # stubs that climb past the lower group are shared out evenly
+            order = CORE_TRACKS[:4] + CORE_TRACKS[11:] + ["", ""] + CORE_TRACKS[4:9]
+        row.finish(pitch=2 * TRACK_PITCH, top_order=order, pairs=CORE_PAIRS)
     bias_top = draw_caps(bias, bias_row, caps)
 
     # stack: master, slave, bias with its capacitors
@@ -743,7 +758,11 @@ def build():
     y = center - total / 2
     for cell, row, height in stacked:
         y += 1.5 - row.bottom
-        top.add(gdstk.Reference(cell, (core_x, y)))
+        if row is slave_row:
+            top.add(gdstk.Reference(cell, (core_x + core_width, y), rotation=3.141592653589793,
+                                    x_reflection=True))
+        else:
+            top.add(gdstk.Reference(cell, (core_x, y)))
         cells.append(cell)
         core_rows.append((row, y))
         y += height
@@ -792,9 +811,9 @@ def build():
             for pair in CORE_PAIRS:
                 if net in pair:
                     partner = pair[1 - pair.index(net)]
-                    names = CORE_LEFT if side == "left" else CORE_RIGHT
-                    xs = left_core if side == "left" else right_core
-                    ends.append(xs[names.index(partner)])
+                    order = CORE_LEFT if side == "left" else CORE_RIGHT
+                    risers = left_core if side == "left" else right_core
+                    ends.append(risers[order.index(partner)])
             box(top, MET4, min(ends), link_y - 0.2, max(ends), link_y + 0.2)
             links[side][net] = link_y
 
