@@ -14,7 +14,7 @@ The block is 428.2 x 114.2 um. signoff gives its area as qdiv.area_um2 = 48922 u
 | Phase 180 slice | bottom left | the phase 0 slice mirrored about the centre line |
 | Phase 90 slice | top right | the phase 0 slice mirrored about the vertical axis |
 | Phase 270 slice | bottom right | the phase 0 slice rotated by 180 degrees |
-| Core | centre | master latch row, slave latch row, bias row with its resistors and the eleven larger MIM capacitors above it |
+| Core | centre | master latch row, slave latch row (drawn mirrored), bias row with its resistors and the nine larger MIM capacitors above it |
 | Gaps | between core and slices | met3 risers and met4 links that join the slices' inner tracks to the core |
 | Dummy loads | outer edge, phases 90, 180 and 270 | the 2.6 x 2.6 um MIM on each ck400 inverter |
 
@@ -26,9 +26,15 @@ Inside a slice the devices stand in one row, from the inner edge outward: the co
 
 Every device terminal rises on its own met1 stub to the track of its net, where a via drops onto the met2 track. Stubs are vertical and tracks horizontal, so no two nets can meet. Nets with the most stubs take the tracks nearest the devices, to keep the stubs short. Wires that reach a channel from above (DAC risers on met3, MIM leads on met4) land on their track through a via stack.
 
-In the core, the channels use twice the slice pitch (0.92 um). The risers beside the core and the highest tracks of each core channel follow one order, mirrored about ckp so that each pair's members swap places (cqp, cip, qp, ip, ckp, im, qm, cim, cqm). That mirror is the symmetry that sets the 0/180 spacing, so ip and im see the same neighbours, and so do cip and cim. ckn, inp and inn are kept several tracks away. The two tracks of each pair also have the same length.
+The core is laid out for two symmetries. The 0/180 spacing depends on each pair's members seeing the same surroundings, and the quadrature on the I side matching the Q side.
 
-Resistors hang from the top of the bias row. Their upper head takes the sensitive net (ip, ckp, cip and so on) on a short stub, and the lower head's net, always a supply or a bias node, climbs beside the body.
+- The I pair's risers stand left of the core in the order cip, ip, ckp, im, cim, and the Q pair's right of it in the order cqp, qp, ckn, qm, cqm. Each order is a mirror about its clock that swaps the pair's members.
+- The highest tracks of each core channel hold the same two groups, each mirrored about its clock. The master row has the I group nearest its devices and the slave row the Q group, so the stubs that climb past the lower group are shared out.
+- The bias row is centred in the core and mirrored about its middle: loads, converter bias, clock bias and coupling capacitors of the I side on the left, those of the Q side on the right, the bias mirrors, the divider and the three 10 um capacitors in the middle.
+- The slave row is drawn mirrored, so its clock pair and Q drains sit on the right, as the master's clock pair and I drains sit on the left.
+- The two tracks of each pair, and the met4 links of cip and cim (cqp and cqm), have the same length.
+
+The core channels use twice the slice pitch (0.92 um), because the latch outputs and clocks run side by side there. Resistors hang from the top of the bias row. Their upper head takes the sensitive net (ip, ckp, cip and so on) on a short stub, and the lower head's net, always a supply or a bias node, climbs beside the body.
 
 ## Matching
 
@@ -37,13 +43,13 @@ Resistors hang from the top of the bias row. Their upper head takes the sensitiv
 | Latch clock pairs (8 um) | four 2 um fingers a side, ABBAABBA |
 | Latch data pairs (6 um) | four 1.5 um fingers a side, ABBAABBA |
 | Latch hold pairs (3 um) | two 1.5 um fingers a side, ABBA |
-| Latch loads | four res_high_po side by side in the bias row |
+| Latch loads | ip and im side by side at the bias row's left end, qm and qp at its right end |
 | Converter pair | two single 2 um fingers, adjacent, in every slice |
 | DAC bits 5 and 4 | whole rows of eight, mirrored about the middle row (rows 5, 4, 5 below and 5, 4, 5 above) |
 | DAC bits 3 to 0 | one row of bit 3 and one middle row of 4 + 2 + 1 units in contiguous groups |
 | DAC fixed units | the outer rows, two at each end of the rising DAC; in the falling DAC one row at each end and one above the middle row |
 
-The DAC unit pitch is 2.85 x 2.5 um (x 3.5 um for the middle row). The spacing is set by the kit's MIM rules rather than by matching: every unit has its own bottom plate, plates must be 1.2 um apart, and Magic wants 1.34 um between a capm and any metal3 of another net. One slot of the middle row is empty. There is no ring of dummy units around the arrays.
+The DAC unit pitch is 2.85 um along a row and 2.6 um between rows (3.6 um below the middle row, which carries three gate lines). The spacing is set by the kit's MIM rules rather than by matching: every unit has its own bottom plate, plates must be 1.2 um apart, and Magic wants 1.34 um between a capm and any metal3 of another net. One slot of the middle row is empty. There is no ring of dummy units around the arrays.
 
 Every DAC unit has its own 0.42/0.15 um switch directly under its bottom plate. While a switch is open, any wiring on its node stays in series with the unit and shrinks the step, so the plate is joined straight to the drain. Units of one bit share a met2 line in their row, and the rows of bits 5 and 4 are joined by a met3 riser beside the array. The gate and vss lines run on met1 under each row, with a substrate tap at both ends. Top plates are strapped on met4 along each row to a spine at the array's left.
 
@@ -77,23 +83,55 @@ The planted fault (tests/faults/qdiv_phase270_swapped.patch) wires phase 270's c
 
 ## Extracted wiring
 
-Capacitance from `signoff extract` (Magic, parasitics "c"), summed over each net's couplings. The last column is the schematic's former cw_ estimate.
+Capacitance from `signoff extract` (Magic, parasitics "c") on the layout of 21 December, summed over each net's couplings. The last column is the schematic's former cw_ estimate.
 
 | Net | Extracted (fF) | Estimate (fF) |
 |---|---|---|
-| ip, im | 67.2, 68.6 | 10 |
-| qp, qm | 65.0, 67.8 | 10 |
-| cip, cim | 37.9, 36.7 | 6 |
-| cqp, cqm | 32.7, 31.7 | 6 |
-| ckp, ckn | 55.8, 57.5 | 5 |
-| x0, y0 | 46.4, 43.9 | 5 |
-| DAC bit nodes r0_0 .. r0_3 | 0.8 to 6.4 | none |
+| ip, im | 55.4, 57.3 | 10 |
+| qp, qm | 55.9, 57.5 | 10 |
+| cip, cim | 32.3, 32.0 | 6 |
+| cqp, cqm | 33.3, 32.8 | 6 |
+| ckp, ckn | 56.2, 56.7 | 5 |
+| x0, y0 (trim nodes) | 46.4, 43.9 | 5 |
+| clk0 | 11.7 | 5 |
+| ck400, dummy ck400 load | 19.3, 21.8 (besides the 2.6 um MIM) | none |
+| DAC bit nodes r0_0 .. r0_3 | 0.8, 1.6, 3.3, 6.4 | none |
 | DAC bit nodes r0_4, r0_5 | 17.4, 31.9 | none |
-| ck400, dummy ck400 loads | RESULT_CK400 | 10, none |
 
-The latch outputs and clock nodes carry six to eleven times the estimate, mostly in the three core channels and the risers between them. Note that the coupling capacitors of the converters (54 fF) and of the clock (135 fF) now drive about 37 fF and 56 fF of wiring besides the gates, so the swing at the converter and latch inputs is lower than in the schematic.
+The latch outputs and clocks carry five to eleven times the estimate, mostly in the three core channels and the risers between them. Note that the coupling capacitors of the converters (54 fF) and of the clock (135 fF) therefore drive more than in the schematic, so the swing at the converter and latch inputs is lower. The DAC bit nodes hold 0.5 to 1.1 fF a unit, which stays in series with an open unit of 2.65 fF, so the drawn step is about 10% below the schematic's. Bits 5 and 4 carry a little more a unit than the lower bits, because their rows are joined by a riser.
 
-RESULT_SIM
+The extracted netlist holds 1646 devices (740 MIM units and capacitors, 893 transistors, 13 resistors) and 1520 wiring capacitors.
+
+## Extracted divider in simulation
+
+These runs are not signoff's. benches/qdiv.sp was run by hand in ngspice on 21 December with build/extracted/qdiv.spice in place of the schematic, cml_div2 and tspc_div8 as schematics and every DAC at code 32, one thread. The header held the kit's corner files, the supply and the temperature of each corner of signoff/qdiv.limits.toml. The schematic column is the same deck on the schematic with its former wire loads.
+
+| Figure | Schematic, tt | Extracted, tt | Extracted, ss | Extracted, ff |
+|---|---|---|---|---|
+| spacing_err_ps | -0.005 | -1.41 | RESULT_SS_SP | RESULT_FF_SP |
+| quad_err_deg | 0.002 | 0.43 | RESULT_SS_Q | RESULT_FF_Q |
+| duty0_pct | 48.10 | 46.95 | RESULT_SS_D0 | RESULT_FF_D0 |
+| duty180_pct | 48.11 | 47.07 | RESULT_SS_D180 | RESULT_FF_D180 |
+| gap_ps | 47.4 | 74.6 | RESULT_SS_G | RESULT_FF_G |
+| ck400_mhz | 400.00 | 400.00 | RESULT_SS_CK | RESULT_FF_CK |
+| power_mw | 7.37 | 8.13 | RESULT_SS_P | RESULT_FF_P |
+| run time (s) | 61 | 337 | RESULT_SS_T | RESULT_FF_T |
+
+The spacing error is the figure of the specification's row spacing_mid, whose bench is not built yet, so these runs stand in for it only as an estimate. The extracted run takes five to six times as long as the schematic. Power is above the 8.0 mW budget of qdiv (Quadrature Sampling Clock PLL, section Blocks), because every clock and trim node now carries its wiring.
+
+The core's symmetry was reached in steps, each checked with the same hand run at tt:
+
+| Layout state | spacing_err_ps | quad_err_deg |
+|---|---|---|
+| first drawing, tracks by stub count, latch channels at twice the pitch | -17.16 | 3.22 |
+| all core channels at twice the pitch, risers 1.2 um apart (b07aca0) | -6.70 | 1.50 |
+| the same netlist with its 19 clock-to-signal couplings deleted | +2.93 | 1.65 |
+| core order mirrored about ckp (d047e06) | -3.00 | 4.75 |
+| cip and cim links of equal length (83a9340) | -3.11 | 4.88 |
+| the same without the bench's 10 fF on ck400 | -2.01 | 4.86 |
+| I and Q sides alike (937fa1e) | -1.41 | 0.43 |
+
+The deleted couplings showed that the clocks reaching one member of a pair more than the other set most of the early error. Mirroring about ckp alone left the I side next to ckp and the Q side far from ckn, which cost quadrature, until both sides were drawn alike.
 
 ## Failures
 
@@ -107,4 +145,5 @@ RESULT_SIM
 | KLayout m1.5 and Magic met1.5 (met1 around mcon) | the DAC gate and vss lines started flush with their first contact | lines start 0.125 um earlier |
 | Magic LU.2 (N diffusion over 15 um from a P tap) | the DAC switches had one tap a row | a tap at each end of every row |
 | Extracted bit 0 node 16 fF against a 2.65 fF unit | all unit switches stood in the slice row, so each bit node ran through a riser, the channel and a stub, and the open switches left most of each unit in place | a switch under every unit, plate lines only where a bit spans rows (bit 0 node now 0.8 fF) |
-| Extracted qdiv, 0/180 spacing error RESULT_FIRST | cip and ckn on neighbouring resistors and tracks (3.5 fF against 0.2 fF on cim), and an unmirrored core order | core order mirrored about ckp, clock resistors and capacitors moved away from the converter ones |
+| Extracted qdiv by hand at tt: 0/180 spacing error -17.2 ps, then -6.7 ps | cip and ckn on neighbouring resistors and tracks (3.5 fF against 0.2 fF on cim), and a core order that treated the members of each pair differently | clock resistors and capacitors apart from the converter ones, core order mirrored about the clocks |
+| Extracted qdiv by hand at tt: quadrature error 4.9 degrees | the I pair ran beside ckp and the Q pair far from ckn, and the core's I and Q routes differed in length | I side left, Q side right, bias row mirrored, slave row drawn mirrored (0.43 degrees) |
