@@ -108,16 +108,16 @@ These runs are not signoff's. benches/qdiv.sp was run by hand in ngspice on 21 D
 
 | Figure | Schematic, tt | Extracted, tt | Extracted, ss | Extracted, ff |
 |---|---|---|---|---|
-| spacing_err_ps | -0.005 | -1.41 | RESULT_SS_SP | RESULT_FF_SP |
-| quad_err_deg | 0.002 | 0.43 | RESULT_SS_Q | RESULT_FF_Q |
-| duty0_pct | 48.10 | 46.95 | RESULT_SS_D0 | RESULT_FF_D0 |
-| duty180_pct | 48.11 | 47.07 | RESULT_SS_D180 | RESULT_FF_D180 |
-| gap_ps | 47.4 | 74.6 | RESULT_SS_G | RESULT_FF_G |
-| ck400_mhz | 400.00 | 400.00 | RESULT_SS_CK | RESULT_FF_CK |
-| power_mw | 7.37 | 8.13 | RESULT_SS_P | RESULT_FF_P |
-| run time (s) | 61 | 337 | RESULT_SS_T | RESULT_FF_T |
+| spacing_err_ps | -0.005 | -1.41 | -3.06 | -1.14 |
+| quad_err_deg | 0.002 | 0.43 | 0.46 | 0.43 |
+| duty0_pct | 48.10 | 46.95 | 50.96 | 46.89 |
+| duty180_pct | 48.11 | 47.07 | 51.12 | 47.06 |
+| gap_ps | 47.4 | 74.6 | -26.9 | 74.5 |
+| ck400_mhz | 400.00 | 400.00 | 400.02 | 400.00 |
+| power_mw | 7.37 | 8.13 | 7.63 | 8.36 |
+| run time (s) | 61 | 337 | 310 | 314 |
 
-The spacing error is the figure of the specification's row spacing_mid, whose bench is not built yet, so these runs stand in for it only as an estimate. The extracted run takes five to six times as long as the schematic. Power is above the 8.0 mW budget of qdiv (Quadrature Sampling Clock PLL, section Blocks), because every clock and trim node now carries its wiring.
+The spacing error is the figure of the specification's row spacing_mid, whose bench is not built yet, so these runs stand in for it only as an estimate. At ss it is 3.06 ps against the row's 3.0 ps, so the row is likely to miss there by a small margin. The untrimmed duty at ss moved from 49.2% (schematic, bench qdiv of the divider note) to 51.0%, which is 75 ps above the 48% target, and the falling DAC spans 65 ps below mid code at ss in the schematic, less the roughly 10% that the bit nodes' wiring takes. Whether trim still reaches 48% at ss needs the trim bench. The fixed units (32 on x, 24 on y) were set with the former wire loads and are unchanged here. The extracted run takes five to six times as long as the schematic. Power is above the 8.0 mW budget of qdiv (Quadrature Sampling Clock PLL, section Blocks), because every clock and trim node now carries its wiring.
 
 The core's symmetry was reached in steps, each checked with the same hand run at tt:
 
