@@ -98,7 +98,7 @@ Capacitance from `signoff extract` (Magic, parasitics "c") on the layout of 21 D
 | DAC bit nodes r0_0 .. r0_3 | 0.8, 1.6, 3.3, 6.4 | none |
 | DAC bit nodes r0_4, r0_5 | 17.4, 31.9 | none |
 
-The latch outputs and clocks carry five to eleven times the estimate, mostly in the three core channels and the risers between them. Note that the coupling capacitors of the converters (54 fF) and of the clock (135 fF) therefore drive more than in the schematic, so the swing at the converter and latch inputs is lower. The DAC bit nodes hold 0.5 to 1.1 fF a unit, which stays in series with an open unit of 2.65 fF, so the drawn step is about 10% below the schematic's. Bits 5 and 4 carry a little more a unit than the lower bits, because their rows are joined by a riser.
+The latch outputs and clocks carry five to eleven times the estimate, mostly in the three core channels and the risers between them. Note that the coupling capacitors of the converters (54 fF) and of the clock (135 fF) therefore drive more than in the schematic, so the swing at the converter and latch inputs is lower. The DAC bit nodes hold 0.8 to 1.1 fF a unit, part of it to the trim node itself. While a switch is open this stays in series with the 2.65 fF unit, so by this estimate the drawn step is up to a quarter below the schematic's. Bench qdiv_dac has not been run on the extraction. Bits 5 and 4 carry a little more a unit than the lower bits, because their rows are joined by a riser.
 
 The extracted netlist holds 1646 devices (740 MIM units and capacitors, 893 transistors, 13 resistors) and 1520 wiring capacitors.
 
@@ -117,7 +117,7 @@ These runs are not signoff's. benches/qdiv.sp was run by hand in ngspice on 21 D
 | power_mw | 7.37 | 8.13 | 7.63 | 8.36 |
 | run time (s) | 61 | 337 | 310 | 314 |
 
-The spacing error is the figure of the specification's row spacing_mid, whose bench is not built yet, so these runs stand in for it only as an estimate. At ss it is 3.06 ps against the row's 3.0 ps, so the row is likely to miss there by a small margin. The untrimmed duty at ss moved from 49.2% (schematic, bench qdiv of the divider note) to 51.0%, which is 75 ps above the 48% target, and the falling DAC spans 65 ps below mid code at ss in the schematic, less the roughly 10% that the bit nodes' wiring takes. Whether trim still reaches 48% at ss needs the trim bench. The fixed units (32 on x, 24 on y) were set with the former wire loads and are unchanged here. The extracted run takes five to six times as long as the schematic. Power is above the 8.0 mW budget of qdiv (Quadrature Sampling Clock PLL, section Blocks), because every clock and trim node now carries its wiring.
+The spacing error is the figure of the specification's row spacing_mid, whose bench is not built yet, so these runs stand in for it only as an estimate. At ss it is 3.06 ps against the row's 3.0 ps, so the row is likely to miss there by a small margin. The untrimmed duty at ss moved from 49.2% (schematic, bench qdiv of the divider note) to 51.0%, which is 75 ps above the 48% target, and the falling DAC spans 65 ps below mid code at ss in the schematic, less up to a quarter that the bit nodes' wiring takes. Whether trim still reaches 48% at ss needs the trim bench. The fixed units (32 on x, 24 on y) were set with the former wire loads and are unchanged here. The extracted run takes five to six times as long as the schematic. Power is above the 8.0 mW budget of qdiv (Quadrature Sampling Clock PLL, section Blocks), because every clock and trim node now carries its wiring.
 
 The core's symmetry was reached in steps, each checked with the same hand run at tt:
 
@@ -129,9 +129,11 @@ The core's symmetry was reached in steps, each checked with the same hand run at
 | core order mirrored about ckp (d047e06) | -3.00 | 4.75 |
 | cip and cim links of equal length (83a9340) | -3.11 | 4.88 |
 | the same without the bench's 10 fF on ck400 | -2.01 | 4.86 |
-| I and Q sides alike (937fa1e) | -1.41 | 0.43 |
+| I and Q sides alike (937fa1e), the drawn state | -1.41 | 0.43 |
+| the same, quiet risers outside each group and the bias row's groups reversed | -2.09 | 0.36 |
+| the same as 937fa1e, ip and qp tracks run on by 20 um so that they carry as much as im and qm | -1.30 | 0.40 |
 
-The deleted couplings showed that the clocks reaching one member of a pair more than the other set most of the early error. Mirroring about ckp alone left the I side next to ckp and the Q side far from ckn, which cost quadrature, until both sides were drawn alike.
+The last two rows were tried for the ss corner, where the drawn state gives -3.06 ps. They gave -4.47 ps and -3.43 ps there, so neither was kept. Equal totals on ip and im did not remove the error, so what remains is not the sum of each net's wiring but how it is coupled, and the next step is to find the couplings that differ between the members of each pair while they switch. The deleted couplings showed that the clocks reaching one member of a pair more than the other set most of the early error. Mirroring about ckp alone left the I side next to ckp and the Q side far from ckn, which cost quadrature, until both sides were drawn alike.
 
 ## Failures
 
@@ -142,7 +144,7 @@ The deleted couplings showed that the clocks reaching one member of a pair more 
 | KLayout m3.3cd and Magic met3.3d (0.4 um beside wide metal3) | the MIM tongue was narrower than its via3 pad, which left a 0.35 um notch against the 10 um plates | tongue as wide as the pad |
 | Magic capm.11 (1.34 um to unrelated metal3) | Magic counts a bottom plate's own via3 in its tongue as unrelated metal3 | via3 1.5 um clear of the capm |
 | Magic rpm.3 (resistor to N+ diffusion) | resistors that hang below their row reached into the row beneath | the core rows are stacked by their lowest shape |
-| KLayout m1.5 and Magic met1.5 (met1 around mcon) | the DAC gate and vss lines started flush with their first contact | lines start 0.125 um earlier |
+| KLayout m1.5 and Magic met1.5 (met1 around mcon) | the DAC gate and vss lines started flush with their first contact | lines start 0.07 to 0.08 um earlier |
 | Magic LU.2 (N diffusion over 15 um from a P tap) | the DAC switches had one tap a row | a tap at each end of every row |
 | Extracted bit 0 node 16 fF against a 2.65 fF unit | all unit switches stood in the slice row, so each bit node ran through a riser, the channel and a stub, and the open switches left most of each unit in place | a switch under every unit, plate lines only where a bit spans rows (bit 0 node now 0.8 fF) |
 | Extracted qdiv by hand at tt: 0/180 spacing error -17.2 ps, then -6.7 ps | cip and ckn on neighbouring resistors and tracks (3.5 fF against 0.2 fF on cim), and a core order that treated the members of each pair differently | clock resistors and capacitors apart from the converter ones, core order mirrored about the clocks |
