@@ -20,9 +20,12 @@ $(VENV)/ready: requirements.txt
 
 venv: $(VENV)/ready
 
-# Drawn divider: build/layout/qdiv.gds, which signoff reads but does not build
+# Drawn divider: build/layout/qdiv.gds, which signoff reads but does not build, and its
+# extracted netlist with parallel devices merged, which the benches of signoff/pll.toml simulate
 layout: venv
 	$(PYTHON) layout/qdiv.py
+	signoff extract signoff/qdiv.toml qdiv
+	$(PYTHON) layout/merge_devices.py build/extracted/qdiv.spice build/layout/qdiv.spice
 
 # The same, with its picture in doc/
 layout-png: venv
