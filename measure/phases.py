@@ -147,3 +147,45 @@ def _check_clocks(clocks):
             pair.append(times)
         edges[phase] = tuple(pair)
     return edges
+
+
+def high_fraction(clock, start_s, stop_s, other=None):
+    """Share of [start_s, stop_s] in which a clock is high, or its XOR with `other` is.
+
+    Each clock is a pair (rising_s, falling_s) of edge times. A clock's level before its first
+    edge in the record is taken as the opposite of that edge. Raises PhaseError when the window
+    is empty or a clock has no edge before the window starts.
+    """
+    if not stop_s > start_s:
+        raise PhaseError(f"empty window from {start_s} s to {stop_s} s")
+    clocks = [clock] if other is None else [clock, other]
+
+    # collect every transition inside the window
+    cuts = [np.array([start_s, stop_s])]
+    checked = []
+    for index, pair in enumerate(clocks):
+        try:
+            rising, falling = pair
+        except (TypeError, ValueError):
+            raise PhaseError("a clock must be a pair of rising and falling edge times") from None
+        rising = np.asarray(rising, dtype=float)
+        falling = np.asarray(falling, dtype=float)
+        if rising.ndim != 1 or falling.ndim != 1 or not (np.isfinite(rising).all() and np.isfinite(falling).all()):
+            raise PhaseError(f"clock {index} has edge times that are not a finite list")
+        if not (np.any(rising <= start_s) or np.any(falling <= start_s)):
+            raise PhaseError(f"clock {index} has no edge before the window starts at {start_s * 1e9:.4f} ns")
+        checked.append((rising, falling))
+        cuts.append(rising[(rising > start_s) & (rising < stop_s)])
+        cuts.append(falling[(falling > start_s) & (falling < stop_s)])
+    times = np.unique(np.concatenate(cuts))
+
+    # level of each clock in every interval
+    middle = (times[:-1] + times[1:]) / 2
+    level = np.zeros(len(middle), dtype=bool)
+    for rising, falling in checked:
+        last_rise = np.searchsorted(rising, middle, side="right")
+        last_fall = np.searchsorted(falling, middle, side="right")
+        rise_time = np.where(last_rise > 0, rising[np.maximum(last_rise - 1, 0)], -np.inf)
+        fall_time = np.where(last_fall > 0, falling[np.maximum(last_fall - 1, 0)], -np.inf)
+        level ^= rise_time > fall_time
+    return float(np.sum(np.diff(times)[level]) / (stop_s - start_s))
