@@ -1,5 +1,6 @@
 """Trim bench, analog side"""
 
+import atexit
 import queue
 import re
 import subprocess
@@ -27,6 +28,7 @@ READ_ORDER = ("D0", "D90", "D180", "D270", "X01", "X12", "X23", "X30")
 PHASES = (0, 90, 180, 270)
 PAIRS = ((0, 90), (90, 180), (180, 270), (270, 0))
 CODE_MAX = 63
+TRIM_MID = 32
 SELECT_MAX = 15
 LADDER_MAX = 511
 LADDER_BITS = 9
@@ -44,6 +46,9 @@ SETTLE_CYCLES = 8
 
 # averager offset of the third first run, for the loading slopes
 PROBE_OFFSET_V = 0.03
+
+# averager move above which a code set runs a second time
+REFINE_V = 5e-3
 
 # averager outputs (C2) and the gate outputs that feed them; each first section is NAME_mid
 AVERAGERS = {
@@ -567,6 +572,7 @@ class TrimAnalog:
         self.pipe_run = None
         self.probe = {}
         self.drift = []
+        atexit.register(self.close)
 
     # transistors of each deck
     def _count(self):
@@ -608,11 +614,27 @@ class TrimAnalog:
             previous = self.last
             run = self._divider(codes, averager_nodes(self.steady, previous.ripple["end_mid"],
                                                       previous.ripple["end_out"]), previous.state, SETTLE_CYCLES)
-        self.steady = {}
+        steady = self._steady(run)
+
+        # A gate output also feeds the XOR averagers through their pass devices, so its mean
+        # leans on several first sections at once, which one slope a channel cannot follow.
+        # After a large move the same codes run once more from the new estimate.
+        moved = max(abs(steady[name] - run.start_means[name]) for name in AVERAGERS)
+        if self.last is not None and moved > REFINE_V:
+            spice.log(f"averagers moved by {moved * 1e3:.1f} mV, so the codes run again from there")
+            run = self._divider(codes, averager_nodes(steady, run.ripple["end_mid"], run.ripple["end_out"]),
+                                run.state, SETTLE_CYCLES)
+            steady = self._steady(run)
+        self.steady = steady
+        self.last = run
+
+    def _steady(self, run):
+        """Each averager's steady state from a run's input means and first-section levels."""
+        steady = {}
         for name in AVERAGERS:
             slope = self.slopes[name]
-            self.steady[name] = run.means[name] + slope * (run.means[name] - run.start_means[name]) / (1 - slope)
-        self.last = run
+            steady[name] = run.means[name] + slope * (run.means[name] - run.start_means[name]) / (1 - slope)
+        return steady
 
     def _divider(self, codes, averages, state, settle_cycles):
         number = self.transients["divider"] + 1
@@ -632,6 +654,36 @@ class TrimAnalog:
         spice.log(f"{name}: codes {' '.join(str(code) for code in codes)}, {seconds:.1f} s, "
                   f"duty 0 {result.duty_pct[0]:.3f}%, spacing {result.spacing_err_ps:+.2f} ps")
         return run
+
+    def dac_figures(self, base=None):
+        """Step and span (ps) of phase 0's rising and falling DACs at this corner and sample.
+
+        Runs codes 0, 32 and 63 of tr0 and of tf0 with the other codes at `base` (mid code by
+        default). The rising edge of 0 is timed against the rising edge of 180, and the falling
+        edge of 0 against its own rising edge, each as a mean over the judged cycles. The divider
+        is left at the last code set, so the next set_codes runs again.
+        """
+        base = check_codes(base if base is not None else [TRIM_MID] * len(TRIM_ORDER))
+        times = {}
+        for dac in ("tr0", "tf0"):
+            index = TRIM_ORDER.index(dac)
+            for code in (0, TRIM_MID, CODE_MAX):
+                codes = list(base)
+                codes[index] = code
+                self.set_codes(codes)
+                result = self.phases()
+                period_ps = result.period_s * 1e12
+                if dac == "tr0":
+                    times[dac, code] = -result.spacing_err_ps - period_ps / 2
+                else:
+                    times[dac, code] = result.duty_pct[0] / 100 * period_ps
+        figures = {}
+        for dac, edge in (("tr0", "rise"), ("tf0", "fall")):
+            low, mid, high = (times[dac, code] for code in (0, TRIM_MID, CODE_MAX))
+            figures[f"dac_step_{edge}_ps"] = abs(high - low) / CODE_MAX
+            figures[f"dac_span_{edge}_ps"] = min(abs(low - mid), abs(high - mid))
+            figures[f"dac_sign_{edge}"] = float(np.sign(high - low))
+        return figures
 
     def phases(self):
         if self.last is None:
