@@ -259,3 +259,59 @@ def test_loading_slopes():
     assert slopes["duty0"] == pytest.approx(0.05)
     with pytest.raises(SpiceError):
         analog.loading_slopes(first, first)
+
+
+class FakeRuns:
+    """Stands in for the divider runs: the phase 0 edges move 2 ps a code of tr0 and 1.5 ps of tf0."""
+
+    def __init__(self):
+        self.codes = None
+
+    def set_codes(self, codes):
+        self.codes = list(codes)
+
+    def phases(self):
+        rise_ps = 2.0 * (self.codes[0] - 32)
+        fall_ps = 1.5 * (self.codes[1] - 32)
+        return analog.PhaseResult(
+            duty_pct={0: 48.0 + 100 * (fall_ps - rise_ps) / 2500, 90: 50.0, 180: 48.0, 270: 50.0},
+            spacing_err_ps=-rise_ps, gap_ps=50.0, quad_err_deg={}, period_s=PERIOD, edges={}, readings_ideal=[],
+        )
+
+
+def test_dac_step_and_span():
+    fake = FakeRuns()
+    figures = analog.TrimAnalog.dac_figures(fake)
+    assert figures["dac_step_rise_ps"] == pytest.approx(2.0)
+    assert figures["dac_step_fall_ps"] == pytest.approx(1.5)
+    assert figures["dac_span_rise_ps"] == pytest.approx(62.0)
+    assert figures["dac_span_fall_ps"] == pytest.approx(46.5)
+    assert figures["dac_sign_rise"] == 1.0
+    assert figures["dac_sign_fall"] == 1.0
+
+
+def test_large_averager_move_runs_the_codes_again():
+    bench = object.__new__(analog.TrimAnalog)
+    bench.slopes = {name: 0.0 for name in analog.AVERAGERS}
+    bench.steady = {name: 0.9 for name in analog.AVERAGERS}
+    calls = []
+
+    def divider(codes, averages, state, cycles):
+        calls.append(averages["xmon.duty0_mid"])
+        level = 0.92 if len(calls) == 1 else 0.921
+        return analog.DividerRun(codes=codes, result=None, means={name: level for name in analog.AVERAGERS},
+                                 start_means={name: averages[f"xmon.{name}_mid"] for name in analog.AVERAGERS},
+                                 ripple={key: {} for key in ("end_mid", "end_out")}, replay={}, state=[],
+                                 end_s=0.0, seconds=0.0)
+
+    bench._divider = divider
+    bench.last = divider((32,) * 8, analog.averager_nodes(bench.steady, {}, {}), [], 0)
+    calls.clear()
+    bench.set_codes([33] + [32] * 7)
+    assert calls == pytest.approx([0.9, 0.92])
+    assert bench.steady["duty0"] == pytest.approx(0.921)
+    calls.clear()
+    bench.set_codes([34] + [32] * 7)
+    assert calls == pytest.approx([0.921])
+    bench.set_codes([34] + [32] * 7)
+    assert len(calls) == 1
