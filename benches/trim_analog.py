@@ -455,6 +455,26 @@ def read_divider(data_path, state_path, codes, averages, vdd, seconds=0.0):
     )
 
 
+def carried_state(state, old_codes, new_codes):
+    """.ic lines of a run's final state for a run at new codes.
+
+    The bottom plates of a DAC whose code changed are left to the operating point, because a
+    switch that turns on at time zero against a plate held at its old level stalled the first
+    step (a mismatch sample at ss). Nodes with names that .ic cannot take are left out too.
+    """
+    dropped = set()
+    for name, old, new in zip(TRIM_ORDER, old_codes, new_codes):
+        if old != new:
+            side, phase = name[1], name[2:]
+            dropped |= {f"xqdiv.{side}{phase}_{bit}" for bit in range(CODE_BITS)}
+    kept = []
+    for line in state:
+        found = re.match(r"^\.ic v\(([A-Za-z0-9_.]+)\)=", line)
+        if found and found.group(1).lower() not in dropped:
+            kept.append(line)
+    return kept
+
+
 def averager_nodes(steady, ripple_mid, ripple_out):
     """Start voltage of every averager node: its steady state plus the ripple at that instant."""
     nodes = {}
@@ -597,13 +617,13 @@ class TrimAnalog:
             # Three runs at the first codes: one from rest, and two from the settled state with the
             # averagers offset by PROBE_OFFSET_V, whose input means give the loading slopes.
             guess = {name: share * self.vdd for name, share in GUESS.items()}
-            first = self._divider(codes, averager_nodes(guess, {}, {}), [], FIRST_SETTLE_CYCLES)
+            first = self._divider(codes, averager_nodes(guess, {}, {}), None, FIRST_SETTLE_CYCLES)
             start = dict(first.means)
             second = self._divider(codes, averager_nodes(start, first.ripple["end_mid"], first.ripple["end_out"]),
-                                   first.state, SETTLE_CYCLES)
+                                   first, SETTLE_CYCLES)
             offset = {name: second.means[name] + PROBE_OFFSET_V for name in AVERAGERS}
             third = self._divider(codes, averager_nodes(offset, second.ripple["end_mid"], second.ripple["end_out"]),
-                                  second.state, SETTLE_CYCLES)
+                                  second, SETTLE_CYCLES)
             self.slopes = loading_slopes(
                 {name: (second.start_means[name], second.means[name]) for name in AVERAGERS},
                 {name: (third.start_means[name], third.means[name]) for name in AVERAGERS},
@@ -613,7 +633,7 @@ class TrimAnalog:
         else:
             previous = self.last
             run = self._divider(codes, averager_nodes(self.steady, previous.ripple["end_mid"],
-                                                      previous.ripple["end_out"]), previous.state, SETTLE_CYCLES)
+                                                      previous.ripple["end_out"]), previous, SETTLE_CYCLES)
         steady = self._steady(run)
 
         # A gate output also feeds the XOR averagers through their pass devices, so its mean
@@ -623,7 +643,7 @@ class TrimAnalog:
         if self.last is not None and moved > REFINE_V:
             spice.log(f"averagers moved by {moved * 1e3:.1f} mV, so the codes run again from there")
             run = self._divider(codes, averager_nodes(steady, run.ripple["end_mid"], run.ripple["end_out"]),
-                                run.state, SETTLE_CYCLES)
+                                run, SETTLE_CYCLES)
             steady = self._steady(run)
         self.steady = steady
         self.last = run
@@ -636,7 +656,11 @@ class TrimAnalog:
             steady[name] = run.means[name] + slope * (run.means[name] - run.start_means[name]) / (1 - slope)
         return steady
 
-    def _divider(self, codes, averages, state, settle_cycles):
+    def _divider(self, codes, averages, source, settle_cycles):
+        """One divider transient, from the final state of run `source`, or from rest without one."""
+        if self.pipe is not None:
+            self.close()
+        state = carried_state(source.state, source.codes, codes) if source is not None else []
         number = self.transients["divider"] + 1
         name = f"divider_{number:03d}"
         data = f"{name}.txt"
@@ -699,7 +723,7 @@ class TrimAnalog:
             raise ValueError(f"selp {selp} and seln {seln} name different channels, which the monitor cannot select")
         if self.last is None:
             raise SpiceError("no divider run yet: call set_codes first")
-        if self.pipe_run is not self.last:
+        if self.pipe is None or self.pipe_run is not self.last:
             self._open_pipe()
 
         commands = []
