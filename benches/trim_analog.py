@@ -42,7 +42,7 @@ JUDGED_CYCLES = 4
 # The first run starts from rest, and qdiv's coupling networks (3.5 ns) take about 30 ns.
 # Later runs start from the last run's final state, so they need only a few cycles.
 FIRST_SETTLE_CYCLES = 16
-SETTLE_CYCLES = 8
+SETTLE_CYCLES = 5
 
 # averager offset of the third first run, for the loading slopes
 PROBE_OFFSET_V = 0.03
@@ -682,25 +682,24 @@ class TrimAnalog:
     def dac_figures(self, base=None):
         """Step and span (ps) of phase 0's rising and falling DACs at this corner and sample.
 
-        Runs codes 0, 32 and 63 of tr0 and of tf0 with the other codes at `base` (mid code by
-        default). The rising edge of 0 is timed against the rising edge of 180, and the falling
+        Runs `base` (mid code by default) and codes 0 and 63 of tr0 and of tf0 against it. The rising edge of 0 is timed against the rising edge of 180, and the falling
         edge of 0 against its own rising edge, each as a mean over the judged cycles. The divider
         is left at the last code set, so the next set_codes runs again.
         """
         base = check_codes(base if base is not None else [TRIM_MID] * len(TRIM_ORDER))
         times = {}
-        for dac in ("tr0", "tf0"):
-            index = TRIM_ORDER.index(dac)
-            for code in (0, TRIM_MID, CODE_MAX):
-                codes = list(base)
-                codes[index] = code
-                self.set_codes(codes)
-                result = self.phases()
-                period_ps = result.period_s * 1e12
-                if dac == "tr0":
-                    times[dac, code] = -result.spacing_err_ps - period_ps / 2
-                else:
-                    times[dac, code] = result.duty_pct[0] / 100 * period_ps
+        for dac, code in (("", TRIM_MID), ("tr0", 0), ("tr0", CODE_MAX), ("tf0", 0), ("tf0", CODE_MAX)):
+            codes = list(base)
+            if dac:
+                codes[TRIM_ORDER.index(dac)] = code
+            self.set_codes(codes)
+            result = self.phases()
+            period_ps = result.period_s * 1e12
+            rise_ps = -result.spacing_err_ps - period_ps / 2
+            fall_ps = result.duty_pct[0] / 100 * period_ps
+            for name, edge_ps in (("tr0", rise_ps), ("tf0", fall_ps)):
+                if dac in ("", name):
+                    times[name, code] = edge_ps
         figures = {}
         for dac, edge in (("tr0", "rise"), ("tf0", "fall")):
             low, mid, high = (times[dac, code] for code in (0, TRIM_MID, CODE_MAX))
