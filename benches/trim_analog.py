@@ -48,7 +48,7 @@ SETTLE_CYCLES = 5
 PROBE_OFFSET_V = 0.03
 
 # averager move above which a code set runs a second time
-REFINE_V = 5e-3
+REFINE_V = 8e-3
 
 # averager outputs (C2) and the gate outputs that feed them; each first section is NAME_mid
 AVERAGERS = {

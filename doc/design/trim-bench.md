@@ -1,0 +1,95 @@
+# Trim bench, analog side
+
+The trim bench closes the SAR trim of the logic around the transistors of one mismatch sample. Its command bench (benches/trim.py) runs phase_trim and monitor_converter in Icarus and calls benches/trim_analog.py between its clock cycles for two kinds of short transient. A divider transient runs cml_div2, qdiv and the monitor at one set of trim codes until the phases are periodic, and takes the edges of clk0 to clk270 and the mean of every averager input. A comparator cycle runs the monitor's averagers and selectors, the ladder and the comparator for one autozero and one decision, with the averagers where the divider run left them. Every figure below comes from the schematic of each block with the kit's models. Nothing is extracted yet.
+
+## Interface
+
+| Call | What it does | Result |
+|---|---|---|
+| `TrimAnalog(folder)` | reads the corner, seed and cells from signoff's environment | |
+| `set_codes(codes)` | eight codes 0 to 63 in the order tr0, tf0, tr90, tf90, tr180, tf180, tr270, tf270, one divider transient (more on the first call and after a large move, see below), nothing when the codes are those of the last run | |
+| `phases()` | figures of the last divider run from the transistors' edges | duty_pct, spacing_err_ps, gap_ps, quad_err_deg, period_s, edges, readings_ideal |
+| `compare(selp, seln, code)` | one comparator cycle at selectors 0 to 15 and ladder code 0 to 511 | (compp, compn) as bools |
+| `dac_figures()` | codes 0, 32 and 63 of tr0 and tf0 against mid code | step and span of each DAC (ps) |
+| `transients`, `seconds`, `transistor_counts` | counts, wall-clock seconds of ngspice and transistors of each deck | dicts keyed divider and compare |
+
+Every call raises SpiceError when ngspice fails, prints an error or leaves out a value that a figure needs, and ValueError for a code or selector out of range. readings_ideal is what a perfect monitor would read: the high share of each phase (D0 to D270) and of the XOR of each adjacent pair (X01 to X30) over the judged cycles, in the order of the READ_* constants. spacing_err_ps is r180 - r0 - T/2, gap_ps the smaller non-overlap gap of 0 and 180 in the worst judged cycle, and the quadrature errors are the four adjacent spacings less T/4, in degrees.
+
+## Decks
+
+| Deck | Contents | Transistors | Run |
+|---|---|---|---|
+| divider | monitor (mon_en high, selectors tied low), cml_div2 from a 1.6 GHz sine of 1.2 V peak to peak a side through 130 ohm, qdiv with its 200 fF clock loads, tspc_div8 on ck400, trim codes from one conb_1 tie cell a phase | 365 (monitor 100, cml_div2 15, qdiv 215, tspc_div8 35) | ngspice batch, gear, at most 12.5 ps a step (200 a cycle) |
+| compare | monitor, ladder, comparator, five selector and nine code inputs through buf_2, the comparator clock through inv_2 and buf_2 from a 50 ohm source, buf_2 on each output, ideal 50 uA bias | 290 (monitor 100, ladder 36, comp 48, 18 kit cells 106) | one interactive ngspice process for each code set, gear, at most 200 ps a step |
+
+The monitor is the first instance in both decks, so that its devices draw the same mismatch values from the sample's seed (see Mismatch). The codes of a divider run do not change during it, so tie cells serve, and the deck is written again for every code set.
+
+## Divider transient
+
+A run lasts a whole number of output periods, which is also a whole number of input periods, so the next run can start from the last one's final state with the source in phase. ngspice's wrnodev writes that state, and the next deck holds it as .ic lines. The bottom plates of a DAC whose code changed are left out and found by the operating point. The first run of a sample starts from rest with both dividers off balance and lasts 16 settling cycles. Every later run lasts 5. Each run then adds 4 judged cycles and 2 spare ones, so that every phase's last cycle closes inside the record.
+
+The judged cycles give the edges at vdd/2 and the mean of each averager input (the 8 buffer outputs and 8 XOR and XNOR gate outputs) over whole cycles. The averagers are linear, so those means are their steady states, to within how the inputs lean on the averagers themselves. The gate outputs have some resistance in series with R1, and each buffer output also feeds two XOR averagers through the pass devices, so an input's mean moves by 5% (duty) to 10% (XOR) of a uniform move of the first sections. Each run therefore starts the first sections and the outputs at the last estimate of the steady state plus the ripple at that instant (a line through the cycle means, taken from the last run), and the estimate is corrected with each channel's loading slope. The slopes come from the first code set, which runs three times: from rest, then from the settled state with the averagers at the first means, then with every averager 30 mV higher. A uniform move is what the slope describes. After a code change the channels move unequally, and the check runs below showed errors of up to 1.3 mV after a move of 20 mV, so a code set whose estimate moves the averagers by more than 8 mV runs a second time from the new estimate. A smaller move leaves an error of about 0.5 mV at most, under a third of a ladder step.
+
+### Settling
+
+The settling was measured from a settled state at mid code with a large step on six codes at once (tr0 10, tf0 50, tr90 20, tf90 40, tr180 60, tf180 5, spacing +99.5 ps at ss and +61.0 ps at ff), without mismatch. Each entry is the largest difference of a cycle's edges (from the rising edge of 0) and input means from those of the last of 18 cycles.
+
+| Cycles after the change | 1 | 2 | 4 | 6 | 8 | 12 |
+|---|---|---|---|---|---|---|
+| edges at ss (ps) | 0.28 | 0.19 | 0.12 | 0.08 | 0.05 | 0.04 |
+| input means at ss (mV) | 0.37 | 0.33 | 0.28 | 0.23 | 0.18 | 0.09 |
+| edges at ff (ps) | 0.31 | 0.04 | 0.05 | 0.04 | 0.04 | 0.04 |
+| input means at ff (mV) | 0.46 | 0.20 | 0.16 | 0.13 | 0.10 | 0.05 |
+
+The edges hold to 0.1 ps after about 5 cycles at ss and 2 at ff, even for this step, which is larger than any single SAR step. The remaining 0.04 ps at ff alternates from one cycle to the next, and 4 judged cycles average it. The means keep moving by 0.02 to 0.03 mV a cycle, because the averagers move towards the new steady state (100 ns first section) and the inputs lean on them. No number of divider cycles settles that part, which is why the estimate is corrected and a large move is run again. A run at the same codes from the corrected estimate read its means within 0.10 mV of the estimate at mid code (ss and ff, one sample each) and within 0.6 mV (ff) and 1.3 mV (ss) after a step on four codes (tr0 and tr90 by 16, tf180 and tf270 by 8) with no second run.
+
+## Comparator cycle
+
+A cycle starts from the operating point with the comparator's clock high, so the autozero is complete, as after the reference cycles of autozero (LADDER_CYCLES) that monitor_converter waits after a code change. The clock falls at 1 ns, stays low for one 20 ns reference cycle, and outp and outn are read at its end, as monitor_converter samples compp and compn at the next reference edge. The ladder code and the selectors are DC sources that the pipe alters before each cycle, so the ladder and the selectors start settled. An output between 0.2 and 0.8 vdd at the read raises SpiceError.
+
+The averager inputs are held at their means from the divider run by bench sources on the gate outputs, and the first sections and outputs start there. The comparator then sees exactly the steady state of each average. A replay of the divider run's tap waveforms (one settled period repeated as PWL, with the first sections started at their ripple) keeps the monitor's buffers and gates switching as in operation, but it needs about 7,400 time points for the 21 ns against 130 for the held inputs. Both ways were run on one code set (tr0 20, tr90 44, others 32) of sample 1 at ss, with a full direct search of D0 and X01 each.
+
+| Figure | Held inputs | Replayed taps |
+|---|---|---|
+| D0 direct search result (code) | 225 | 225 |
+| X01 direct search result (code) | 275 | 275 |
+| drift of vinp - vinn over a cycle, median (uV) | 20 | 24 |
+| drift of vinp - vinn over a cycle, largest (uV) | 334 | 325 |
+| time a cycle (s) | 0.73 | 20.2 |
+
+The largest drift is the comparator's kickback in the first cycles of a search, where the ladder is far from the input (the comparator note gives 0.33 mV after a 200 mV step). Every cycle starts from the operating point, so the kickback of one decision does not reach the next, while in the chip it decays with the 100 ns of the last filter section between decisions. The ripple on the averager outputs (under 0.07 mV peak to peak, from the monitor note) is absent with the held inputs.
+
+A step limit of 200 ps against 10 ps and a read 10 ns instead of 20 ns after the clock falls moved the decision threshold of one channel by at most 0.015 mV (bisection of the D0 input in 0.005 mV steps, ss without mismatch, outside the benches).
+
+## Mismatch
+
+Each sample is one signoff run with its own seed, and each deck draws the sample's mismatch in the order of its instances. The monitor is first in both decks, so its devices draw the same values in each, and every divider run and every compare deck of a sample draws the same values again. The delvto of one monitor NMOS (xmon.xbuf0n) is printed in both decks at every run.
+
+| Run | divider deck (V) | compare deck (V) |
+|---|---|---|
+| ss, sample 1 | 0.0448769 | 0.0448769 |
+| ss, sample 2 | 0.0550046 | 0.0550046 |
+| ff, sample 1 | -0.0323239 | -0.0323239 |
+| ff, sample 2 | -0.0221962 | -0.0221962 |
+| ss, no mismatch | 0.0386004 | 0.0386004 |
+
+qdiv, cml_div2 and tspc_div8 come after the monitor in the divider deck, and the ladder and comparator after it in the compare deck, so each of them has one draw through the sample as well.
+
+## Run time
+
+RESULTS
+
+## Design failures
+
+| Failure | Cause | Fix |
+|---|---|---|
+| A divider run of sample 1 at ss stalled at 2.77 ns, the step shrinking without end (trap) | trap's undamped step on the edges of this draw | gear in both decks; without mismatch the edges agree with trap within 0.01 ps and the means within 0.3 mV |
+| The first run after a code change stalled at 1.1 ps | the .ic held a DAC bottom plate at 1.29 V while its switch turned on at time zero | the plates of a changed DAC are left to the operating point |
+| The loading slopes read 0.03 to 0.19 on the first try | they came from the run from rest, whose divider had not settled | the slopes come from two runs from the settled state, the second with every averager 30 mV off |
+| After a code change the corrected estimate was 1.3 mV off in some channels | a buffer output also feeds two XOR averagers, so its mean follows several first sections, and one slope a channel only describes a uniform move | a second run from the new estimate when the averagers move by more than 8 mV |
+| A comparator cycle with the taps replayed took 21 s | the PWL edges of eight taps at 400 MHz set 7,441 time points in 21 ns | the averager inputs are held at their means; the replay stays as a check (`replay=True`) |
+| An idle comparator process stayed open during divider runs, so three ngspice processes ran at once | the pipe was kept until the next compare | the pipe is closed before every divider run |
+
+## Not run
+
+The benches have not been run on an extracted qdiv. The .ic carry-over keys the DAC plates by their schematic names (xqdiv.r0_0 and so on), and with an extracted netlist those nodes may carry other names, so the first run after a code change should be checked there. Noise, supply coupling between the blocks (each deck has ideal supplies) and the kickback carried from one decision to the next are not simulated.
