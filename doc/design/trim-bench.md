@@ -77,7 +77,34 @@ qdiv, cml_div2 and tspc_div8 come after the monitor in the divider deck, and the
 
 ## Run time
 
-RESULTS
+Runs of 21 December between 15:15 and 15:30 with `signoff sim` on a scratch copy of the configuration, one thread a run, two runs side by side on a machine shared with other work, so the times vary by up to about 30%.
+
+| Transient | ss | ff |
+|---|---|---|
+| divider, first run from rest (22 cycles, 55 ns) | 24 to 26 s | 40 to 47 s |
+| divider, from the last run's state (11 cycles, 27.5 ns) | 10.5 to 11 s | 12.4 to 14.7 s |
+| comparator cycle, with the deck's load once a code set | 0.67 to 0.76 s | 1.06 to 1.33 s |
+| comparator cycle with the taps replayed (check only) | 20.2 s | not run |
+
+A sample's trim takes the first code set (three runs), about 35 code sets of which about a third run twice early in each SAR, five code sets for the DAC figures, and about 360 comparator cycles (two full conversions of 144 cycles and 35 decisions of two). That gives an estimate of about 14 minutes a sample at ss and 19 at ff on one thread, against the 8 minutes of the plan's budget. The divider runs are about two thirds of it. The estimate is made from the times above, not from a whole trim.
+
+## Results of the first runs
+
+Scratch sequences at ss and ff, two samples each (seeds 1 and 2), ran the first code set at mid code, a few codes of tr180, a direct and a swapped 9-bit search of D0 and X01 as monitor_converter makes them, and the DAC figures. A reading is the code sum of monitor_converter, turned into a share as 0.5 + (reading - 511)/4096, against readings_ideal from the edges.
+
+| Figure | ss, seed 1 | ss, seed 2 | ff, seed 1 | ff, seed 2 |
+|---|---|---|---|---|
+| duty 0 at mid code (%) | 49.27 | 48.63 | 47.42 | 46.99 |
+| spacing at mid code (ps) | -2.25 | +3.40 | -1.43 | +4.15 |
+| gap at mid code (ps) | 9.7 | 24.9 | 61.5 | 69.1 |
+| D0 read less D0 from the edges (%) | -0.34 | -1.12 | +0.33 | -0.04 |
+| X01 read less X01 from the edges (%) | +0.48 | -0.53 | -0.02 | -0.45 |
+| tr0 step, rise (ps) | | 2.04 | | 1.20 |
+| tr0 span either side of mid code (ps) | | 58.6 | | 35.7 |
+| tf0 step (ps) | | 2.09 | | 1.20 |
+| tf0 span either side of mid code (ps) | | 63.0 | | 37.9 |
+
+Without mismatch the D0 reading at ss is within 0.04% of the edges, as in the monitor note. With mismatch the monitor's readings move by up to 1.1%, against the 0.3% of the monitor_duty row. In seed 2 at ss, tap0b (qdiv's minimum inverter from clk0) falls 195 ps after the rising edge of clk0, against 154 ps without mismatch, while tap0 leads clk0 by 42 ps in both. The monitor reads the instant where a tap and its complement cross, so the extra 41 ps of tap0b's fall shortens s0's high time and the duty reads 1.1% low. The comparator and ladder add under one code: each search ended within a code of what the averager means predict.
 
 ## Design failures
 
