@@ -99,7 +99,7 @@ class DividerRun:
     codes: tuple
     result: PhaseResult
     means: dict
-    start_means: dict
+    section_means: dict
     ripple: dict
     replay: dict
     state: list
@@ -367,7 +367,7 @@ def compare_deck(where, averages, replay, holds=None):
         monitor_line(selects, "hi_mon"),
         "xtie_mon vss vss vdd vdd hi_mon lo_mon sky130_fd_sc_hd__conb_1",
         "",
-        "* taps, one settled period of the divider run repeated",
+        "* taps at their level at the replay start" if holds else "* taps, one settled period of the divider run repeated",
     ]
     for tap in TAPS:
         times, values = replay[tap]
@@ -437,7 +437,7 @@ def read_divider(data_path, state_path, codes, averages, vdd, seconds=0.0):
     inputs = window_means(wave, [f"xmon.{node}" for node in AVERAGERS.values()], start_s, stop_s)
     sections = window_means(wave, [f"xmon.{name}_mid" for name in AVERAGERS], start_s, stop_s)
     means = {name: inputs[f"xmon.{node}"] for name, node in AVERAGERS.items()}
-    start_means = {name: sections[f"xmon.{name}_mid"] for name in AVERAGERS}
+    section_means = {name: sections[f"xmon.{name}_mid"] for name in AVERAGERS}
 
     # replay period and the ripple of every section at its start and at the end of the run
     replay_start = quiet_instant(wave, TAPS, start_s, start_s + period_s)
@@ -450,7 +450,7 @@ def read_divider(data_path, state_path, codes, averages, vdd, seconds=0.0):
     replay = {tap: replay_points(wave.time, wave[tap], replay_start, period_s) for tap in TAPS}
     skip = {node.lower() for node in averages}
     return DividerRun(
-        codes=codes, result=result, means=means, start_means=start_means, ripple=ripple, replay=replay,
+        codes=codes, result=result, means=means, section_means=section_means, ripple=ripple, replay=replay,
         state=read_state(state_path, skip), end_s=end_s, seconds=seconds,
     )
 
@@ -625,8 +625,8 @@ class TrimAnalog:
             third = self._divider(codes, averager_nodes(offset, second.ripple["end_mid"], second.ripple["end_out"]),
                                   second, SETTLE_CYCLES)
             self.slopes = loading_slopes(
-                {name: (second.start_means[name], second.means[name]) for name in AVERAGERS},
-                {name: (third.start_means[name], third.means[name]) for name in AVERAGERS},
+                {name: (second.section_means[name], second.means[name]) for name in AVERAGERS},
+                {name: (third.section_means[name], third.means[name]) for name in AVERAGERS},
             )
             spice.log("loading slopes " + ", ".join(f"{name} {slope:.4f}" for name, slope in self.slopes.items()))
             run = third
@@ -639,7 +639,7 @@ class TrimAnalog:
         # A gate output also feeds the XOR averagers through their pass devices, so its mean
         # leans on several first sections at once, which one slope a channel cannot follow.
         # After a large move the same codes run once more from the new estimate.
-        moved = max(abs(steady[name] - run.start_means[name]) for name in AVERAGERS)
+        moved = max(abs(steady[name] - run.section_means[name]) for name in AVERAGERS)
         if self.last is not None and moved > REFINE_V:
             spice.log(f"averagers moved by {moved * 1e3:.1f} mV, so the codes run again from there")
             run = self._divider(codes, averager_nodes(steady, run.ripple["end_mid"], run.ripple["end_out"]),
@@ -653,7 +653,7 @@ class TrimAnalog:
         steady = {}
         for name in AVERAGERS:
             slope = self.slopes[name]
-            steady[name] = run.means[name] + slope * (run.means[name] - run.start_means[name]) / (1 - slope)
+            steady[name] = run.means[name] + slope * (run.means[name] - run.section_means[name]) / (1 - slope)
         return steady
 
     def _divider(self, codes, averages, source, settle_cycles):
@@ -682,9 +682,10 @@ class TrimAnalog:
     def dac_figures(self, base=None):
         """Step and span (ps) of phase 0's rising and falling DACs at this corner and sample.
 
-        Runs `base` (mid code by default) and codes 0 and 63 of tr0 and of tf0 against it. The rising edge of 0 is timed against the rising edge of 180, and the falling
-        edge of 0 against its own rising edge, each as a mean over the judged cycles. The divider
-        is left at the last code set, so the next set_codes runs again.
+        Runs `base` (mid code by default) and codes 0 and 63 of tr0 and of tf0 against it. The
+        rising edge of 0 is timed against the rising edge of 180, and the falling edge of 0
+        against its own rising edge, each as a mean over the judged cycles. The divider is left
+        at the last code set, so the next set_codes runs again.
         """
         base = check_codes(base if base is not None else [TRIM_MID] * len(TRIM_ORDER))
         times = {}
@@ -779,6 +780,9 @@ class TrimAnalog:
         text = self.pipe.command([f"let probe_delvto = {PROBE_DEVICE}", "print probe_delvto"])
         self.seconds["compare"] += time.time() - started
         self.probe["compare"] = printed(text, "probe_delvto")
+        if abs(self.probe["compare"] - self.probe["divider"]) > 1e-6:
+            raise SpiceError(f"the monitor's mismatch differs between the decks: delvto {self.probe['divider']} V "
+                             f"in the divider deck, {self.probe['compare']} V in the comparator deck")
         self.pipe_run = run
 
     def close(self):

@@ -131,7 +131,7 @@ def test_means_ripple_replay_and_state(tmp_path):
     for channel in analog.AVERAGERS:
         level = 0.3 + 0.01 * len(channel)
         assert run.means[channel] == pytest.approx(level - 0.1 + 0.2 * 0.48, abs=2e-5)
-        assert run.start_means[channel] == pytest.approx(level, abs=1e-6)
+        assert run.section_means[channel] == pytest.approx(level, abs=1e-6)
         assert abs(run.ripple["end_mid"][channel]) <= 1.01e-4
         assert abs(run.ripple["replay_out"][channel]) < 1e-9
 
@@ -300,7 +300,7 @@ def test_large_averager_move_runs_the_codes_again():
         calls.append(averages["xmon.duty0_mid"])
         level = 0.92 if len(calls) == 1 else 0.921
         return analog.DividerRun(codes=codes, result=None, means={name: level for name in analog.AVERAGERS},
-                                 start_means={name: averages[f"xmon.{name}_mid"] for name in analog.AVERAGERS},
+                                 section_means={name: averages[f"xmon.{name}_mid"] for name in analog.AVERAGERS},
                                  ripple={key: {} for key in ("end_mid", "end_out")}, replay={}, state=[],
                                  end_s=0.0, seconds=0.0)
 
