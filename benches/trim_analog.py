@@ -47,6 +47,9 @@ SETTLE_CYCLES = 5
 # averager offset of the third first run, for the loading slopes
 PROBE_OFFSET_V = 0.03
 
+# A divider run takes 10 to 50 s, so one that runs past this has stalled.
+DIVIDER_TIMEOUT_S = 600
+
 # averager move above which a code set runs a second time
 REFINE_V = 8e-3
 
@@ -282,8 +285,11 @@ def divider_deck(where, codes, averages, state, stop_s, data_path, state_path):
         "vss vss 0 0",
         "",
         "* monitor first, so that its mismatch draws match the comparator deck",
+        "* A conb_1 tie on the selectors stalled the first step after a code change (a mismatch",
+        "* sample at ss), while buffers run it in the usual time.",
         monitor_line(["lo_mon"] * 8, "hi_mon"),
-        "xtie_mon vss vss vdd vdd hi_mon lo_mon sky130_fd_sc_hd__conb_1",
+        "xblo_mon vss vss vss vdd vdd lo_mon sky130_fd_sc_hd__buf_2",
+        "xbhi_mon vdd vss vss vdd vdd hi_mon sky130_fd_sc_hd__buf_2",
         "",
         "* oscillator stand-in, 130 ohm a side as the tank's parallel resistance",
         f"vtp tp 0 sin({{vdd/2}} 0.6 {INPUT_HZ:.6g} 0 0 0)",
@@ -365,7 +371,7 @@ def compare_deck(where, averages, replay, holds=None):
         "* monitor first, so that its mismatch draws match the divider deck",
         "* seln3..seln1 select nothing inside the monitor, so they share the selp lines",
         monitor_line(selects, "hi_mon"),
-        "xtie_mon vss vss vdd vdd hi_mon lo_mon sky130_fd_sc_hd__conb_1",
+        "xbhi_mon vdd vss vss vdd vdd hi_mon sky130_fd_sc_hd__buf_2",
         "",
         "* taps at their level at the replay start" if holds else "* taps, one settled period of the divider run repeated",
     ]
@@ -455,25 +461,9 @@ def read_divider(data_path, state_path, codes, averages, vdd, seconds=0.0):
     )
 
 
-def carried_state(state, old_codes, new_codes):
-    """.ic lines of a run's final state for a run at new codes.
-
-    The bottom plates of a DAC whose code changed are left to the operating point, because a
-    switch that turns on at time zero against a plate held at its old level stalled the first
-    step (a mismatch sample at ss). Nodes with names that .ic cannot take are left out too.
-    """
-    dropped = set()
-    for name, old, new in zip(TRIM_ORDER, old_codes, new_codes):
-        if old != new:
-            side, phase = name[1], name[2:]
-            dropped |= {f"xqdiv.{side}{phase}_{bit}" for bit in range(CODE_BITS)}
-    kept = []
-    for line in state:
-        found = re.match(r"^\.ic v\(([A-Za-z0-9_.]+)\)=", line)
-        if found and found.group(1).lower() not in dropped:
-            kept.append(line)
-    return kept
-
+def carried_state(state):
+    """.ic lines of a run's final state that ngspice can take back, which are those with plain node names."""
+    return [line for line in state if re.match(r"^\.ic v\([A-Za-z0-9_.]+\)=", line)]
 
 def averager_nodes(steady, ripple_mid, ripple_out):
     """Start voltage of every averager node: its steady state plus the ripple at that instant."""
@@ -603,9 +593,9 @@ class TrimAnalog:
             raise SpiceError(f"netlist: {error}") from error
         cell = "sky130_fd_sc_hd__"
         divider = count["cml_div2"] + count["qdiv"] + count["tspc_div8"] + count["monitor"]
-        divider += 5 * count[cell + "conb_1"]
-        compare = count["monitor"] + count["ladder"] + count["comp"] + count[cell + "conb_1"]
-        compare += (5 + LADDER_BITS + 3) * count[cell + "buf_2"] + count[cell + "inv_2"]
+        divider += 4 * count[cell + "conb_1"] + 2 * count[cell + "buf_2"]
+        compare = count["monitor"] + count["ladder"] + count["comp"]
+        compare += (1 + 5 + LADDER_BITS + 3) * count[cell + "buf_2"] + count[cell + "inv_2"]
         return {"divider": divider, "compare": compare}
 
     # divider transient
@@ -660,7 +650,7 @@ class TrimAnalog:
         """One divider transient, from the final state of run `source`, or from rest without one."""
         if self.pipe is not None:
             self.close()
-        state = carried_state(source.state, source.codes, codes) if source is not None else []
+        state = carried_state(source.state) if source is not None else []
         number = self.transients["divider"] + 1
         name = f"divider_{number:03d}"
         data = f"{name}.txt"
@@ -668,7 +658,7 @@ class TrimAnalog:
         stop_s = (settle_cycles + JUDGED_CYCLES + 2) * OUTPUT_PERIOD_S
         deck = divider_deck(self.where, codes, averages, state, stop_s, data, state_path)
         started = time.time()
-        text = spice.run(deck, name, self.folder)
+        text = spice.run(deck, name, self.folder, timeout_s=DIVIDER_TIMEOUT_S)
         seconds = time.time() - started
         self.transients["divider"] += 1
         self.seconds["divider"] += seconds

@@ -317,11 +317,6 @@ def test_large_averager_move_runs_the_codes_again():
     assert len(calls) == 1
 
 
-def test_carried_state_leaves_out_changed_dacs():
-    state = [".ic v(xqdiv.r180_4)=1.28", ".ic v(xqdiv.f180_4)=-0.2", ".ic v(xqdiv.r0_4)=1.3",
-             ".ic v(xqdiv.x180)=0.9", ".ic v(xqdiv.a_12_3#)=0.5"]
-    old = (32,) * 8
-    new = (32, 32, 32, 32, 16, 32, 32, 32)
-    assert analog.carried_state(state, old, new) == [".ic v(xqdiv.f180_4)=-0.2", ".ic v(xqdiv.r0_4)=1.3",
-                                                      ".ic v(xqdiv.x180)=0.9"]
-    assert analog.carried_state(state, old, old) == state[:4]
+def test_carried_state_leaves_out_names_ic_cannot_take():
+    state = [".ic v(xqdiv.r180_4)=1.28", ".ic v(xqdiv.x180)=0.9", ".ic v(xqdiv.a_12_3#)=0.5"]
+    assert analog.carried_state(state) == state[:2]
