@@ -19,14 +19,14 @@ Every call raises SpiceError when ngspice fails, prints an error or leaves out a
 
 | Deck | Contents | Transistors | Run |
 |---|---|---|---|
-| divider | monitor (mon_en high, selectors tied low), cml_div2 from a 1.6 GHz sine of 1.2 V peak to peak a side through 130 ohm, qdiv with its 200 fF clock loads, tspc_div8 on ck400, trim codes from one conb_1 tie cell a phase | 365 (monitor 100, cml_div2 15, qdiv 215, tspc_div8 35) | ngspice batch, gear, at most 12.5 ps a step (200 a cycle) |
-| compare | monitor, ladder, comparator, five selector and nine code inputs through buf_2, the comparator clock through inv_2 and buf_2 from a 50 ohm source, buf_2 on each output, ideal 50 uA bias | 290 (monitor 100, ladder 36, comp 48, 18 kit cells 106) | one interactive ngspice process for each code set, gear, at most 200 ps a step |
+| divider | monitor (mon_en high and selectors low, each from a buf_2), cml_div2 from a 1.6 GHz sine of 1.2 V peak to peak a side through 130 ohm, qdiv with its 200 fF clock loads, tspc_div8 on ck400, trim codes from one conb_1 tie cell a phase | 377 (monitor 100, cml_div2 15, qdiv 215, tspc_div8 35, two buf_2 12) | ngspice batch, gear, at most 12.5 ps a step (200 a cycle) |
+| compare | monitor, ladder, comparator, mon_en, five selector and nine code inputs through buf_2, the comparator clock through inv_2 and buf_2 from a 50 ohm source, buf_2 on each output, ideal 50 uA bias | 296 (monitor 100, ladder 36, comp 48, 19 kit cells 112) | one interactive ngspice process for each code set, gear, at most 200 ps a step |
 
 The monitor is the first instance in both decks, so that its devices draw the same mismatch values from the sample's seed (see Mismatch). The codes of a divider run do not change during it, so tie cells serve, and the deck is written again for every code set.
 
 ## Divider transient
 
-A run lasts a whole number of output periods, which is also a whole number of input periods, so the next run can start from the last one's final state with the source in phase. ngspice's wrnodev writes that state, and the next deck holds it as .ic lines. The bottom plates of a DAC whose code changed are left out and found by the operating point. The first run of a sample starts from rest with both dividers off balance and lasts 16 settling cycles. Every later run lasts 5. Each run then adds 4 judged cycles and 2 spare ones, so that every phase's last cycle closes inside the record.
+A run lasts a whole number of output periods, which is also a whole number of input periods, so the next run can start from the last one's final state with the source in phase. ngspice's wrnodev writes that state, and the next deck holds it as .ic lines, so a changed DAC starts with its bottom plates where the old code left them, as a code change in the chip does. The first run of a sample starts from rest with both dividers off balance and lasts 16 settling cycles. Every later run lasts 5. Each run then adds 4 judged cycles and 2 spare ones, so that every phase's last cycle closes inside the record.
 
 The judged cycles give the edges at vdd/2 and the mean of each averager input (the 8 buffer outputs and 8 XOR and XNOR gate outputs) over whole cycles. The averagers are linear, so those means are their steady states, to within how the inputs lean on the averagers themselves. The gate outputs have some resistance in series with R1, and each buffer output also feeds two XOR averagers through the pass devices, so an input's mean moves by 5% (duty) to 10% (XOR) of a uniform move of the first sections. Each run therefore starts the first sections and the outputs at the last estimate of the steady state plus the ripple at that instant (a line through the cycle means, taken from the last run), and the estimate is corrected with each channel's loading slope. The slopes come from the first code set, which runs three times: from rest, then from the settled state with the averagers at the first means, then with every averager 30 mV higher. A uniform move is what the slope describes. After a code change the channels move unequally, and the check runs below showed errors of up to 1.3 mV after a move of 20 mV, so a code set whose estimate moves the averagers by more than 8 mV runs a second time from the new estimate. A smaller move leaves an error of about 0.5 mV at most, under a third of a ladder step.
 
@@ -111,7 +111,7 @@ Without mismatch the D0 reading at ss is within 0.04% of the edges, as in the mo
 | Failure | Cause | Fix |
 |---|---|---|
 | A divider run of sample 1 at ss stalled at 2.77 ns, the step shrinking without end (trap) | trap's undamped step on the edges of this draw | gear in both decks; without mismatch the edges agree with trap within 0.01 ps and the means within 0.3 mV |
-| The first run after a code change stalled at 1.1 ps | the .ic held a DAC bottom plate at 1.29 V while its switch turned on at time zero | the plates of a changed DAC are left to the operating point |
+| The first run after a code change stalled near 1 ps at ss (seeds 1 and 2), and in seed 1 the selector tree nodes ran to -80 V within 0.4 ps | the monitor's selectors hung on a conb_1 tie, whose LO output is a very small poly resistor, in front of the native selector trees, which float between the averagers | the selectors and mon_en of the divider deck come from buf_2 cells, as in the comparator deck; the stalled deck of seed 1 then ran in 10 s, with or without the old bottom plates in its state |
 | The loading slopes read 0.03 to 0.19 on the first try | they came from the run from rest, whose divider had not settled | the slopes come from two runs from the settled state, the second with every averager 30 mV off |
 | After a code change the corrected estimate was 1.3 mV off in some channels | a buffer output also feeds two XOR averagers, so its mean follows several first sections, and one slope a channel only describes a uniform move | a second run from the new estimate when the averagers move by more than 8 mV |
 | A comparator cycle with the taps replayed took 21 s | the PWL edges of eight taps at 400 MHz set 7,441 time points in 21 ns | the averager inputs are held at their means; the replay stays as a check (`replay=True`) |
@@ -119,4 +119,4 @@ Without mismatch the D0 reading at ss is within 0.04% of the edges, as in the mo
 
 ## Not run
 
-The benches have not been run on an extracted qdiv. The .ic carry-over keys the DAC plates by their schematic names (xqdiv.r0_0 and so on), and with an extracted netlist those nodes may carry other names, so the first run after a code change should be checked there. Noise, supply coupling between the blocks (each deck has ideal supplies) and the kickback carried from one decision to the next are not simulated.
+The benches have not been run on an extracted qdiv. The final state is carried for every node with a plain name, and an extracted netlist's nodes with other characters start from the operating point instead, so the first run after a code change should be checked there. Noise, supply coupling between the blocks (each deck has ideal supplies) and the kickback carried from one decision to the next are not simulated.
