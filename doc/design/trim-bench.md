@@ -47,7 +47,7 @@ The edges hold to 0.1 ps after about 5 cycles at ss and 2 at ff, even for this s
 
 A cycle starts from the operating point with the comparator's clock high, so the autozero is complete, as after the reference cycles of autozero (LADDER_CYCLES) that monitor_converter waits after a code change. The clock falls at 1 ns, stays low for one 20 ns reference cycle, and outp and outn are read at its end, as monitor_converter samples compp and compn at the next reference edge. The ladder code and the selectors are DC sources that the pipe alters before each cycle, so the ladder and the selectors start settled. An output between 0.2 and 0.8 vdd at the read raises SpiceError.
 
-The averager inputs are held at their means from the divider run by bench sources on the gate outputs, and the first sections and outputs start there. The comparator then sees exactly the steady state of each average. A replay of the divider run's tap waveforms (one settled period repeated as PWL, with the first sections started at their ripple) keeps the monitor's buffers and gates switching as in operation, but it needs about 7,400 time points for the 21 ns against 130 for the held inputs. Both ways were run on one code set (tr0 20, tr90 44, others 32) of sample 1 at ss, with a full direct search of D0 and X01 each.
+The averager inputs are held at their means from the divider run by bench sources on the gate outputs, and the first sections and outputs start there. The comparator then sees exactly the steady state of each average. A replay of the divider run's tap waveforms (one settled period repeated as PWL, with the first sections started at their ripple) keeps the monitor's buffers and gates switching as in operation, but its edges set thousands of time points in the 21 ns (7,441 in a trial with 50 ps steps) against 128 for the held inputs. Both ways were run on one code set (tr0 20, tr90 44, others 32) of seed 2 at ss, with a full direct search of D0 and X01 each.
 
 | Figure | Held inputs | Replayed taps |
 |---|---|---|
@@ -57,7 +57,7 @@ The averager inputs are held at their means from the divider run by bench source
 | drift of vinp - vinn over a cycle, largest (uV) | 334 | 325 |
 | time a cycle (s) | 0.73 | 20.2 |
 
-The largest drift is the comparator's kickback in the first cycles of a search, where the ladder is far from the input (the comparator note gives 0.33 mV after a 200 mV step). Every cycle starts from the operating point, so the kickback of one decision does not reach the next, while in the chip it decays with the 100 ns of the last filter section between decisions. The ripple on the averager outputs (under 0.07 mV peak to peak, from the monitor note) is absent with the held inputs.
+The largest drift is the comparator's kickback, which grows with the difference between the input and the sampled reference (the comparator note gives 0.33 mV after a 200 mV step). Every cycle starts from the operating point, so the kickback of one decision does not reach the next, while in the chip it decays with the 100 ns of the last filter section between decisions. The ripple on the averager outputs (under 0.07 mV peak to peak, from the monitor note) is absent with the held inputs.
 
 A step limit of 200 ps against 10 ps and a read 10 ns instead of 20 ns after the clock falls moved the decision threshold of one channel by at most 0.015 mV (bisection of the D0 input in 0.005 mV steps, ss without mismatch, outside the benches).
 
@@ -67,10 +67,10 @@ Each sample is one signoff run with its own seed, and each deck draws the sample
 
 | Run | divider deck (V) | compare deck (V) |
 |---|---|---|
-| ss, sample 1 | 0.0448769 | 0.0448769 |
-| ss, sample 2 | 0.0550046 | 0.0550046 |
-| ff, sample 1 | -0.0323239 | -0.0323239 |
-| ff, sample 2 | -0.0221962 | -0.0221962 |
+| ss, seed 1 | 0.0448769 | 0.0448769 |
+| ss, seed 2 | 0.0550046 | 0.0550046 |
+| ff, seed 1 | -0.0323239 | -0.0323239 |
+| ff, seed 2 | -0.0221962 | -0.0221962 |
 | ss, no mismatch | 0.0386004 | 0.0386004 |
 
 qdiv, cml_div2 and tspc_div8 come after the monitor in the divider deck, and the ladder and comparator after it in the compare deck, so each of them has one draw through the sample as well.
@@ -110,7 +110,7 @@ Without mismatch the D0 reading at ss is within 0.04% of the edges, as in the mo
 
 | Failure | Cause | Fix |
 |---|---|---|
-| A divider run of sample 1 at ss stalled at 2.77 ns, the step shrinking without end (trap) | trap's undamped step on the edges of this draw | gear in both decks; without mismatch the edges agree with trap within 0.01 ps and the means within 0.3 mV |
+| A divider run of seed 1 at ss stalled at 2.77 ns, the step shrinking without end (trap) | trap's undamped step on the edges of this draw | gear in both decks; without mismatch the edges agree with trap within 0.01 ps and the means within 0.3 mV |
 | The first run after a code change stalled near 1 ps at ss (seeds 1 and 2), and in seed 1 the selector tree nodes ran to -80 V within 0.4 ps | the monitor's selectors hung on a conb_1 tie, whose LO output is a very small poly resistor, in front of the native selector trees, which float between the averagers | the selectors and mon_en of the divider deck come from buf_2 cells, as in the comparator deck; the stalled deck of seed 1 then ran in 10 s, with or without the old bottom plates in its state |
 | The loading slopes read 0.03 to 0.19 on the first try | they came from the run from rest, whose divider had not settled | the slopes come from two runs from the settled state, the second with every averager 30 mV off |
 | After a code change the corrected estimate was 1.3 mV off in some channels | a buffer output also feeds two XOR averagers, so its mean follows several first sections, and one slope a channel only describes a uniform move | a second run from the new estimate when the averagers move by more than 8 mV |
