@@ -77,34 +77,36 @@ qdiv, cml_div2 and tspc_div8 come after the monitor in the divider deck, and the
 
 ## Run time
 
-Runs of 21 December between 15:15 and 15:30 with `signoff sim` on a scratch copy of the configuration, one thread a run, two runs side by side on a machine shared with other work, so the times vary by up to about 30%.
+Runs of 21 December between 15:41 and 15:55 with `signoff sim` on a scratch copy of the configuration, one thread a run, two runs side by side on a machine shared with other work (load average near 5 of 8 cores), so the times vary by up to about 40%.
 
 | Transient | ss | ff |
 |---|---|---|
-| divider, first run from rest (22 cycles, 55 ns) | 24 to 26 s | 40 to 47 s |
-| divider, from the last run's state (11 cycles, 27.5 ns) | 10.5 to 11 s | 12.4 to 14.7 s |
-| comparator cycle, with the deck's load once a code set | 0.67 to 0.76 s | 1.06 to 1.33 s |
-| comparator cycle with the taps replayed (check only) | 20.2 s | not run |
+| divider, first run from rest (22 cycles, 55 ns) | 21.6 to 23.5 s | 47.8 to 48.0 s |
+| divider, from the last run's state (11 cycles, 27.5 ns) | 9.3 to 12.8 s | 11.8 to 15.0 s |
+| comparator cycle, with the deck's load once a code set | 0.50 to 0.87 s | 1.06 to 1.88 s |
+| comparator cycle with the taps replayed (check only, seed 2, 15:08) | 20.2 s | not run |
 
-A sample's trim takes the first code set (three runs), about 35 code sets of which about a third run twice early in each SAR, five code sets for the DAC figures, and about 360 comparator cycles (two full conversions of 144 cycles and 35 decisions of two). That gives an estimate of about 14 minutes a sample at ss and 19 at ff on one thread, against the 8 minutes of the plan's budget. The divider runs are about two thirds of it. The estimate is made from the times above, not from a whole trim.
+A sample's trim takes the first code set (three runs), about 35 code sets of which about a third run twice early in each SAR, five code sets for the DAC figures, and about 360 comparator cycles (two full conversions of 144 cycles and 35 decisions of two). That gives an estimate of about 15 minutes a sample at ss and 20 at ff on one thread, against the 8 minutes of the plan's budget. The divider runs are about two thirds of it. The estimate is made from the times above, not from a whole trim.
 
 ## Results of the first runs
 
-Scratch sequences at ss and ff, two samples each (seeds 1 and 2), ran the first code set at mid code, a few codes of tr180, a direct and a swapped 9-bit search of D0 and X01 as monitor_converter makes them, and the DAC figures. A reading is the code sum of monitor_converter, turned into a share as 0.5 + (reading - 511)/4096, against readings_ideal from the edges.
+Scratch sequences at ss and ff, two samples each (seeds 1 and 2), ran the first code set at mid code, five codes of tr180, a direct and a swapped 9-bit search of D0 and X01 as monitor_converter makes them, and the DAC figures. A reading is the code sum of monitor_converter, turned into a share as 0.5 + (reading - 511)/4096, against readings_ideal from the edges. These runs are the decks as committed. Earlier runs had a conb_1 tie where the divider deck now has two buf_2, which changed the draws of every instance after the monitor, so their qdiv figures differ.
 
 | Figure | ss, seed 1 | ss, seed 2 | ff, seed 1 | ff, seed 2 |
 |---|---|---|---|---|
-| duty 0 at mid code (%) | 49.27 | 48.63 | 47.42 | 46.99 |
-| spacing at mid code (ps) | -2.25 | +3.40 | -1.43 | +4.15 |
-| gap at mid code (ps) | 9.7 | 24.9 | 61.5 | 69.1 |
-| D0 read less D0 from the edges (%) | -0.34 | -1.12 | +0.33 | -0.04 |
-| X01 read less X01 from the edges (%) | +0.48 | -0.53 | -0.02 | -0.45 |
-| tr0 step, rise (ps) | | 2.04 | | 1.20 |
-| tr0 span either side of mid code (ps) | | 58.6 | | 35.7 |
-| tf0 step (ps) | | 2.09 | | 1.20 |
-| tf0 span either side of mid code (ps) | | 63.0 | | 37.9 |
+| duty 0 at mid code (%) | 49.38 | 49.53 | 47.55 | 47.44 |
+| spacing at mid code (ps) | +7.66 | -1.44 | +8.90 | -2.16 |
+| gap at mid code (ps) | 4.4 | 10.3 | 57.0 | 60.8 |
+| D0 read less D0 from the edges (%) | -0.24 | +0.54 | +0.40 | +0.73 |
+| X01 read less X01 from the edges (%) | -2.22 | +0.84 | -1.02 | +0.40 |
+| tr0 step (ps) | 1.98 | 2.02 | 1.18 | 1.16 |
+| tr0 span either side of mid code (ps) | 56.5 | 57.9 | 35.5 | 35.0 |
+| tf0 step (ps) | 2.12 | 2.11 | 1.17 | 1.13 |
+| tf0 span either side of mid code (ps) | 63.2 | 63.5 | 36.7 | 34.4 |
 
-Without mismatch the D0 reading at ss is within 0.04% of the edges, as in the monitor note. With mismatch the monitor's readings move by up to 1.1%, against the 0.3% of the monitor_duty row. In seed 2 at ss, tap0b (qdiv's minimum inverter from clk0) falls 195 ps after the rising edge of clk0, against 154 ps without mismatch, while tap0 leads clk0 by 42 ps in both. The monitor reads the instant where a tap and its complement cross, so the extra 41 ps of tap0b's fall shortens s0's high time and the duty reads 1.1% low. The comparator and ladder add under one code: each search ended within a code of what the averager means predict.
+Without mismatch the D0 reading at ss is within 0.04% of the edges, as in the monitor note. With mismatch the monitor's readings move by up to 0.7% for a duty and 2.2% for an XOR share, against the 0.3% of the monitor_duty row, and 2.2% of X01 is 55 ps in the spacing equations. The averager inputs themselves carry the error, and the comparator and ladder add under one code: each search ended within a code of what the averager means predict. In seed 1 at ss, tap0b (qdiv's minimum inverter from clk0) falls 180 ps after the rising edge of clk0 and tap90b 126 ps after clk90, while tap0 and tap90 both lead their clocks by 43 ps. The buffered s0 therefore rises 63 ps later against s90 than clk0 does against clk90, and XOR(s0, s90) loses that much high time while the XNOR average does not lose the same, so X01 reads low. Without mismatch these tap delays are 154 ps for every phase.
+
+The DAC steps stay under 3 ps at ss, but the falling-edge span of seed 2 at ff is 34.4 ps, under the 35 ps either side that the plan asks of each DAC at ff (the dac_span_fall row holds it on the block bench without mismatch).
 
 ## Design failures
 
@@ -119,4 +121,4 @@ Without mismatch the D0 reading at ss is within 0.04% of the edges, as in the mo
 
 ## Not run
 
-The benches have not been run on an extracted qdiv. The final state is carried for every node with a plain name, and an extracted netlist's nodes with other characters start from the operating point instead, so the first run after a code change should be checked there. Noise, supply coupling between the blocks (each deck has ideal supplies) and the kickback carried from one decision to the next are not simulated.
+No whole trim was run here: the sequences above stand in for the logic's decisions. The benches have not been run on an extracted qdiv. The final state is carried for every node with a plain name, and an extracted netlist's nodes with other characters start from the operating point instead, so the first run after a code change should be checked there. Noise, supply coupling between the blocks (each deck has ideal supplies) and the kickback carried from one decision to the next are not simulated.
