@@ -373,7 +373,8 @@ def compare_deck(where, averages, replay, holds=None):
         monitor_line(selects, "hi_mon"),
         "xbhi_mon vdd vss vss vdd vdd hi_mon sky130_fd_sc_hd__buf_2",
         "",
-        "* taps at their level at the replay start" if holds else "* taps, one settled period of the divider run repeated",
+        "* taps at their level at the replay start" if holds
+        else "* taps, one settled period of the divider run repeated",
     ]
     for tap in TAPS:
         times, values = replay[tap]
@@ -393,7 +394,8 @@ def compare_deck(where, averages, replay, holds=None):
         "xladder " + " ".join(f"code{bit}" for bit in range(LADDER_BITS)) + " vrefp vrefn vdd vss ladder",
         "",
         "* comparator clock, high for autozero and low for one reference cycle",
-        f"vsrc src0 0 pulse(0 {{vdd}} {AUTOZERO_S:.6g} 100p 100p {3 * REFERENCE_PERIOD_S:.6g} {6 * REFERENCE_PERIOD_S:.6g})",
+        f"vsrc src0 0 pulse(0 {{vdd}} {AUTOZERO_S:.6g} 100p 100p {3 * REFERENCE_PERIOD_S:.6g} "
+        f"{6 * REFERENCE_PERIOD_S:.6g})",
         "rsrc src0 src 50",
         "xck src vss vss vdd vdd clk sky130_fd_sc_hd__inv_2",
         "xckb src vss vss vdd vdd clkb sky130_fd_sc_hd__buf_2",
