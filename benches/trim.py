@@ -169,9 +169,31 @@ def print_readings(label, readings):
           flush=True)
 
 
+def trim_sample(analog, vvp, folder):
+    """Figures before trim, the RTL's trim, and the figures after it, for one sample."""
+
+    # divider at mid codes
+    analog.set_codes([TRIM_MID] * 8)
+    before = analog.phases()
+    spice.log(f"mid codes: spacing {before.spacing_err_ps:+.2f} ps, duty {before.duty_pct[0]:.3f}% and "
+              f"{before.duty_pct[180]:.3f}%")
+
+    # trim in the RTL
+    spice.log("trim: RTL in Icarus, comparator cycles on transistors")
+    session = run_host(["vvp", "-n", vvp, f"+cycles={CYCLE_LIMIT}"], analog, folder)
+    spice.log(f"trim done at cycle {session.done_cycle}: {session.compares} comparator cycles, "
+              f"{session.code_sets} code sets")
+
+    # divider at the final codes
+    analog.set_codes(list(session.final_codes))
+    after = analog.phases()
+    return before, session, after
+
+
 def main():
     argparse.ArgumentParser(description=__doc__).parse_args()
     started = time.time()
+    analog = None
     try:
         from benches.trim_analog import TRIM_ORDER, TrimAnalog
 
@@ -185,28 +207,18 @@ def main():
         vvp = compile_host(folder)
         spice.log(f"host compiled: {vvp}")
         analog = TrimAnalog(folder)
+        before, session, after = trim_sample(analog, vvp, folder)
 
-        # divider at mid codes
-        analog.set_codes([TRIM_MID] * 8)
-        before = analog.phases()
+        # reduce to the rows' figures
         raw = phase_figures(before, raw=True)
-        spice.log(f"mid codes: spacing {before.spacing_err_ps:+.2f} ps, duty {before.duty_pct[0]:.3f}% and "
-                  f"{before.duty_pct[180]:.3f}%")
-
-        # trim in the RTL
-        spice.log("trim: RTL in Icarus, comparator cycles on transistors")
-        session = run_host(["vvp", "-n", vvp, f"+cycles={CYCLE_LIMIT}"], analog, folder)
-        spice.log(f"trim done at cycle {session.done_cycle}: {session.compares} comparator cycles, "
-                  f"{session.code_sets} code sets")
-
-        # divider at the final codes
-        analog.set_codes(list(session.final_codes))
-        after = analog.phases()
         trimmed = phase_figures(after, raw=False)
         monitor = phases_from_readings(session.readings[1], after.period_s)
         errors = monitor_errors(monitor, after)
     except (SpiceError, HostError, TrimError, ValueError, ImportError) as error:
         spice.fail(str(error))
+    finally:
+        if analog is not None:
+            analog.close()
 
     # trim sequence
     print_readings("before", session.readings[0])

@@ -176,7 +176,8 @@ def test_garbled_reply_stops_the_host(host, reply):
 
 def fake(host, text, analog=None):
     folder, _ = host
-    command = [sys.executable, "-c", f"import sys; sys.stdout.write({text!r}); sys.stdout.flush(); sys.stdin.readline()"]
+    script = f"import sys; sys.stdout.write({text!r}); sys.stdout.flush(); sys.stdin.readline()"
+    command = [sys.executable, "-c", script]
     return trim.run_host(command, analog or StandIn(), folder)
 
 
@@ -236,3 +237,21 @@ def test_code_order_is_that_of_the_logic():
     package = (ROOT / "rtl" / "pll_logic_pkg.sv").read_text()
     for index, name in enumerate(trim.CODE_NAMES):
         assert f"TRIM_{name.upper()} = 3'd{index};" in package
+
+
+def test_sample_reads_before_and_after(host):
+    folder, vvp = host
+    analog = StandIn(rise_ps={180: 15.0})
+    before, session, after = trim.trim_sample(analog, vvp, folder)
+    assert before.spacing_err_ps == pytest.approx(15.0, abs=1e-9)
+    assert analog.codes == list(session.final_codes)
+    assert abs(after.spacing_err_ps) < 1.6
+
+
+def test_bench_outside_signoff_fails(tmp_path):
+    environment = {"PATH": "/usr/bin:/bin:/usr/local/bin", "HOME": str(tmp_path)}
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "trim.py")], cwd=tmp_path, env=environment,
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "error:" in done.stderr
+    assert "runtime_s" not in done.stdout
