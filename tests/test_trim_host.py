@@ -255,3 +255,11 @@ def test_bench_outside_signoff_fails(tmp_path):
     assert done.returncode != 0
     assert "error:" in done.stderr
     assert "runtime_s" not in done.stdout
+
+
+def test_host_that_does_not_compile_fails(tmp_path, monkeypatch):
+    broken = tmp_path / "trim_host.sv"
+    broken.write_text("module trim_host;\n    logic clock\nendmodule\n")
+    monkeypatch.setattr(trim, "SOURCES", trim.SOURCES[:-1] + (broken,))
+    with pytest.raises(trim.SpiceError, match="iverilog failed"):
+        trim.compile_host(tmp_path / "build")
