@@ -1,5 +1,6 @@
 """Trim bench, analog side"""
 
+import atexit
 import queue
 import re
 import subprocess
@@ -27,6 +28,7 @@ READ_ORDER = ("D0", "D90", "D180", "D270", "X01", "X12", "X23", "X30")
 PHASES = (0, 90, 180, 270)
 PAIRS = ((0, 90), (90, 180), (180, 270), (270, 0))
 CODE_MAX = 63
+TRIM_MID = 32
 SELECT_MAX = 15
 LADDER_MAX = 511
 LADDER_BITS = 9
@@ -40,10 +42,13 @@ JUDGED_CYCLES = 4
 # The first run starts from rest, and qdiv's coupling networks (3.5 ns) take about 30 ns.
 # Later runs start from the last run's final state, so they need only a few cycles.
 FIRST_SETTLE_CYCLES = 16
-SETTLE_CYCLES = 8
+SETTLE_CYCLES = 5
 
 # averager offset of the third first run, for the loading slopes
 PROBE_OFFSET_V = 0.03
+
+# averager move above which a code set runs a second time
+REFINE_V = 8e-3
 
 # averager outputs (C2) and the gate outputs that feed them; each first section is NAME_mid
 AVERAGERS = {
@@ -450,6 +455,26 @@ def read_divider(data_path, state_path, codes, averages, vdd, seconds=0.0):
     )
 
 
+def carried_state(state, old_codes, new_codes):
+    """.ic lines of a run's final state for a run at new codes.
+
+    The bottom plates of a DAC whose code changed are left to the operating point, because a
+    switch that turns on at time zero against a plate held at its old level stalled the first
+    step (a mismatch sample at ss). Nodes with names that .ic cannot take are left out too.
+    """
+    dropped = set()
+    for name, old, new in zip(TRIM_ORDER, old_codes, new_codes):
+        if old != new:
+            side, phase = name[1], name[2:]
+            dropped |= {f"xqdiv.{side}{phase}_{bit}" for bit in range(CODE_BITS)}
+    kept = []
+    for line in state:
+        found = re.match(r"^\.ic v\(([A-Za-z0-9_.]+)\)=", line)
+        if found and found.group(1).lower() not in dropped:
+            kept.append(line)
+    return kept
+
+
 def averager_nodes(steady, ripple_mid, ripple_out):
     """Start voltage of every averager node: its steady state plus the ripple at that instant."""
     nodes = {}
@@ -567,6 +592,7 @@ class TrimAnalog:
         self.pipe_run = None
         self.probe = {}
         self.drift = []
+        atexit.register(self.close)
 
     # transistors of each deck
     def _count(self):
@@ -591,13 +617,13 @@ class TrimAnalog:
             # Three runs at the first codes: one from rest, and two from the settled state with the
             # averagers offset by PROBE_OFFSET_V, whose input means give the loading slopes.
             guess = {name: share * self.vdd for name, share in GUESS.items()}
-            first = self._divider(codes, averager_nodes(guess, {}, {}), [], FIRST_SETTLE_CYCLES)
+            first = self._divider(codes, averager_nodes(guess, {}, {}), None, FIRST_SETTLE_CYCLES)
             start = dict(first.means)
             second = self._divider(codes, averager_nodes(start, first.ripple["end_mid"], first.ripple["end_out"]),
-                                   first.state, SETTLE_CYCLES)
+                                   first, SETTLE_CYCLES)
             offset = {name: second.means[name] + PROBE_OFFSET_V for name in AVERAGERS}
             third = self._divider(codes, averager_nodes(offset, second.ripple["end_mid"], second.ripple["end_out"]),
-                                  second.state, SETTLE_CYCLES)
+                                  second, SETTLE_CYCLES)
             self.slopes = loading_slopes(
                 {name: (second.start_means[name], second.means[name]) for name in AVERAGERS},
                 {name: (third.start_means[name], third.means[name]) for name in AVERAGERS},
@@ -607,14 +633,34 @@ class TrimAnalog:
         else:
             previous = self.last
             run = self._divider(codes, averager_nodes(self.steady, previous.ripple["end_mid"],
-                                                      previous.ripple["end_out"]), previous.state, SETTLE_CYCLES)
-        self.steady = {}
-        for name in AVERAGERS:
-            slope = self.slopes[name]
-            self.steady[name] = run.means[name] + slope * (run.means[name] - run.start_means[name]) / (1 - slope)
+                                                      previous.ripple["end_out"]), previous, SETTLE_CYCLES)
+        steady = self._steady(run)
+
+        # A gate output also feeds the XOR averagers through their pass devices, so its mean
+        # leans on several first sections at once, which one slope a channel cannot follow.
+        # After a large move the same codes run once more from the new estimate.
+        moved = max(abs(steady[name] - run.start_means[name]) for name in AVERAGERS)
+        if self.last is not None and moved > REFINE_V:
+            spice.log(f"averagers moved by {moved * 1e3:.1f} mV, so the codes run again from there")
+            run = self._divider(codes, averager_nodes(steady, run.ripple["end_mid"], run.ripple["end_out"]),
+                                run, SETTLE_CYCLES)
+            steady = self._steady(run)
+        self.steady = steady
         self.last = run
 
-    def _divider(self, codes, averages, state, settle_cycles):
+    def _steady(self, run):
+        """Each averager's steady state from a run's input means and first-section levels."""
+        steady = {}
+        for name in AVERAGERS:
+            slope = self.slopes[name]
+            steady[name] = run.means[name] + slope * (run.means[name] - run.start_means[name]) / (1 - slope)
+        return steady
+
+    def _divider(self, codes, averages, source, settle_cycles):
+        """One divider transient, from the final state of run `source`, or from rest without one."""
+        if self.pipe is not None:
+            self.close()
+        state = carried_state(source.state, source.codes, codes) if source is not None else []
         number = self.transients["divider"] + 1
         name = f"divider_{number:03d}"
         data = f"{name}.txt"
@@ -633,6 +679,35 @@ class TrimAnalog:
                   f"duty 0 {result.duty_pct[0]:.3f}%, spacing {result.spacing_err_ps:+.2f} ps")
         return run
 
+    def dac_figures(self, base=None):
+        """Step and span (ps) of phase 0's rising and falling DACs at this corner and sample.
+
+        Runs `base` (mid code by default) and codes 0 and 63 of tr0 and of tf0 against it. The rising edge of 0 is timed against the rising edge of 180, and the falling
+        edge of 0 against its own rising edge, each as a mean over the judged cycles. The divider
+        is left at the last code set, so the next set_codes runs again.
+        """
+        base = check_codes(base if base is not None else [TRIM_MID] * len(TRIM_ORDER))
+        times = {}
+        for dac, code in (("", TRIM_MID), ("tr0", 0), ("tr0", CODE_MAX), ("tf0", 0), ("tf0", CODE_MAX)):
+            codes = list(base)
+            if dac:
+                codes[TRIM_ORDER.index(dac)] = code
+            self.set_codes(codes)
+            result = self.phases()
+            period_ps = result.period_s * 1e12
+            rise_ps = -result.spacing_err_ps - period_ps / 2
+            fall_ps = result.duty_pct[0] / 100 * period_ps
+            for name, edge_ps in (("tr0", rise_ps), ("tf0", fall_ps)):
+                if dac in ("", name):
+                    times[name, code] = edge_ps
+        figures = {}
+        for dac, edge in (("tr0", "rise"), ("tf0", "fall")):
+            low, mid, high = (times[dac, code] for code in (0, TRIM_MID, CODE_MAX))
+            figures[f"dac_step_{edge}_ps"] = abs(high - low) / CODE_MAX
+            figures[f"dac_span_{edge}_ps"] = min(abs(low - mid), abs(high - mid))
+            figures[f"dac_sign_{edge}"] = float(np.sign(high - low))
+        return figures
+
     def phases(self):
         if self.last is None:
             raise SpiceError("no divider run yet: call set_codes first")
@@ -647,7 +722,7 @@ class TrimAnalog:
             raise ValueError(f"selp {selp} and seln {seln} name different channels, which the monitor cannot select")
         if self.last is None:
             raise SpiceError("no divider run yet: call set_codes first")
-        if self.pipe_run is not self.last:
+        if self.pipe is None or self.pipe_run is not self.last:
             self._open_pipe()
 
         commands = []
