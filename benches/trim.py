@@ -214,6 +214,11 @@ def main():
         trimmed = phase_figures(after, raw=False)
         monitor = phases_from_readings(session.readings[1], after.period_s)
         errors = monitor_errors(monitor, after)
+
+        # DAC step and span of phase 0, after the trim so that it moves nothing the trim used
+        trim_transients = dict(analog.transients)
+        spice.log("DAC step and span: tr0 and tf0 at codes 0, 32 and 63")
+        dac = analog.dac_figures()
     except (SpiceError, HostError, TrimError, ValueError, ImportError) as error:
         spice.fail(str(error))
     finally:
@@ -242,8 +247,12 @@ def main():
     for name, value in errors.items():
         spice.figure(name, value, "{:.4f}")
 
+    for name, value in dac.items():
+        spice.figure(name, value, "{:.3f}")
+
     # cost of the sample
     spice.figure("compare_cycles", session.compares, "{:d}")
+    spice.figure("divider_transients_trim", trim_transients["divider"], "{:d}")
     spice.figure("code_sets", session.code_sets, "{:d}")
     spice.figure("logic_cycles", session.done_cycle, "{:d}")
     for kind in ("divider", "compare"):
