@@ -47,6 +47,9 @@ SETTLE_CYCLES = 5
 # averager offset of the third first run, for the loading slopes
 PROBE_OFFSET_V = 0.03
 
+# A divider run takes 10 to 50 s, so one that runs past this has stalled.
+DIVIDER_TIMEOUT_S = 600
+
 # averager move above which a code set runs a second time
 REFINE_V = 8e-3
 
@@ -99,7 +102,7 @@ class DividerRun:
     codes: tuple
     result: PhaseResult
     means: dict
-    start_means: dict
+    section_means: dict
     ripple: dict
     replay: dict
     state: list
@@ -282,8 +285,11 @@ def divider_deck(where, codes, averages, state, stop_s, data_path, state_path):
         "vss vss 0 0",
         "",
         "* monitor first, so that its mismatch draws match the comparator deck",
+        "* A conb_1 tie on the selectors stalled the first step after a code change (a mismatch",
+        "* sample at ss), while buffers run it in the usual time.",
         monitor_line(["lo_mon"] * 8, "hi_mon"),
-        "xtie_mon vss vss vdd vdd hi_mon lo_mon sky130_fd_sc_hd__conb_1",
+        "xblo_mon vss vss vss vdd vdd lo_mon sky130_fd_sc_hd__buf_2",
+        "xbhi_mon vdd vss vss vdd vdd hi_mon sky130_fd_sc_hd__buf_2",
         "",
         "* oscillator stand-in, 130 ohm a side as the tank's parallel resistance",
         f"vtp tp 0 sin({{vdd/2}} 0.6 {INPUT_HZ:.6g} 0 0 0)",
@@ -365,9 +371,9 @@ def compare_deck(where, averages, replay, holds=None):
         "* monitor first, so that its mismatch draws match the divider deck",
         "* seln3..seln1 select nothing inside the monitor, so they share the selp lines",
         monitor_line(selects, "hi_mon"),
-        "xtie_mon vss vss vdd vdd hi_mon lo_mon sky130_fd_sc_hd__conb_1",
+        "xbhi_mon vdd vss vss vdd vdd hi_mon sky130_fd_sc_hd__buf_2",
         "",
-        "* taps, one settled period of the divider run repeated",
+        "* taps at their level at the replay start" if holds else "* taps, one settled period of the divider run repeated",
     ]
     for tap in TAPS:
         times, values = replay[tap]
@@ -437,7 +443,7 @@ def read_divider(data_path, state_path, codes, averages, vdd, seconds=0.0):
     inputs = window_means(wave, [f"xmon.{node}" for node in AVERAGERS.values()], start_s, stop_s)
     sections = window_means(wave, [f"xmon.{name}_mid" for name in AVERAGERS], start_s, stop_s)
     means = {name: inputs[f"xmon.{node}"] for name, node in AVERAGERS.items()}
-    start_means = {name: sections[f"xmon.{name}_mid"] for name in AVERAGERS}
+    section_means = {name: sections[f"xmon.{name}_mid"] for name in AVERAGERS}
 
     # replay period and the ripple of every section at its start and at the end of the run
     replay_start = quiet_instant(wave, TAPS, start_s, start_s + period_s)
@@ -450,30 +456,14 @@ def read_divider(data_path, state_path, codes, averages, vdd, seconds=0.0):
     replay = {tap: replay_points(wave.time, wave[tap], replay_start, period_s) for tap in TAPS}
     skip = {node.lower() for node in averages}
     return DividerRun(
-        codes=codes, result=result, means=means, start_means=start_means, ripple=ripple, replay=replay,
+        codes=codes, result=result, means=means, section_means=section_means, ripple=ripple, replay=replay,
         state=read_state(state_path, skip), end_s=end_s, seconds=seconds,
     )
 
 
-def carried_state(state, old_codes, new_codes):
-    """.ic lines of a run's final state for a run at new codes.
-
-    The bottom plates of a DAC whose code changed are left to the operating point, because a
-    switch that turns on at time zero against a plate held at its old level stalled the first
-    step (a mismatch sample at ss). Nodes with names that .ic cannot take are left out too.
-    """
-    dropped = set()
-    for name, old, new in zip(TRIM_ORDER, old_codes, new_codes):
-        if old != new:
-            side, phase = name[1], name[2:]
-            dropped |= {f"xqdiv.{side}{phase}_{bit}" for bit in range(CODE_BITS)}
-    kept = []
-    for line in state:
-        found = re.match(r"^\.ic v\(([A-Za-z0-9_.]+)\)=", line)
-        if found and found.group(1).lower() not in dropped:
-            kept.append(line)
-    return kept
-
+def carried_state(state):
+    """.ic lines of a run's final state that ngspice can take back, which are those with plain node names."""
+    return [line for line in state if re.match(r"^\.ic v\([A-Za-z0-9_.]+\)=", line)]
 
 def averager_nodes(steady, ripple_mid, ripple_out):
     """Start voltage of every averager node: its steady state plus the ripple at that instant."""
@@ -603,9 +593,9 @@ class TrimAnalog:
             raise SpiceError(f"netlist: {error}") from error
         cell = "sky130_fd_sc_hd__"
         divider = count["cml_div2"] + count["qdiv"] + count["tspc_div8"] + count["monitor"]
-        divider += 5 * count[cell + "conb_1"]
-        compare = count["monitor"] + count["ladder"] + count["comp"] + count[cell + "conb_1"]
-        compare += (5 + LADDER_BITS + 3) * count[cell + "buf_2"] + count[cell + "inv_2"]
+        divider += 4 * count[cell + "conb_1"] + 2 * count[cell + "buf_2"]
+        compare = count["monitor"] + count["ladder"] + count["comp"]
+        compare += (1 + 5 + LADDER_BITS + 3) * count[cell + "buf_2"] + count[cell + "inv_2"]
         return {"divider": divider, "compare": compare}
 
     # divider transient
@@ -625,8 +615,8 @@ class TrimAnalog:
             third = self._divider(codes, averager_nodes(offset, second.ripple["end_mid"], second.ripple["end_out"]),
                                   second, SETTLE_CYCLES)
             self.slopes = loading_slopes(
-                {name: (second.start_means[name], second.means[name]) for name in AVERAGERS},
-                {name: (third.start_means[name], third.means[name]) for name in AVERAGERS},
+                {name: (second.section_means[name], second.means[name]) for name in AVERAGERS},
+                {name: (third.section_means[name], third.means[name]) for name in AVERAGERS},
             )
             spice.log("loading slopes " + ", ".join(f"{name} {slope:.4f}" for name, slope in self.slopes.items()))
             run = third
@@ -639,7 +629,7 @@ class TrimAnalog:
         # A gate output also feeds the XOR averagers through their pass devices, so its mean
         # leans on several first sections at once, which one slope a channel cannot follow.
         # After a large move the same codes run once more from the new estimate.
-        moved = max(abs(steady[name] - run.start_means[name]) for name in AVERAGERS)
+        moved = max(abs(steady[name] - run.section_means[name]) for name in AVERAGERS)
         if self.last is not None and moved > REFINE_V:
             spice.log(f"averagers moved by {moved * 1e3:.1f} mV, so the codes run again from there")
             run = self._divider(codes, averager_nodes(steady, run.ripple["end_mid"], run.ripple["end_out"]),
@@ -653,14 +643,14 @@ class TrimAnalog:
         steady = {}
         for name in AVERAGERS:
             slope = self.slopes[name]
-            steady[name] = run.means[name] + slope * (run.means[name] - run.start_means[name]) / (1 - slope)
+            steady[name] = run.means[name] + slope * (run.means[name] - run.section_means[name]) / (1 - slope)
         return steady
 
     def _divider(self, codes, averages, source, settle_cycles):
         """One divider transient, from the final state of run `source`, or from rest without one."""
         if self.pipe is not None:
             self.close()
-        state = carried_state(source.state, source.codes, codes) if source is not None else []
+        state = carried_state(source.state) if source is not None else []
         number = self.transients["divider"] + 1
         name = f"divider_{number:03d}"
         data = f"{name}.txt"
@@ -668,7 +658,7 @@ class TrimAnalog:
         stop_s = (settle_cycles + JUDGED_CYCLES + 2) * OUTPUT_PERIOD_S
         deck = divider_deck(self.where, codes, averages, state, stop_s, data, state_path)
         started = time.time()
-        text = spice.run(deck, name, self.folder)
+        text = spice.run(deck, name, self.folder, timeout_s=DIVIDER_TIMEOUT_S)
         seconds = time.time() - started
         self.transients["divider"] += 1
         self.seconds["divider"] += seconds
@@ -682,9 +672,10 @@ class TrimAnalog:
     def dac_figures(self, base=None):
         """Step and span (ps) of phase 0's rising and falling DACs at this corner and sample.
 
-        Runs `base` (mid code by default) and codes 0 and 63 of tr0 and of tf0 against it. The rising edge of 0 is timed against the rising edge of 180, and the falling
-        edge of 0 against its own rising edge, each as a mean over the judged cycles. The divider
-        is left at the last code set, so the next set_codes runs again.
+        Runs `base` (mid code by default) and codes 0 and 63 of tr0 and of tf0 against it. The
+        rising edge of 0 is timed against the rising edge of 180, and the falling edge of 0
+        against its own rising edge, each as a mean over the judged cycles. The divider is left
+        at the last code set, so the next set_codes runs again.
         """
         base = check_codes(base if base is not None else [TRIM_MID] * len(TRIM_ORDER))
         times = {}
@@ -779,6 +770,9 @@ class TrimAnalog:
         text = self.pipe.command([f"let probe_delvto = {PROBE_DEVICE}", "print probe_delvto"])
         self.seconds["compare"] += time.time() - started
         self.probe["compare"] = printed(text, "probe_delvto")
+        if abs(self.probe["compare"] - self.probe["divider"]) > 1e-6:
+            raise SpiceError(f"the monitor's mismatch differs between the decks: delvto {self.probe['divider']} V "
+                             f"in the divider deck, {self.probe['compare']} V in the comparator deck")
         self.pipe_run = run
 
     def close(self):

@@ -19,14 +19,14 @@ Every call raises SpiceError when ngspice fails, prints an error or leaves out a
 
 | Deck | Contents | Transistors | Run |
 |---|---|---|---|
-| divider | monitor (mon_en high, selectors tied low), cml_div2 from a 1.6 GHz sine of 1.2 V peak to peak a side through 130 ohm, qdiv with its 200 fF clock loads, tspc_div8 on ck400, trim codes from one conb_1 tie cell a phase | 365 (monitor 100, cml_div2 15, qdiv 215, tspc_div8 35) | ngspice batch, gear, at most 12.5 ps a step (200 a cycle) |
-| compare | monitor, ladder, comparator, five selector and nine code inputs through buf_2, the comparator clock through inv_2 and buf_2 from a 50 ohm source, buf_2 on each output, ideal 50 uA bias | 290 (monitor 100, ladder 36, comp 48, 18 kit cells 106) | one interactive ngspice process for each code set, gear, at most 200 ps a step |
+| divider | monitor (mon_en high and selectors low, each from a buf_2), cml_div2 from a 1.6 GHz sine of 1.2 V peak to peak a side through 130 ohm, qdiv with its 200 fF clock loads, tspc_div8 on ck400, trim codes from one conb_1 tie cell a phase | 377 (monitor 100, cml_div2 15, qdiv 215, tspc_div8 35, two buf_2 12) | ngspice batch, gear, at most 12.5 ps a step (200 a cycle) |
+| compare | monitor, ladder, comparator, mon_en, five selector and nine code inputs through buf_2, the comparator clock through inv_2 and buf_2 from a 50 ohm source, buf_2 on each output, ideal 50 uA bias | 296 (monitor 100, ladder 36, comp 48, 19 kit cells 112) | one interactive ngspice process for each code set, gear, at most 200 ps a step |
 
 The monitor is the first instance in both decks, so that its devices draw the same mismatch values from the sample's seed (see Mismatch). The codes of a divider run do not change during it, so tie cells serve, and the deck is written again for every code set.
 
 ## Divider transient
 
-A run lasts a whole number of output periods, which is also a whole number of input periods, so the next run can start from the last one's final state with the source in phase. ngspice's wrnodev writes that state, and the next deck holds it as .ic lines. The bottom plates of a DAC whose code changed are left out and found by the operating point. The first run of a sample starts from rest with both dividers off balance and lasts 16 settling cycles. Every later run lasts 5. Each run then adds 4 judged cycles and 2 spare ones, so that every phase's last cycle closes inside the record.
+A run lasts a whole number of output periods, which is also a whole number of input periods, so the next run can start from the last one's final state with the source in phase. ngspice's wrnodev writes that state, and the next deck holds it as .ic lines, so a changed DAC starts with its bottom plates where the old code left them, as a code change in the chip does. The first run of a sample starts from rest with both dividers off balance and lasts 16 settling cycles. Every later run lasts 5. Each run then adds 4 judged cycles and 2 spare ones, so that every phase's last cycle closes inside the record.
 
 The judged cycles give the edges at vdd/2 and the mean of each averager input (the 8 buffer outputs and 8 XOR and XNOR gate outputs) over whole cycles. The averagers are linear, so those means are their steady states, to within how the inputs lean on the averagers themselves. The gate outputs have some resistance in series with R1, and each buffer output also feeds two XOR averagers through the pass devices, so an input's mean moves by 5% (duty) to 10% (XOR) of a uniform move of the first sections. Each run therefore starts the first sections and the outputs at the last estimate of the steady state plus the ripple at that instant (a line through the cycle means, taken from the last run), and the estimate is corrected with each channel's loading slope. The slopes come from the first code set, which runs three times: from rest, then from the settled state with the averagers at the first means, then with every averager 30 mV higher. A uniform move is what the slope describes. After a code change the channels move unequally, and the check runs below showed errors of up to 1.3 mV after a move of 20 mV, so a code set whose estimate moves the averagers by more than 8 mV runs a second time from the new estimate. A smaller move leaves an error of about 0.5 mV at most, under a third of a ladder step.
 
@@ -47,7 +47,7 @@ The edges hold to 0.1 ps after about 5 cycles at ss and 2 at ff, even for this s
 
 A cycle starts from the operating point with the comparator's clock high, so the autozero is complete, as after the reference cycles of autozero (LADDER_CYCLES) that monitor_converter waits after a code change. The clock falls at 1 ns, stays low for one 20 ns reference cycle, and outp and outn are read at its end, as monitor_converter samples compp and compn at the next reference edge. The ladder code and the selectors are DC sources that the pipe alters before each cycle, so the ladder and the selectors start settled. An output between 0.2 and 0.8 vdd at the read raises SpiceError.
 
-The averager inputs are held at their means from the divider run by bench sources on the gate outputs, and the first sections and outputs start there. The comparator then sees exactly the steady state of each average. A replay of the divider run's tap waveforms (one settled period repeated as PWL, with the first sections started at their ripple) keeps the monitor's buffers and gates switching as in operation, but it needs about 7,400 time points for the 21 ns against 130 for the held inputs. Both ways were run on one code set (tr0 20, tr90 44, others 32) of sample 1 at ss, with a full direct search of D0 and X01 each.
+The averager inputs are held at their means from the divider run by bench sources on the gate outputs, and the first sections and outputs start there. The comparator then sees exactly the steady state of each average. A replay of the divider run's tap waveforms (one settled period repeated as PWL, with the first sections started at their ripple) keeps the monitor's buffers and gates switching as in operation, but its edges set thousands of time points in the 21 ns (7,441 in a trial with 50 ps steps) against 128 for the held inputs. Both ways were run on one code set (tr0 20, tr90 44, others 32) of seed 2 at ss, with a full direct search of D0 and X01 each.
 
 | Figure | Held inputs | Replayed taps |
 |---|---|---|
@@ -57,7 +57,7 @@ The averager inputs are held at their means from the divider run by bench source
 | drift of vinp - vinn over a cycle, largest (uV) | 334 | 325 |
 | time a cycle (s) | 0.73 | 20.2 |
 
-The largest drift is the comparator's kickback in the first cycles of a search, where the ladder is far from the input (the comparator note gives 0.33 mV after a 200 mV step). Every cycle starts from the operating point, so the kickback of one decision does not reach the next, while in the chip it decays with the 100 ns of the last filter section between decisions. The ripple on the averager outputs (under 0.07 mV peak to peak, from the monitor note) is absent with the held inputs.
+The largest drift is the comparator's kickback, which grows with the difference between the input and the sampled reference (the comparator note gives 0.33 mV after a 200 mV step). Every cycle starts from the operating point, so the kickback of one decision does not reach the next, while in the chip it decays with the 100 ns of the last filter section between decisions. The ripple on the averager outputs (under 0.07 mV peak to peak, from the monitor note) is absent with the held inputs.
 
 A step limit of 200 ps against 10 ps and a read 10 ns instead of 20 ns after the clock falls moved the decision threshold of one channel by at most 0.015 mV (bisection of the D0 input in 0.005 mV steps, ss without mismatch, outside the benches).
 
@@ -67,24 +67,51 @@ Each sample is one signoff run with its own seed, and each deck draws the sample
 
 | Run | divider deck (V) | compare deck (V) |
 |---|---|---|
-| ss, sample 1 | 0.0448769 | 0.0448769 |
-| ss, sample 2 | 0.0550046 | 0.0550046 |
-| ff, sample 1 | -0.0323239 | -0.0323239 |
-| ff, sample 2 | -0.0221962 | -0.0221962 |
+| ss, seed 1 | 0.0448769 | 0.0448769 |
+| ss, seed 2 | 0.0550046 | 0.0550046 |
+| ff, seed 1 | -0.0323239 | -0.0323239 |
+| ff, seed 2 | -0.0221962 | -0.0221962 |
 | ss, no mismatch | 0.0386004 | 0.0386004 |
 
 qdiv, cml_div2 and tspc_div8 come after the monitor in the divider deck, and the ladder and comparator after it in the compare deck, so each of them has one draw through the sample as well.
 
 ## Run time
 
-RESULTS
+Runs of 21 December between 15:15 and 15:30 with `signoff sim` on a scratch copy of the configuration, one thread a run, two runs side by side on a machine shared with other work, so the times vary by up to about 30%.
+
+| Transient | ss | ff |
+|---|---|---|
+| divider, first run from rest (22 cycles, 55 ns) | 24 to 26 s | 40 to 47 s |
+| divider, from the last run's state (11 cycles, 27.5 ns) | 10.5 to 11 s | 12.4 to 14.7 s |
+| comparator cycle, with the deck's load once a code set | 0.67 to 0.76 s | 1.06 to 1.33 s |
+| comparator cycle with the taps replayed (check only) | 20.2 s | not run |
+
+A sample's trim takes the first code set (three runs), about 35 code sets of which about a third run twice early in each SAR, five code sets for the DAC figures, and about 360 comparator cycles (two full conversions of 144 cycles and 35 decisions of two). That gives an estimate of about 14 minutes a sample at ss and 19 at ff on one thread, against the 8 minutes of the plan's budget. The divider runs are about two thirds of it. The estimate is made from the times above, not from a whole trim.
+
+## Results of the first runs
+
+Scratch sequences at ss and ff, two samples each (seeds 1 and 2), ran the first code set at mid code, a few codes of tr180, a direct and a swapped 9-bit search of D0 and X01 as monitor_converter makes them, and the DAC figures. A reading is the code sum of monitor_converter, turned into a share as 0.5 + (reading - 511)/4096, against readings_ideal from the edges.
+
+| Figure | ss, seed 1 | ss, seed 2 | ff, seed 1 | ff, seed 2 |
+|---|---|---|---|---|
+| duty 0 at mid code (%) | 49.27 | 48.63 | 47.42 | 46.99 |
+| spacing at mid code (ps) | -2.25 | +3.40 | -1.43 | +4.15 |
+| gap at mid code (ps) | 9.7 | 24.9 | 61.5 | 69.1 |
+| D0 read less D0 from the edges (%) | -0.34 | -1.12 | +0.33 | -0.04 |
+| X01 read less X01 from the edges (%) | +0.48 | -0.53 | -0.02 | -0.45 |
+| tr0 step, rise (ps) | | 2.04 | | 1.20 |
+| tr0 span either side of mid code (ps) | | 58.6 | | 35.7 |
+| tf0 step (ps) | | 2.09 | | 1.20 |
+| tf0 span either side of mid code (ps) | | 63.0 | | 37.9 |
+
+Without mismatch the D0 reading at ss is within 0.04% of the edges, as in the monitor note. With mismatch the monitor's readings move by up to 1.1%, against the 0.3% of the monitor_duty row. In seed 2 at ss, tap0b (qdiv's minimum inverter from clk0) falls 195 ps after the rising edge of clk0, against 154 ps without mismatch, while tap0 leads clk0 by 42 ps in both. The monitor reads the instant where a tap and its complement cross, so the extra 41 ps of tap0b's fall shortens s0's high time and the duty reads 1.1% low. The comparator and ladder add under one code: each search ended within a code of what the averager means predict.
 
 ## Design failures
 
 | Failure | Cause | Fix |
 |---|---|---|
-| A divider run of sample 1 at ss stalled at 2.77 ns, the step shrinking without end (trap) | trap's undamped step on the edges of this draw | gear in both decks; without mismatch the edges agree with trap within 0.01 ps and the means within 0.3 mV |
-| The first run after a code change stalled at 1.1 ps | the .ic held a DAC bottom plate at 1.29 V while its switch turned on at time zero | the plates of a changed DAC are left to the operating point |
+| A divider run of seed 1 at ss stalled at 2.77 ns, the step shrinking without end (trap) | trap's undamped step on the edges of this draw | gear in both decks; without mismatch the edges agree with trap within 0.01 ps and the means within 0.3 mV |
+| The first run after a code change stalled near 1 ps at ss (seeds 1 and 2), and in seed 1 the selector tree nodes ran to -80 V within 0.4 ps | the monitor's selectors hung on a conb_1 tie, whose LO output is a very small poly resistor, in front of the native selector trees, which float between the averagers | the selectors and mon_en of the divider deck come from buf_2 cells, as in the comparator deck; the stalled deck of seed 1 then ran in 10 s, with or without the old bottom plates in its state |
 | The loading slopes read 0.03 to 0.19 on the first try | they came from the run from rest, whose divider had not settled | the slopes come from two runs from the settled state, the second with every averager 30 mV off |
 | After a code change the corrected estimate was 1.3 mV off in some channels | a buffer output also feeds two XOR averagers, so its mean follows several first sections, and one slope a channel only describes a uniform move | a second run from the new estimate when the averagers move by more than 8 mV |
 | A comparator cycle with the taps replayed took 21 s | the PWL edges of eight taps at 400 MHz set 7,441 time points in 21 ns | the averager inputs are held at their means; the replay stays as a check (`replay=True`) |
@@ -92,7 +119,7 @@ RESULTS
 
 ## Not run
 
-The benches have not been run on an extracted qdiv. The .ic carry-over keys the DAC plates by their schematic names (xqdiv.r0_0 and so on), and with an extracted netlist those nodes may carry other names, so the first run after a code change should be checked there. Noise, supply coupling between the blocks (each deck has ideal supplies) and the kickback carried from one decision to the next are not simulated.
+The benches have not been run on an extracted qdiv. The final state is carried for every node with a plain name, and an extracted netlist's nodes with other characters start from the operating point instead, so the first run after a code change should be checked there. Noise, supply coupling between the blocks (each deck has ideal supplies) and the kickback carried from one decision to the next are not simulated.
 
 # Trim bench, logic side
 
