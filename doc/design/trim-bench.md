@@ -169,13 +169,57 @@ Spacing, quadrature and the monitor rows have a lone max, so their magnitudes ar
 
 ## Cost of a sample
 
-The counts below come from the RTL's own sequence, run in the host against a stand-in of the analog side in tests/test_trim_host.py. They do not depend on the sample, except for the code sets.
+The counts below come from the RTL's own sequence. The host gives the same sequence against the stand-in of the analog side in tests/test_trim_host.py and in the runs on transistors. Only the number of code sets depends on the sample.
 
 | Item | Count |
 |---|---|
 | clk_ref cycles from reset to done | 17,987 |
 | comparator cycles, two full readings | 288 (8 channels, direct and swapped, 9 bits each) |
 | comparator cycles, trim decisions | 70 (35 decisions of one swapped pair) |
-| divider transients, codes at 32 included | 28 to 31 in the stand-in cases, at most 36 |
+| code sets, codes at 32 included | 27 to 31 in the runs and the stand-in cases, at most 36 |
 
-The analog side runs a divider transient only when the codes differ from the last run's, so a sample costs one divider transient per code set and one comparator transient per comparator cycle, 358 in all.
+The analog side runs a divider transient only when the codes differ from the last run's, plus the extra runs of its first code set and of a large averager move, and one comparator transient per comparator cycle. The DAC figures add five code sets after the trim. The table gives what the samples of the results below cost on one thread, with two runs side by side on a machine shared with other work.
+
+| Sample | Code sets | Divider transients, trim and DAC figures | Divider (s) | Comparator cycles | Comparator (s) | runtime_s |
+|---|---|---|---|---|---|---|
+| ss, sample 1 | 29 | 41 and 10 | 577 | 358 | 218 | 800 |
+| ss, sample 2 | 29 | 41 and 10 | 622 | 358 | 366 | 993 |
+| ff, sample 1 | 28 | 35 and 10 | 754 | 358 | 605 | 1365 |
+| ff, sample 2 | 28 | 35 and 10 | 764 | 358 | 842 | 1612 |
+
+A sample therefore costs 13 to 17 minutes at ss and 23 to 27 minutes at ff against the 8 minutes of the plan's budget. The divider transients take 11 to 17 s each and the comparator cycles 0.6 to 2.4 s each, about half the time each at ff. The RTL, Icarus and the pipe between them take under a second. The RTL's sequence fixes the number of comparator cycles and, within a few, the number of code sets, so the time of a sample follows the cost of each transient.
+
+## Results
+
+Runs `signoff sim signoff/pll.toml trim --corner ss --samples 2 -j 1` and `--corner ff --samples 2 -j 2` of 21 December from 15:46 and 16:17, on the schematic of every block (qdiv is not extracted yet) with the kit's mismatch at fixed seeds. The figures before trim are at every code 32, and those after trim at the RTL's final codes, all from the edges of clk0 to clk270 at vdd/2. The monitor rows are the reading after trim against the same edges.
+
+| Figure | ss, sample 1 | ss, sample 2 | ff, sample 1 | ff, sample 2 | Limit |
+|---|---|---|---|---|---|
+| Duty of 0 before trim (%) | 49.38 | 49.53 | 47.55 | 47.44 | 47.5 to 48.5, stretch |
+| Duty of 180 before trim (%) | 49.52 | 49.59 | 47.36 | 47.64 | 47.5 to 48.5, stretch |
+| 0/180 spacing before trim (ps) | +7.66 | -1.44 | +8.90 | -2.16 | at most 6, stretch |
+| Gap before trim (ps) | 4.35 | 10.30 | 57.04 | 60.81 | at least 25, stretch |
+| Worst quadrature error before trim (deg) | 1.75 | 0.65 | 1.81 | 0.40 | at most 2, stretch |
+| Final codes tf0, tr90, tr180, tf180, tr270 | 19 44 27 16 42 | 8 23 14 5 16 | 33 35 24 32 39 | 29 27 18 24 23 |  |
+| Duty of 0 after trim (%) | 48.19 | 47.43 | 47.57 | 47.30 | 47.5 to 48.5 |
+| Duty of 180 after trim (%) | 48.57 | 48.78 | 47.75 | 47.86 | 47.5 to 48.5 |
+| 0/180 spacing after trim (ps) | -3.41 | -39.15 | -0.72 | -17.38 | at most 6 |
+| Gap after trim (ps) | 39.16 | 25.03 | 57.03 | 50.01 | at least 25 |
+| Worst quadrature error after trim (deg) | 5.83 | 4.22 | 2.41 | 1.79 | at most 2 |
+| Monitor duty error, worst phase (%) | 0.58 | 0.76 | 0.72 | 0.73 | at most 0.3 |
+| Monitor spacing error (ps) | 3.72 | 39.45 | 1.33 | 17.38 | at most 3 |
+| Monitor quadrature error, worst pair (deg) | 5.74 | 4.97 | 2.63 | 2.01 | at most 1 |
+| tr0 step and span (ps) | 1.98, 56.5 | 2.02, 57.9 | 1.18, 35.6 | 1.16, 34.9 |  |
+| tf0 step and span (ps) | 2.12, 63.4 | 2.11, 63.8 | 1.18, 36.6 | 1.13, 34.1 |  |
+| runtime_s | 800.1 | 993.0 | 1365.1 | 1612.0 |  |
+
+The conversion itself is accurate, and the trim does what the monitor tells it to. After trim the monitor reads every trimmed quantity within a unit or two of its target, yet in every sample the outputs' spacing or quadrature is worse after trim than before. The error lies between the outputs and the averagers. The table below splits it at the final codes of each sample, from the waveforms that the divider runs saved (an analysis outside the bench, with this bench's equations). The taps are read where each tap and its complement cross, and the averager inputs as the differential means of the buffer and gate outputs.
+
+| Sample | Spacing at the outputs (ps) | at the taps | at the averager inputs | read after trim | Duty of 180 at the outputs (%) | at the taps | at the averager inputs | read after trim |
+|---|---|---|---|---|---|---|---|---|
+| ss, sample 1 | -3.41 | -7.91 | +0.09 | +0.31 | 48.570 | 48.114 | 48.005 | 47.998 |
+| ss, sample 2 | -39.15 | -19.34 | -0.05 | +0.31 | 48.782 | 47.966 | 48.051 | 48.022 |
+| ff, sample 1 | -0.72 | -3.38 | +0.29 | +0.61 | 47.747 | 47.480 | 47.980 | 47.974 |
+| ff, sample 2 | -17.38 | -5.25 | +0.14 | +0.00 | 47.864 | 47.424 | 48.002 | 47.998 |
+
+The tap inverters of qdiv (minimum devices, one for each tap and its complement) and the monitor's buffers and XOR gates each move the 0/180 spacing by up to about 20 ps under mismatch, and the trim then moves the outputs by that amount. The comparator, ladder and converter read the averager inputs within 0.03% of duty and 0.4 ps of spacing. The fix lies in the taps and the monitor, not in the logic.
