@@ -77,25 +77,27 @@ xrcqp vbc cqp vss sky130_fd_pr__res_xhigh_po w=0.35 l=10
 xrcqm vbc cqm vss sky130_fd_pr__res_xhigh_po w=0.35 l=10
 
 * phase 0 converter
-* tail 2 x 50 uA slews the output node near 10 V/ns
-xct0 cs0 ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* tail 3 x 50 uA. The drawn co carries 10 fF of wiring beside 8 fF of gates, and
+* at 2 x 50 uA its slow edges moved the duty by 3% between ss and ff.
+xct0 cs0 ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * low-Vt pair, steers all of it on 0.5 V differential
 xc10 cd0 cim cs0 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xc20 co0 cip cs0 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * small mirror, its pole adds under 15 ps to the rising output
 xc30 cd0 cd0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc40 co0 cd0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* restores the edge and drives the trim input, about 30 fF
-xpcv0 w0 co0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xncv0 w0 co0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* restores the edge and drives the trim input, 30 fF of gates and 17 fF of wiring
+xpcv0 w0 co0 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xncv0 w0 co0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * ck400 tap ahead of the trim stage, the same inverter on every phase
 xpiso0 ck400 co0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xniso0 ck400 co0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * phase 0 rising-edge trim
-* drives the fall stage, the NOR reset and the AOI select, about 40 fF
-xpwb0 wb0 w0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnwb0 wb0 w0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* drives the fall stage, the NOR reset and the AOI select, 40 fF of gates and 27 fF
+* of wiring, so that the fall path gains no more gate delay than the rise path
+xpwb0 wb0 w0 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnwb0 wb0 w0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Node x falls at the constant current of xsx, so each unit capacitor adds
 * C V / I whatever the corner's drive. I is a copy of vdd over the bias block's
 * res_high_po, so the step tracks R times C and not the MIM alone.
@@ -118,8 +120,8 @@ xcr0_4 x0 r0_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16
 xsr0_4 r0_4 tr0_4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
 xcr0_5 x0 r0_5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=32
 xsr0_5 r0_5 tr0_5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32
-* 32 fixed units set 48% high time at mid code
-xcrx0 x0 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=32
+* 24 fixed units with the node's 45 fF of wiring set 48% high time at mid code
+xcrx0 x0 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=24
 * NOR of wb and x, so that a rises late and falls at once
 * wide series pull-up and a weak x pull-down trip early on the ramp of x
 xpa0 na0 wb0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -146,9 +148,9 @@ xcf0_4 y0 f0_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16
 xsf0_4 f0_4 tf0_4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
 xcf0_5 y0 f0_5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=32
 xsf0_5 f0_5 tf0_5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32
-* Keep y falling after a at code 0 with 24 fixed units, or the falling
-* edge would follow a and the DAC would lose its lowest codes.
-xcfx0 y0 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=24
+* Keep y falling after a at code 0 with 16 fixed units and the node's 45 fF of
+* wiring, or the falling edge would follow a and the DAC would lose its lowest codes.
+xcfx0 y0 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16
 * AOI: bb = not (a or (y and wb)). The y term is enabled by wb only, so
 * the recharge of y on the rising edge cannot reach the output.
 * pull-up sized near a 2 um inverter through two in series
@@ -177,21 +179,21 @@ xptb0 tap0b clk0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 xntb0 tap0b clk0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * phase 90 converter, sized as phase 0
-xct90 cs90 ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xct90 cs90 ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xc190 cd90 cqm cs90 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xc290 co90 cqp cs90 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xc390 cd90 cd90 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc490 co90 cd90 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpcv90 w90 co90 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xncv90 w90 co90 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpcv90 w90 co90 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xncv90 w90 co90 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xpiso90 dum90 co90 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xniso90 dum90 co90 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * dummy ck400 load, 17 fF for the TSPC input and its route
 xcdum90 dum90 vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 
 * phase 90 rising-edge trim, sized as phase 0
-xpwb90 wb90 w90 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnwb90 wb90 w90 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpwb90 wb90 w90 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnwb90 wb90 w90 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpx90 x90 w90 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xnx90 x90 w90 mx90 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsx90 mx90 vbt vss vss sky130_fd_pr__nfet_01v8 w=27 l=0.5 ad=7.83 as=7.83 pd=54.58 ps=54.58
@@ -207,7 +209,7 @@ xcr90_4 x90 r90_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16
 xsr90_4 r90_4 tr90_4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
 xcr90_5 x90 r90_5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=32
 xsr90_5 r90_5 tr90_5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32
-xcrx90 x90 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=32
+xcrx90 x90 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=24
 xpa90 na90 wb90 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpb90 a90 x90 na90 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xna90 a90 wb90 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -229,7 +231,7 @@ xcf90_4 y90 f90_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16
 xsf90_4 f90_4 tf90_4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
 xcf90_5 y90 f90_5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=32
 xsf90_5 f90_5 tf90_5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32
-xcfx90 y90 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=24
+xcfx90 y90 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16
 xpc90 nb90 a90 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpd90 bb90 y90 nb90 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpe90 bb90 wb90 nb90 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -250,20 +252,20 @@ xptb90 tap90b clk90 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 xntb90 tap90b clk90 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * phase 180 converter, sized as phase 0
-xct180 cs180 ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xct180 cs180 ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xc1180 cd180 cip cs180 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xc2180 co180 cim cs180 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xc3180 cd180 cd180 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc4180 co180 cd180 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpcv180 w180 co180 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xncv180 w180 co180 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpcv180 w180 co180 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xncv180 w180 co180 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xpiso180 dum180 co180 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xniso180 dum180 co180 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcdum180 dum180 vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 
 * phase 180 rising-edge trim, sized as phase 0
-xpwb180 wb180 w180 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnwb180 wb180 w180 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpwb180 wb180 w180 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnwb180 wb180 w180 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpx180 x180 w180 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xnx180 x180 w180 mx180 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsx180 mx180 vbt vss vss sky130_fd_pr__nfet_01v8 w=27 l=0.5 ad=7.83 as=7.83 pd=54.58 ps=54.58
@@ -279,7 +281,7 @@ xcr180_4 x180 r180_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16
 xsr180_4 r180_4 tr180_4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
 xcr180_5 x180 r180_5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=32
 xsr180_5 r180_5 tr180_5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32
-xcrx180 x180 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=32
+xcrx180 x180 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=24
 xpa180 na180 wb180 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpb180 a180 x180 na180 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xna180 a180 wb180 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -301,7 +303,7 @@ xcf180_4 y180 f180_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16
 xsf180_4 f180_4 tf180_4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
 xcf180_5 y180 f180_5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=32
 xsf180_5 f180_5 tf180_5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32
-xcfx180 y180 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=24
+xcfx180 y180 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16
 xpc180 nb180 a180 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpd180 bb180 y180 nb180 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpe180 bb180 wb180 nb180 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -322,20 +324,20 @@ xptb180 tap180b clk180 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 a
 xntb180 tap180b clk180 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * phase 270 converter, sized as phase 0
-xct270 cs270 ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xct270 cs270 ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xc1270 cd270 cqp cs270 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xc2270 co270 cqm cs270 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xc3270 cd270 cd270 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc4270 co270 cd270 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpcv270 w270 co270 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xncv270 w270 co270 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpcv270 w270 co270 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xncv270 w270 co270 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xpiso270 dum270 co270 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xniso270 dum270 co270 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcdum270 dum270 vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 
 * phase 270 rising-edge trim, sized as phase 0
-xpwb270 wb270 w270 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnwb270 wb270 w270 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpwb270 wb270 w270 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnwb270 wb270 w270 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpx270 x270 w270 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xnx270 x270 w270 mx270 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsx270 mx270 vbt vss vss sky130_fd_pr__nfet_01v8 w=27 l=0.5 ad=7.83 as=7.83 pd=54.58 ps=54.58
@@ -351,7 +353,7 @@ xcr270_4 x270 r270_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16
 xsr270_4 r270_4 tr270_4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
 xcr270_5 x270 r270_5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=32
 xsr270_5 r270_5 tr270_5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32
-xcrx270 x270 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=32
+xcrx270 x270 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=24
 xpa270 na270 wb270 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpb270 a270 x270 na270 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xna270 a270 wb270 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -373,7 +375,7 @@ xcf270_4 y270 f270_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16
 xsf270_4 f270_4 tf270_4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
 xcf270_5 y270 f270_5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=32
 xsf270_5 f270_5 tf270_5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32
-xcfx270 y270 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=24
+xcfx270 y270 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16
 xpc270 nb270 a270 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpd270 bb270 y270 nb270 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpe270 bb270 wb270 nb270 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

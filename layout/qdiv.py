@@ -235,7 +235,7 @@ class Row:
         return {n for n, _, _ in self.stubs} | {n for n, _ in self.landings}
 
     def finish(self, exports=None, left=0.0, right=None, base=None, pitch=TRACK_PITCH,
-               top_order=None, pairs=None):
+               top_order=None, pairs=None, bottom_order=None):
         """Wells and tracks; exports maps a net to the edge its track runs to."""
         cell = self.cell
         exports = exports or {}
@@ -261,6 +261,8 @@ class Row:
         # nets with the most stubs nearest the devices, for short stubs
         count = {net: sum(1 for n, _, _ in self.stubs if n == net) for net in order}
         order.sort(key=lambda net: -count[net])
+        if bottom_order:
+            order = list(bottom_order) + [net for net in order if net not in bottom_order]
         if top_order:
             order = [net for net in order if net not in top_order]
             for net in top_order:
@@ -498,13 +500,12 @@ RISE_PATTERN = [
     [5] * 8, [4] * 8, [5] * 8, [3] * 8,
     [2, 2, 2, 2, 1, 1, 0, None],
     [5] * 8, [4] * 8, [5] * 8,
-    ["f"] * 8, ["f"] * 8,
+    ["f"] * 8,
 ]
 FALL_PATTERN = [
     ["f"] * 8,
     [5] * 8, [4] * 8, [5] * 8, [3] * 8,
     [2, 2, 2, 2, 1, 1, 0, None],
-    ["f"] * 8,
     [5] * 8, [4] * 8, [5] * 8,
     ["f"] * 8,
 ]
@@ -520,18 +521,18 @@ def slice_cell():
     row = Row(cell, x=0.5)
 
     # converter at the inner edge, nearest the coupled inputs
-    row.mosfet("n", ("cs", "ibias", "vss"), 8, 0.5, 4)
+    row.mosfet("n", ("cs", "ibias", "vss"), 12, 0.5, 6)
     row.mosfet("n", ("cd", "ina", "cs"), 2, 0.15, 1, lvt=True)
     row.mosfet("n", ("co", "inb", "cs"), 2, 0.15, 1, lvt=True)
-    row.mosfet("n", ("w", "co", "vss"), 1, 0.15)
+    row.mosfet("n", ("w", "co", "vss"), 1.5, 0.15)
     row.mosfet("n", ("iso", "co", "vss"), 0.42, 0.15)
     row.mosfet("p", ("cd", "cd", "vdd"), 1, 0.15)
     row.mosfet("p", ("co", "cd", "vdd"), 1, 0.15)
-    row.mosfet("p", ("w", "co", "vdd"), 2, 0.15)
+    row.mosfet("p", ("w", "co", "vdd"), 3, 0.15)
     row.mosfet("p", ("iso", "co", "vdd"), 0.84, 0.15)
 
     # trim pull-ups in one well with the converter's
-    row.mosfet("p", ("wb", "w", "vdd"), 4, 0.15, 2)
+    row.mosfet("p", ("wb", "w", "vdd"), 8, 0.15, 4)
     row.mosfet("p", ("x", "w", "vdd"), 6, 0.15, 2)
     row.mosfet("p", ("na", "wb", "vdd"), 4, 0.15, 2)
     row.mosfet("p", ("a", "x", "na"), 4, 0.15, 2)
@@ -542,7 +543,7 @@ def slice_cell():
 
     # rise side
     row.x += 0.5
-    row.mosfet("n", ("wb", "w", "vss"), 2, 0.15)
+    row.mosfet("n", ("wb", "w", "vss"), 4, 0.15, 2)
     row.mosfet("n", ("x", "w", "mx"), 8, 0.15, 4)
     row.mosfet("n", ("mx", "vbt", "vss"), 27, 0.5, 9)
     row.mosfet("n", ("a", "wb", "vss"), 2, 0.15)
@@ -577,7 +578,10 @@ def slice_cell():
     exports = {net: "left" for net in SLICE_INNER}
     for net in SLICE_OUTER:
         exports[net] = exports.get(net, "") + "right"
-    row.finish(exports, left=0.0, right=width)
+    # The converter's nets take the lowest tracks, so their stubs stay short and
+    # cross no other track. Wiring on co slows its edges, which moves the duty
+    # differently at each corner.
+    row.finish(exports, left=0.0, right=width, bottom_order=["cd", "co", "cs"])
     dac_y = row.channel_top + 2.0
     top = max(rise.draw(cell, row, dac_y), fall.draw(cell, row, dac_y))
     return cell, row, width, top
