@@ -595,8 +595,8 @@ def slice_cell():
 # spacing, and the two sides are alike, which keeps I and Q alike.
 CORE_LEFT = ["cip", "ip", "ckp", "im", "cim", "vdd", "vss", "vbt", "", "ibias"]
 CORE_RIGHT = ["cqp", "qp", "ckn", "qm", "cqm", "vdd", "vss", "vbt", "", "ibias"]
-SLICE_LINKS = {"left": ["ibias", "vbt", "cip", "vss", "cim", "vdd"],
-               "right": ["ibias", "vbt", "cqp", "vss", "cqm", "vdd"]}
+SLICE_LINKS = {"left": ["cip", "vss", "cim", "vdd", "ibias", "vbt"],
+               "right": ["cqp", "vss", "cqm", "vdd", "ibias", "vbt"]}
 CORE_TRACKS = ["inp", "inn", "", "", "cip", "ip", "ckp", "im", "cim", "", "", "cqp", "qp", "ckn",
                "qm", "cqm"]
 CORE_PAIRS = [("ip", "im"), ("qp", "qm"), ("cip", "cim"), ("cqp", "cqm")]
