@@ -2,7 +2,7 @@
 
 Two cells divide the 1.6 GHz tank swing down to the four 400 MHz phases. cml_div2 halves the tank frequency with two CML latches in a loop and hands an 800 MHz CML pair to qdiv. qdiv halves it again with a master-slave CML latch pair, which gives I and Q a quarter period apart, and turns each of the four phases into a CMOS clock through a converter, an edge-trim stage and an output buffer. It also gives ck400 to the feedback divider and a tap pair of every phase to the monitor.
 
-Every figure in this note comes from schematic simulations with the kit's models, the cells' own cw_ wire loads and junction areas, and no mismatch sample has been run. qdiv is now drawn (see the note Quadrature divider layout), and its schematic has lost its cw_ wire loads, because the extraction gives the wiring. The qdiv figures below were taken before that, with the estimated loads.
+Every figure in this note comes from schematic simulations with the kit's models, the cells' own cw_ wire loads and junction areas, and no mismatch sample has been run. qdiv is now drawn (see the note Quadrature divider layout), and its schematic has lost its cw_ wire loads, because the extraction gives the wiring. The qdiv figures below were taken before that, with the estimated loads. The drawn qdiv has a larger converter tail, larger inverters ahead of the trim stage and fewer fixed units than this note gives, because its wiring moved the duty. The note Quadrature divider layout lists them with their reasons.
 
 | Cell | Transistors | Budget | Power at tt | Budget |
 |---|---|---|---|---|

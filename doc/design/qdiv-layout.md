@@ -4,7 +4,7 @@ qdiv is the one drawn block of the IP. layout/qdiv.py draws every device of circ
 
 ![qdiv layout](../qdiv_layout.png)
 
-The block is 428.2 x 114.2 um. signoff gives its area as qdiv.area_um2 = 48922 um² (the stretch row qdiv_area).
+The block is 434.4 x 103.8 um. signoff gives its area as qdiv.area_um2 = 45112 um² (the stretch row qdiv_area).
 
 ## Floorplan
 
@@ -20,7 +20,7 @@ The block is 428.2 x 114.2 um. signoff gives its area as qdiv.area_um2 = 48922 u
 
 All four slices are one cell, so each converter, trim stage, buffer and tap is drawn once and placed four times. Each slice faces the core with its inner edge, where the coupled inputs, ibias, vbt and the supplies leave it. The clock outputs, taps and trim codes leave on the outer edge, which is the block's left or right side. Phases 0 and 180 sit on the left and share the coupled I pair, and phases 90 and 270 sit on the right and share the Q pair. Because the two slices of a side are mirror images about the centre line, the route from cip to phase 0's second converter gate has the same length as the route from cim to phase 180's second gate, and the same holds for the first gates and for the Q side.
 
-Inside a slice the devices stand in one row, from the inner edge outward: the converter, the pull-ups of both trim stages in one n-well, the rising trim's NMOS, the falling trim's NMOS, then the buffer and the taps next to the outer edge. Above the row runs a channel of met2 tracks, one a net, and above the channel the rising and the falling DAC stand side by side.
+Inside a slice the devices stand in one row, from the inner edge outward: the converter, the pull-ups of both trim stages in one n-well, the rising trim's NMOS, the falling trim's NMOS, then the buffer and the taps next to the outer edge. Above the row runs a channel of met2 tracks, one a net, and above the channel the rising and the falling DAC stand side by side. The converter's own nets (cd, co, cs) take the three lowest tracks, so their stubs are short and cross no other net's track.
 
 ## Routing
 
@@ -47,7 +47,7 @@ The core channels use twice the slice pitch (0.92 um), because the latch outputs
 | Converter pair | two single 2 um fingers, adjacent, in every slice |
 | DAC bits 5 and 4 | whole rows of eight, mirrored about the middle row (rows 5, 4, 5 below and 5, 4, 5 above) |
 | DAC bits 3 to 0 | one row of bit 3 and one middle row of 4 + 2 + 1 units in contiguous groups |
-| DAC fixed units | the outer rows, two at each end of the rising DAC; in the falling DAC one row at each end and one above the middle row |
+| DAC fixed units | one row at each end of the rising DAC, the bottom row of the falling DAC |
 
 The DAC unit pitch is 2.85 um along a row and 2.6 um between rows (3.6 um below the middle row, which carries three gate lines). The spacing is set by the kit's MIM rules rather than by matching: every unit has its own bottom plate, plates must be 1.2 um apart, and Magic wants 1.34 um between a capm and any metal3 of another net. One slot of the middle row is empty. There is no ring of dummy units around the arrays.
 
@@ -68,43 +68,114 @@ Every port is labelled on met2 in the top cell (text on 69/5 and a pin square on
 
 ## Schematic changes
 
-circuits/qdiv.sp lost its cw_ wire loads, since the extraction now gives the wiring. No device changed. Multi-finger transistors, the interleaved latch fingers and the unit switches are parallel devices that the LVS merges into the schematic's single devices and m values, so the schematic stays the LVS source as it is.
+circuits/qdiv.sp lost its cw_ wire loads, since the extraction now gives the wiring. Multi-finger transistors, the interleaved latch fingers and the unit switches are parallel devices that the LVS merges into the schematic's single devices and m values, so the schematic stays the LVS source as it is.
+
+Five sizes of every phase were then re-set for the drawn wiring, so that the duty at mid code sits near 48% at every corner (see Duty on the extraction below). Everything else is as in the divider note.
+
+| Device | Schematic | Drawn | Reason |
+|---|---|---|---|
+| converter tail (xct) | 8/0.5 um, 100 uA | 12/0.5 um, 150 uA | co carries 10 fF of wiring beside 8 fF of gates |
+| w inverter (xpcv, xncv) | 2 and 1 um | 3 and 1.5 um | w carries 17 fF of wiring beside 30 fF of gates |
+| wb inverter (xpwb, xnwb) | 4 and 2 um | 8 and 4 um | wb carries 27 to 30 fF of wiring beside 40 fF of gates |
+| fixed units on x (xcrx) | 32 | 16 | x carries 44 fF of wiring, about 17 units |
+| fixed units on y (xcfx) | 24 | 8 | y carries 42 fF of wiring, about 16 units |
 
 ## Checks
 
 | Check | Command | Result |
 |---|---|---|
-| DRC, KLayout deck and Magic full rules | `signoff run signoff/qdiv.toml --only drc` | 0 errors, 21 December |
-| LVS, Magic extraction and netgen | `signoff run signoff/qdiv.toml --only lvs` | match, 21 December |
-| Planted fault | `signoff run signoff/qdiv.toml --only faults` | caught by lvs, 21 December |
+| DRC, KLayout deck and Magic full rules | `signoff run signoff/qdiv.toml --only drc` | 0 errors on 3e76180, 21 December |
+| LVS, Magic extraction and netgen | `signoff run signoff/qdiv.toml --only lvs` | match on 3e76180, 21 December |
+| Planted fault | `signoff run signoff/qdiv.toml --only faults` | caught by lvs on 3e76180, 21 December |
 | Extraction | `signoff extract signoff/qdiv.toml qdiv` | build/extracted/qdiv.spice in about 4 s |
 
 The planted fault (tests/faults/qdiv_phase270_swapped.patch) wires phase 270's converter to the Q pair the same way round as phase 90, so clk270 would run in phase with clk90. LVS reports nets wired differently at cim, cqp and cqm.
 
 ## Extracted wiring
 
-Capacitance from `signoff extract` (Magic, parasitics "c") on the layout of 21 December, summed over each net's couplings. The last column is the schematic's former cw_ estimate.
+Capacitance from `signoff extract` (Magic, parasitics "c") on the layout of 3e76180, summed over each net's couplings. The last column is the schematic's former cw_ estimate.
 
 | Net | Extracted (fF) | Estimate (fF) |
 |---|---|---|
-| ip, im | 55.4, 57.3 | 10 |
+| ip, im | 55.5, 57.4 | 10 |
 | qp, qm | 55.9, 57.5 | 10 |
-| cip, cim | 32.3, 32.0 | 6 |
-| cqp, cqm | 33.3, 32.8 | 6 |
+| cip, cim | 30.4, 32.9 | 6 |
+| cqp, cqm | 31.4, 33.7 | 6 |
 | ckp, ckn | 56.2, 56.7 | 5 |
-| x0, y0 (trim nodes) | 46.4, 43.9 | 5 |
-| clk0 | 11.7 | 5 |
-| ck400, dummy ck400 load | 19.3, 21.8 (besides the 2.6 um MIM) | none |
+| x0, y0 (trim nodes) | 43.5, 41.6 | 5 |
+| cs0, cd0, co0 (converter) | 7.4, 6.5, 9.9 | none |
+| w0, wb0 (trim drivers) | 17.7, 29.7 | none |
+| clk0 | 13.1 | 5 |
+| ck400, dummy ck400 load | 19.7, 22.2 (besides the 2.6 um MIM) | none |
 | DAC bit nodes r0_0 .. r0_3 | 0.8, 1.6, 3.3, 6.4 | none |
 | DAC bit nodes r0_4, r0_5 | 17.4, 31.9 | none |
 
-The latch outputs and clocks carry five to eleven times the estimate, mostly in the three core channels and the risers between them. Note that the coupling capacitors of the converters (54 fF) and of the clock (135 fF) therefore drive more than in the schematic, so the swing at the converter and latch inputs is lower. The DAC bit nodes hold 0.8 to 1.1 fF a unit, part of it to the trim node itself. While a switch is open this stays in series with the 2.65 fF unit, so by this estimate the drawn step is up to a quarter below the schematic's. Bench qdiv_dac has not been run on the extraction. Bits 5 and 4 carry a little more a unit than the lower bits, because their rows are joined by a riser.
+The latch outputs and clocks carry five to eleven times the estimate, mostly in the three core channels and the risers between them. Note that the coupling capacitors of the converters (54 fF) and of the clock (135 fF) therefore drive more than in the schematic, so the swing at the converter and latch inputs is lower. The DAC bit nodes hold 0.8 to 1.1 fF a unit, part of it to the trim node itself. While a switch is open this stays in series with the 2.65 fF unit, so by this estimate the drawn step is up to a quarter below the schematic's. Bits 5 and 4 carry a little more a unit than the lower bits, because their rows are joined by a riser.
 
-The extracted netlist holds 1646 devices (740 MIM units and capacitors, 893 transistors, 13 resistors) and 1520 wiring capacitors.
+The extracted netlist holds 1538 devices (612 MIM units and capacitors, 913 transistors, 13 resistors) and 1500 wiring capacitors.
 
-## Extracted divider in simulation
+## Duty on the extraction
 
-These runs are not signoff's. benches/qdiv.sp was run by hand in ngspice on 21 December with build/extracted/qdiv.spice in place of the schematic, cml_div2 and tspc_div8 as schematics and every DAC at code 32, one thread. The header held the kit's corner files, the supply and the temperature of each corner of signoff/qdiv.limits.toml. The schematic column is the same deck on the schematic with its former wire loads.
+With the schematic's sizes the drawn divider came out at 49.74% (ss), 47.10% (tt) and 46.30% (ff) at mid code, from `signoff sim signoff/pll.toml qdiv` on the layout of 9de401f. The spread of 3.4% between ss and ff is twice the schematic's 1.8%, so no choice of fixed units could bring every corner near 48%. A fixed unit moves each corner in the same direction, by 2.2 ps at ss and 1.6 ps at ff.
+
+The cause was found by deleting the wiring capacitors of one group of nets at a time from the extracted netlist. These are hand runs, not signoff's: the deck that `signoff sim signoff/pll.toml qdiv` writes was run in ngspice with one thread, with build/layout/qdiv.spice edited as each row says. They agree with signoff's runs of the same netlist within 0.12%.
+
+| Extracted netlist | duty0_pct, ss | tt | ff |
+|---|---|---|---|
+| schematic with its former wire loads | 49.11 | 47.98 | 47.33 |
+| layout of 9de401f | 49.62 | 47.10 | 46.38 |
+| the same, wiring of ip, im, qp, qm, the coupled nets and the clocks deleted | 49.44 | | |
+| the same, wiring of x and y deleted | 52.24 | | |
+| the same, wiring of cs, cd, co, w and wb deleted | 46.13 | 45.61 | 45.86 |
+| the same, wiring of co deleted | 47.75 | | 46.10 |
+| the same, converter tail 150 uA | 52.02 | 50.16 | 50.05 |
+| the same, 24 fixed units on x | 50.39 | | 46.90 |
+
+The lower swing behind the coupling capacitors is not the cause. The core's wiring cuts the swing at cip from 0.61 to 0.39 V at tt, but deleting it moves the duty by under 0.2%. The spread comes from the slice's own wiring on the converter (cs, cd, co) and on the two inverters that drive the trim stage (w, wb). With it deleted the duty is within 0.3% at all three corners. The trim ramps follow R times C, while gate delays follow the transistor corner, so any gate delay that one edge's path gains over the other's moves the duty between corners. co carries 10 fF of wiring beside 8 fF of gates and slews at the converter's tail current, and wb carries 27 fF beside 40 fF and lies only in the falling edge's path.
+
+The drivers were then sized for their wiring, and the fixed units re-set last (see Schematic changes):
+
+| Step | duty0_pct, ss | tt | ff |
+|---|---|---|---|
+| converter nets on the lowest slice tracks | 49.41 | | 46.28 |
+| and wb inverter 8/4 um | 46.12 | | 44.08 |
+| and w inverter 3/1.5 um | 46.29 | | 44.55 |
+| and converter tail 125 uA | 47.56 | | 46.18 |
+| and tail 150 uA, fixed units 24 on x and 16 on y | 48.47 | 47.68 | 48.00 |
+| the same, drawn (feddb4c) | 48.58 | 47.81 | 48.26 |
+| and fixed units 16 on x and 8 on y, drawn (3e76180) | 48.64 | 47.90 | 48.33 |
+
+The tail current raises the duty more at ff than at ss, which is what cancels the rest of the spread. The drivers and the larger tail raised the power at tt from 8.12 to 8.22 mW. Taking 8 more units from each node, so that units and wiring together give the schematic's fixed capacitance, brought it back to 8.0 mW and moved the duty by under 0.1%, because a unit less on both nodes shifts both edges alike.
+
+## Results on the extraction
+
+signoff's own runs on the layout of 3e76180, 21 December, one thread. Bench qdiv and qdiv_dac simulate build/layout/qdiv.spice (the extraction with its parallel devices merged), and qdiv_spacing simulates signoff's plain extraction. cml_div2, tspc_div8 and the kit cells are schematics.
+
+| Figure | Command | ss | tt | ff |
+|---|---|---|---|---|
+| duty0_pct | `signoff sim signoff/pll.toml qdiv --corner C` | 48.69 | 47.91 | 48.01 |
+| duty180_pct | the same | 48.80 | 48.12 | 48.24 |
+| spacing_err_ps | the same | -0.36 | -1.20 | -1.35 |
+| gap_ps | the same | 30.3 | 48.1 | 45.2 |
+| quad_err_deg | the same | 0.23 | 0.23 | 0.28 |
+| ck400_mhz | the same | 400.08 | 400.01 | 400.00 |
+| power_mw (qdiv) | the same | 7.46 | 7.98 | 8.45 |
+| run time (s) | the same | 62 | 59 | 59 |
+| spacing_abs_ps (row spacing_mid, at most 3.0) | `signoff sim signoff/qdiv.toml qdiv_spacing --corner C` | 1.41 | TT_SP | FF_SP |
+| run time (s) | the same | SS_SPT | TT_SPT | FF_SPT |
+| dac_step_rise_ps, dac_step_fall_ps (at most 3 at ss) | `signoff sim signoff/pll.toml qdiv_dac --corner C` | SS_STEP | | |
+| dac_span_rise_ps, dac_span_fall_ps (at least 35 at ff) | the same | SS_SPAN | | FF_SPAN |
+| run time (min) | the same | SS_DACT | | FF_DACT |
+
+Power is within the 8.0 mW of qdiv (Quadrature Sampling Clock PLL, section Blocks) at tt and 0.45 mW above it at ff. The ss duty is the farthest from 48% at 0.69%, and its gap of 30 ps is the smallest.
+
+## Spacing on the extraction
+
+The 0/180 spacing error at ss was -3.82 ps in bench qdiv_spacing on the layout of feddb4c, above the 3.0 ps of the row spacing_mid. Deleting the couplings of the core nets to vbt brought it to -0.37 ps in a hand run of the same deck, and deleting those to ibias to -2.24 ps. The met4 links and slice risers stood in the order ibias, vbt, cip, vss, cim, vdd, so cip ran beside vbt (4.6 fF against 0.8 fF on cim). vbt carries a ripple while the eight trim sources switch, and that ripple reached one member of the pair only. The links now stand in the order cip, vss, cim, vdd, ibias, vbt (and the same for the Q pair), so each member has only supplies beside it and the bias lines cross both alike. cip and cim then carry 1.07 and 0.81 fF to vbt, and the hand run gives -1.49 ps at ss (-0.88 ps with the ibias couplings also deleted).
+
+## Hand runs before re-centring
+
+These runs are not signoff's, and they show the layout of 9de401f with the schematic's former sizes. benches/qdiv.sp was run by hand in ngspice on 21 December with build/extracted/qdiv.spice in place of the schematic, cml_div2 and tspc_div8 as schematics and every DAC at code 32, one thread. The header held the kit's corner files, the supply and the temperature of each corner of signoff/qdiv.limits.toml. The schematic column is the same deck on the schematic with its former wire loads.
 
 | Figure | Schematic, tt | Extracted, tt | Extracted, ss | Extracted, ff |
 |---|---|---|---|---|
@@ -117,7 +188,7 @@ These runs are not signoff's. benches/qdiv.sp was run by hand in ngspice on 21 D
 | power_mw | 7.37 | 8.13 | 7.63 | 8.36 |
 | run time (s) | 61 | 337 | 310 | 314 |
 
-The spacing error is the figure of the specification's row spacing_mid, whose bench is not built yet, so these runs stand in for it only as an estimate. At ss it is 3.06 ps against the row's 3.0 ps, so the row is likely to miss there by a small margin. The untrimmed duty at ss moved from 49.2% (schematic, bench qdiv of the divider note) to 51.0%, which is 75 ps above the 48% target, and the falling DAC spans 65 ps below mid code at ss in the schematic, less up to a quarter that the bit nodes' wiring takes. Whether trim still reaches 48% at ss needs the trim bench. The fixed units (32 on x, 24 on y) were set with the former wire loads and are unchanged here. The extracted run takes five to six times as long as the schematic. Power is above the 8.0 mW budget of qdiv (Quadrature Sampling Clock PLL, section Blocks), because every clock and trim node now carries its wiring.
+These runs took the unmerged extraction. signoff's bench qdiv on the merged netlist of the same layout gave 49.74% at ss rather than 50.96%, and the difference was not looked into. The extracted run took five to six times as long as the schematic.
 
 The core's symmetry was reached in steps, each checked with the same hand run at tt:
 
@@ -149,3 +220,6 @@ The last two rows were tried for the ss corner, where the drawn state gives -3.0
 | Extracted bit 0 node 16 fF against a 2.65 fF unit | all unit switches stood in the slice row, so each bit node ran through a riser, the channel and a stub, and the open switches left most of each unit in place | a switch under every unit, plate lines only where a bit spans rows (bit 0 node now 0.8 fF) |
 | Extracted qdiv by hand at tt: 0/180 spacing error -17.2 ps, then -6.7 ps | cip and ckn on neighbouring resistors and tracks (3.5 fF against 0.2 fF on cim), and a core order that treated the members of each pair differently | clock resistors and capacitors apart from the converter ones, core order mirrored about the clocks |
 | Extracted qdiv by hand at tt: quadrature error 4.9 degrees | the I pair ran beside ckp and the Q pair far from ckn, and the core's I and Q routes differed in length | I side left, Q side right, bias row mirrored, slave row drawn mirrored (0.43 degrees) |
+| Extracted qdiv, bench qdiv: duty at mid code 49.74% (ss), 47.10% (tt), 46.30% (ff), a spread of 3.4% that fixed units cannot take out | wiring on the converter (co 10 fF, cd and cs 8 fF) and on the trim drivers (w 17 fF, wb 25 fF) added gate delay to one edge's path, and gate delay follows the transistor corner while the trim ramps follow R times C | converter nets on the lowest slice tracks, tail 150 uA, w inverter 3/1.5 um, wb inverter 8/4 um, fixed units 16 on x and 8 on y (48.7, 47.9, 48.0% at ss, tt and ff) |
+| Extracted qdiv, bench qdiv_spacing: 0/180 spacing error -3.82 ps at ss against 3.0 ps | cip's met4 link and slice riser ran beside vbt's (4.6 fF against 0.8 fF on cim), and vbt ripples while the trim sources switch | links in the order of the pair, the supplies, then ibias and vbt (1.41 ps at ss) |
+| Extracted qdiv, bench qdiv: power 8.22 mW at tt against the 8.0 mW budget, after the tail and the trim drivers grew | every x and y node also swings its 44 fF of wiring, on top of the fixed units set for the schematic's 5 fF | 8 fixed units fewer on each node, so that units and wiring give the schematic's fixed capacitance (7.98 mW) |
