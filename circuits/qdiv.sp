@@ -78,7 +78,7 @@ xrcqm vbc cqm vss sky130_fd_pr__res_xhigh_po w=0.35 l=10
 
 * phase 0 converter
 * tail 3 x 50 uA. The drawn co carries 10 fF of wiring beside 8 fF of gates, and
-* at 2 x 50 uA its slow edges moved the duty by 3% between ss and ff.
+* at 2 x 50 uA its slow edges moved the duty by 3.4% between ss and ff.
 xct0 cs0 ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * low-Vt pair, steers all of it on 0.5 V differential
 xc10 cd0 cim cs0 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -94,7 +94,7 @@ xpiso0 ck400 co0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 xniso0 ck400 co0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * phase 0 rising-edge trim
-* drives the fall stage, the NOR reset and the AOI select, 40 fF of gates and 27 fF
+* drives the fall stage, the NOR reset and the AOI select, 40 fF of gates and 30 fF
 * of wiring, so that the fall path gains no more gate delay than the rise path
 xpwb0 wb0 w0 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnwb0 wb0 w0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -120,7 +120,7 @@ xcr0_4 x0 r0_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16
 xsr0_4 r0_4 tr0_4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
 xcr0_5 x0 r0_5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=32
 xsr0_5 r0_5 tr0_5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32
-* 16 fixed units and the node's 45 fF of wiring (about 17 units) set 48% high
+* 16 fixed units and the node's 44 fF of wiring (about 17 units) set 48% high
 * time at mid code, as 32 units did with the schematic's wire load
 xcrx0 x0 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16
 * NOR of wb and x, so that a rises late and falls at once
@@ -149,7 +149,7 @@ xcf0_4 y0 f0_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16
 xsf0_4 f0_4 tf0_4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
 xcf0_5 y0 f0_5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=32
 xsf0_5 f0_5 tf0_5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32
-* Keep y falling after a at code 0 with 8 fixed units and the node's 44 fF of
+* Keep y falling after a at code 0 with 8 fixed units and the node's 42 fF of
 * wiring (together the schematic's 24), or the falling edge would follow a and the
 * DAC would lose its lowest codes.
 xcfx0 y0 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8

@@ -33,6 +33,7 @@ The core is laid out for two symmetries. The 0/180 spacing depends on each pair'
 - The bias row is centred in the core and mirrored about its middle: loads, converter bias, clock bias and coupling capacitors of the I side on the left, those of the Q side on the right, the bias mirrors, the divider and the three 10 um capacitors in the middle.
 - The slave row is drawn mirrored, so its clock pair and Q drains sit on the right, as the master's clock pair and I drains sit on the left.
 - The two tracks of each pair, and the met4 links of cip and cim (cqp and cqm), have the same length.
+- Between the slices and the core, the slice risers and met4 links stand in the order cip, vss, cim, vdd, ibias, vbt (cqp, vss, cqm, vdd, ibias, vbt on the right), so each member of a pair has only supplies beside it, and the bias lines, which ripple, cross both members alike.
 
 The core channels use twice the slice pitch (0.92 um), because the latch outputs and clocks run side by side there. Resistors hang from the top of the bias row. Their upper head takes the sensitive net (ip, ckp, cip and so on) on a short stub, and the lower head's net, always a supply or a bias node, climbs beside the body.
 
@@ -76,7 +77,7 @@ Five sizes of every phase were then re-set for the drawn wiring, so that the dut
 |---|---|---|---|
 | converter tail (xct) | 8/0.5 um, 100 uA | 12/0.5 um, 150 uA | co carries 10 fF of wiring beside 8 fF of gates |
 | w inverter (xpcv, xncv) | 2 and 1 um | 3 and 1.5 um | w carries 17 fF of wiring beside 30 fF of gates |
-| wb inverter (xpwb, xnwb) | 4 and 2 um | 8 and 4 um | wb carries 27 to 30 fF of wiring beside 40 fF of gates |
+| wb inverter (xpwb, xnwb) | 4 and 2 um | 8 and 4 um | wb carries 30 fF of wiring beside 40 fF of gates |
 | fixed units on x (xcrx) | 32 | 16 | x carries 44 fF of wiring, about 17 units |
 | fixed units on y (xcfx) | 24 | 8 | y carries 42 fF of wiring, about 16 units |
 
@@ -110,15 +111,15 @@ Capacitance from `signoff extract` (Magic, parasitics "c") on the layout of 3e76
 | DAC bit nodes r0_0 .. r0_3 | 0.8, 1.6, 3.3, 6.4 | none |
 | DAC bit nodes r0_4, r0_5 | 17.4, 31.9 | none |
 
-The latch outputs and clocks carry five to eleven times the estimate, mostly in the three core channels and the risers between them. Note that the coupling capacitors of the converters (54 fF) and of the clock (135 fF) therefore drive more than in the schematic, so the swing at the converter and latch inputs is lower. The DAC bit nodes hold 0.8 to 1.1 fF a unit, part of it to the trim node itself. While a switch is open this stays in series with the 2.65 fF unit, so by this estimate the drawn step is up to a quarter below the schematic's. Bits 5 and 4 carry a little more a unit than the lower bits, because their rows are joined by a riser.
+The latch outputs and clocks carry five to eleven times the estimate, mostly in the three core channels and the risers between them. Note that the coupling capacitors of the converters (54 fF) and of the clock (135 fF) therefore drive more than in the schematic, so the swing at the converter and latch inputs is lower. The DAC bit nodes hold 0.8 to 1.1 fF a unit, part of it to the trim node itself. While a switch is open this stays in series with the 2.65 fF unit. The steps that bench qdiv_dac measures at ss are given under Results on the extraction. Bits 5 and 4 carry a little more a unit than the lower bits, because their rows are joined by a riser.
 
 The extracted netlist holds 1538 devices (612 MIM units and capacitors, 913 transistors, 13 resistors) and 1500 wiring capacitors.
 
 ## Duty on the extraction
 
-With the schematic's sizes the drawn divider came out at 49.74% (ss), 47.10% (tt) and 46.30% (ff) at mid code, from `signoff sim signoff/pll.toml qdiv` on the layout of 9de401f. The spread of 3.4% between ss and ff is twice the schematic's 1.8%, so no choice of fixed units could bring every corner near 48%. A fixed unit moves each corner in the same direction, by 2.2 ps at ss and 1.6 ps at ff.
+With the schematic's sizes the drawn divider came out at 49.74% (ss), 47.10% (tt) and 46.30% (ff) at mid code, from `signoff sim signoff/pll.toml qdiv` on the layout of 9de401f. The spread of 3.4% between ss and ff is twice the schematic's 1.8%, so no choice of fixed units could bring every corner near 48%. A fixed unit moves every corner in the same direction, by 2.4 ps at ss and 1.6 ps at ff.
 
-The cause was found by deleting the wiring capacitors of one group of nets at a time from the extracted netlist. These are hand runs, not signoff's: the deck that `signoff sim signoff/pll.toml qdiv` writes was run in ngspice with one thread, with build/layout/qdiv.spice edited as each row says. They agree with signoff's runs of the same netlist within 0.12%.
+The cause was found by deleting the wiring capacitors of one group of nets at a time from the extracted netlist. These are hand runs, not signoff's: the deck that `signoff sim signoff/pll.toml qdiv` writes was run in ngspice with one thread, with build/layout/qdiv.spice edited as each row says. On the same netlist they agree with signoff's runs within 0.01% at tt and 0.35% at ss and ff.
 
 | Extracted netlist | duty0_pct, ss | tt | ff |
 |---|---|---|---|
@@ -131,7 +132,7 @@ The cause was found by deleting the wiring capacitors of one group of nets at a 
 | the same, converter tail 150 uA | 52.02 | 50.16 | 50.05 |
 | the same, 24 fixed units on x | 50.39 | | 46.90 |
 
-The lower swing behind the coupling capacitors is not the cause. The core's wiring cuts the swing at cip from 0.61 to 0.39 V at tt, but deleting it moves the duty by under 0.2%. The spread comes from the slice's own wiring on the converter (cs, cd, co) and on the two inverters that drive the trim stage (w, wb). With it deleted the duty is within 0.3% at all three corners. The trim ramps follow R times C, while gate delays follow the transistor corner, so any gate delay that one edge's path gains over the other's moves the duty between corners. co carries 10 fF of wiring beside 8 fF of gates and slews at the converter's tail current, and wb carries 27 fF beside 40 fF and lies only in the falling edge's path.
+The lower swing behind the coupling capacitors is not the cause. The core's wiring cuts the swing at cip from 0.61 to 0.39 V at tt, but deleting it moves the duty at ss by under 0.2%. The spread comes from the slice's own wiring on the converter (cs, cd, co) and on the two inverters that drive the trim stage (w, wb). With it deleted the three corners lie within 0.6% of each other. The trim ramps follow R times C, while gate delays follow the transistor corner, so any gate delay that one edge's path gains over the other's moves the duty between corners. co carries 10 fF of wiring beside 8 fF of gates and slews at the converter's tail current, and wb carries 27 fF beside 40 fF and lies only in the falling edge's path.
 
 The drivers were then sized for their wiring, and the fixed units re-set last (see Schematic changes):
 
@@ -161,11 +162,11 @@ signoff's own runs on the layout of 3e76180, 21 December, one thread. Bench qdiv
 | ck400_mhz | the same | 400.08 | 400.01 | 400.00 |
 | power_mw (qdiv) | the same | 7.46 | 7.98 | 8.45 |
 | run time (s) | the same | 62 | 59 | 59 |
-| spacing_abs_ps (row spacing_mid, at most 3.0) | `signoff sim signoff/qdiv.toml qdiv_spacing --corner C` | 1.41 | TT_SP | FF_SP |
-| run time (s) | the same | SS_SPT | TT_SPT | FF_SPT |
-| dac_step_rise_ps, dac_step_fall_ps (at most 3 at ss) | `signoff sim signoff/pll.toml qdiv_dac --corner C` | SS_STEP | | |
-| dac_span_rise_ps, dac_span_fall_ps (at least 35 at ff) | the same | SS_SPAN | | FF_SPAN |
-| run time (min) | the same | SS_DACT | | FF_DACT |
+| spacing_abs_ps (row spacing_mid, at most 3.0) | `signoff sim signoff/qdiv.toml qdiv_spacing --corner C` | 1.41 | 1.82 | 1.31 |
+| run time (s) | the same | 173 | 170 | 163 |
+| dac_step_rise_ps, dac_step_fall_ps (at most 3 at ss) | `signoff sim signoff/pll.toml qdiv_dac --corner C` | 2.36, 2.21 | | |
+| dac_span_rise_ps, dac_span_fall_ps (at least 35 at ff) | the same | 59.8, 63.1 | | FF_SPAN |
+| run time (min) | the same | 6.9 | | FF_DACT |
 
 Power is within the 8.0 mW of qdiv (Quadrature Sampling Clock PLL, section Blocks) at tt and 0.45 mW above it at ff. The ss duty is the farthest from 48% at 0.69%, and its gap of 30 ps is the smallest.
 
