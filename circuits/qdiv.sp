@@ -120,9 +120,9 @@ xcr0_4 x0 r0_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16
 xsr0_4 r0_4 tr0_4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
 xcr0_5 x0 r0_5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=32
 xsr0_5 r0_5 tr0_5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32
-* 16 fixed units and the node's 44 fF of wiring (about 17 units) set 48% high
-* time at mid code, as 32 units did with the schematic's wire load
-xcrx0 x0 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16
+* 24 fixed units and the node's 44 fF of wiring (about 17 units) set 48% high
+* time at mid code
+xcrx0 x0 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=24
 * NOR of wb and x, so that a rises late and falls at once
 * wide series pull-up and a weak x pull-down trip early on the ramp of x
 xpa0 na0 wb0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -149,10 +149,10 @@ xcf0_4 y0 f0_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16
 xsf0_4 f0_4 tf0_4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
 xcf0_5 y0 f0_5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=32
 xsf0_5 f0_5 tf0_5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32
-* Keep y falling after a at code 0 with 8 fixed units and the node's 42 fF of
-* wiring (together the schematic's 24), or the falling edge would follow a and the
-* DAC would lose its lowest codes.
-xcfx0 y0 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8
+* Keep y falling after a at code 0 with 16 fixed units and the node's 42 fF of
+* wiring, or the falling edge would follow a and the DAC would lose its lowest
+* codes. With 8 units the span below mid code fell to 34.7 ps at ff.
+xcfx0 y0 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16
 * AOI: bb = not (a or (y and wb)). The y term is enabled by wb only, so
 * the recharge of y on the rising edge cannot reach the output.
 * pull-up sized near a 2 um inverter through two in series
@@ -211,7 +211,7 @@ xcr90_4 x90 r90_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16
 xsr90_4 r90_4 tr90_4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
 xcr90_5 x90 r90_5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=32
 xsr90_5 r90_5 tr90_5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32
-xcrx90 x90 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16
+xcrx90 x90 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=24
 xpa90 na90 wb90 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpb90 a90 x90 na90 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xna90 a90 wb90 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -233,7 +233,7 @@ xcf90_4 y90 f90_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16
 xsf90_4 f90_4 tf90_4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
 xcf90_5 y90 f90_5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=32
 xsf90_5 f90_5 tf90_5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32
-xcfx90 y90 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8
+xcfx90 y90 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16
 xpc90 nb90 a90 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpd90 bb90 y90 nb90 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpe90 bb90 wb90 nb90 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -283,7 +283,7 @@ xcr180_4 x180 r180_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16
 xsr180_4 r180_4 tr180_4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
 xcr180_5 x180 r180_5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=32
 xsr180_5 r180_5 tr180_5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32
-xcrx180 x180 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16
+xcrx180 x180 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=24
 xpa180 na180 wb180 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpb180 a180 x180 na180 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xna180 a180 wb180 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -305,7 +305,7 @@ xcf180_4 y180 f180_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16
 xsf180_4 f180_4 tf180_4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
 xcf180_5 y180 f180_5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=32
 xsf180_5 f180_5 tf180_5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32
-xcfx180 y180 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8
+xcfx180 y180 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16
 xpc180 nb180 a180 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpd180 bb180 y180 nb180 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpe180 bb180 wb180 nb180 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -355,7 +355,7 @@ xcr270_4 x270 r270_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16
 xsr270_4 r270_4 tr270_4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
 xcr270_5 x270 r270_5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=32
 xsr270_5 r270_5 tr270_5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32
-xcrx270 x270 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16
+xcrx270 x270 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=24
 xpa270 na270 wb270 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpb270 a270 x270 na270 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xna270 a270 wb270 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -377,7 +377,7 @@ xcf270_4 y270 f270_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16
 xsf270_4 f270_4 tf270_4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
 xcf270_5 y270 f270_5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=32
 xsf270_5 f270_5 tf270_5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32
-xcfx270 y270 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8
+xcfx270 y270 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16
 xpc270 nb270 a270 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpd270 bb270 y270 nb270 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpe270 bb270 wb270 nb270 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -496,7 +496,7 @@ class Dac:
 # take outer rows. The three low bits share the middle row in contiguous
 # groups, so their plates need no line past other bits' units.
 RISE_PATTERN = [
-    ["f"] * 8,
+    ["f"] * 8, ["f"] * 8,
     [5] * 8, [4] * 8, [5] * 8, [3] * 8,
     [2, 2, 2, 2, 1, 1, 0, None],
     [5] * 8, [4] * 8, [5] * 8,
@@ -507,6 +507,7 @@ FALL_PATTERN = [
     [5] * 8, [4] * 8, [5] * 8, [3] * 8,
     [2, 2, 2, 2, 1, 1, 0, None],
     [5] * 8, [4] * 8, [5] * 8,
+    ["f"] * 8,
 ]
 
 SLICE_INNER = ["ina", "inb", "ibias", "vbt", "vdd", "vss"]
