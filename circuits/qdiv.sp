@@ -120,7 +120,7 @@ xcr0_4 x0 r0_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16
 xsr0_4 r0_4 tr0_4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
 xcr0_5 x0 r0_5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=32
 xsr0_5 r0_5 tr0_5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32
-* 24 fixed units and the node's 44 fF of wiring (about 17 units) set 48% high
+* 24 fixed units and the node's 45 fF of wiring (about 17 units) set 48% high
 * time at mid code
 xcrx0 x0 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=24
 * NOR of wb and x, so that a rises late and falls at once
@@ -149,7 +149,7 @@ xcf0_4 y0 f0_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16
 xsf0_4 f0_4 tf0_4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
 xcf0_5 y0 f0_5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=32
 xsf0_5 f0_5 tf0_5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32
-* Keep y falling after a at code 0 with 16 fixed units and the node's 42 fF of
+* Keep y falling after a at code 0 with 16 fixed units and the node's 44 fF of
 * wiring, or the falling edge would follow a and the DAC would lose its lowest
 * codes. With 8 units the span below mid code fell to 34.7 ps at ff.
 xcfx0 y0 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16

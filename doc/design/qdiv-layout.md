@@ -4,7 +4,7 @@ qdiv is the one drawn block of the IP. layout/qdiv.py draws every device of circ
 
 ![qdiv layout](../qdiv_layout.png)
 
-The block is 434.4 x 103.8 um. signoff gives its area as qdiv.area_um2 = 45112 um² (the stretch row qdiv_area).
+The block is 434.4 x 109.0 um. signoff gives its area as qdiv.area_um2 = 47371 um² (the stretch row qdiv_area).
 
 ## Floorplan
 
@@ -48,7 +48,7 @@ The core channels use twice the slice pitch (0.92 um), because the latch outputs
 | Converter pair | two single 2 um fingers, adjacent, in every slice |
 | DAC bits 5 and 4 | whole rows of eight, mirrored about the middle row (rows 5, 4, 5 below and 5, 4, 5 above) |
 | DAC bits 3 to 0 | one row of bit 3 and one middle row of 4 + 2 + 1 units in contiguous groups |
-| DAC fixed units | one row at each end of the rising DAC, the bottom row of the falling DAC |
+| DAC fixed units | the outer rows, two below and one above in the rising DAC, one at each end of the falling DAC |
 
 The DAC unit pitch is 2.85 um along a row and 2.6 um between rows (3.6 um below the middle row, which carries three gate lines). The spacing is set by the kit's MIM rules rather than by matching: every unit has its own bottom plate, plates must be 1.2 um apart, and Magic wants 1.34 um between a capm and any metal3 of another net. One slot of the middle row is empty. There is no ring of dummy units around the arrays.
 
@@ -78,23 +78,23 @@ Five sizes of every phase were then re-set for the drawn wiring, so that the dut
 | converter tail (xct) | 8/0.5 um, 100 uA | 12/0.5 um, 150 uA | co carries 10 fF of wiring beside 8 fF of gates |
 | w inverter (xpcv, xncv) | 2 and 1 um | 3 and 1.5 um | w carries 17 fF of wiring beside 30 fF of gates |
 | wb inverter (xpwb, xnwb) | 4 and 2 um | 8 and 4 um | wb carries 30 fF of wiring beside 40 fF of gates |
-| fixed units on x (xcrx) | 32 | 16 | x carries 44 fF of wiring, about 17 units |
-| fixed units on y (xcfx) | 24 | 8 | y carries 42 fF of wiring, about 16 units |
+| fixed units on x (xcrx) | 32 | 24 | x carries 45 fF of wiring, about 17 units |
+| fixed units on y (xcfx) | 24 | 16 | y carries 44 fF of wiring, about 16 units |
 
 ## Checks
 
 | Check | Command | Result |
 |---|---|---|
-| DRC, KLayout deck and Magic full rules | `signoff run signoff/qdiv.toml --only drc` | 0 errors on 3e76180, 21 December |
-| LVS, Magic extraction and netgen | `signoff run signoff/qdiv.toml --only lvs` | match on 3e76180, 21 December |
-| Planted fault | `signoff run signoff/qdiv.toml --only faults` | caught by lvs on 3e76180, 21 December |
+| DRC, KLayout deck and Magic full rules | `signoff run signoff/qdiv.toml --only drc` | 0 errors on fcc329b, 21 December |
+| LVS, Magic extraction and netgen | `signoff run signoff/qdiv.toml --only lvs` | match on fcc329b, 21 December |
+| Planted fault | `signoff run signoff/qdiv.toml --only faults` | caught by lvs on fcc329b, 21 December |
 | Extraction | `signoff extract signoff/qdiv.toml qdiv` | build/extracted/qdiv.spice in about 4 s |
 
 The planted fault (tests/faults/qdiv_phase270_swapped.patch) wires phase 270's converter to the Q pair the same way round as phase 90, so clk270 would run in phase with clk90. LVS reports nets wired differently at cim, cqp and cqm.
 
 ## Extracted wiring
 
-Capacitance from `signoff extract` (Magic, parasitics "c") on the layout of 3e76180, summed over each net's couplings. The last column is the schematic's former cw_ estimate.
+Capacitance from `signoff extract` (Magic, parasitics "c") on the layout of fcc329b, summed over each net's couplings. The last column is the schematic's former cw_ estimate.
 
 | Net | Extracted (fF) | Estimate (fF) |
 |---|---|---|
@@ -103,7 +103,7 @@ Capacitance from `signoff extract` (Magic, parasitics "c") on the layout of 3e76
 | cip, cim | 30.4, 32.9 | 6 |
 | cqp, cqm | 31.4, 33.7 | 6 |
 | ckp, ckn | 56.2, 56.7 | 5 |
-| x0, y0 (trim nodes) | 43.5, 41.6 | 5 |
+| x0, y0 (trim nodes) | 45.4, 43.6 | 5 |
 | cs0, cd0, co0 (converter) | 7.4, 6.5, 9.9 | none |
 | w0, wb0 (trim drivers) | 17.7, 29.7 | none |
 | clk0 | 13.1 | 5 |
@@ -113,7 +113,7 @@ Capacitance from `signoff extract` (Magic, parasitics "c") on the layout of 3e76
 
 The latch outputs and clocks carry five to eleven times the estimate, mostly in the three core channels and the risers between them. Note that the coupling capacitors of the converters (54 fF) and of the clock (135 fF) therefore drive more than in the schematic, so the swing at the converter and latch inputs is lower. The DAC bit nodes hold 0.8 to 1.1 fF a unit, part of it to the trim node itself. While a switch is open this stays in series with the 2.65 fF unit. The steps that bench qdiv_dac measures at ss are given under Results on the extraction. Bits 5 and 4 carry a little more a unit than the lower bits, because their rows are joined by a riser.
 
-The extracted netlist holds 1538 devices (612 MIM units and capacitors, 913 transistors, 13 resistors) and 1500 wiring capacitors.
+The extracted netlist holds 1602 devices (676 MIM units and capacitors, 913 transistors, 13 resistors) and 1504 wiring capacitors.
 
 ## Duty on the extraction
 
@@ -144,31 +144,31 @@ The drivers were then sized for their wiring, and the fixed units re-set last (s
 | and converter tail 125 uA | 47.56 | | 46.18 |
 | and tail 150 uA, fixed units 24 on x and 16 on y | 48.47 | 47.68 | 48.00 |
 | the same, drawn (feddb4c) | 48.58 | 47.81 | 48.26 |
-| and fixed units 16 on x and 8 on y, drawn (3e76180) | 48.64 | 47.90 | 48.33 |
+| the same with fixed units 16 on x and 8 on y, drawn (3e76180), not kept | 48.64 | 47.90 | 48.33 |
 
-The tail current raises the duty more at ff than at ss, which is what cancels the rest of the spread. The drivers and the larger tail raised the power at tt from 8.12 to 8.22 mW. Taking 8 more units from each node, so that units and wiring together give the schematic's fixed capacitance, brought it back to 8.0 mW and moved the duty by under 0.1%, because a unit less on both nodes shifts both edges alike.
+The tail current raises the duty more at ff than at ss, which is what cancels the rest of the spread. The drivers and the larger tail raised the power at tt from 8.12 to 8.22 mW. Taking 8 more units from each node, so that units and wiring together gave the schematic's fixed capacitance, brought it to 7.98 mW (bench qdiv at tt) and moved the duty by under 0.1%, because a unit less on both nodes shifts both edges alike. It was not kept: with 8 units on y the falling DAC spanned only 34.7 ps below mid code at ff (bench qdiv_dac, 3e76180), against 38.3 ps above it, because y at code 0 then falls too soon after a. The drawn state (fcc329b) has 24 and 16 units again.
 
 ## Results on the extraction
 
-signoff's own runs on the layout of 3e76180, 21 December, one thread. Bench qdiv and qdiv_dac simulate build/layout/qdiv.spice (the extraction with its parallel devices merged), and qdiv_spacing simulates signoff's plain extraction. cml_div2, tspc_div8 and the kit cells are schematics.
+signoff's own runs on the layout of fcc329b, 21 December, one thread. Bench qdiv and qdiv_dac simulate build/layout/qdiv.spice (the extraction with its parallel devices merged), and qdiv_spacing simulates signoff's plain extraction. cml_div2, tspc_div8 and the kit cells are schematics.
 
 | Figure | Command | ss | tt | ff |
 |---|---|---|---|---|
-| duty0_pct | `signoff sim signoff/pll.toml qdiv --corner C` | 48.69 | 47.91 | 48.01 |
-| duty180_pct | the same | 48.80 | 48.12 | 48.24 |
-| spacing_err_ps | the same | -0.36 | -1.20 | -1.35 |
-| gap_ps | the same | 30.3 | 48.1 | 45.2 |
-| quad_err_deg | the same | 0.23 | 0.23 | 0.28 |
+| duty0_pct | `signoff sim signoff/pll.toml qdiv --corner C` | 48.66 | 47.78 | 47.89 |
+| duty180_pct | the same | 48.76 | 47.98 | 48.12 |
+| spacing_err_ps | the same | -0.39 | -1.19 | -1.38 |
+| gap_ps | the same | 31.3 | 51.6 | 48.3 |
+| quad_err_deg | the same | 0.23 | 0.23 | 0.29 |
 | ck400_mhz | the same | 400.08 | 400.01 | 400.00 |
-| power_mw (qdiv) | the same | 7.46 | 7.98 | 8.45 |
-| run time (s) | the same | 62 | 59 | 59 |
-| spacing_abs_ps (row spacing_mid, at most 3.0) | `signoff sim signoff/qdiv.toml qdiv_spacing --corner C` | 1.41 | 1.82 | 1.31 |
-| run time (s) | the same | 173 | 170 | 163 |
-| dac_step_rise_ps, dac_step_fall_ps (at most 3 at ss) | `signoff sim signoff/pll.toml qdiv_dac --corner C` | 2.36, 2.21 | | |
-| dac_span_rise_ps, dac_span_fall_ps (at least 35 at ff) | the same | 59.8, 63.1 | | FF_SPAN |
-| run time (min) | the same | 6.9 | | FF_DACT |
+| power_mw (qdiv) | the same | 7.73 | 8.22 | 8.66 |
+| run time (s) | the same | 91 | 73 | 77 |
+| spacing_abs_ps (row spacing_mid, at most 3.0) | `signoff sim signoff/qdiv.toml qdiv_spacing --corner C` | 1.49 | 1.77 | 1.26 |
+| run time (s) | the same | 242 | 192 | 193 |
+| dac_step_rise_ps, dac_step_fall_ps (at most 3 at ss) | `signoff sim signoff/pll.toml qdiv_dac --corner C` | SS_STEP | | 1.47, 1.31 |
+| dac_span_rise_ps, dac_span_fall_ps (at least 35 at ff) | the same | SS_SPAN | | 43.4, 38.6 |
+| run time (min) | the same | SS_DACT | | 8.1 |
 
-Power is within the 8.0 mW of qdiv (Quadrature Sampling Clock PLL, section Blocks) at tt and 0.45 mW above it at ff. The ss duty is the farthest from 48% at 0.69%, and its gap of 30 ps is the smallest.
+The duty at mid code is within 0.7% of 48% at every corner, with the ss corner farthest at 0.66% and its gap of 31 ps the smallest. Power is 0.22 mW above the 8.0 mW of qdiv (Quadrature Sampling Clock PLL, section Blocks) at tt and 0.66 mW above it at ff. Run times were taken with other benches running beside them.
 
 ## Spacing on the extraction
 
@@ -221,6 +221,7 @@ The last two rows were tried for the ss corner, where the drawn state gives -3.0
 | Extracted bit 0 node 16 fF against a 2.65 fF unit | all unit switches stood in the slice row, so each bit node ran through a riser, the channel and a stub, and the open switches left most of each unit in place | a switch under every unit, plate lines only where a bit spans rows (bit 0 node now 0.8 fF) |
 | Extracted qdiv by hand at tt: 0/180 spacing error -17.2 ps, then -6.7 ps | cip and ckn on neighbouring resistors and tracks (3.5 fF against 0.2 fF on cim), and a core order that treated the members of each pair differently | clock resistors and capacitors apart from the converter ones, core order mirrored about the clocks |
 | Extracted qdiv by hand at tt: quadrature error 4.9 degrees | the I pair ran beside ckp and the Q pair far from ckn, and the core's I and Q routes differed in length | I side left, Q side right, bias row mirrored, slave row drawn mirrored (0.43 degrees) |
-| Extracted qdiv, bench qdiv: duty at mid code 49.74% (ss), 47.10% (tt), 46.30% (ff), a spread of 3.4% that fixed units cannot take out | wiring on the converter (co 10 fF, cd and cs 8 fF) and on the trim drivers (w 17 fF, wb 25 fF) added gate delay to one edge's path, and gate delay follows the transistor corner while the trim ramps follow R times C | converter nets on the lowest slice tracks, tail 150 uA, w inverter 3/1.5 um, wb inverter 8/4 um, fixed units 16 on x and 8 on y (48.7, 47.9, 48.0% at ss, tt and ff) |
-| Extracted qdiv, bench qdiv_spacing: 0/180 spacing error -3.82 ps at ss against 3.0 ps | cip's met4 link and slice riser ran beside vbt's (4.6 fF against 0.8 fF on cim), and vbt ripples while the trim sources switch | links in the order of the pair, the supplies, then ibias and vbt (1.41 ps at ss) |
-| Extracted qdiv, bench qdiv: power 8.22 mW at tt against the 8.0 mW budget, after the tail and the trim drivers grew | every x and y node also swings its 44 fF of wiring, on top of the fixed units set for the schematic's 5 fF | 8 fixed units fewer on each node, so that units and wiring give the schematic's fixed capacitance (7.98 mW) |
+| Extracted qdiv, bench qdiv: duty at mid code 49.74% (ss), 47.10% (tt), 46.30% (ff), a spread of 3.4% that fixed units cannot take out | wiring on the converter (co 10 fF, cd and cs 8 fF) and on the trim drivers (w 17 fF, wb 25 fF) added gate delay to one edge's path, and gate delay follows the transistor corner while the trim ramps follow R times C | converter nets on the lowest slice tracks, tail 150 uA, w inverter 3/1.5 um, wb inverter 8/4 um, fixed units 24 on x and 16 on y (48.66, 47.78, 47.89% at ss, tt and ff) |
+| Extracted qdiv, bench qdiv_spacing: 0/180 spacing error -3.82 ps at ss against 3.0 ps | cip's met4 link and slice riser ran beside vbt's (4.6 fF against 0.8 fF on cim), and vbt ripples while the trim sources switch | links in the order of the pair, the supplies, then ibias and vbt (1.49 ps at ss) |
+| Extracted qdiv, bench qdiv: power 8.22 mW at tt against the 8.0 mW budget, after the tail and the trim drivers grew | every x and y node also swings its 44 fF of wiring, and the converters draw 50 uA more each | none kept: 8 fixed units fewer on each node gave 7.98 mW but cut the falling DAC's span below mid code to 34.7 ps at ff |
+| Extracted qdiv, bench qdiv_dac at ff: dac_span_fall 34.68 ps against 35 ps, with 8 fixed units on y | y at code 0 carried 8 units and 42 fF of wiring and fell too soon after a | 16 fixed units on y again |
