@@ -144,9 +144,9 @@ The drivers were then sized for their wiring, and the fixed units re-set last (s
 | and converter tail 125 uA | 47.56 | | 46.18 |
 | and tail 150 uA, fixed units 24 on x and 16 on y | 48.47 | 47.68 | 48.00 |
 | the same, drawn (feddb4c) | 48.58 | 47.81 | 48.26 |
-| the same with fixed units 16 on x and 8 on y, drawn (3e76180), not kept | 48.64 | 47.90 | 48.33 |
+| the same with fixed units 16 on x and 8 on y, drawn (3e76180, signoff's bench qdiv), not kept | 48.69 | 47.91 | 48.01 |
 
-The tail current raises the duty more at ff than at ss, which is what cancels the rest of the spread. The drivers and the larger tail raised the power at tt from 8.12 to 8.22 mW. Taking 8 more units from each node, so that units and wiring together gave the schematic's fixed capacitance, brought it to 7.98 mW (bench qdiv at tt) and moved the duty by under 0.1%, because a unit less on both nodes shifts both edges alike. It was not kept: with 8 units on y the falling DAC spanned only 34.7 ps below mid code at ff (bench qdiv_dac, 3e76180), against 38.3 ps above it, because y at code 0 then falls too soon after a. The drawn state (fcc329b) has 24 and 16 units again.
+The tail current raises the duty more at ff than at ss, which is what cancels the rest of the spread. The drivers and the larger tail raised the power at tt from 8.12 to 8.22 mW. Taking 8 more units from each node, so that units and wiring together gave the schematic's fixed capacitance, brought it to 7.98 mW (bench qdiv at tt) and moved the duty by about 0.1%, because a unit less on both nodes shifts both edges alike. It was not kept: with 8 units on y the falling DAC spanned only 34.7 ps below mid code at ff (bench qdiv_dac, 3e76180), against 38.3 ps above it, because y at code 0 then falls too soon after a. The drawn state (fcc329b) has 24 and 16 units again.
 
 ## Results on the extraction
 
@@ -164,9 +164,9 @@ signoff's own runs on the layout of fcc329b, 21 December, one thread. Bench qdiv
 | run time (s) | the same | 91 | 73 | 77 |
 | spacing_abs_ps (row spacing_mid, at most 3.0) | `signoff sim signoff/qdiv.toml qdiv_spacing --corner C` | 1.49 | 1.77 | 1.26 |
 | run time (s) | the same | 242 | 192 | 193 |
-| dac_step_rise_ps, dac_step_fall_ps (at most 3 at ss) | `signoff sim signoff/pll.toml qdiv_dac --corner C` | SS_STEP | | 1.47, 1.31 |
-| dac_span_rise_ps, dac_span_fall_ps (at least 35 at ff) | the same | SS_SPAN | | 43.4, 38.6 |
-| run time (min) | the same | SS_DACT | | 8.1 |
+| dac_step_rise_ps, dac_step_fall_ps (at most 3 at ss) | `signoff sim signoff/pll.toml qdiv_dac --corner C` | 2.15, 2.27 | | 1.47, 1.31 |
+| dac_span_rise_ps, dac_span_fall_ps (at least 35 at ff) | the same | 51.4, 64.9 | | 43.4, 38.6 |
+| run time (min) | the same | 7.4 | | 8.1 |
 
 The duty at mid code is within 0.7% of 48% at every corner, with the ss corner farthest at 0.66% and its gap of 31 ps the smallest. Power is 0.22 mW above the 8.0 mW of qdiv (Quadrature Sampling Clock PLL, section Blocks) at tt and 0.66 mW above it at ff. Run times were taken with other benches running beside them.
 
