@@ -17,43 +17,51 @@ The technique that sets this design apart is the loop's selective starting point
 
 ## Getting started
 
-You need the `signoff` command, ngspice with its d_cosim code model, Icarus Verilog (iverilog and vvp), and the SKY130 PDK under $PDK_ROOT. signoff is the project's sign-off tool and the project needs it: it runs the benches at each corner and judges every figure against the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. Python packages (numpy, scipy, matplotlib, pytest and cocotb) go into a virtual environment under build/.
+You need the `signoff` command, ngspice with its d_cosim code model, Icarus Verilog (iverilog and vvp), and the SKY130 PDK under $PDK_ROOT. signoff is the project's sign-off tool and the project needs it: it runs the benches at each corner and judges every figure against the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. Python packages (numpy, scipy, matplotlib, pytest, cocotb and gdstk) go into a virtual environment under build/. Magic, netgen and KLayout are needed by signoff for the drawn divider.
 
 ```
 make          # closed loop on transistors at tt, and its plot in doc/lock_transient.png
 make test     # unit tests, then signoff run on signoff/pll.toml and signoff/qdiv.toml
 ```
 
-Other targets run one bench: `make vco` (tuning plot), `make noise` (jitter estimate and its plot), `make logic` (reset test and the logic's bench around the model), `make behavioural`, `make swaps` and `make profile` (the loop deck's run time with and without the idle blocks). Set CORNER=ss or CORNER=ff for another corner. While you work, `signoff sim signoff/pll.toml BENCH --corner tt` runs one bench at one corner.
+`make layout` draws qdiv into build/layout/qdiv.gds, extracts it with `signoff extract` and merges its parallel devices into build/layout/qdiv.spice, which the benches of signoff/pll.toml simulate; `make test` runs it first, and `make layout-png` redraws doc/qdiv_layout.png. Other targets run one bench: `make vco` (tuning plot), `make noise` (jitter estimate and its plot), `make logic` (reset test and the logic's bench around the model), `make behavioural`, `make swaps` and `make profile` (the loop deck's run time with and without the idle blocks). Set CORNER=ss or CORNER=ff for another corner. While you work, `signoff sim signoff/pll.toml BENCH --corner tt` runs one bench at one corner.
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads, from the model fed by the corner's block runs, or an estimate where it says so. Nothing is extracted yet. The runs are those of 21 December named beside each row, one ngspice thread each.
+qdiv is simulated from its extracted layout in every bench of signoff/pll.toml (Magic's capacitance, parallel devices merged); the other blocks are schematics with estimated wire loads. Figures from the model or from estimates say so. The runs are those of 21 December named below, one ngspice thread each; "CI run" is the CI run of 21 December from 17:02 (commit bb3345b).
 
 | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
-| vco_low, lowest frequency of band 15 | at most 1.56 GHz | 1.4744 | 1.4180 | 1.5048 | schematic, bench vco |
-| vco_high, highest frequency of band 0 | at least 1.64 GHz | 1.7212 | 1.6904 | 1.7302 | schematic, bench vco |
-| vco_overlap, smallest overlap of adjacent bands | at least 1 MHz | 22.70 | 24.72 | 22.48 | schematic, bench vco |
+| vco_low, lowest frequency of band 15 | at most 1.56 GHz | 1.4744 | 1.4180 | 1.5048 | schematic, bench vco, CI run |
+| vco_high, highest frequency of band 0 | at least 1.64 GHz | 1.7212 | 1.6904 | 1.7302 | schematic, bench vco, CI run |
+| vco_overlap, smallest overlap of adjacent bands | at least 1 MHz | 22.70 | 24.72 | 22.48 | schematic, bench vco, CI run |
 | bandwidth_low and bandwidth_high, closed-loop -3 dB at 1.56, 1.60 and 1.64 GHz | 1.3 to 2.8 MHz | 1.95 to 2.67 | 2.02 to 2.74 | 1.73 to 2.52 | model, bench model, CI run |
 | phase_margin, smallest of the three lock points | at least 50 deg | 53.2 | 54.2 | 52.4 | model, bench model, CI run |
 | lock_time, stretch, lock from the selected start | at most 10 us | 3.48 | 4.66 | 2.54 | model, bench model, CI run |
-| lock_typical and lock_corners, lock from the selected start with a 1 ns phase error | locked | locked | locked | locked | schematic, bench loop |
-| settling to within 10 ps of the final phase, from the first comparison | | 1.26 us | 1.96 us | 1.92 us | schematic, bench loop |
-| static phase offset, fb against ref | | +3.2 ps | -2.6 ps | +3.9 ps | schematic, bench loop |
-| model_agreement, largest difference of the phase error at each reference edge, share of the first error | at most 20% | 3.8% | 3.8% | 38.9% (missed) | schematic against model, bench loop |
-| settle_locked, behavioural oscillator and dividers | locked | locked (1.62 us) | locked (2.15 us) | locked (1.60 us) | schematic, bench settle, CI run |
-| hold_ratio, hold_sign, hold_locked, ten cycles after a 100 ps reference step from lock | 32, +1, locked | met | met | met | schematic, bench hold |
-| power, whole IP in lock with a conversion running | at most 40 mW | 17.96 mW | 14.77 mW | 22.22 mW | schematic, bench hold |
+| lock_typical and lock_corners, lock from the selected start with a 1 ns phase error | locked | locked | locked | locked | schematic with extracted qdiv, bench loop, CI run |
+| settling to within 10 ps of the final phase, from the first comparison | | 0.91 us | 1.95 us | 1.75 us | schematic with extracted qdiv, bench loop, CI run |
+| static phase offset, fb against ref | | +24.4 ps | -1.6 ps | +26.6 ps | schematic with extracted qdiv, bench loop, CI run |
+| model_agreement, largest difference of the phase error at each reference edge, share of the first error | at most 20% | 4.3% | 3.9% | 39.5% (missed) | schematic with extracted qdiv against the model, bench loop, CI run |
+| settle_locked, behavioural oscillator and dividers | locked | locked | locked | locked | schematic, bench settle, CI run |
+| hold_ratio, hold_sign, hold_locked, ten cycles after a 100 ps reference step from lock | 32, +1, locked | met | met | met | schematic with extracted qdiv, bench hold, CI run |
+| power, whole IP in lock with a conversion running | at most 40 mW | 19.24 mW | 15.82 mW | 23.74 mW | schematic with extracted qdiv, bench hold, CI run |
 | reference_spur | at most -42 dBc | -97.6 | -90.6 | -92.6 | schematic, bench spur, CI run |
-| jitter, 10 kHz to 25 MHz, estimate | at most 1.5 ps | 0.61 ps | | | estimate, bench noise |
-| comparator_offset, worst of ten samples | at most 1 mV | 0.30 | 0.34 | 0.40 | schematic, bench comp |
-| comparator_formula, worst of ten samples | at most 0.1 mV | 0.025 | 0.064 | 0.036 | schematic, bench comp |
-| logic_bench and logic_reset | 0 failures, 0 unknown bits | 0, 0 | | | RTL in Icarus around the model, bench logic |
-| loop_runtime, CPU time of the first 3 us | at most 1500 s at tt | 2207 s | 2138 s | 2470 s | bench loop, three corners side by side |
-| loop_minutes, CPU time of the whole loop bench | at most 30 min | 46.2 | 44.5 | 51.2 | bench loop |
+| jitter, 10 kHz to 25 MHz, estimate | at most 1.5 ps | 0.63 ps | | | estimate, bench noise, CI run |
+| comparator_offset, worst of ten samples | at most 1 mV | | | 0.40 (worst corner) | schematic, bench comp, CI run |
+| comparator_formula, worst of ten samples | at most 0.1 mV | | 0.064 (worst corner) | | schematic, bench comp, CI run |
+| logic_bench and logic_reset | 0 failures, 0 unknown bits | 0, 0 | | | RTL in Icarus around the model, bench logic, CI run |
+| dac_step_rise and dac_step_fall, phase 0 | at most 3 ps at ss | | 2.15, 2.27 | | extracted qdiv, bench qdiv_dac, CI run |
+| dac_span_rise and dac_span_fall, either side of mid code | at least 35 ps at ff | | | 43.4, 38.6 | extracted qdiv, bench qdiv_dac, CI run |
+| spacing_mid, 0/180 spacing at mid code without mismatch (signoff/qdiv.toml) | at most 3 ps | 1.42 ps | 0.49 ps | 1.20 ps | extracted qdiv, bench qdiv_spacing, CI run |
+| qdiv_area, stretch | | 47371 um2 | | | drawn layout, CI run |
+| duty_0, duty_180, spacing, gap, quadrature after trim, five samples | see the specification | | not measured | not measured | extracted qdiv, bench trim, CI run: four of ten samples stopped |
+| monitor_duty, monitor_spacing, monitor_quadrature, five samples | 0.3%, 3 ps, 1 deg | | not measured | not measured | extracted qdiv, bench trim, CI run |
+| loop_runtime, CPU time of the first 3 us | at most 1500 s at tt | 3454 s | 3109 s | 3640 s | bench loop, CI run |
+| loop_minutes, CPU time of the whole loop bench | at most 30 min | 64.1 | 59.0 | 70.1 | bench loop, CI run |
 
-The loop figures come from the runs of 21 December from 10:15 and the hold figures from those from 09:21, both on the merged design. The model, settle and spur figures come from the CI run of 21 December from 11:10 (commit d4d9439), which also repeated the loop and hold rows with the same verdicts. At ff the transistor loop starts about 0.35% slow, because the start point is counted on the oscillator bench's deck, which puts 1.6 GHz 110 mV lower than the whole IP does, and that is why model_agreement misses there. The trim rows, the monitor's readings on the trim bench and the logic's flow are not built yet, and the loop's run time misses its budget. signoff/pending lists every one with its reason.
+The trim bench ran its ten samples in the CI run, and six of them finished. Samples 1, 3 and 4 at ss and sample 3 at ff stopped with 'Timestep too small' at the start of a divider run after a code change, so signoff prints every trim row as not measured. The six that finished trim the phases to what the monitor reads, and the monitor is off by tens of ps under mismatch, mostly from qdiv's minimum-size tap inverters and the monitor's tap buffers: after trim, duty 47.19 to 49.06%, spacing 4.3 to 24.3 ps, gap 27.5 ps at worst and quadrature 1.3 to 5.6 degrees, with monitor errors of 0.60 to 1.17% of duty, 2.4 to 23.0 ps of spacing and 1.0 to 5.5 degrees. At ff the transistor loop starts about 0.35% slow, because the start point is counted on the oscillator bench's deck, which puts 1.6 GHz 110 mV lower than the whole IP does, and that is why model_agreement misses there. The logic's flow is not built yet, and the loop's run time misses its budget. signoff/pending lists every open row with its reason.
+
+signoff labels every row "on the schematic" in its table, also where qdiv is simulated from its extraction; the Source column above gives the netlist that each bench used.
 
 ## Blocks
 
@@ -68,7 +76,7 @@ doc/blocks.md lists the ports, conventions and budgets of every cell, and each b
 | lpf | third-order filter of cap_mim_m3_1 and res_high_po | 0 | |
 | vco | NMOS/PMOS cross-coupled LC core, 4-bit MIM bank, coupled MOS varactors, filtered tail | 29 | 6.48 mW |
 | cml_div2 | CML divide-by-2 | 15 | 2.43 mW |
-| qdiv | CML latch pair, CML-to-CMOS converters, edge trim with two 6-bit DACs a phase, output buffers, monitor taps | 215 | 6.96 mW |
+| qdiv (drawn) | CML latch pair, CML-to-CMOS converters, edge trim with two 6-bit DACs a phase, output buffers, monitor taps | 215 | 8.22 mW (extracted) |
 | tspc_div8 | three TSPC divide-by-2 stages | 35 | 0.023 mW |
 | monitor | tap buffers, XOR gates, RC averagers, native selector trees, enable | 100 | 0.31 mW while enabled |
 | ladder | two R-2R strings, vrefp at code k and vrefn at 511 minus k | 36 | 0.05 mW |
@@ -90,40 +98,42 @@ doc/blocks.md lists the ports, conventions and budgets of every cell, and each b
 | comp | deck and script | comparator with the ladder's and the monitor's source impedances, ten mismatch samples a corner, residual offset and its formula |
 | logic | command | Icarus reset test, then the cocotb bench of the RTL around the loop model |
 | loop_ac, behav_loop | deck | linear loop around the kit's filter, behavioural loop |
+| trim | command, benches/trim.py | five mismatch samples at ss and ff: cml_div2 from a 1.6 GHz source, the extracted qdiv and the monitor, ladder and comparator on transistors, with the RTL's phase_trim and monitor_converter in Icarus deciding every step (tb/trim_host.sv) |
 | bias, cp, ref_buf, pfd, tspc_div8, div2, div2_sense, qdiv, qdiv_dac, monitor, ladder, comp_decide | deck | one block with its neighbours as loads |
+| qdiv_spacing (signoff/qdiv.toml) | deck | the extracted qdiv alone at mid code, driven through cml_div2's load resistors, 200 fF a phase |
 
-Three planted faults (tests/faults/) are run by signoff on a copy of the project: a pump sink mirror with half its units, which the model's bandwidth row catches; a band search that keeps the faster neighbour, which the logic's bench catches; and comparator switches that open late, which the decision row catches.
+Four planted faults (tests/faults/) are run by signoff on a copy of the project: a pump sink mirror with half its units, which the model's bandwidth row catches; a band search that keeps the faster neighbour, which the logic's bench catches; comparator switches that open late, which the decision row catches; and, in signoff/qdiv.toml, phase 270's converter wired to the Q pair the same way round as phase 90's in layout/qdiv.py, which LVS catches.
 
 ## Run time
 
-CI must finish within 60 minutes on 8 cores and within 240 core-minutes in all. The last CI run (commit d4d9439, `.ci/run` on a fresh clone beside ../shared with an empty HOME, 8 cores, 21 December from 11:10) ended in 4690 s, 78 minutes of wall time, with both configurations OPEN and exit 0, and used about 370 core-minutes. It misses both budgets, and signoff/pending says so (ci_budget). The loop bench at each corner is the longest path: spec took 3958 s of wall time, and the faults that follow it 696 s.
+CI must finish within 60 minutes on 8 cores and within 240 core-minutes in all. The last CI run (commit bb3345b, `.ci/run` on a fresh clone beside ../shared with an empty HOME, 8 cores, 21 December from 17:02) ended in 5712 s, 95 minutes of wall time, with pll OPEN, qdiv PASS and exit 0, and used about 655 core-minutes. It misses both budgets, and signoff/pending says so (ci_budget). pll's spec took 4896 s of wall time and its faults 526 s; qdiv's checks took 4 minutes.
 
 | Bench | Core-minutes in that run | Source of the time |
 |---|---|---|
-| loop, tt, ss and ff | 164.8 (53.7, 49.6, 61.5) | runtime_s |
-| hold, tt, ss and ff | 60.4 (20.1, 18.3, 22.0) | runtime_s |
-| comp, ten samples at each corner | 22.3 | file times of its runs |
-| vco | 16.4 | runtime_s |
-| settle | 14.2 | runtime_s |
-| model | 13.8 | runtime_s |
-| qdiv_dac | 11.7 | file times |
-| spur | 9.4 | runtime_s |
-| monitor | 8.2 | file times |
-| pfd, cp, div2_sense, div2, behav_loop, tspc_div8, qdiv, ladder, comp_decide, bias, ref_buf, loop_ac | 17.0 together | file times |
-| noise | 3.2 | runtime_s |
-| vco_drift | 2.7 | runtime_s |
-| logic | 2.5 | runtime_s |
-| faults: pump_sink_units (model at three corners), band_faster_neighbour (logic), comp_s5_late (comp_decide) | 20.4 | runtime_s and file times |
+| loop, tt, ss and ff | 209.4 (64.1, 59.0, 70.1 by its own count) | runtime_s |
+| trim, five samples at ss and five at ff | 182.8 (19 to 29 min a finished sample) | runtime_s, and file times of the four samples that stopped |
+| hold, tt, ss and ff | 79.3 (26.9, 24.9, 27.5) | runtime_s |
+| settle | 25.4 | runtime_s |
+| vco | 24.9 | runtime_s |
+| model | 22.1 | runtime_s |
+| comp, ten samples at each corner | 18.4 | file times of its runs |
+| qdiv_dac | 13.0 | file times |
+| spur | 11.0 | runtime_s |
+| monitor | 6.6 | file times |
+| pfd, noise, div2_sense, cp, vco_drift, div2, logic, tspc_div8, qdiv, behav_loop, ladder, comp_decide, ref_buf, bias, loop_ac | 27.0 together | runtime_s or file times |
+| pll faults: pump_sink_units (model at three corners), band_faster_neighbour (logic), comp_s5_late (comp_decide) | about 25 | runtime_s and file times |
+| qdiv: drc, lvs, pex, qdiv_spacing at three corners, the layout fault | about 10 | signoff's own times |
 
-The command benches print runtime_s, their own wall time on one ngspice thread. The deck benches print no time of their own, so their figures are the spread of their run folder's file times. Eight jobs shared the machine, which makes each bench slower than alone: the loop's 3 us took 2547 s at tt in CI against 2207 s with the three loop runs alone.
+The command benches print runtime_s, their own wall time on one ngspice thread. The deck benches print no time of their own, so their figures are the spread of their run folder's file times. Eight jobs shared the machine, which makes each bench slower than alone. The loop's 3 us took 3454 s at tt in this run, against 2547 s in the CI run of 21 December from 11:10 on the schematic qdiv and 2207 s with the three loop runs alone.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one subcircuit a block, the coil's pi model, pll_top |
+| layout/ | the gdstk script of the drawn qdiv and the merge of its extracted netlist's parallel devices |
 | rtl/ | the SystemVerilog logic |
-| tb/ | the Icarus reset test and the cocotb bench |
+| tb/ | the Icarus reset test, the cocotb bench and the trim bench's Icarus host |
 | benches/ | ngspice decks and the scripts that run and measure them |
 | model/ | the sampled z-domain loop model, its plant for the logic bench and the noise transfer |
 | measure/ | Python measurement code (waveforms, edges, lock, phases, tuning, comparator, hold, spur, noise) |

@@ -2,7 +2,7 @@
 
 The IP locks a 1.6 GHz LC oscillator to a 50 MHz reference (N = 32) and gives four 400 MHz phases for an 800 MS/s two-way interleaved flash ADC. Phases 0 and 180 sample the two sub-ADCs on their rising edges, and phases 90 and 270 release the comparators' autozero. The control logic finds the band, starts the loop from a selected preset tap, and trims the phases from the on-chip monitor.
 
-Each figure on this page names the bench that made it and whether it comes from the schematic (with estimated wire loads), from the loop model fed by the corner's block runs, or is an estimate. Jitter and phase noise are estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. Nothing is extracted yet. The runs are those of 21 December.
+Each figure on this page names the bench that made it and whether it comes from the schematic (with estimated wire loads), from the loop model fed by the corner's block runs, or is an estimate. Jitter and phase noise are estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. qdiv is simulated from its extracted layout (Magic's capacitance, parallel devices merged) in every bench that holds it; the other blocks are schematics. The runs are those of 21 December.
 
 ## Pins
 
@@ -57,30 +57,33 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors hi
 | Closed-loop bandwidth at 1.56 to 1.64 GHz | 1.95 to 2.67 MHz | 2.02 to 2.74 MHz | 1.73 to 2.52 MHz | 1.3 to 2.8 MHz | model, model |
 | Phase margin, smallest lock point | 53.2 deg | 54.2 deg | 52.4 deg | at least 50 deg | model, model |
 | Lock from the selected start on the model | 3.48 us | 4.66 us | 2.54 us | at most 10 us (stretch) | model, model |
-| Closed loop on transistors locks from the selected start with a 1 ns phase error | yes | yes | yes | | schematic, loop |
-| Settling to within 10 ps, from the first comparison | 1.26 us | 1.96 us | 1.92 us | | schematic, loop |
-| Static phase offset, fb against ref | +3.2 ps | -2.6 ps | +3.9 ps | | schematic, loop |
-| Model against transistors, phase error at each reference edge | 3.8% | 3.8% | 38.9% | at most 20% | schematic and model, loop |
+| Closed loop on transistors locks from the selected start with a 1 ns phase error | yes | yes | yes | | schematic with extracted qdiv, loop |
+| Settling to within 10 ps, from the first comparison | 0.91 us | 1.95 us | 1.75 us | | schematic with extracted qdiv, loop |
+| Static phase offset, fb against ref | +24.4 ps | -1.6 ps | +26.6 ps | | schematic with extracted qdiv, loop |
+| Model against transistors, phase error at each reference edge | 4.3% | 3.9% | 39.5% | at most 20% | schematic with extracted qdiv and model, loop |
 | Preset taps (tap 0 to tap 7) | 0.550 to 1.250 V | 0.524 to 1.186 V | 0.576 to 1.314 V | | schematic, loop |
 | Settling with the behavioural oscillator and dividers | 1.62 us | 2.15 us | 1.60 us | locked | schematic, settle |
-| Oscillator cycles per reference cycle, started in lock | 32 | 32 | 32 | exactly 32 | schematic, hold |
+| Oscillator cycles per reference cycle, started in lock | 32 | 32 | 32 | exactly 32 | schematic with extracted qdiv, hold |
 | Reference spur at the oscillator | -97.6 dBc | -90.6 dBc | -92.6 dBc | at most -42 dBc | schematic, spur |
-| Integrated jitter, 10 kHz to 25 MHz | 0.61 ps | | | at most 1.5 ps | estimate, noise, schematic at tt |
-| Pump current, up and down at the lock voltage | 399.5 / 401.1 uA | 319.5 / 320.3 uA | 498.9 / 504.3 uA | | schematic, loop |
+| Integrated jitter, 10 kHz to 25 MHz | 0.63 ps | | | at most 1.5 ps | estimate, noise, schematic at tt |
+| Pump current, up and down at the lock voltage | 399.5 / 401.2 uA | 319.5 / 320.3 uA | 498.7 / 504.5 uA | | schematic with extracted qdiv, loop |
 | Detector reset pulse | 229 ps | | | | schematic, pfd |
-| Duty of phases 0 and 180 at mid code, before trim | 47.98% | 49.17% | 47.31% | 47.5 to 48.5% after trim | schematic, qdiv |
-| Trim step, phase 0 | 1.72 ps | 2.14 ps | 1.25 ps | at most 3 ps at ss | schematic, qdiv_dac |
-| Trim span either side of mid code, phase 0 | 52 ps | 58 ps | 37 ps | at least 35 ps at ff | schematic, qdiv_dac |
+| Duty of phases 0 and 180 at mid code, before trim, without mismatch | 47.78 / 47.98% | | | 47.5 to 48.5% after trim | extracted qdiv, qdiv |
+| 0/180 spacing at mid code without mismatch | 1.42 ps | 0.49 ps | 1.20 ps | at most 3 ps | extracted qdiv, qdiv_spacing (signoff/qdiv.toml) |
+| qdiv power | 8.22 mW | | | | extracted qdiv, qdiv |
+| qdiv area | 47371 um2 | | | | drawn layout |
+| Trim step, phase 0, rising and falling | | 2.15 / 2.27 ps | 1.47 / 1.31 ps | at most 3 ps at ss | extracted qdiv, qdiv_dac |
+| Trim span either side of mid code, phase 0, rising and falling | | 51.4 / 64.9 ps | 43.4 / 38.6 ps | at least 35 ps at ff | extracted qdiv, qdiv_dac |
 | Monitor duty reading error, phase 0 | 0.016% | | | 0.3% | schematic, monitor |
 | Ladder span, share of vdd | 24.95% | 24.95% | 24.95% | | schematic, ladder |
 | Comparator residual offset, worst of ten samples | 0.30 mV | 0.34 mV | 0.40 mV | at most 1 mV | schematic, comp |
 | Comparator offset against V_OS1/A_d + dV, worst of ten samples | 0.025 mV | 0.064 mV | 0.036 mV | at most 0.1 mV | schematic, comp |
 
-The loop figures come from the runs of 21 December from 10:15 and the hold figures from those from 09:21, on the merged design; the model, settle and spur figures from the CI run of 21 December from 11:10. The trim limits apply after trim, which the trim bench (not built yet) will judge on the transistors. The monitor's readings against the transistors are judged there too.
+The figures of this table come from the CI run of 21 December from 17:02 (commit bb3345b), except the preset taps, which are from the loop runs of 21 December from 10:15 on the same bias block. The trim limits apply after trim, which the trim bench judges on five mismatch samples at ss and ff with the RTL's trim deciding every step. In that run four of its ten samples stopped in a divider run, so no trim row is measured, and the six samples that finished miss the duty, spacing, quadrature and monitor rows (README, Results, and signoff/pending).
 
 ## Power
 
-The whole IP in lock, with the monitor enabled and a conversion running and each output loaded with 200 fF, draws 17.96 mW at tt, 14.77 mW at ss and 22.22 mW at ff (bench hold, schematic, runs of 21 December from 09:21), against the 40 mW limit.
+The whole IP in lock, with the monitor enabled and a conversion running and each output loaded with 200 fF, draws 19.24 mW at tt, 15.82 mW at ss and 23.74 mW at ff (bench hold, schematic with extracted qdiv, CI run of 21 December from 17:02), against the 40 mW limit.
 
 ## Jitter
 

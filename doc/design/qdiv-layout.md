@@ -90,6 +90,8 @@ Five sizes of every phase were then re-set for the drawn wiring, so that the dut
 | Planted fault | `signoff run signoff/qdiv.toml --only faults` | caught by lvs on fcc329b, 21 December |
 | Extraction | `signoff extract signoff/qdiv.toml qdiv` | build/extracted/qdiv.spice in about 4 s |
 
+The benches of signoff/pll.toml simulate build/layout/qdiv.spice, which `make layout` makes from signoff's extraction with layout/merge_devices.py. It merges the MOSFETs and MIM units that share all their nets and sizes into one device with m (a MOSFET's drain and source may be swapped), with the mean junction areas and perimeters, so the extraction's 893 transistors become the schematic's 215 and the wiring capacitors stay as extracted. Bench qdiv at tt (signoff sim, 21 December from 15:46, before the re-centring) gave the same duty, spacing and power from both netlists (47.105%, -1.386 ps, 8.1187 mW) in 54 s against 301 s.
+
 The planted fault (tests/faults/qdiv_phase270_swapped.patch) wires phase 270's converter to the Q pair the same way round as phase 90, so clk270 would run in phase with clk90. LVS reports nets wired differently at cim, cqp and cqm.
 
 ## Extracted wiring

@@ -118,10 +118,11 @@ The DAC steps stay under 3 ps at ss, but the falling-edge span of seed 2 at ff i
 | After a code change the corrected estimate was 1.3 mV off in some channels | a buffer output also feeds two XOR averagers, so its mean follows several first sections, and one slope a channel only describes a uniform move | a second run from the new estimate when the averagers move by more than 8 mV |
 | A comparator cycle with the taps replayed took 21 s | the PWL edges of eight taps at 400 MHz set 7,441 time points in 21 ns | the averager inputs are held at their means; the replay stays as a check (`replay=True`) |
 | An idle comparator process stayed open during divider runs, so three ngspice processes ran at once | the pipe was kept until the next compare | the pipe is closed before every divider run |
+| On the extracted qdiv (CI run of 21 December from 17:02), the divider run after a code change stopped with 'Timestep too small' within 5 ps of its start in samples 1, 3 and 4 at ss and sample 3 at ff, at a PMOS drain of the trim stage (xpy90 in sample 1 at ss) | not found yet. A hand rerun of the failed deck of sample 1 at ss stops the same way; it runs through without the carried state of qdiv's nodes, or without any carried state, and stops with only the DAC plates' state or with every qdiv node but the plates | not mended in this design. Falling back to a run from rest when a warm start fails, or carrying no qdiv state, are the candidates |
 
 ## Not run
 
-The benches have not been run on an extracted qdiv. The final state is carried for every node with a plain name, and an extracted netlist's nodes with other characters start from the operating point instead, so the first run after a code change should be checked there. Noise, supply coupling between the blocks (each deck has ideal supplies) and the kickback carried from one decision to the next are not simulated.
+The benches ran on the extracted qdiv only in the CI run of 21 December from 17:02, where four of the ten samples stopped (Design failures). Noise, supply coupling between the blocks (each deck has ideal supplies) and the kickback carried from one decision to the next are not simulated.
 
 # Trim bench, logic side
 
