@@ -118,7 +118,7 @@ The DAC steps stay under 3 ps at ss, but the falling-edge span of seed 2 at ff i
 | After a code change the corrected estimate was 1.3 mV off in some channels | a buffer output also feeds two XOR averagers, so its mean follows several first sections, and one slope a channel only describes a uniform move | a second run from the new estimate when the averagers move by more than 8 mV |
 | A comparator cycle with the taps replayed took 21 s | the PWL edges of eight taps at 400 MHz set 7,441 time points in 21 ns | the averager inputs are held at their means; the replay stays as a check (`replay=True`) |
 | An idle comparator process stayed open during divider runs, so three ngspice processes ran at once | the pipe was kept until the next compare | the pipe is closed before every divider run |
-| On the extracted qdiv (CI run of 21 December from 17:02), the divider run after a code change stopped with 'Timestep too small' within 5 ps of its start in samples 1, 3 and 4 at ss and sample 3 at ff, at a PMOS drain of the trim stage (xpy90 in sample 1 at ss) | not found yet. A hand rerun of the failed deck of sample 1 at ss stops the same way; it runs through without the carried state of qdiv's nodes, or without any carried state, and stops with only the DAC plates' state or with every qdiv node but the plates | not mended in this design. Falling back to a run from rest when a warm start fails, or carrying no qdiv state, are the candidates |
+| On the extracted qdiv (CI run of 21 December from 17:02), the divider run after a code change stopped with 'Timestep too small' within 5 ps of its start in samples 1, 3 and 4 at ss and sample 3 at ff, at a PMOS drain of the trim stage (xpy90 in sample 1 at ss) | not found yet. A hand rerun of the failed deck of sample 1 at ss stops the same way; it runs through without the carried state of qdiv's nodes, or without any carried state, and stops with only the DAC plates' state or with every qdiv node but the plates | not mended in this design. A trial that ran a stalled warm start again from rest (sample 1 at ss, 21 December at 18:43) finished that code set and then stalled on the next warm start, so carrying no qdiv state is the candidate |
 
 ## Not run
 
