@@ -55,18 +55,16 @@ xt270b tap270b vss vss vdd vdd nt270b sky130_fd_sc_hd__inv_1
 .options method=trap
 .tran 6.25p 85n 0 6.25p
 
-* period over the last eight cycles, 2.5 ns once settled
-.meas tran ta when v(clk0)='vdd/2' rise=1 td=59n
-.meas tran tb when v(clk0)='vdd/2' rise=9 td=59n
-.meas tran period_ns param='(tb-ta)/8*1e9'
-
-* 0/180 spacing, averaged over eight cycles
+* period over eight cycles, 2.5 ns once settled
 .meas tran r0a when v(clk0)='vdd/2' rise=1 td=59n
 .meas tran r0b when v(clk0)='vdd/2' rise=9 td=59n
+.meas tran period_ns param='(r0b-r0a)/8*1e9'
+
+* 0/180 spacing, averaged over the same eight cycles
 .meas tran r180a when v(clk180)='vdd/2' rise=1 td=59n
 .meas tran r180b when v(clk180)='vdd/2' rise=9 td=59n
 .meas tran lead param='(r180a+r180b)/2-(r0a+r0b)/2'
-.meas tran offset param='lead<0 ? lead+(tb-ta)/8 : lead'
-.meas tran spacing_err_ps param='1e12*(offset-(tb-ta)/16)'
+.meas tran offset param='lead<0 ? lead+(r0b-r0a)/8 : lead'
+.meas tran spacing_err_ps param='1e12*(offset-(r0b-r0a)/16)'
 .meas tran spacing_abs_ps param='abs(spacing_err_ps)'
 .end
