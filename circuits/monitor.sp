@@ -25,7 +25,7 @@ xpark180b s180b mon_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 xpark270 s270 mon_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpark270b s270b mon_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 3.36/0.15 and 6.72/0.15, four times what an averager's 9 uA needs, keep the buffer delays of
-* the eight taps within 1 ps of each other with mismatch (0.84/1.68 spread them by 9 ps)
+* the eight taps within about 1 ps of each other with mismatch (0.84/1.68 spread them by 9 ps)
 xbuf0n s0 tap0b ground vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 xbuf0p s0 tap0b vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
 xbuf0bn s0b tap0 ground vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
