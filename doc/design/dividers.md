@@ -60,7 +60,7 @@ The fixed capacitors set the 48%. The fall path passes the wb inverter where the
 
 ### Monitor taps
 
-Every phase has two tap inverters. The one from p2, the buffer node before the last inverter, gives tapK (3 um NMOS, 3.5 um PMOS), and the one from clkK gives tapKb (3 um NMOS, 6 um PMOS). Both see the same pair of edges from opposite sides, so their own rise and fall difference cancels in the monitor's differential reading. What remains is half of the last buffer inverter's own asymmetry, which is larger at ff than at ss. The first design used minimum inverters (0.42/0.84 um), whose edges moved by up to 50 ps with mismatch. The sizes and the readings of five mismatch samples are in the monitor note (Duty and phase monitor, window ladder, section Taps under mismatch). Note that the two taps are complements but not aligned in time: tapK follows p2 and tapKb follows clkK, so tapK switches about 100 ps ahead of tapKb at ss. Each tap is assumed to drive 20 fF, the monitor's buffer, and the benches load it so. The results below were run with the minimum inverters.
+Every phase has two tap inverters. The one from p2, the buffer node before the last inverter, gives tapK (3 um NMOS, 4.5 um PMOS), and the one from clkK gives tapKb (3 um NMOS, 6 um PMOS). Both see the same pair of edges from opposite sides, so their own rise and fall difference cancels in the monitor's differential reading. What remains is half of the last buffer inverter's own asymmetry, which is larger at ff than at ss. The first design used minimum inverters (0.42/0.84 um), whose edges moved by up to 50 ps with mismatch. The sizes and the readings of five mismatch samples are in the monitor note (Duty and phase monitor, window ladder, section Taps under mismatch). Note that the two taps are complements but not aligned in time: tapK follows p2 and tapKb follows clkK, so tapK switches about 100 ps ahead of tapKb at ss. Each tap is assumed to drive 20 fF, the monitor's buffer, and the benches load it so. The results below were run with the minimum inverters.
 
 ## Results
 
