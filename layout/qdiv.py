@@ -560,13 +560,13 @@ def slice_cell():
     row.mosfet("n", ("p1", "bb", "vss"), 1, 0.15)
     row.mosfet("n", ("p2", "p1", "vss"), 2.5, 0.15)
     row.mosfet("n", ("clk", "p2", "vss"), 6, 0.15, 2)
-    row.mosfet("n", ("tap", "p2", "vss"), 0.42, 0.15)
-    row.mosfet("n", ("tapb", "clk", "vss"), 0.42, 0.15)
+    row.mosfet("n", ("tap", "p2", "vss"), 3, 0.15)
+    row.mosfet("n", ("tapb", "clk", "vss"), 3, 0.15)
     row.mosfet("p", ("p1", "bb", "vdd"), 2, 0.15)
     row.mosfet("p", ("p2", "p1", "vdd"), 5, 0.15, 2)
     row.mosfet("p", ("clk", "p2", "vdd"), 12, 0.15, 4)
-    row.mosfet("p", ("tap", "p2", "vdd"), 0.84, 0.15)
-    row.mosfet("p", ("tapb", "clk", "vdd"), 0.84, 0.15)
+    row.mosfet("p", ("tap", "p2", "vdd"), 4.5, 0.15, 2)
+    row.mosfet("p", ("tapb", "clk", "vdd"), 6, 0.15, 2)
 
     # DACs above the channel, clear of the device row
     rise = Dac(8.0, RISE_PATTERN, ("r", "tr"), "x")
