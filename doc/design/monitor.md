@@ -1,6 +1,6 @@
 # Duty and phase monitor, window ladder
 
-The monitor turns the eight quadrature-divider taps into sixteen DC averages and hands a channel and its complement to the comparator. The ladder gives the comparator its differential reference. Both are hand-written SPICE (circuits/monitor.sp and circuits/ladder.sp). Every figure below is a schematic simulation with estimated wire loads, and nothing is extracted.
+The monitor turns the eight quadrature-divider taps into sixteen DC averages and hands a channel and its complement to the comparator. The ladder gives the comparator its differential reference. Both are hand-written SPICE (circuits/monitor.sp and circuits/ladder.sp). Every figure below is a schematic simulation of these blocks with estimated wire loads. Only the section Taps under mismatch also uses the extracted quadrature divider.
 
 Both blocks sit still while the loop locks, yet the loop deck pays for every device and node they hold. They were therefore rebuilt with as few transistors as their function allows. The monitor went from 140 to 92 transistors and the ladder from 138 transistors and 162 res_high_po units to 36 transistors and 40 resistors.
 
@@ -10,7 +10,7 @@ Both blocks sit still while the loop locks, yet the loop deck pays for every dev
 
 | Port | Use |
 |---|---|
-| tap0, tap0b .. tap270, tap270b | divider taps, each into one inverter of about 5 fF |
+| tap0, tap0b .. tap270, tap270b | divider taps, each into one inverter of about 20 fF |
 | selp3..selp0 | channel on vinp, by the code table below |
 | seln0 | member of the same pair on vinn |
 | seln3..seln1 | not used |
@@ -19,7 +19,7 @@ Both blocks sit still while the loop locks, yet the loop deck pays for every dev
 
 ### Tap buffers and enable
 
-Each tap drives one inverter, so the divider sees about 5 fF of gate and the averagers draw their current from the monitor's own supply. The eight inverters share one footer transistor on mon_en. At any instant four of their outputs are low, so the footer carries a nearly constant current and its drop is the same for every low level, which cancels in a differential reading.
+Each tap drives one inverter, so the divider sees about 20 fF of gate and the averagers draw their current from the monitor's own supply. The eight inverters share one footer transistor on mon_en. At any instant four of their outputs are low, so the footer carries a nearly constant current and its drop is the same for every low level, which cancels in a differential reading.
 
 While mon_en is low the footer is cut and a small PMOS pulls the footer node to vdd. Every buffer output then rests high, the XOR gates pass a constant high and the averagers charge to vdd, so nothing in the block switches and it draws under 0.5 uW. A minimum PMOS on each buffer output, on only while mon_en is low, holds the outputs whose inputs are high, which would otherwise float with both devices off. The loop deck holds mon_en low. When you raise mon_en, the averagers start from vdd, and by the slow pole they need about 4 us before a reading that has to hold to 0.1 mV (not simulated).
 
@@ -62,7 +62,7 @@ After a change of selp3..selp1, the comparator's capacitors carry the old pair's
 
 | Device | Size | Reason |
 |---|---|---|
-| tap buffer | 0.84/0.15 NMOS, 1.68/0.15 PMOS | about 10 mV lost under an averager's 9 uA, 5 fF on the tap |
+| tap buffer | 3.36/0.15 NMOS, 6.72/0.15 PMOS | four times what an averager's 9 uA needs, so mismatch moves the buffer delays by about 1 ps (see Taps under mismatch) |
 | footer | 16/0.15 NMOS | about 30 ohm under the 80 uA of eight averager loads |
 | footer park | 0.42/0.15 PMOS | holds the footer node at vdd only while mon_en is low |
 | footer capacitor | 0.2 pF MIM | holds the footer node through each edge |
@@ -100,7 +100,91 @@ Bench benches/monitor.sp, schematic. Each tap is a kit inv_2 fed through 50 ohm 
 | Power from vdd, mon_en low (uW) | 0.38 | 0.41 | 0.35 |
 | Run time, one thread (s) | 328 | 327 | 321 |
 
-Every duty reads within 0.033% and every edge spacing within 2.9 ps, against the specification's 0.3% and 1 degree (6.9 ps), and the 0/180 spacing within 0.7 ps against 3 ps. The edge errors have the same signs and sizes as those of the earlier mirrored design (+1.76, -0.14, +0.92 and -0.83 ps at tt), so most of them come from the test's inverters and edges, not from the gates. The monitor's power moved from the tap pins (222 uW before) to its own supply. While mon_en is low, the taps still couple up to 0.17 V peak to peak onto the buffer outputs through the gate-drain capacitance against the weak park devices, but no gate changes state and the XOR outputs stay within 11 mV. The three mon_en-low rows of the table come from the runs `signoff sim signoff/pll.toml monitor --corner C` of 21 December at 10:20, with the park devices; the rest of the table is from the runs before them. The runs with them gave rows monitor_duty_reading within 0.018% and monitor_spacing_reading of -0.62 ps (tt), -0.20 ps (ss) and -0.18 ps (ff).
+Every duty reads within 0.033% and every edge spacing within 2.9 ps, against the specification's 0.3% and 1 degree (6.9 ps), and the 0/180 spacing within 0.7 ps against 3 ps. The edge errors have the same signs and sizes as those of the earlier mirrored design (+1.76, -0.14, +0.92 and -0.83 ps at tt), so most of them come from the test's inverters and edges, not from the gates. The monitor's power moved from the tap pins (222 uW before) to its own supply. While mon_en is low, the taps still couple up to 0.17 V peak to peak onto the buffer outputs through the gate-drain capacitance against the weak park devices, but no gate changes state and the XOR outputs stay within 11 mV. The three mon_en-low rows of the table come from the runs `signoff sim signoff/pll.toml monitor --corner C` of 21 December at 10:20, with the park devices; the rest of the table is from the runs before them. The runs with them gave rows monitor_duty_reading within 0.018% and monitor_spacing_reading of -0.62 ps (tt), -0.20 ps (ss) and -0.18 ps (ff). The whole table is from the 0.84/1.68 um buffers. With the 3.36/6.72 um buffers, the run `signoff sim signoff/pll.toml monitor --corner ss` of 21 December at 16:49 gave monitor_duty_reading -0.043%, monitor_spacing_reading -0.81 ps and monitor_idle 11.9 mV, with 354 uW from vdd while mon_en is high (276 uW before), 9.5 uW through the tap pins and 1.1 uW while mon_en is low. The tt and ff corners were not run with these buffers.
+
+### Taps under mismatch
+
+The monitor reads each phase through a tap pair of the quadrature divider and its own buffers. With the kit's mismatch, the first sizes (minimum tap inverters of 0.42/0.84 um in the divider, 0.84/1.68 um buffers here) moved single edges by tens of picoseconds. In sample 1 at ss, tap0b fell 178 ps after clk0 rose and tap90b 125 ps after clk90, and the buffers added a further spread of up to 9 ps. The readings were up to 0.85% off on a duty and 39 ps off on the 0/180 spacing.
+
+The taps are now sized as follows.
+
+| Device | Size | Reason |
+|---|---|---|
+| tap inverter from p2 (tapK), NMOS | 3/0.15 | a tap edge within about 5 ps over the four phases with mismatch, against 50 ps for 0.42 um |
+| tap inverter from p2 (tapK), PMOS | 4.5/0.15 | narrower than tapKb's, so tapK rises late enough to centre the drawn divider's duty reading between ss and ff |
+| tap inverter from clk (tapKb) | 3/0.15 NMOS, 6/0.15 PMOS | a fast edge into the 20 fF buffer |
+| tap buffer | 3.36/0.15 NMOS, 6.72/0.15 PMOS | four times the first size, which keeps the eight buffer delays within about 1 ps of each other |
+
+#### How the readings were made
+
+Each figure comes from the divider deck of the trim bench (Trim bench, analog side) at mid code on all eight DACs, run through a scratch configuration with `signoff sim` and five mismatch samples (seeds 1 to 5) at ss and ff. The deck holds cml_div2, qdiv with its 200 fF clock loads, tspc_div8 and this monitor, and the trim bench's loading correction gives the steady state of each averager. A reading is D = 0.5 + (v - vb)/(2 vdd) from a duty channel and its complement, and X the same from an XOR and its XNOR average, as the comparator would see them after a swapped pair of conversions. The comparator and ladder are not in these runs, and the trim bench note shows them within one code of what the averages predict. Each reading is compared with the same share taken from the clock edges at vdd/2. The errors are then turned into the units of the specification's rows: the largest duty error of the four phases (%), the 0/180 spacing (X01 + X12 + D0 - D180) T/2 (ps), and the largest quadrature error (Xab + Da - Db) T/2 - T/4 of the four pairs (degrees).
+
+#### Results
+
+Runs of 21 December: the schematic with the first sizes at 16:05 and with a 3.5 um tapK PMOS at 16:42, the extracted divider before its re-centring with the 3.5 um PMOS at 16:48, and the re-centred extracted divider with these sizes at 17:11. The monitor is always its schematic. The extracted netlist holds qdiv's devices in another order than the schematic, so a seed draws other values for them, and only the monitor's draws are the same in every run. The rows allow 0.3% for the duty, 3 ps for the spacing and 1 degree for the quadrature.
+
+| Figure | Run | Seed 1 | Seed 2 | Seed 3 | Seed 4 | Seed 5 |
+|---|---|---|---|---|---|---|
+| ss, duty error (%) | schematic, first sizes | 0.56 | 0.74 | 0.55 | 0.54 | 0.85 |
+| ss, duty error (%) | schematic, tapK PMOS 3.5 um | 0.26 | 0.32 | 0.29 | 0.30 | 0.31 |
+| ss, duty error (%) | extracted before re-centring, tapK PMOS 3.5 um | 0.60 | 0.63 | 0.69 | 0.62 | 0.58 |
+| ss, duty error (%) | extracted, these sizes | 0.21 | 0.21 | 0.34 | 0.19 | 0.33 |
+| ss, spacing error (ps) | schematic, first sizes | +2.48 | +39.33 | -21.55 | +10.39 | -32.84 |
+| ss, spacing error (ps) | schematic, tapK PMOS 3.5 um | -0.87 | +4.06 | -1.10 | +0.78 | -1.05 |
+| ss, spacing error (ps) | extracted before re-centring, tapK PMOS 3.5 um | -1.64 | +1.50 | +0.78 | -2.03 | -0.20 |
+| ss, spacing error (ps) | extracted, these sizes | +1.37 | -4.45 | +0.93 | -1.36 | +1.76 |
+| ss, quadrature error (deg) | schematic, first sizes | 5.74 | 4.54 | 3.22 | 5.54 | 4.32 |
+| ss, quadrature error (deg) | schematic, tapK PMOS 3.5 um | 0.59 | 0.55 | 0.28 | 0.72 | 0.36 |
+| ss, quadrature error (deg) | extracted before re-centring, tapK PMOS 3.5 um | 0.37 | 0.36 | 0.37 | 0.39 | 0.97 |
+| ss, quadrature error (deg) | extracted, these sizes | 0.27 | 0.48 | 0.25 | 0.52 | 0.43 |
+| ff, duty error (%) | schematic, first sizes | 0.70 | 0.72 | 0.64 | 0.76 | 0.52 |
+| ff, duty error (%) | schematic, tapK PMOS 3.5 um | 0.37 | 0.32 | 0.34 | 0.36 | 0.34 |
+| ff, duty error (%) | extracted before re-centring, tapK PMOS 3.5 um | 0.17 | 0.16 | 0.18 | 0.18 | 0.19 |
+| ff, duty error (%) | extracted, these sizes | 0.43 | 0.44 | 0.40 | 0.47 | 0.48 |
+| ff, spacing error (ps) | schematic, first sizes | +0.94 | +17.21 | -11.10 | +5.29 | -14.81 |
+| ff, spacing error (ps) | schematic, tapK PMOS 3.5 um | -0.47 | +1.94 | -1.00 | +0.49 | -0.77 |
+| ff, spacing error (ps) | extracted before re-centring, tapK PMOS 3.5 um | -0.63 | +0.40 | +0.39 | -1.29 | +0.27 |
+| ff, spacing error (ps) | extracted, these sizes | +0.68 | -3.27 | +0.73 | -0.31 | +1.86 |
+| ff, quadrature error (deg) | schematic, first sizes | 2.52 | 1.96 | 1.59 | 2.80 | 1.95 |
+| ff, quadrature error (deg) | schematic, tapK PMOS 3.5 um | 0.33 | 0.27 | 0.21 | 0.43 | 0.19 |
+| ff, quadrature error (deg) | extracted before re-centring, tapK PMOS 3.5 um | 0.15 | 0.13 | 0.22 | 0.29 | 0.50 |
+| ff, quadrature error (deg) | extracted, these sizes | 0.25 | 0.48 | 0.14 | 0.28 | 0.32 |
+
+A sample takes 54 to 58 s at ss and 73 to 102 s at ff on the schematic, and 74 to 84 s at ss and 100 to 116 s at ff on the re-centred extracted divider (three divider runs, one thread, two samples side by side on a shared machine).
+
+On the re-centred extracted divider the quadrature row is met (at most 0.52 degree), the spacing row is met except for seed 2 (-4.45 ps at ss, -3.27 ps at ff), and the duty row is met at ss (at most 0.34%) but missed at ff (0.40 to 0.48%). The duty miss is mostly systematic, and the spacing miss is the mismatch that remains in the taps and the XOR gates.
+
+#### Duty reading
+
+A duty reading is the mean of two chains, clk through tapKb and its buffer, and p2 through tapK and its buffer. The tap and buffer rise and fall differences cancel between the two chains, but the last inverter of the divider (12/6 um into 200 fF) lies between p2 and clk, so half of its own rise and fall delay difference stays in the reading. With the minimum taps, whose slow edges partly hid it, the reading was 0.04% off at ss without mismatch (trim bench note) and about 0.45% high at ff. With wide taps and equal inverters on p2 and clk it read 0.30% high at ss and 0.67% high at ff for every sample. The offset is larger at ff because the cold PMOS of the last inverter is relatively weaker.
+
+Every size that was tried moved the ss reading more than the ff reading, so none of them could remove a difference of about 0.56% between the corners. The table gives the mean duty error of the four phases in sample 1, with 3.36/6.72 buffers, on the schematic except where it says extracted. The drawn divider reads about 0.3% lower than the schematic at ss and 0.2% lower at ff, so the PMOS of tapK was centred on the extracted runs.
+
+| tapK (from p2) P/N | tapKb (from clk) P/N | Tap source | ss (%) | ff (%) |
+|---|---|---|---|---|
+| 6/3 | 6/3 | p2 and clk | +0.30 | +0.66 |
+| 6/3 | 8/2 | p2 and clk | -0.49 | +0.21 |
+| 6/3 | 12/3 | p2 and clk | -0.33 | +0.32 |
+| 3/1.5 | 6/3 | p2 and clk | +0.32 | +0.61 |
+| 6/3 with 54 fF MIM on the tap | 6/3 | p2 and clk | +0.25 | +0.61 |
+| 1.5/3 | 6/3 | p2 and clk | -1.56 | -0.64 |
+| 4/3 | 6/3 | p2 and clk | -0.08 | +0.42 |
+| 3/3 | 6/3 | p2 and clk | -0.42 | +0.18 |
+| 3.5/3 | 6/3 | p2 and clk | -0.23 | +0.32 |
+| 3.5/3, extracted | 6/3 | p2 and clk | -0.52 | +0.13 |
+| 4.5/3 (these sizes), extracted | 6/3 | p2 and clk | -0.17 | +0.38 |
+| 6/3, input from tapKb | 8/4 | clk only | -0.01 | +0.43 |
+| 6/3, input from tapKb | 12/4 | clk only | -0.87 | -0.06 |
+
+Taking tapK from tapKb instead of p2 puts one tap inverter's own asymmetry in the reading in place of the last inverter's, and it removed the offset at ss, but the spread between the corners stayed and tapKb's mismatch then entered both chains. The chosen sizes centre the systematic part on the drawn divider, which leaves about 0.2% at ss and 0.35% at ff before mismatch. Removing it needs a tap whose complement has the same edge as clk, which the divider does not have.
+
+#### Spacing reading
+
+Two sources are left, of similar size. On the schematic, the spacing error of seed 2 at ss comes mostly from the XOR gates. The buffered edges of that sample predict X12 and X23 within 0.05%, while the averages read +0.22% and -0.13%, so the gates' own mismatch adds about 0.18% to each with opposite signs. X12 enters the spacing equation, which makes 2.2 ps of the 4.1 ps. On the extracted divider the same seed draws other values for qdiv's devices, because the extracted netlist holds them in another order, and there its -4.4 ps come from the taps: the buffered edges alone predict -4.5 ps. The 3 um tap NMOS still moves a tap edge by up to about 5 ps between phases, because it switches on the slow edge of a 200 fF clock, where a threshold offset costs time. The gates (0.84/0.15 NMOS, 1.26/0.15 PMOS) were not resized here, and wider tap inverters would load the clocks further.
+
+#### Load and power
+
+By their gate area, tapK adds about 13 fF to p2 and tapKb about 16 fF to each clock, whose load is 200 fF. Each tap now drives about 20 fF of buffer gate, which is what the divider's benches already put on it. The run `signoff sim signoff/pll.toml qdiv --corner tt` of 21 December at 17:05, on the drawn divider before its re-centring and with a 3.5 um tapK PMOS, gave 8.25 mW for qdiv against 8.13 mW with the minimum taps (Quadrature divider layout), so the taps add about 0.1 mW to a divider that was already above its 8.0 mW budget. The monitor's own figures with the wider buffers are under Monitor results.
 
 ## Ladder
 
@@ -179,8 +263,11 @@ Measured against the core of the same run, the whole deck fell from 2.64 times t
 | XOR and XNOR averages added to 87 mV less than vdd, and the rise of 90 after 0 read 3.7 ps late | Minimum transmission gates lost about 45 mV under the averager current | 0.84 um NMOS and 1.26 um PMOS in the gates and 0.84/1.68 buffers |
 | With one second section behind each tree, a pair change was still 0.47 mV off after 2 us | The shared R2 and C2 had to charge from the old pair's average to the new one | A second section on every channel again, with the trees behind C2 |
 | With mon_en low an XOR output still moved by 77 mV in the 50 ns after 0.1 us of rest | The footer node floated, so each buffer's NMOS shared charge with it as its input rose | A PMOS parks the footer node at vdd while mon_en is low, and the bench checks the rest state from an operating point with mon_en low |
+| With the divider's mismatch, duty readings were up to 0.85% and the 0/180 spacing up to 39 ps off the clock edges (five samples at ss and ff, schematic) | qdiv's minimum tap inverters (0.42 um NMOS) moved a tap edge by up to 50 ps, and the 0.84/1.68 um buffers spread the tap delays by up to 9 ps | 3 um NMOS and 3.5 or 6 um PMOS in the tap inverters, 3.36/6.72 um buffers |
+| With wide taps every duty reading sat 0.30% high at ss and 0.67% high at ff | half of the divider's last inverter's rise and fall difference stays in the reading, and the minimum taps had partly hidden it | tapK's PMOS narrowed to 4.5 um, which centres the offset of the drawn divider between the corners; about 0.3 to 0.45% remains, and the row stays missed (attempts under Duty reading) |
+| Seed 2 read the spacing 4.1 ps off at ss (schematic) | mismatch in the XOR gates of pairs 90-180 and 180-270, about 0.18% on each average | not fixed; the XOR gates are the next devices to size |
 | The loop deck's operating point failed at ff with mon_en low unless every node had a 10 Gohm shunt, and that shunt moved the oscillator 3% fast (1.648 against 1.600 GHz at tt in the probe), so the loops of 21 December from 09:04 did not lock at any corner | With the footer parked at vdd, a buffer whose input was high had both devices off, so its output, the XOR gates and the averagers behind it floated at rest. Newton's method, gmin stepping and source stepping then failed at ff | A minimum PMOS on each buffer output, on only while mon_en is low, holds it at vdd. The loop deck's operating point at ff then converges without the shunt (a scratch probe deck at ff, not one of the benches), and the shunt is gone from the loop deck |
 
 ## Not run
 
-The monitor and ladder have not been run with mismatch, at the specification's crossings (ss at -40 C, ff at 125 C and 1.71 V), with the comparator's switched sampling capacitors, or with the quadrature divider's own taps. The tap load and wire loads are estimates and were not extracted. The loop bench itself (3 us at each corner) was not run with these blocks, so its lock figures and run time are not measured here.
+The ladder has not been run with mismatch, and the monitor only in the divider deck described under Taps under mismatch, without the comparator. Neither has been run at the specification's crossings (ss at -40 C, ff at 125 C and 1.71 V), with the comparator's switched sampling capacitors, or, except for that deck, with the quadrature divider's own taps. The monitor's wire loads are estimates and were not extracted. The loop bench itself (3 us at each corner) was not run with these blocks, so its lock figures and run time are not measured here.
