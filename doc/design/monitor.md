@@ -152,7 +152,7 @@ Runs of 21 December: the schematic with the first sizes at 16:05 and with a 3.5 
 
 A sample takes 54 to 58 s at ss and 73 to 102 s at ff on the schematic, and 74 to 84 s at ss and 100 to 116 s at ff on the re-centred extracted divider (three divider runs, one thread, two samples side by side on a shared machine).
 
-On the re-centred extracted divider the quadrature row is met (at most 0.52 degree), the spacing row is met except for seed 2 (-4.45 ps at ss, -3.27 ps at ff), and the duty row is met at ss (at most 0.34%) but missed at ff (0.40 to 0.48%). The duty miss is mostly systematic, and the spacing miss is the mismatch that remains in the taps and the XOR gates.
+On the re-centred extracted divider the quadrature row is met (at most 0.52 degree), the spacing row is met except for seed 2 (-4.45 ps at ss, -3.27 ps at ff), and the duty row is missed at both corners, by up to 0.34% at ss (seeds 3 and 5) and 0.40 to 0.48% at ff. The duty miss is mostly systematic, and the spacing miss is the mismatch that remains in the taps and the XOR gates.
 
 #### Duty reading
 
@@ -171,12 +171,13 @@ Every size that was tried moved the ss reading more than the ff reading, so none
 | 4/3 | 6/3 | p2 and clk | -0.08 | +0.42 |
 | 3/3 | 6/3 | p2 and clk | -0.42 | +0.18 |
 | 3.5/3 | 6/3 | p2 and clk | -0.23 | +0.32 |
-| 3.5/3, extracted | 6/3 | p2 and clk | -0.52 | +0.13 |
-| 4.5/3 (these sizes), extracted | 6/3 | p2 and clk | -0.17 | +0.38 |
+| 3.5/3, extracted before re-centring | 6/3 | p2 and clk | -0.52 | +0.13 |
+| 4.5/3, extracted before re-centring | 6/3 | p2 and clk | -0.17 | +0.38 |
+| 4.5/3 (these sizes), extracted | 6/3 | p2 and clk | -0.15 | +0.39 |
 | 6/3, input from tapKb | 8/4 | clk only | -0.01 | +0.43 |
 | 6/3, input from tapKb | 12/4 | clk only | -0.87 | -0.06 |
 
-Taking tapK from tapKb instead of p2 puts one tap inverter's own asymmetry in the reading in place of the last inverter's, and it removed the offset at ss, but the spread between the corners stayed and tapKb's mismatch then entered both chains. The chosen sizes centre the systematic part on the drawn divider, which leaves about 0.2% at ss and 0.35% at ff before mismatch. Removing it needs a tap whose complement has the same edge as clk, which the divider does not have.
+Taking tapK from tapKb instead of p2 puts one tap inverter's own asymmetry in the reading in place of the last inverter's, and it removed the offset at ss, but the spread between the corners stayed and tapKb's mismatch then entered both chains. The chosen sizes were centred on the drawn divider before its re-centring. On the re-centred divider they leave about -0.15% at ss and +0.39% at ff before mismatch, so a PMOS near 4.2 um would balance the two corners near 0.3%, which still misses the row once mismatch is added. Removing it needs a tap whose complement has the same edge as clk, which the divider does not have.
 
 #### Spacing reading
 
@@ -264,7 +265,7 @@ Measured against the core of the same run, the whole deck fell from 2.64 times t
 | With one second section behind each tree, a pair change was still 0.47 mV off after 2 us | The shared R2 and C2 had to charge from the old pair's average to the new one | A second section on every channel again, with the trees behind C2 |
 | With mon_en low an XOR output still moved by 77 mV in the 50 ns after 0.1 us of rest | The footer node floated, so each buffer's NMOS shared charge with it as its input rose | A PMOS parks the footer node at vdd while mon_en is low, and the bench checks the rest state from an operating point with mon_en low |
 | With the divider's mismatch, duty readings were up to 0.85% and the 0/180 spacing up to 39 ps off the clock edges (five samples at ss and ff, schematic) | qdiv's minimum tap inverters (0.42 um NMOS) moved a tap edge by up to 50 ps, and the 0.84/1.68 um buffers spread the tap delays by up to 9 ps | 3 um NMOS and 3.5 or 6 um PMOS in the tap inverters, 3.36/6.72 um buffers |
-| With wide taps every duty reading sat 0.30% high at ss and 0.67% high at ff | half of the divider's last inverter's rise and fall difference stays in the reading, and the minimum taps had partly hidden it | tapK's PMOS narrowed to 4.5 um, which centres the offset of the drawn divider between the corners; about 0.3 to 0.45% remains, and the row stays missed (attempts under Duty reading) |
+| With wide taps every duty reading sat 0.30% high at ss and 0.67% high at ff | half of the divider's last inverter's rise and fall difference stays in the reading, and the minimum taps had partly hidden it | tapK's PMOS narrowed to 4.5 um, which centres the offset of the drawn divider between the corners; 0.19 to 0.48% remains on the re-centred drawn divider, and the row stays missed (attempts under Duty reading) |
 | Seed 2 read the spacing 4.1 ps off at ss (schematic) | mismatch in the XOR gates of pairs 90-180 and 180-270, about 0.18% on each average | not fixed; the XOR gates are the next devices to size |
 | The loop deck's operating point failed at ff with mon_en low unless every node had a 10 Gohm shunt, and that shunt moved the oscillator 3% fast (1.648 against 1.600 GHz at tt in the probe), so the loops of 21 December from 09:04 did not lock at any corner | With the footer parked at vdd, a buffer whose input was high had both devices off, so its output, the XOR gates and the averagers behind it floated at rest. Newton's method, gmin stepping and source stepping then failed at ff | A minimum PMOS on each buffer output, on only while mon_en is low, holds it at vdd. The loop deck's operating point at ff then converges without the shunt (a scratch probe deck at ff, not one of the benches), and the shunt is gone from the loop deck |
 
