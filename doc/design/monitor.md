@@ -117,7 +117,7 @@ The taps are now sized as follows.
 
 #### How the readings were made
 
-Each figure comes from the divider deck of the trim bench (Trim bench, analog side) at mid code on all eight DACs, run through a scratch configuration with `signoff sim` and five mismatch samples (seeds 1 to 5) at ss and ff. The deck holds cml_div2, qdiv with its 200 fF clock loads, tspc_div8 and this monitor, and the trim bench's loading correction gives the steady state of each averager. A reading is D = 0.5 + (v - vb)/(2 vdd) from a duty channel and its complement, and X the same from an XOR and its XNOR average, as the comparator would see them after a swapped pair of conversions. The comparator and ladder are not in these runs, and the trim bench note shows them within one code of what the averages predict. Each reading is compared with the same share taken from the clock edges at vdd/2. The errors are then turned into the units of the specification's rows: the largest duty error of the four phases (%), the 0/180 spacing (X01 + X12 + D0 - D180) T/2 (ps), and the largest quadrature error (Xab + Da - Db) T/2 - T/4 of the four pairs (degrees).
+Each figure comes from the divider deck of the trim bench (Trim bench, analog side) at mid code on all eight DACs, run through a scratch configuration with `signoff sim` and five mismatch samples (seeds 1 to 5) at ss and ff. The deck holds cml_div2, qdiv with its 200 fF clock loads, tspc_div8 and this monitor, and the trim bench's loading correction gives the steady state of each averager. A reading is D = 0.5 + (v - vb)/(2 vdd) from a duty channel and its complement, and X the same from an XOR and its XNOR average, as the comparator would see them after a swapped pair of conversions. The comparator and ladder are not in these runs, and the note Trim bench, analog side shows them within one code of what the averages predict. Each reading is compared with the same share taken from the clock edges at vdd/2. The errors are then turned into the units of the specification's rows: the largest duty error of the four phases (%), the 0/180 spacing (X01 + X12 + D0 - D180) T/2 (ps), and the largest quadrature error (Xab + Da - Db) T/2 - T/4 of the four pairs (degrees).
 
 #### Results
 
@@ -156,7 +156,7 @@ On the re-centred extracted divider the quadrature row is met (at most 0.52 degr
 
 #### Duty reading
 
-A duty reading is the mean of two chains, clk through tapKb and its buffer, and p2 through tapK and its buffer. The tap and buffer rise and fall differences cancel between the two chains, but the last inverter of the divider (12/6 um into 200 fF) lies between p2 and clk, so half of its own rise and fall delay difference stays in the reading. With the minimum taps, whose slow edges partly hid it, the reading was 0.04% off at ss without mismatch (trim bench note) and about 0.45% high at ff. With wide taps and equal inverters on p2 and clk it read 0.30% high at ss and 0.67% high at ff for every sample. The offset is larger at ff because the cold PMOS of the last inverter is relatively weaker.
+A duty reading is the mean of two chains, clk through tapKb and its buffer, and p2 through tapK and its buffer. The tap and buffer rise and fall differences cancel between the two chains, but the last inverter of the divider (12/6 um into 200 fF) lies between p2 and clk, so half of its own rise and fall delay difference stays in the reading. With the minimum taps, whose slow edges partly hid it, the reading was 0.04% off at ss without mismatch (Trim bench, analog side) and about 0.45% high at ff. With wide taps and equal inverters on p2 and clk it read 0.30% high at ss and 0.67% high at ff for every sample. The offset is larger at ff because the cold PMOS of the last inverter is relatively weaker.
 
 Every size that was tried moved the ss reading more than the ff reading, so none of them could remove a difference of about 0.56% between the corners. The table gives the mean duty error of the four phases in sample 1, with 3.36/6.72 buffers, on the schematic except where it says extracted. The drawn divider reads about 0.3% lower than the schematic at ss and 0.2% lower at ff, so the PMOS of tapK was centred on the extracted runs.
 
@@ -177,7 +177,7 @@ Every size that was tried moved the ss reading more than the ff reading, so none
 | 6/3, input from tapKb | 8/4 | clk only | -0.01 | +0.43 |
 | 6/3, input from tapKb | 12/4 | clk only | -0.87 | -0.06 |
 
-Taking tapK from tapKb instead of p2 puts one tap inverter's own asymmetry in the reading in place of the last inverter's, and it removed the offset at ss, but the spread between the corners stayed and tapKb's mismatch then entered both chains. The chosen sizes were centred on the drawn divider before its re-centring. On the re-centred divider they leave about -0.15% at ss and +0.39% at ff before mismatch, so a PMOS near 4.2 um would balance the two corners near 0.3%, which still misses the row once mismatch is added. Removing it needs a tap whose complement has the same edge as clk, which the divider does not have.
+Taking tapK from tapKb instead of p2 puts one tap inverter's own asymmetry in the reading in place of the last inverter's, and it removed the offset at ss, but the spread between the corners stayed and tapKb's mismatch then entered both chains. The chosen sizes were centred on the drawn divider before its re-centring. On the re-centred divider they leave about -0.15% at ss and +0.39% at ff before mismatch, so a PMOS near 4.2 um would balance the two corners near 0.3% by the slopes in the table, which still misses the row once mismatch is added. Removing it needs a tap whose complement has the same edge as clk, which the divider does not have.
 
 #### Spacing reading
 
