@@ -285,8 +285,9 @@ def divider_deck(where, codes, averages, state, stop_s, data_path, state_path):
         "vss vss 0 0",
         "",
         "* monitor first, so that its mismatch draws match the comparator deck",
-        "* A conb_1 tie on the selectors stalled the first step after a code change (a mismatch",
-        "* sample at ss), while buffers run it in the usual time.",
+        "* Every tie is a buf_2. The kit's conb_1 draws its resistors' mismatch as 0.12/sqrt(w l)",
+        "* with w and l in metres, about 0.8 sigma, so some samples give it a negative resistance",
+        "* that runs its outputs away after a code change.",
         monitor_line(["lo_mon"] * 8, "hi_mon"),
         "xblo_mon vss vss vss vdd vdd lo_mon sky130_fd_sc_hd__buf_2",
         "xbhi_mon vdd vss vss vdd vdd hi_mon sky130_fd_sc_hd__buf_2",
@@ -309,9 +310,11 @@ def divider_deck(where, codes, averages, state, stop_s, data_path, state_path):
         "+ " + " ".join(trim_ports(codes)),
         "+ ib_qdiv vdd vss qdiv",
         "",
-        "* trim codes, one tie cell a phase",
+        "* trim codes, a high and a low buffer a phase",
     ]
-    lines += [f"xtie{phase} vss vss vdd vdd hi{phase} lo{phase} sky130_fd_sc_hd__conb_1" for phase in PHASES]
+    for phase in PHASES:
+        lines += [f"xbhi{phase} vdd vss vss vdd vdd hi{phase} sky130_fd_sc_hd__buf_2",
+                  f"xblo{phase} vss vss vss vdd vdd lo{phase} sky130_fd_sc_hd__buf_2"]
     lines += [
         "",
         "* clock trees and the feedback divider",
@@ -595,7 +598,7 @@ class TrimAnalog:
             raise SpiceError(f"netlist: {error}") from error
         cell = "sky130_fd_sc_hd__"
         divider = count["cml_div2"] + count["qdiv"] + count["tspc_div8"] + count["monitor"]
-        divider += 4 * count[cell + "conb_1"] + 2 * count[cell + "buf_2"]
+        divider += (2 + 2 * len(PHASES)) * count[cell + "buf_2"]
         compare = count["monitor"] + count["ladder"] + count["comp"]
         compare += (1 + 5 + LADDER_BITS + 3) * count[cell + "buf_2"] + count[cell + "inv_2"]
         return {"divider": divider, "compare": compare}
