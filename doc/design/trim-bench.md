@@ -113,16 +113,16 @@ The DAC steps stay under 3 ps at ss, but the falling-edge span of seed 2 at ff i
 | Failure | Cause | Fix |
 |---|---|---|
 | A divider run of seed 1 at ss stalled at 2.77 ns, the step shrinking without end (trap) | trap's undamped step on the edges of this draw | gear in both decks; without mismatch the edges agree with trap within 0.01 ps and the means within 0.3 mV |
-| The first run after a code change stalled near 1 ps at ss (seeds 1 and 2), and in seed 1 the selector tree nodes ran to -80 V within 0.4 ps | the monitor's selectors hung on a conb_1 tie, whose LO output is a very small poly resistor, in front of the native selector trees, which float between the averagers | the selectors and mon_en of the divider deck come from buf_2 cells, as in the comparator deck; the stalled deck of seed 1 then ran in 10 s, with or without the old bottom plates in its state |
+| The first run after a code change stalled near 1 ps at ss (seeds 1 and 2), and in seed 1 the selector tree nodes ran to -80 V within 0.4 ps | the monitor's selectors hung on a conb_1 tie, whose resistor can draw a negative value under mismatch (the last row of this table), in front of the native selector trees, which float between the averagers | the selectors and mon_en of the divider deck come from buf_2 cells, as in the comparator deck; the stalled deck of seed 1 then ran in 10 s, with or without the old bottom plates in its state |
 | The loading slopes read 0.03 to 0.19 on the first try | they came from the run from rest, whose divider had not settled | the slopes come from two runs from the settled state, the second with every averager 30 mV off |
 | After a code change the corrected estimate was 1.3 mV off in some channels | a buffer output also feeds two XOR averagers, so its mean follows several first sections, and one slope a channel only describes a uniform move | a second run from the new estimate when the averagers move by more than 8 mV |
 | A comparator cycle with the taps replayed took 21 s | the PWL edges of eight taps at 400 MHz set 7,441 time points in 21 ns | the averager inputs are held at their means; the replay stays as a check (`replay=True`) |
 | An idle comparator process stayed open during divider runs, so three ngspice processes ran at once | the pipe was kept until the next compare | the pipe is closed before every divider run |
-| On the extracted qdiv (CI run of 21 December from 17:02), the divider run after a code change stopped with 'Timestep too small' within 5 ps of its start in samples 1, 3 and 4 at ss and sample 3 at ff, at a PMOS drain of the trim stage (xpy90 in sample 1 at ss) | not found yet. A hand rerun of the failed deck of sample 1 at ss stops the same way; it runs through without the carried state of qdiv's nodes, or without any carried state, and stops with only the DAC plates' state or with every qdiv node but the plates | not mended in this design. A trial that ran a stalled warm start again from rest (sample 1 at ss, 21 December at 18:43) finished that code set and then stalled on the next warm start, so carrying no qdiv state is the candidate |
+| On the extracted qdiv (CI run of 21 December from 17:02), the divider run after a code change stopped with 'Timestep too small' within 11 ps of its start in samples 1, 3 and 4 at ss and sample 3 at ff | the trim codes came from one conb_1 tie cell a phase. The kit's conb_1 is two poly resistors whose mismatch term is 0.12/sqrt(w l) with w and l in metres, about 0.8 sigma, so some draws give a negative resistance. In the state that sample 3 at ss reached before stopping, hi0 and lo0 had run to -8.5 and -47 kV and dragged phase 0's DAC plates with them. The schematic qdiv ran the same samples through only because its draws fall differently after it | every tie of the divider deck is a buf_2 with its input on a rail. The four stalled decks of that CI run, changed only in their ties, ran through in 12 to 19 s each (21 December, 20:45) |
 
 ## Not run
 
-The benches ran on the extracted qdiv only in the CI run of 21 December from 17:02, where four of the ten samples stopped (Design failures). Noise, supply coupling between the blocks (each deck has ideal supplies) and the kickback carried from one decision to the next are not simulated.
+Noise, supply coupling between the blocks (each deck has ideal supplies) and the kickback carried from one decision to the next are not simulated.
 
 # Trim bench, logic side
 
