@@ -218,7 +218,7 @@ def main():
         # DAC step and span of phase 0, after the trim so that it moves nothing the trim used
         trim_transients = dict(analog.transients)
         spice.log("DAC step and span: tr0 and tf0 at codes 0, 32 and 63")
-        dac = analog.dac_figures()
+        dac = analog.dac_figures(base_result=before)
     except (SpiceError, HostError, TrimError, ValueError, ImportError) as error:
         spice.fail(str(error))
     finally:

@@ -604,7 +604,7 @@ class TrimAnalog:
         return {"divider": divider, "compare": compare}
 
     # divider transient
-    def set_codes(self, codes):
+    def set_codes(self, codes, refine=True):
         codes = check_codes(codes)
         if self.last is not None and self.last.codes == codes:
             return
@@ -635,7 +635,7 @@ class TrimAnalog:
         # leans on several first sections at once, which one slope a channel cannot follow.
         # After a large move the same codes run once more from the new estimate.
         moved = max(abs(steady[name] - run.section_means[name]) for name in AVERAGERS)
-        if self.last is not None and moved > REFINE_V:
+        if refine and self.last is not None and moved > REFINE_V:
             spice.log(f"averagers moved by {moved * 1e3:.1f} mV, so the codes run again from there")
             run = self._divider(codes, averager_nodes(steady, run.ripple["end_mid"], run.ripple["end_out"]),
                                 run, SETTLE_CYCLES)
@@ -674,13 +674,14 @@ class TrimAnalog:
                   f"duty 0 {result.duty_pct[0]:.3f}%, spacing {result.spacing_err_ps:+.2f} ps")
         return run
 
-    def dac_figures(self, base=None):
+    def dac_figures(self, base=None, base_result=None):
         """Step and span (ps) of phase 0's rising and falling DACs at this corner and sample.
 
         Runs `base` (mid code by default) and codes 0 and 63 of tr0 and of tf0 against it. The
         rising edge of 0 is timed against the rising edge of 180, and the falling edge of 0
-        against its own rising edge, each as a mean over the judged cycles. The divider is left
-        at the last code set, so the next set_codes runs again.
+        against its own rising edge, each as a mean over the judged cycles. `base_result`, the
+        phases of an earlier settled run at `base`, saves that run. The divider is left at the
+        last code set, so the next set_codes runs again.
         """
         base = check_codes(base if base is not None else [TRIM_MID] * len(TRIM_ORDER))
         times = {}
@@ -688,8 +689,12 @@ class TrimAnalog:
             codes = list(base)
             if dac:
                 codes[TRIM_ORDER.index(dac)] = code
-            self.set_codes(codes)
-            result = self.phases()
+            if not dac and base_result is not None:
+                result = base_result
+            else:
+                # Only edges are read here, so the averagers need no second run.
+                self.set_codes(codes, refine=False)
+                result = self.phases()
             period_ps = result.period_s * 1e12
             rise_ps = -result.spacing_err_ps - period_ps / 2
             fall_ps = result.duty_pct[0] / 100 * period_ps

@@ -266,9 +266,11 @@ class FakeRuns:
 
     def __init__(self):
         self.codes = None
+        self.calls = []
 
-    def set_codes(self, codes):
+    def set_codes(self, codes, refine=True):
         self.codes = list(codes)
+        self.calls.append((list(codes), refine))
 
     def phases(self):
         rise_ps = 2.0 * (self.codes[0] - 32)
@@ -288,6 +290,19 @@ def test_dac_step_and_span():
     assert figures["dac_span_fall_ps"] == pytest.approx(46.5)
     assert figures["dac_sign_rise"] == 1.0
     assert figures["dac_sign_fall"] == 1.0
+    assert len(fake.calls) == 5
+    assert not any(refine for _, refine in fake.calls)
+
+
+def test_dac_figures_take_a_given_mid_code_run():
+    fake = FakeRuns()
+    fake.codes = [32] * 8
+    mid = fake.phases()
+    fake.codes = [10] * 8
+    figures = analog.TrimAnalog.dac_figures(fake, base_result=mid)
+    assert [codes[:2] for codes, _ in fake.calls] == [[0, 32], [63, 32], [32, 0], [32, 63]]
+    assert figures["dac_span_rise_ps"] == pytest.approx(62.0)
+    assert figures["dac_span_fall_ps"] == pytest.approx(46.5)
 
 
 def test_large_averager_move_runs_the_codes_again():
