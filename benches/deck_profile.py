@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import cosim, loop, spice, swap_oscillator  # noqa: E402
+from benches import closed_loop, cosim, loop_core, preset, spice  # noqa: E402
 from measure.edges import EdgeError  # noqa: E402
 from measure.netlist import NetlistError, count_files  # noqa: E402
 from measure.tuning import TuningError  # noqa: E402
@@ -75,10 +75,10 @@ def main():
         where = spice.corner()
 
         # find the start point and reference timing as the loop bench does
-        start = loop.start_point(where)
+        start = preset.start_point(where)
         vvp = cosim.compile_logic(where.folder)
-        wave, fb_edges = loop.probe(where, start, vvp)
-        delay, go, _ = loop.reference_timing(wave, fb_edges, where.vdd)
+        wave, fb_edges = closed_loop.probe(where, start, vvp)
+        delay, go, _ = closed_loop.reference_timing(wave, fb_edges, where.vdd)
         level_v = start.level_v
         spice.log(f"band {start.band}, start code {start.code} ({level_v:.4f} V), "
                   f"reference starts at {delay * 1e9:.3f} ns")
@@ -87,16 +87,16 @@ def main():
         # The core deck releases preset from a source at the logic's go time, one clock edge early.
         saved = ["v(clk_ref)", "v(fb)", "v(xpll.vtune)"]
         decks = {
-            "whole": profiled(loop.deck(where, start, vvp, delay, go, stop_s, "whole.txt", saved)),
-            "core": profiled(swap_oscillator.deck(where, start.band, start.code, level_v, delay, go, stop_s,
-                                                  "core.txt", saved)),
+            "whole": profiled(closed_loop.deck(where, start, vvp, delay, go, stop_s, "whole.txt", saved)),
+            "core": profiled(loop_core.deck(where, start.band, start.code, level_v, delay, go, stop_s, "core.txt",
+                                            saved)),
         }
-        core_lines = swap_oscillator.core(start.band, start.code)
+        core_lines = loop_core.core(start.band, start.code)
         (where.folder / "core_blocks.sp").write_text("\n".join(core_lines) + "\n")
         counts = {
-            "whole": loop.transistors(where),
+            "whole": closed_loop.transistors(where),
             "core": count_files([where.netlist, ROOT / "circuits" / "coil.sp", where.folder / "core_blocks.sp"],
-                                swap_oscillator.CORE),
+                                loop_core.CORE),
         }
 
         # run them side by side, one thread each, so that both see the same machine

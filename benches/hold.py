@@ -11,9 +11,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches import in_lock  # noqa: E402
 from benches import spice  # noqa: E402
-from benches import spur  # noqa: E402
-from benches.loop import pll_top_ports  # noqa: E402
+from benches.closed_loop import pll_top_ports  # noqa: E402
 from measure.edges import EdgeError, crossings, cycle_means, differential_crossings  # noqa: E402
 from measure.hold import (  # noqa: E402
     HoldError,
@@ -285,7 +285,7 @@ def preset_probe(where, point):
     saved = ["v(xpll.outp)", "v(xpll.outn)", "v(xpll.vtune)"]
     never = 2 * PRESET_STOP_S
     start = Start(point.vtune_v, point.vtune_v)
-    spur.run(deck(where, point.band, start, never, PRESET_STOP_S, data, saved, preset=1), "hold_preset",
+    in_lock.run(deck(where, point.band, start, never, PRESET_STOP_S, data, saved, preset=1), "hold_preset",
              where.folder)
     wave = read_wrdata(where.folder / data, require=("xpll.outp", "xpll.outn", "xpll.vtune"))
     osc = oscillator(wave)
@@ -322,7 +322,7 @@ def start_probe(where, band, start, stop_s, name):
     saved = ["v(fb)", "v(xpll.outp)", "v(xpll.outn)", "v(xpll.vtune)", "v(xpll.vcp)", "v(xpll.up)",
              "v(xpll.dn)"]
     never = 2 * stop_s
-    spur.run(deck(where, band, start, never, stop_s, data, saved), name, where.folder)
+    in_lock.run(deck(where, band, start, never, stop_s, data, saved), name, where.folder)
     return read_wrdata(where.folder / data, require=("fb", "xpll.outp", "xpll.outn", "xpll.vtune", "xpll.vcp"))
 
 
@@ -377,7 +377,7 @@ def hold_run(where, band, start, ref_delay_s, stop_s, first_s, label, step_s):
     data = f"hold_{label}.txt"
     saved = ["v(clk_ref)", "v(fb)", "v(xpll.outp)", "v(xpll.outn)", "v(lock_err)", "i(vsup)", "v(xpll.vtune)"]
     started = time.time()
-    spur.run(deck(where, band, start, ref_delay_s, stop_s, data, saved, first_s=first_s, step_s=step_s,
+    in_lock.run(deck(where, band, start, ref_delay_s, stop_s, data, saved, first_s=first_s, step_s=step_s,
                   step_cycle=WARMUP_CYCLES), f"hold_{label}", where.folder, timeout_s=2 * 3600)
     spice.log(f"run {label}: {stop_s * 1e9:.1f} ns in {time.time() - started:.0f} s")
     return read_wrdata(where.folder / data, require=("clk_ref", "fb", "xpll.outp", "xpll.outn", "lock_err",
@@ -418,14 +418,14 @@ def main():
         spice.log(f"the IP holds {ip_count} transistors, the deck {bench_count} with the bench's logic cells")
 
         # find the band and the lock voltage
-        point = spur.lock_point(where, where.folder / "tuning")
+        point = in_lock.lock_point(where, where.folder / "tuning")
         spice.log(f"band {point.band}: oscillator bench puts 1.6 GHz at {point.vtune_v:.4f} V")
         probe_hz, probe_v = preset_probe(where, point)
         vlock = lock_voltage(point, probe_v, probe_hz)
         spice.log(f"whole IP at preset: {probe_hz / 1e9:.5f} GHz at {probe_v:.4f} V, so 1.6 GHz at {vlock:.4f} V")
 
         # find the balance point at the lock voltage
-        balance = spur.balance_point(where, vlock, where.folder)
+        balance = in_lock.balance_point(where, vlock, where.folder)
         balance_ps = balance.offset_s * 1e12
         spice.log(f"net charge zero at fb minus clk_ref = {balance_ps:.1f} ps, clk_ref "
                   f"{balance.ref_delay_s * 1e12:.0f} ps after its source edge")

@@ -12,10 +12,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches import oscillator  # noqa: E402
 from benches import spice  # noqa: E402
-from benches import vco  # noqa: E402
-from benches.loop import SEARCH_CODE, tap_levels  # noqa: E402
-from benches.model import clocked_delay, filter_values  # noqa: E402
+from benches.blocks import clocked_delay, filter_values  # noqa: E402
+from benches.preset import SEARCH_CODE, tap_levels  # noqa: E402
 from measure import noise as measure  # noqa: E402
 from measure.edges import EdgeError, crossings, cycle_means, differential_crossings  # noqa: E402
 from measure.netlist import NetlistError, subcircuits  # noqa: E402
@@ -377,8 +377,8 @@ class LockPoint:
 
 
 def frequency_at(where, band, vtune_v, count):
-    tuning = vco.simulate(where, bands=(band,), voltages=(vtune_v,), folder=where.folder / "search",
-                          name=f"search{count:02d}")
+    tuning = oscillator.simulate(where, bands=(band,), voltages=(vtune_v,), folder=where.folder / "search",
+                                 name=f"search{count:02d}")
     return float(tuning.frequency_hz[0, 0])
 
 

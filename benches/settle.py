@@ -11,12 +11,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import cosim  # noqa: E402
+from benches import oscillator  # noqa: E402
 from benches import spice  # noqa: E402
-from benches import vco  # noqa: E402
-from benches.loop import (PHASE_ERROR_S, PROBE_REFERENCE_S, PROBE_STOP_S, RATIO, REF_PERIOD_S,  # noqa: E402
-                          REFERENCE_EDGE_S, TARGET_HZ, code_bits, cpu_minutes, cpu_seconds, logic_lines,
-                          logic_lock, plot, print_figures, reference_timing, release_time, start_point)
-from benches.swap_detector import phase_edges  # noqa: E402
+from benches.closed_loop import (PHASE_ERROR_S, PROBE_REFERENCE_S, PROBE_STOP_S, REFERENCE_EDGE_S,  # noqa: E402
+                                 cpu_minutes, cpu_seconds, logic_lines, logic_lock, phase_edges, plot,
+                                 print_figures, reference_timing, release_time)
+from benches.preset import RATIO, REF_PERIOD_S, code_bits, start_point  # noqa: E402
 from measure.edges import EdgeError, crossings, differential_crossings  # noqa: E402
 from measure.lock import LockError, lock_figures, window_mean  # noqa: E402
 from measure.netlist import NetlistError, count_files  # noqa: E402
@@ -61,8 +61,8 @@ def control_capacitance(where, band, vtune_v, code):
         "xcoil outp outn 0 coil",
         f"xosc outp outn vtune {bands} ib_vco vdd 0 vco",
         "xdiv outp outn divp divn ib_div2 vdd 0 cml_div2",
-        f"xcdivp divp 0 sky130_fd_pr__cap_mim_m3_1 w={vco.DIVIDER_LOAD_UM} l={vco.DIVIDER_LOAD_UM}",
-        f"xcdivn divn 0 sky130_fd_pr__cap_mim_m3_1 w={vco.DIVIDER_LOAD_UM} l={vco.DIVIDER_LOAD_UM}",
+        f"xcdivp divp 0 sky130_fd_pr__cap_mim_m3_1 w={oscillator.DIVIDER_LOAD_UM} l={oscillator.DIVIDER_LOAD_UM}",
+        f"xcdivn divn 0 sky130_fd_pr__cap_mim_m3_1 w={oscillator.DIVIDER_LOAD_UM} l={oscillator.DIVIDER_LOAD_UM}",
         f"vtune vtune 0 pwl(0 {{level}} {CHARGE_STEP_S:.4g} {{level}} {CHARGE_STEP_S + 1e-9:.4g} {{level + step}})",
         "ikick outn outp pulse(0 1m 0 50p 50p 250p 1)",
         "ikickdiv divn divp pulse(0 100u 0 50p 50p 250p 1)",

@@ -4,31 +4,18 @@ import argparse
 import sys
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import spice  # noqa: E402
-from benches.loop import plot, print_figures  # noqa: E402
+from benches.closed_loop import phase_edges, plot, print_figures  # noqa: E402
+from benches.preset import RATIO  # noqa: E402
 from measure.edges import EdgeError, crossings  # noqa: E402
 from measure.lock import LockError, lock_figures, window_mean  # noqa: E402
 from measure.netlist import NetlistError, count_files  # noqa: E402
 from measure.waveform import WaveformError, read_wrdata  # noqa: E402
 
-RATIO = 32
-REF_HZ = 50e6
 BLOCKS = ("ref_buf", "pfd", "cp", "bias", "lpf")
-
-
-def phase_edges(time_s, excess):
-    """Oscillator rising edges (s) of a phase-domain oscillator.
-
-    excess is the fb phase less REF_HZ * time in fb cycles, so the oscillator has turned
-    RATIO times that phase, and each whole turn is an edge.
-    """
-    turns = RATIO * (REF_HZ * time_s + excess)
-    return crossings(time_s, np.sin(2 * np.pi * turns), 0.0, "rising", hysteresis_v=0.5, min_edges=1000)
 
 
 def transistor_count(netlist, blocks):

@@ -9,7 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import spice, vco  # noqa: E402
+from benches import oscillator, spice  # noqa: E402
 from measure.tuning import TuningError  # noqa: E402
 
 COLD_C = -40.0
@@ -22,8 +22,8 @@ DRIFT_VOLTAGES = (0.15, 0.35, 0.60, 0.85, 1.10, 1.35, 1.55)
 
 def chosen_band(where, temp_c, folder):
     """Band whose frequency at the centre voltage is nearest the target, as band search leaves it."""
-    tuning = vco.simulate(where, voltages=(CENTRE_V,), folder=folder, temp_c=temp_c,
-                          name=f"search_{temp_c:+.0f}")
+    tuning = oscillator.simulate(where, voltages=(CENTRE_V,), folder=folder, temp_c=temp_c,
+                                 name=f"search_{temp_c:+.0f}")
     at_centre = tuning.frequency_hz[:, 0]
     band = int(np.argmin(np.abs(at_centre - TARGET_HZ)))
     spice.log(f"{temp_c:+.0f} C: band {band} at {at_centre[band] / 1e9:.4f} GHz with {CENTRE_V} V")
@@ -32,8 +32,8 @@ def chosen_band(where, temp_c, folder):
 
 def needed_vtune(where, band, temp_c, folder):
     """Control voltage that puts one band on the target at a temperature."""
-    tuning = vco.simulate(where, bands=(band,), voltages=DRIFT_VOLTAGES, folder=folder, temp_c=temp_c,
-                          name=f"lock_{temp_c:+.0f}")
+    tuning = oscillator.simulate(where, bands=(band,), voltages=DRIFT_VOLTAGES, folder=folder, temp_c=temp_c,
+                                 name=f"lock_{temp_c:+.0f}")
     row = tuning.table.table[0]
     if not row[0] <= TARGET_HZ <= row[-1]:
         raise TuningError(

@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from benches import spice
-from benches.model import bias_lines, clocked_delay, cycle_charges, settled_charge, worst_lock
+from benches.blocks import bias_lines, clocked_delay, cycle_charges, settled_charge
+from benches.model import worst_lock
 from measure.edges import EdgeError
 from model.linear import ModelError
 from model.response import LockCase

@@ -10,7 +10,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import spice  # noqa: E402
-from benches.swap_detector import RATIO, REF_HZ, phase_edges  # noqa: E402
+from benches.closed_loop import REF_HZ, phase_edges  # noqa: E402
+from benches.preset import RATIO  # noqa: E402
 from measure.edges import EdgeError  # noqa: E402
 from measure.lock import LockError, lock_figures, window_mean  # noqa: E402
 

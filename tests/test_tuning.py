@@ -218,7 +218,7 @@ def write_run(path, frequency_hz=1.6e9, divided_hz=0.8e9, supply_a=-3e-3, bias_a
 
 
 def test_run_measure_known_answer(tmp_path):
-    from benches.vco import measure_run
+    from benches.oscillator import measure_run
 
     print("1.6 GHz tank, 3.05 mA, divider at half rate")
     write_run(tmp_path / "run.txt")
@@ -232,14 +232,14 @@ def test_run_measure_known_answer(tmp_path):
 
 
 def test_run_measure_flags_a_divider_at_the_tank_rate(tmp_path):
-    from benches.vco import measure_run
+    from benches.oscillator import measure_run
 
     write_run(tmp_path / "run.txt", divided_hz=1.6e9)
     assert measure_run(tmp_path / "run.txt", 1.8, divider=True)[5] == pytest.approx(1.0, rel=1e-3)
 
 
 def test_run_measure_of_a_dead_oscillator_fails(tmp_path):
-    from benches.vco import measure_run
+    from benches.oscillator import measure_run
     from measure.edges import EdgeError
 
     print("no oscillation")
@@ -249,7 +249,7 @@ def test_run_measure_of_a_dead_oscillator_fails(tmp_path):
 
 
 def test_run_measure_of_a_missing_column_fails(tmp_path):
-    from benches.vco import measure_run
+    from benches.oscillator import measure_run
     from measure.waveform import WaveformError
 
     write_run(tmp_path / "run.txt")

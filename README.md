@@ -140,3 +140,5 @@ The command benches print runtime_s, their own wall time on one ngspice thread. 
 | signoff/ | pll.toml, qdiv.toml, the copied limits and the pending list |
 | doc/ | datasheet, block interfaces, registers, design notes, the design review and plots |
 | tests/ | unit tests, tests/cases (written here), tests/faults (planted bugs as patches) |
+
+Code that more than one bench needs is kept in shared modules in benches/ (oscillator.py, blocks.py, preset.py, closed_loop.py, loop_core.py, in_lock.py, spice.py and cosim.py), so no bench script imports another.
