@@ -286,7 +286,7 @@ def preset_probe(where, point):
     never = 2 * PRESET_STOP_S
     start = Start(point.vtune_v, point.vtune_v)
     in_lock.run(deck(where, point.band, start, never, PRESET_STOP_S, data, saved, preset=1), "hold_preset",
-             where.folder)
+                where.folder)
     wave = read_wrdata(where.folder / data, require=("xpll.outp", "xpll.outn", "xpll.vtune"))
     osc = oscillator(wave)
     frequency, (vtune,) = window_means(wave, osc, PRESET_WINDOW_S, ["xpll.vtune"])
@@ -378,7 +378,7 @@ def hold_run(where, band, start, ref_delay_s, stop_s, first_s, label, step_s):
     saved = ["v(clk_ref)", "v(fb)", "v(xpll.outp)", "v(xpll.outn)", "v(lock_err)", "i(vsup)", "v(xpll.vtune)"]
     started = time.time()
     in_lock.run(deck(where, band, start, ref_delay_s, stop_s, data, saved, first_s=first_s, step_s=step_s,
-                  step_cycle=WARMUP_CYCLES), f"hold_{label}", where.folder, timeout_s=2 * 3600)
+                     step_cycle=WARMUP_CYCLES), f"hold_{label}", where.folder, timeout_s=2 * 3600)
     spice.log(f"run {label}: {stop_s * 1e9:.1f} ns in {time.time() - started:.0f} s")
     return read_wrdata(where.folder / data, require=("clk_ref", "fb", "xpll.outp", "xpll.outn", "lock_err",
                                                      "i(vsup)", "xpll.vtune"))
