@@ -15,7 +15,7 @@ swap_detector (benches/swap_detector.sp) is the behavioural loop with the pfd, c
 
 swap_feedback (benches/swap_feedback.sp) makes ck400 from the same phase at eight times the fb rate, as 100 ps ramps through a kit buffer, and tspc_div8 divides it. Because the divider has no reset, the deck first runs 30 ns with the reference held off, finds the first fb edge (9.51 ns at tt) and checks that up and dn are low before it. It then places the reference 0.85 ns after that edge and runs the loop.
 
-swap_oscillator (benches/swap_oscillator.py) is the loop of pll_top without the monitor, ladder and comp. The script finds the preset level from the bias block and the preset band from the oscillator's tuning, with the functions of benches/loop.py (band 7 at tt, 1.6 GHz at about 0.97 V). It holds preset through a kit buffer, starts the filter at the preset level, kicks the tank and cml_div2's outputs for 250 ps, and times the reference from a 50 ns probe run as loop.py does. The trim codes are mid code (32) from a kit tie cell. Each clock output carries 200 fF and each monitor tap 20 fF, and a diode stands for the comparator's bias input. The wire loads between the blocks are those of pll_top, which leaves vtune, fb and clk_ref to the routes inside lpf, tspc_div8 and ref_buf.
+swap_oscillator (benches/swap_oscillator.py) is the loop of pll_top without the monitor, ladder and comp. The script finds the preset level from the bias block and the preset band from the oscillator's tuning, with the functions of benches/preset.py (band 7 at tt, 1.6 GHz at about 0.97 V). It holds preset through a kit buffer, starts the filter at the preset level, kicks the tank and cml_div2's outputs for 250 ps, and times the reference from a 50 ns probe run as loop.py does. The trim codes are mid code (32) from a kit tie cell. Each clock output carries 200 fF and each monitor tap 20 fF, and a diode stands for the comparator's bias input. The wire loads between the blocks are those of pll_top, which leaves vtune, fb and clk_ref to the routes inside lpf, tspc_div8 and ref_buf.
 
 `make swaps` runs the three benches at tt from benches/swaps.toml, a configuration of their own that includes the specification's limits and lists the cells they need. The two decks are measured by benches/swap_detector.py as their post script, and benches/swap_oscillator.py measures its own run.
 
@@ -108,7 +108,7 @@ The run time is 400 s/us with 404 transistors, so 3 us take 20 minutes of CPU. T
 
 Every swap locked at its first full run.
 
-The first run of swap_oscillator stopped before the loop run with "1.6000 GHz lies outside band 7 (1.5907 to 1.5989 GHz)". The preset band was then chosen from a tuning run at 0.1 V either side of the preset level, and at tt band 7 needs about 0.97 V. The bench then took the band from the tuning function of benches/loop.py, which ran at 0.35 V, the preset level and 1.35 V. It now takes the band and the start code from that bench's start point.
+The first run of swap_oscillator stopped before the loop run with "1.6000 GHz lies outside band 7 (1.5907 to 1.5989 GHz)". The preset band was then chosen from a tuning run at 0.1 V either side of the preset level, and at tt band 7 needs about 0.97 V. The bench then took the band from the tuning function that benches/preset.py now holds, which ran at 0.35 V, the preset level and 1.35 V. It now takes the band and the start code from that bench's start point.
 
 ## Not run
 

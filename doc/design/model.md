@@ -140,7 +140,7 @@ decide() takes the eight trim codes as a dict (tr0, tf0, tr90, tf90, tr180, tf18
 
 ## Agreement with the transistors
 
-model/compare.py compares the model with the transistor loop on the phase-step response. The loop bench runs 3.5 us from the selected starting point with a 1 ns phase error. compare(params, ref_s, transistor_error_s, start_v) starts the model with every filter node at the preset level start_v and fb at the first measured error, runs it for as many cycles, and returns a Comparison with the figure and both records. params must describe the loop's own band and lock point, which measure(where, [lock_point(where, band, 1.6e9)]) in benches/model.py gives. plot_model(axes, comparison) adds the model's curve to the lower axes of the lock transient.
+model/compare.py compares the model with the transistor loop on the phase-step response. The loop bench runs 3.5 us from the selected starting point with a 1 ns phase error. compare(params, ref_s, transistor_error_s, start_v) starts the model with every filter node at the preset level start_v and fb at the first measured error, runs it for as many cycles, and returns a Comparison with the figure and both records. params must describe the loop's own band and lock point, which measure(where, [lock_point(where, band, 1.6e9)]) in benches/blocks.py gives. plot_model(axes, comparison) adds the model's curve to the lower axes of the lock transient.
 
 The figure is the largest difference between the two phase errors at any reference edge, over the whole record, in percent of the first transistor error. An RMS over the record was tried first, but the settled tail dilutes it so much that a loop gain off by a factor of 2 read only 12%. With the peak, a factor of 2 either way reads 29 to 38% and 25% of gain reads 10 to 12%, from the model against itself with 0 and 0.2% of starting frequency error. The specification's row allows 20%.
 

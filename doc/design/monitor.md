@@ -237,7 +237,7 @@ The ladder is monotonic over all 512 codes at every corner, and its worst step i
 
 The loop deck's run time follows the number of its devices and equations, not their activity. A 100 ns run with the monitor's buffer inputs tied to vss took 75.8 s against 74.6 s with live taps, both with the rest of the deck unchanged (a side-by-side pair outside the benches, not kept). Each sky130 transistor brings about five inner nodes, so the transistor count sets both the device load and the matrix.
 
-Bench benches/deck_profile.py (`make profile`) takes the preset level, band and reference timing as the loop bench does and then runs 200 ns of two decks side by side, one thread each, at tt. The whole deck is the loop bench's deck with every block, and the core is the deck of benches/swap_oscillator.py without the monitor, ladder and comparator.
+Bench benches/deck_profile.py (`make profile`) takes the preset level, band and reference timing as the loop bench does and then runs 200 ns of two decks side by side, one thread each, at tt. The whole deck is the loop bench's deck with every block, and the core is the deck of benches/loop_core.py without the monitor, ladder and comparator.
 
 | Run | Deck | Transistors | Equations | Time points | Iterations | CPU time (s) | Added to the core |
 |---|---|---|---|---|---|---|---|

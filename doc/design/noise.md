@@ -65,11 +65,11 @@ The loop is the loop model's Loop (model/linear.py) at the bench's own lock poin
 
 | Parameter | Run |
 |---|---|
-| R2, C1, C2, R3, C3 | the model bench's admittance runs of the lpf cell (filter_values in benches/model.py) |
+| R2, C1, C2, R3, C3 | the model bench's admittance runs of the lpf cell (filter_values in benches/blocks.py) |
 | varactor load | vtune's decay time after its kick over R3, less the cell's own C3 |
 | Kvco, lock voltage | the lock point search |
 | up and dn currents | the pump deck with up or dn high |
-| divider delay | the feedback divider's run, from the clocking ck400 edge to fb (clocked_delay in benches/model.py) |
+| divider delay | the feedback divider's run, from the clocking ck400 edge to fb (clocked_delay in benches/blocks.py) |
 
 The pump enters as a charge table that grows at the up current for a positive phase error and at the dn current for a negative one, with no static error, so the loop's pump gain is the mean of the two currents. The bench fails if the filter's transimpedance in the model differs from the simulated cell's by more than 2%.
 
