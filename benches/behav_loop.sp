@@ -154,4 +154,5 @@ setscale edge_time_us
 set wr_singlescale
 set wr_vecnames
 wrdata behav_loop.dat vtune phase_error_ps
+rusage all
 .endc

@@ -140,5 +140,6 @@ let ilow = 0.99*ifinal
 meas tran tstart when i(vmcp)=ilow rise=1
 let t_start_ns = 1e9*(tstart - 100e-9)
 print t_start_ns
+rusage all
 .endc
 .end

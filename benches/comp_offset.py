@@ -8,13 +8,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure.comparator import ComparatorError, elapsed_s, offset, read_values  # noqa: E402
+from measure.comparator import ComparatorError, offset, read_values  # noqa: E402
+from measure.runlog import RunLogError, elapsed_s  # noqa: E402
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("log", nargs="?", help="ngspice log of the deck (default: run.log in $SIGNOFF_DIR)")
-    parser.add_argument("--runtime", action="store_true", help="print the run time alone, for the decision bench")
     options = parser.parse_args()
     if options.log:
         path = Path(options.log)
@@ -27,11 +27,8 @@ def main():
         print(f"comp_offset: reading {path}", flush=True)
         text = path.read_text(errors="replace")
         runtime = elapsed_s(text)
-        if options.runtime:
-            print(f"runtime_s = {runtime:.1f}")
-            return
         result = offset(read_values(text))
-    except (ComparatorError, OSError) as error:
+    except (ComparatorError, RunLogError, OSError) as error:
         sys.exit(f"comp_offset: {error}")
 
     # print the figures

@@ -120,5 +120,6 @@ meas tran qwide integ i(vload) from=1.605u to=2.005u
 let q_wide_fc = 1e15*qwide/20
 let pulse_gain_pct = 100*(q_wide_fc - $static_fc)/(1e9*$pump_ua*100e-12)
 print q_wide_fc pulse_gain_pct
+rusage all
 .endc
 .end

@@ -125,5 +125,6 @@ let div2_ratio_max = max(max(max(tran1.ratio, tran2.ratio), max(tran3.ratio, tra
 let div2_swing_min_v = min(min(min(tran1.sw_lo_small, tran2.sw_lo_large), min(tran3.sw_hi_small, tran4.sw_hi_large)), tran5.sw_mid)
 let div2_power_mw = tran5.pwr
 print div2_ratio_min div2_ratio_max div2_swing_min_v div2_power_mw
+rusage all
 .endc
 .end

@@ -106,5 +106,6 @@ end
 * report the smallest peak differential amplitude that divides
 let sense_v = high
 print sense_v
+rusage all
 .endc
 .end

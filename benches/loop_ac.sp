@@ -111,4 +111,5 @@ let peak_max_db = vecmax(peak)
 let ripple_max_kohm = vecmax(ripple) / 1e3
 print fc_mhz pm_deg bw_mhz peak_db bw_min_mhz bw_max_mhz pm_min_deg peak_max_db ripple_max_kohm
 echo icp_ua = $icp_ua
+rusage all
 .endc

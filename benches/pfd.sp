@@ -160,5 +160,6 @@ echo "fd_fast_pct = $fd_fast"
 echo "up_skew_ps = $up_skew"
 echo "dn_skew_ps = $dn_skew"
 echo "power_uw = $power_uw"
+rusage all
 .endc
 .end

@@ -295,5 +295,6 @@ let rise_from_fall_ps = 1e12*max(abs(tran6.dr-rise_m), abs(tran9.dr-rise_m))
 let fall_from_rise_ps = 1e12*max(abs(tran2.df-fall_m), abs(tran5.df-fall_m))
 print dac_step_rise_ps dac_span_rise_ps dac_step_fall_ps dac_span_fall_ps
 print rise_from_fall_ps fall_from_rise_ps
+rusage all
 .endc
 .end

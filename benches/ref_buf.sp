@@ -52,5 +52,6 @@ echo "duty_pct = $&duty"
 echo "rise_ps = $&rise_ps"
 echo "fall_ps = $&fall_ps"
 echo "power_uw = $&power"
+rusage all
 .endc
 .end

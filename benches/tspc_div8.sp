@@ -91,5 +91,6 @@ foreach period 2.5n 2.564n 2.299n 2.857n 1.961n
     echo "div_ratio_510 = $&ratio"
   end
 end
+rusage all
 .endc
 .end

@@ -20,7 +20,6 @@ NEEDED = (
 )
 
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.MULTILINE)
-ELAPSED = re.compile(r"^\s*Total elapsed time \(seconds\)\s*=\s*(\S+)", re.MULTILINE)
 
 
 class ComparatorError(ValueError):
@@ -64,17 +63,6 @@ def read_values(text, names=NEEDED):
             raise ComparatorError(f"{name} is {number}")
         values[name] = number
     return values
-
-
-def elapsed_s(text):
-    """Wall time of the ngspice run, from the last summary that rusage printed."""
-    found = ELAPSED.findall(text)
-    if not found:
-        raise ComparatorError("the run log holds no elapsed time")
-    try:
-        return float(found[-1])
-    except ValueError:
-        raise ComparatorError(f"elapsed time {found[-1]!r} is not a number") from None
 
 
 def threshold_mv(low_mv, high_mv, range_mv):

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from measure.comparator import ComparatorError, elapsed_s, offset, preamp_gain, read_values, threshold_mv
+from measure.comparator import ComparatorError, offset, preamp_gain, read_values, threshold_mv
+from measure.runlog import RunLogError, elapsed_s
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -168,7 +169,7 @@ def test_missing_garbled_and_nan_values_fail():
 
 def test_elapsed_time_is_the_last():
     assert elapsed_s((CASES / "comparator_good.log").read_text()) == pytest.approx(34.2)
-    with pytest.raises(ComparatorError, match="no elapsed time"):
+    with pytest.raises(RunLogError, match="no elapsed time"):
         elapsed_s((CASES / "comparator_no_time.log").read_text())
 
 
@@ -192,11 +193,3 @@ def test_post_fails_on_a_garbled_log():
     assert run_post("comparator_garbled.log").returncode != 0
     assert run_post("comparator_missing.log").returncode != 0
     assert run_post("comparator_no_time.log").returncode != 0
-
-
-def test_post_prints_the_run_time_alone():
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "comp_offset.py"), "--runtime",
-                           str(CASES / "comparator_missing.log")], capture_output=True, text=True)
-    assert done.returncode == 0, done.stderr
-    assert "runtime_s = 34.2" in done.stdout
-    assert "vos_mv" not in done.stdout
