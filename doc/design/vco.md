@@ -89,7 +89,7 @@ The noise bench (bench noise, an estimate from .noise and the impulse sensitivit
 | closed-loop bandwidth of the model | 2.25 MHz | 2.00 MHz | 2.26 MHz | 2.09 MHz |
 | run time | 168 s | 233 s | 244 s | 234 s |
 
-These runs left the tail filter's resistor and the varactor level stack out. The noise bench now counts them, and its tt run of 21 December gives 0.605 ps, with 0.432 ps from the filter resistor and 0.133 ps from the level stack (Noise and jitter estimate, section Results); it has not been run again at ss and ff.
+These runs left the tail filter's resistor and the varactor level stack out. The noise bench now counts them, and its tt run of 21 December gives 0.432 ps from the filter resistor and 0.133 ps from the level stack (Noise and jitter estimate, section Results). It has not been run again at ss and ff. The final estimate is in the datasheet, Characteristics.
 
 In the bench's figure the oscillator meets its 0.30 ps share of the plan's budget (Quadrature Sampling Clock PLL, section Budgets) at tt and ss but not at ff, and the total stays below the plan's 0.6 ps at every corner. The tail source's own flicker noise is the largest part that the bench counts.
 
@@ -157,29 +157,22 @@ The pushing runs last 200 ns and are read from 170 ns, because every run starts 
 
 The bench benches/vco.py runs the oscillator with the coil and the cml_div2 cell as its load, the divider's outputs on 21 fF MIM stand-ins for the quadrature latches. The band bits come through sky130_fd_sc_hd__buf_2 cells. vtune comes through 2.3 kohm of res_high_po with a 0.5 pF MIM on the node (the filter's last capacitor), and ibias comes from a 20 kohm res_high_po to its own supply, which gives 50 uA at tt and moves with supply and resistor corner as the bias block does. A 0.3 pC differential current pulse at time zero starts the symmetric core, and a smaller one starts the divider. Each of the 80 runs (16 bands at 0.35, 0.6, 0.85, 1.1 and 1.35 V) is 38 ns with an 8 ps step. Frequency counts 24 cycles of outp minus outn from the first rising crossing after 18 ns, and the power is that of the oscillator's supply and its bias current over the same cycles. The four pushing runs last 200 ns and are read from 170 ns. The start-up and margin runs follow, as described above.
 
-All figures are schematic, one run of each bench at each corner with `signoff sim` on 21 December 2026. The figures before the tail filter are the same benches' runs on the netlist before this change, on the same day.
+The final figures of the rows vco_low, vco_high, vco_overlap, vco_startup, vco_startup_margin and vco_stress, and the oscillator's power, are in the datasheet, Characteristics. The table below holds the bench's other figures, from one run of each corner with `signoff sim` on 21 December 2026, schematic. The figures before the tail filter are the same benches' runs on the netlist before this change, on the same day.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| fmin_ghz (row vco_low, at most 1.56) | 1.4744 | 1.4180 | 1.5048 |
-| fmax_ghz (row vco_high, at least 1.64) | 1.7212 | 1.6904 | 1.7302 |
-| overlap_mhz (row vco_overlap, at least 1) | 22.70 | 24.72 | 22.48 |
 | divider_fail_runs (row vco_divides, at most 0) | 0 | 0 | 0 |
-| startup_swing_pct (row vco_startup, at least 90) | 99.5 | 103.0 | 99.2 |
-| startup_margin (row vco_startup_margin, at least 2) | 3.97 | 2.20 | 5.93 |
-| stress_max_v (row vco_stress at ff, at most 2.071) | 1.843 | 1.731 | 1.947 |
 | runtime_s (row vco_runtime at tt, at most 480) | 436 | 363 | 443 |
 | preset band, preset vtune (V) | 6, 0.721 | 4, 0.907 | 8, 0.915 |
 | kvco_mhz_v at 0.85 V, preset band | 42.89 | 45.86 | 38.42 |
 | Kvco from 0.6 to 1.1 V (MHz/V) | 40.5 to 45.3 | 43.7 to 48.0 | 34.2 to 42.6 |
 | band_step_pct at the preset band | 0.883 | 1.047 | 0.754 |
 | span in band steps | 2.87 | 2.67 | 3.15 |
-| power_mw (largest run) | 6.48 | 5.14 | 8.12 |
 | swing (V, peak differential) | 1.07 to 1.24 | 0.64 to 0.90 | 1.46 to 1.57 |
 | tank common mode in oscillation (V) | 1.16 | 1.13 | 1.16 |
 | largest frequency change between the two halves of a run | 1096 ppm | 601 ppm | 777 ppm |
 
-The rows hold at the three corners with margins of 55 MHz (vco_low at ff) and 50 MHz (vco_high at ss), against 52 MHz and 56 MHz before the tail filter. The frequency change between the two halves of a run rose from 193 ppm, because the start's step on the tail gate still drains into the input diode during the window. The longer pushing runs add 60 to 90 s to each run, and other benches shared the machine during these runs.
+In these runs the band edges cleared vco_low by 55 MHz at ff and vco_high by 50 MHz at ss, against 52 MHz and 56 MHz before the tail filter. The frequency change between the two halves of a run rose from 193 ppm, because the start's step on the tail gate still drains into the input diode during the window. The longer pushing runs add 60 to 90 s to each run, and other benches shared the machine during these runs.
 
 The bench writes the tuning curves as vco_tuning.png in its run folder, and `make vco` copies the tt plot to doc/vco_tuning.png.
 
@@ -214,7 +207,7 @@ Band search picks a band at one temperature with vtune at 0.85 V, and the loop m
 | chosen at -40 C, locked at 125 C | 6 | 1.5932 GHz | 0.783 V |
 | chosen at 125 C, locked at -40 C | 6 | 1.6030 GHz | 1.008 V |
 
-The control stays inside the window, 0.43 V above its bottom and 0.34 V below its top (drift_vtune_min_v = 0.783, drift_vtune_max_v = 1.008, rows drift_low and drift_high). The run took 183 s. Frequency rises with temperature at a fixed band and control voltage, by 9.8 MHz from -40 to 125 C in band 6 at 0.85 V, which is 0.7 of a band step (14.1 MHz), because vlow and vhigh fall as the gate-source voltages of their stack do. Before the tail filter the same bench chose bands 6 and 7 and needed 0.613 and 1.190 V.
+The control stays inside the window, 0.43 V above its bottom and 0.34 V below its top (rows drift_low and drift_high). The run took 183 s. Frequency rises with temperature at a fixed band and control voltage, by 9.8 MHz from -40 to 125 C in band 6 at 0.85 V, which is 0.7 of a band step (14.1 MHz), because vlow and vhigh fall as the gate-source voltages of their stack do. Before the tail filter the same bench chose bands 6 and 7 and needed 0.613 and 1.190 V.
 
 A band left by band search 0.6 of a step below the target when hot would need about 18 MHz above its 0.85 V frequency when cold, and a band left 0.6 of a step above the target when cold about 18 MHz below it when hot. With 40 to 45 MHz/V over the middle of the window, both need about 0.43 V from 0.85 V and stay inside the window by about 70 mV. These worst cases are estimates and have not been simulated.
 
