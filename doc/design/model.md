@@ -146,18 +146,12 @@ The figure is the largest difference between the two phase errors at any referen
 
 ## Results
 
-Model fed by schematic block runs: `signoff sim signoff/pll.toml model --corner C`, one corner at a time on one thread, with the blocks as committed.
+The final figures of the rows bandwidth_low, bandwidth_high, phase_margin and lock_time are in the datasheet, Characteristics. The runs of this section are `signoff sim signoff/pll.toml model --corner C`, one corner at a time on one thread, with the blocks and the bench as committed then, and they are not the CI run. They are kept because the decision not to rescale the loop rests on them.
 
-Model fed by schematic block runs: `signoff sim signoff/pll.toml model --corner C`, one corner at a time on one thread, with the blocks and the bench as committed. The rows:
-
-| Figure | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| bw_min_mhz (bandwidth_low) | 2.051 | 1.794 | 1.971 | at least 1.3 |
-| bw_max_mhz (bandwidth_high) | 2.510 | 2.742 | 2.420 | at most 2.8 |
-| pm_deg (phase_margin) | 54.05 | 51.53 | 53.75 | at least 50 |
-| lock_us (lock_time, stretch) | 3.487 | 4.677 | 2.244 | at most 10 |
-| lock_slips | 0 | 1 | 1 | |
-| runtime_s | 224 | 220 | 249 | |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| lock_slips | 0 | 1 | 1 |
+| runtime_s | 224 | 220 | 249 |
 
 Each lock point, continuous loop (sampled loop in brackets):
 
@@ -187,7 +181,7 @@ Block values at 1.60 GHz from the same runs:
 | divider delay (ps) | 370.2 | 496.5 | 286.0 |
 | preset path (kohm) | 8.545 | 10.161 | 6.596 |
 
-Every row holds at the three corners. The narrowest margins are at ss and 1.64 GHz, 2% under the bandwidth limit and 1.5 degrees over the margin limit. Band search keeps band 0 there, whose lock voltage of 0.68 V lies on the steep part of its curve (55 MHz/V against 39 to 40 MHz/V at the other two points), so that point has the highest loop gain of all nine. The pump's gain near zero error adds 8% at ss over its DC current of 320 uA. The loop was therefore not rescaled. If a later pump or oscillator raises the gain at that point, the model gives these choices from the same runs:
+In these runs every row holds at the three corners. The narrowest margins are at ss and 1.64 GHz, 2% under the bandwidth limit and 1.5 degrees over the margin limit. Band search keeps band 0 there, whose lock voltage of 0.68 V lies on the steep part of its curve (55 MHz/V against 39 to 40 MHz/V at the other two points), so that point has the highest loop gain of all nine. The pump's gain near zero error adds 8% at ss over its DC current of 320 uA. The loop was therefore not rescaled. If a later pump or oscillator raises the gain at that point, the model gives these choices from the same runs:
 
 | Change | tt | ss | ff |
 |---|---|---|---|
@@ -213,4 +207,4 @@ tests/faults/pump_sink_units.patch sets m = 4 on the pump's sink mirror (xsink) 
 
 ## What was not run
 
-Nothing is extracted. The model bench was not run at the crossings of the corners. The delay of cml_div2 and the quadrature latches is left out of t_d. The varactor's load is a charge after a step, which is its capacitance at low frequency, and the loop sees it up to the third pole. No noise figure is computed here. The noise bench refers its sources to the outputs through the transfers above (Noise and jitter estimate, section Loop). The transistor loop's phase-step record has not yet been compared, so model_agreement has no figure from this branch.
+Nothing is extracted. The model bench was not run at the crossings of the corners. The delay of cml_div2 and the quadrature latches is left out of t_d. The varactor's load is a charge after a step, which is its capacitance at low frequency, and the loop sees it up to the third pole. No noise figure is computed here. The noise bench refers its sources to the outputs through the transfers above (Noise and jitter estimate, section Loop). The comparison with the transistor loop's phase-step record is made by the loop bench, and its model_agreement figures are in the datasheet, Characteristics.

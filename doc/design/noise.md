@@ -88,12 +88,7 @@ Independent edge jitter of variance s^2 at an edge rate r is a flat time density
 
 ## Results
 
-The run is `signoff sim signoff/pll.toml noise --corner tt` on the schematic with its wire loads, with the bench that counts the tail filter, the varactor level stack and the gate resistors (run of 21 December, 09:01 to 09:05), and the oscillator whose tail gate is filtered (Oscillator, section Tail noise). It took 228 s on one thread. Every figure is an estimate.
-
-| Row | Limit | Estimate at tt |
-|---|---|---|
-| jitter, 10 kHz to 25 MHz at the outputs | at most 1.5 ps | 0.605 ps |
-| jitter_stretch, the same figure | at most 1.2 ps | 0.605 ps |
+The final estimate for the rows jitter and jitter_stretch is in the datasheet, Characteristics. The shares below come from the run `signoff sim signoff/pll.toml noise --corner tt` on the schematic with its wire loads, with the bench that counts the tail filter, the varactor level stack and the gate resistors (run of 21 December, 09:01 to 09:05), and the oscillator whose tail gate is filtered (Oscillator, section Tail noise). It took 228 s on one thread. Every figure is an estimate.
 
 | Source | Jitter (ps) | Largest parts |
 |---|---|---|
