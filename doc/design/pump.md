@@ -72,13 +72,7 @@ Pump bench (benches/cp.sp, ibias from the bias block at start code 3), eight uni
 | pulse_gain_pct, up 100 ps wider | 107.9 | 109.4 | 124.2 | 100.8 |
 | t_preset_ns, 0 V to within 10 mV, 40 pF | 1271 | 1289 | 1403 | 1026 |
 
-The loop bench reads the pump again at each corner's lock voltage, the mean vtune of its last 20 cycles (runs of 21 December, see the loop design note).
-
-| Corner | Lock voltage | Up | Down | Mismatch |
-|---|---|---|---|---|
-| tt | 1.017 V | 398.8 uA | 402.0 uA | 0.80% |
-| ss | 1.023 V | 319.2 uA | 320.5 uA | 0.41% |
-| ff | 0.949 V | 499.2 uA | 503.9 uA | 0.94% |
+The loop bench reads the pump again at each corner's lock voltage, the mean vtune of its last 20 cycles. Those currents are in the datasheet, Characteristics.
 
 Bias bench (benches/bias.sp). The tap rows of signoff/pll.toml hold the steps between 5.0% and 6.1% of vdd, tap 0 at 0.35 V or more, tap 7 at 1.35 V or less, tap 3 between 0.465 and 0.480 of vdd, and the tracking ratio between 0.433 and 0.450.
 
@@ -118,7 +112,7 @@ The scratch runs below (not kept) drive the pfd and cp cells from ref_buf and fr
 | pull-ups lvt, well on vcn (committed) | -15.0 ps | -16.8 ps | -11.3 ps | 5.5 ps |
 | the same, with a 4.5 um dnb driver PMOS in the detector | -33.8 ps | -38.3 ps | -28.6 ps | 9.7 ps |
 
-The closed loops of 21 December settle to -4.0 ps (tt), -9.0 ps (ss) and -3.7 ps (ff), a spread of 5.3 ps, and the settle bench to -14.2, -22.1 and -13.5 ps. Note that these figures depend on the time step by several ps. The settle bench at tt moved from -14.2 to -9.0 ps when its trtol went from 1 to 7, and from -15.4 to -14.2 ps when its largest step went from 10 to 25 ps, so the loop bench, at trtol 7, reads about 10 ps less negative than the finer scratch runs.
+The closed loops of 21 December on the design before the merge settled to -4.0 ps (tt), -9.0 ps (ss) and -3.7 ps (ff), a spread of 5.3 ps, and the settle bench to -14.2, -22.1 and -13.5 ps (Closed loop on transistors, section Results). The loop bench's final offsets are in the datasheet, Characteristics. Note that these figures depend on the time step by several ps. The settle bench at tt moved from -14.2 to -9.0 ps when its trtol went from 1 to 7, and from -15.4 to -14.2 ps when its largest step went from 10 to 25 ps, so the loop bench, at trtol 7, reads about 10 ps less negative than the finer scratch runs.
 
 ## Design failures
 
