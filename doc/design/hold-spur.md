@@ -75,14 +75,10 @@ The sideband of narrow-band FM for a ripple of peak A at k times f_ref is Kvco A
 
 Hold: the runs `signoff sim signoff/pll.toml hold --corner C` of 21 December 2026 from 09:21, with the bench's warm-up and step, three at a time on one thread each while three loop runs shared the machine. Spur: the runs `signoff sim signoff/pll.toml spur --corner C` of the same day, made before the oscillator's tail filter was merged (the CI run gives the spur figures of the merged design).
 
-Schematic with estimated wire loads. The hold rows judge the runs below, and every one is met at every corner.
+Schematic with estimated wire loads. The final figures of the rows hold_ratio, hold_sign, hold_locked, power and reference_spur, from the CI run, are in the datasheet (Characteristics and Power). In the hold runs below every hold row was met at every corner, and the table keeps the figures that set the start in lock and the margins.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| ratio, every cycle of both runs | 32 | 32 | 32 |
-| correction_sign | 1 | 1 | 1 |
-| locked | 1 | 1 | 1 |
-| power_mw | 17.96 | 14.77 | 22.22 |
 | lock_err, highest sample | 0.00 V | 0.00 V | 0.00 V |
 | band | 6 | 4 | 8 |
 | lock voltage, oscillator bench | 0.7223 V | 0.9089 V | 0.9203 V |
@@ -112,13 +108,12 @@ The phase error fb minus clk_ref at each comparison, in ps. The warm-up is the s
 | ff late | 108.7 | 95.9 | 80.2 | 61.1 | 42.5 | 24.2 | 7.3 | -8.1 | -20.5 | -31.8 | -40.8 |
 | ff early | -91.2 | -91.8 | -87.9 | -81.4 | -73.2 | -65.6 | -57.8 | -50.1 | -43.7 | -37.6 | -33.4 |
 
-Through the warm-up fb first falls behind by 50 to 100 ps, because the oscillator runs slow while its start settles, and the loop is still pulling it back when the reference steps. That residual, 34 to 57 ps late and still falling, is shared by both runs. It is why the late run starts 127 to 147 ps from the balance point and the early run only 54 to 73 ps, and why the early run's trend is the smaller. The early run's trend at tt, +2.84 ps a cycle, is the thinnest margin of the hold rows. A longer warm-up would shrink the residual at the cost of about 50 s of CPU a cycle for each run. The power at tt, 17.96 mW, is also within the plan's budget of 22.4 mW.
+Through the warm-up fb first falls behind by 50 to 100 ps, because the oscillator runs slow while its start settles, and the loop is still pulling it back when the reference steps. That residual, 34 to 57 ps late and still falling, is shared by both runs. It is why the late run starts 127 to 147 ps from the balance point and the early run only 54 to 73 ps, and why the early run's trend is the smaller. The early run's trend at tt, +2.84 ps a cycle, is the thinnest margin of the hold rows. A longer warm-up would shrink the residual at the cost of about 50 s of CPU a cycle for each run. The power at tt in the CI run (datasheet, Power) is also within the plan's budget of 22.4 mW.
 
-Spur bench:
+Spur bench, in which the first harmonic is the largest at every corner:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| spur_dbc (the first harmonic is the largest at every corner) | -95.86 | -93.48 | -93.25 |
 | ripple at 50 MHz on vtune, peak | 37.1 uV | 53.7 uV | 64.2 uV |
 | Kvco at the lock voltage | 43.43 MHz/V | 39.43 MHz/V | 33.89 MHz/V |
 | band and lock voltage | 7, 0.9729 V | 3, 1.0068 V | 11, 0.8532 V |
