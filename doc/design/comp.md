@@ -107,11 +107,10 @@ Bench comp_decide makes 20 decisions at +2, +2, -2, -2, +0.5, +0.5, -0.5, -0.5, 
 | power_uw | 296 | 273 | 320 |
 | runtime_s | 25.3 | 24.7 | 26.6 |
 
-Bench comp, ten samples at each corner (`signoff sim signoff/pll.toml comp --corner tt --samples 10 -j 2`, then ss, then ff):
+Bench comp, ten samples at each corner (`signoff sim signoff/pll.toml comp --corner tt --samples 10 -j 2`, then ss, then ff), gives the worst residual offset and the worst formula error of the rows comparator_offset and comparator_formula, which are in the datasheet, Characteristics. The table holds the terms behind them.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| largest magnitude of V_OS (mV) | 0.30 | 0.34 | 0.40 |
 | samples above 1 mV | 0 | 0 | 0 |
 | V_OS without mismatch (mV) | +0.01 | -0.01 | +0.01 |
 | V_OS1, range (mV) | -2.9 to +7.4 | -2.9 to +7.6 | -3.1 to +7.6 |
@@ -119,7 +118,6 @@ Bench comp, ten samples at each corner (`signoff sim signoff/pll.toml comp --cor
 | gmP R7, range | 1.44 to 1.56 | 1.52 to 1.58 | 1.34 to 1.50 |
 | dV gate part, range (mV) | -0.01 to +0.09 | -0.01 to +0.08 | -0.01 to +0.10 |
 | dV split part, range (mV) | -0.09 to +0.08 | -0.07 to +0.06 | -0.12 to +0.11 |
-| largest formula error (mV) | 0.025 | 0.064 | 0.036 |
 | samples with a formula error above 0.1 mV | 0 | 0 | 0 |
 | runtime_s per sample | 42 to 53 | 41 to 48 | 41 to 49 |
 
