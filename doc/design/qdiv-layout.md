@@ -4,7 +4,7 @@ qdiv is the one drawn block of the IP. layout/qdiv.py draws every device of circ
 
 ![qdiv layout](../qdiv_layout.png)
 
-The block is 434.4 x 109.0 um. signoff gives its area as qdiv.area_um2 = 47371 um² (the stretch row qdiv_area).
+The block is 434.4 x 109.0 um. Its area, which signoff gives as qdiv.area_um2 for the stretch row qdiv_area, is in the datasheet, Characteristics.
 
 ## Floorplan
 
@@ -113,7 +113,7 @@ Capacitance from `signoff extract` (Magic, parasitics "c") on the layout of fcc3
 | DAC bit nodes r0_0 .. r0_3 | 0.8, 1.6, 3.3, 6.4 | none |
 | DAC bit nodes r0_4, r0_5 | 17.4, 31.9 | none |
 
-The latch outputs and clocks carry five to eleven times the estimate, mostly in the three core channels and the risers between them. Note that the coupling capacitors of the converters (54 fF) and of the clock (135 fF) therefore drive more than in the schematic, so the swing at the converter and latch inputs is lower. The DAC bit nodes hold 0.8 to 1.1 fF a unit, part of it to the trim node itself. While a switch is open this stays in series with the 2.65 fF unit. The steps that bench qdiv_dac measures at ss are given under Results on the extraction. Bits 5 and 4 carry a little more a unit than the lower bits, because their rows are joined by a riser.
+The latch outputs and clocks carry five to eleven times the estimate, mostly in the three core channels and the risers between them. Note that the coupling capacitors of the converters (54 fF) and of the clock (135 fF) therefore drive more than in the schematic, so the swing at the converter and latch inputs is lower. The DAC bit nodes hold 0.8 to 1.1 fF a unit, part of it to the trim node itself. While a switch is open this stays in series with the 2.65 fF unit. The steps that bench qdiv_dac measures are in the datasheet, Characteristics. Bits 5 and 4 carry a little more a unit than the lower bits, because their rows are joined by a riser.
 
 The extracted netlist holds 1602 devices (676 MIM units and capacitors, 913 transistors, 13 resistors) and 1504 wiring capacitors.
 
@@ -152,23 +152,20 @@ The tail current raises the duty more at ff than at ss, which is what cancels th
 
 ## Results on the extraction
 
-signoff's own runs on the layout of fcc329b, 21 December, one thread. Bench qdiv and qdiv_dac simulate build/layout/qdiv.spice (the extraction with its parallel devices merged), and qdiv_spacing simulates signoff's plain extraction. cml_div2, tspc_div8 and the kit cells are schematics.
+The final figures of the row spacing_mid (bench qdiv_spacing, `signoff sim signoff/qdiv.toml qdiv_spacing --corner C`) and of the rows dac_step_rise, dac_step_fall, dac_span_rise and dac_span_fall (bench qdiv_dac, `signoff sim signoff/pll.toml qdiv_dac --corner C`) are in the datasheet, Characteristics, with qdiv's duty at mid code and power at tt.
 
-| Figure | Command | ss | tt | ff |
-|---|---|---|---|---|
-| duty0_pct | `signoff sim signoff/pll.toml qdiv --corner C` | 48.66 | 47.78 | 47.89 |
-| duty180_pct | the same | 48.76 | 47.98 | 48.12 |
-| spacing_err_ps | the same | -0.39 | -1.19 | -1.38 |
-| gap_ps | the same | 31.3 | 51.6 | 48.3 |
-| quad_err_deg | the same | 0.23 | 0.23 | 0.29 |
-| ck400_mhz | the same | 400.08 | 400.01 | 400.00 |
-| power_mw (qdiv) | the same | 7.73 | 8.22 | 8.66 |
-| run time (s) | the same | 91 | 73 | 77 |
-| spacing_abs_ps (row spacing_mid, at most 3.0) | `signoff sim signoff/qdiv.toml qdiv_spacing --corner C` | 1.49 | 1.77 | 1.26 |
-| run time (s) | the same | 242 | 192 | 193 |
-| dac_step_rise_ps, dac_step_fall_ps (at most 3 at ss) | `signoff sim signoff/pll.toml qdiv_dac --corner C` | 2.15, 2.27 | | 1.47, 1.31 |
-| dac_span_rise_ps, dac_span_fall_ps (at least 35 at ff) | the same | 51.4, 64.9 | | 43.4, 38.6 |
-| run time (min) | the same | 7.4 | | 8.1 |
+The table gives bench qdiv at every corner (`signoff sim signoff/pll.toml qdiv --corner C`), signoff's own runs on the layout of fcc329b, 21 December, one thread. Benches qdiv and qdiv_dac simulate build/layout/qdiv.spice (the extraction with its parallel devices merged), and qdiv_spacing simulates signoff's plain extraction. cml_div2, tspc_div8 and the kit cells are schematics. In the same runs qdiv_spacing took 242, 192 and 193 s at ss, tt and ff, and qdiv_dac 7.4 and 8.1 min at ss and ff.
+
+| Figure | ss | tt | ff |
+|---|---|---|---|
+| duty0_pct | 48.66 | 47.78 | 47.89 |
+| duty180_pct | 48.76 | 47.98 | 48.12 |
+| spacing_err_ps | -0.39 | -1.19 | -1.38 |
+| gap_ps | 31.3 | 51.6 | 48.3 |
+| quad_err_deg | 0.23 | 0.23 | 0.29 |
+| ck400_mhz | 400.08 | 400.01 | 400.00 |
+| power_mw (qdiv) | 7.73 | 8.22 | 8.66 |
+| run time (s) | 91 | 73 | 77 |
 
 The duty at mid code is within 0.7% of 48% at every corner, with the ss corner farthest at 0.66% and its gap of 31 ps the smallest. Power is 0.22 mW above the 8.0 mW of qdiv (Quadrature Sampling Clock PLL, section Blocks) at tt and 0.66 mW above it at ff. Run times were taken with other benches running beside them.
 
