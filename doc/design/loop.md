@@ -52,12 +52,12 @@ Because fb leads, the dn pulse of the release comparison has all but ended when 
 
 ## Results
 
+The final figures of the loop bench, from the CI run, are in the datasheet, Characteristics (lock, settling, static phase offset, model agreement and the pump currents at the lock voltage), and its run time rows loop_runtime and loop_minutes are in the README, Results. The runs of this section came before the CI run. They are kept for the start point, the failures and the attempts on the run-time rows.
+
 Schematic with wire loads: the runs `signoff sim signoff/pll.toml loop --corner C` of 21 December at tt, ss and ff, all three at once on one thread each, with the deck as committed. The settling time counts from the reference edge of the first comparison after release, and it and the offset are taken against the mean phase of the last 20 cycles.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| locked (measure/lock.py, row lock_corners) | 1 | 1 | 1 |
-| logic_locked, the RTL's flag at the end | 1 | 1 | 1 |
 | RTL lock flag set, after the first comparison | 1.740 us | 1.460 us | 2.220 us |
 | band kept by band search at tap 3 | 7 | 3 | 11 |
 | counts at tap 0 and tap 7 | 1013, 1032 | 1009, 1028 | 1018, 1036 |
@@ -98,9 +98,10 @@ The first closed loop, of 20 December (a deck with a fixed preset level of 0.472
 
 The runs `signoff sim signoff/pll.toml loop --corner C` of 21 December from 10:15, all three at once on one thread each, with the rebuilt monitor, ladder and comparator, the oscillator's filtered tail and the monitor's park devices (schematic with wire loads). The table above is from the earlier design.
 
+Every corner locked, and the RTL's flag was set at the end.
+
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| locked, and the RTL's flag at the end | 1, 1 | 1, 1 | 1, 1 |
 | band, start code, start level | 6, 2, 0.750 V | 4, 4, 0.903 V | 8, 3, 0.892 V |
 | first error after release | -986 ps | -977 ps | -917 ps |
 | overshoot | 126 ps | 181 ps | 571 ps |
@@ -128,12 +129,10 @@ Where the loop run takes over 30 minutes a corner, the settling run with a behav
 
 The start offset is the fitted oscillator's at the chosen tap, and the row settle_start_offset holds it to 0.3%.
 
-Runs `signoff sim signoff/pll.toml settle --corner C` of 21 December, one thread each, schematic blocks around the fitted oscillator.
+The final figures of the settle bench, from the CI run, are in the datasheet, Characteristics. The runs below, `signoff sim signoff/pll.toml settle --corner C` of 21 December, one thread each, schematic blocks around the fitted oscillator, are on the earlier design. Every corner locked, and the RTL's flag was set at the end.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| locked (row settle_locked) | 1 | 1 | 1 |
-| logic_locked | 1 | 1 | 1 |
 | RTL lock flag set, after the first comparison | 1.42 us | 1.48 us | 2.12 us |
 | band, start code, level | 7, 4, 0.950 V | 3, 6, 1.092 V | 11, 2, 0.787 V |
 | start offset of the fitted oscillator | -0.065% | +0.210% | -0.142% |
@@ -170,7 +169,7 @@ Four attempts on the budget are recorded.
 3. ngspice's device bypass halved the load time but kept the oscillator from starting in a 20 ns probe. A second try in the whole deck, with the kick and gmin of 1e-10 S, cut a 30 ns run at tt from 15.5 s to 11.9 s, but the probe's first usable fb edge came at 24.0 ns instead of 13.6 ns, and at ff the operating point failed. It is not used.
 4. ngspice cuts trtol from 7 to 1 once a deck holds an XSPICE device. With the logic in the deck and trtol at 1, the ss run had used 2,485 s for its first 0.899 us (about 2,760 s/us) when it stopped. With xtrtol=7 the same corner took 3,399 s for 3 us (1,133 s/us). The time points differ by only 11%, so most of the cost was extra Newton iterations.
 
-The committed deck still needs 3,637 s for the first 3 us at tt against the 1,500 s of loop_runtime, and 69 to 81 minutes of CPU a corner for the whole bench against the 30 minutes of loop_minutes. It is slower than the first loop's 2,939 s because it holds 34 more transistors in the tap selector and the logic with its bridges, and because it takes 3.85 iterations a time point against about 3.5. Other benches ran on the machine beside the three corners (load average 5 to 6 on 8 cores), which may account for part of the difference.
+The deck of those runs needed 3,637 s for the first 3 us at tt against the 1,500 s of loop_runtime, and 69 to 81 minutes of CPU a corner for the whole bench against the 30 minutes of loop_minutes. It is slower than the first loop's 2,939 s because it holds 34 more transistors in the tap selector and the logic with its bridges, and because it takes 3.85 iterations a time point against about 3.5. Other benches ran on the machine beside the three corners (load average 5 to 6 on 8 cores), which may account for part of the difference.
 
 A profile of 100 ns runs of the first loop deck at tt, all run at once on one thread each (not kept), splits the cost:
 
