@@ -127,7 +127,7 @@ The trim figures are taken from the plant's edge equations, which the monitor re
 
 ### Results
 
-Run `signoff sim signoff/pll.toml logic --corner tt`, the RTL in Icarus 13.0 with cocotb 2.1.0 around the model's plant and its parameter sets (plant_nominal at tt and those built on it). Every figure comes from the model and the RTL, and nothing here is simulated on transistors. The figures of the rows logic_reset and logic_bench, from the CI run, are in the README, Results. In the run below the reset test found no unknown output bit and all 15 cases passed. The whole bench took 106 s on one thread, of which the reset test took 0.4 s.
+Run `signoff sim signoff/pll.toml logic --corner tt`, the RTL in Icarus 13.0 with cocotb 2.1.0 around the model's plant and its parameter sets (plant_nominal at tt and those built on it). Every figure comes from the model and the RTL, and nothing here is simulated on transistors. The figures of the rows logic_reset and logic_bench, from the CI run, are in the README, Results. In this run the reset test found no unknown output bit and all 15 cases passed. The whole bench took 106 s on one thread, of which the reset test took 0.4 s.
 
 | Case | Result | Band (count error), tap | Release from the target | Trim and other figures |
 |---|---|---|---|---|
