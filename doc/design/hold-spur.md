@@ -73,9 +73,9 @@ The sideband of narrow-band FM for a ripple of peak A at k times f_ref is Kvco A
 
 ## Results
 
-Hold: the runs `signoff sim signoff/pll.toml hold --corner C` of 21 December 2026 from 09:21, with the bench's warm-up and step, three at a time on one thread each while three loop runs shared the machine. Spur: the runs `signoff sim signoff/pll.toml spur --corner C` of the same day, made before the oscillator's tail filter was merged (the CI run gives the spur figures of the merged design).
+The final figures of the rows hold_ratio, hold_sign, hold_locked, power and reference_spur, from the CI run, are in the datasheet (Characteristics and Power). The runs below came before it, on the schematic with estimated wire loads. Hold: the runs `signoff sim signoff/pll.toml hold --corner C` of 21 December 2026 from 09:21, with the bench's warm-up and step, three at a time on one thread each while three loop runs shared the machine. Spur: the runs `signoff sim signoff/pll.toml spur --corner C` of the same day, made before the oscillator's tail filter was merged.
 
-Schematic with estimated wire loads. The final figures of the rows hold_ratio, hold_sign, hold_locked, power and reference_spur, from the CI run, are in the datasheet (Characteristics and Power). In the hold runs below every hold row was met at every corner, and the table keeps the figures that set the start in lock and the margins.
+In the hold runs every hold row was met at every corner. The table keeps the figures that set the start in lock and the margins.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
