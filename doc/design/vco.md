@@ -187,16 +187,7 @@ The loop model takes Kvco at 1.56, 1.60 and 1.64 GHz, each in the band that band
 | 1.64 GHz | 47.72, 4, 0.969 V | 49.59, 2, 1.018 V | 45.79, 5, 0.966 V |
 | before the tail filter, 1.56, 1.60, 1.64 GHz | 41.45, 44.58, 48.22 | 41.44, 44.18, 52.21 | 32.54, 34.48, 45.84 |
 
-Kvco at the lock points spans 32.7 to 49.6 MHz/V over the corners, against 32.5 to 52.2 MHz/V before, which is -22% to +18% around the 42 MHz/V that the pump current and filter were scaled for. The lock points moved, by one band at tt and by 60 to 90 mV of vtune at ss and ff, so the tuning curves sit a few MHz lower than before. Part of that is the start's step on the tail gate, which the tuning runs still see, about 3 MHz at tt in band 0 at 1.35 V. At 1.60 GHz Kvco is 9% lower at tt (40.5 against 44.6), 9% higher at ss (48.0 against 44.2) and 24% higher at ff (42.6 against 34.5). The model bench at ss (bench model, `signoff sim signoff/pll.toml model --corner ss`, 330 s) takes 39.9, 47.4 and 49.9 MHz/V from its own tuning runs and gives these rows.
-
-| Row (bench model, ss) | Limit | Figure |
-|---|---|---|
-| bandwidth_low, bw_min_mhz | at least 1.3 MHz | 1.882 |
-| bandwidth_high, bw_max_mhz | at most 2.8 MHz | 2.537 |
-| phase_margin | at least 50 deg | 55.49 |
-| lock_time | at most 10 us | 4.697 |
-
-The widest bandwidth at ss was 2.69 MHz before the tail filter, so the margin to 2.8 MHz grew.
+Kvco at the lock points spans 32.7 to 49.6 MHz/V over the corners, against 32.5 to 52.2 MHz/V before, which is -22% to +18% around the 42 MHz/V that the pump current and filter were scaled for. The lock points moved, by one band at tt and by 60 to 90 mV of vtune at ss and ff, so the tuning curves sit a few MHz lower than before. Part of that is the start's step on the tail gate, which the tuning runs still see, about 3 MHz at tt in band 0 at 1.35 V. The model bench at ss (bench model, `signoff sim signoff/pll.toml model --corner ss`, 330 s) took 39.9, 47.4 and 49.9 MHz/V from its own tuning runs. Its widest bandwidth at ss was 2.537 MHz against 2.69 MHz before the tail filter, so the margin to the 2.8 MHz of bandwidth_high grew. The final figures of the loop rows are in the datasheet, Characteristics.
 
 ## Temperature drift
 
