@@ -162,7 +162,7 @@ The final figures of the rows vco_low, vco_high, vco_overlap, vco_startup, vco_s
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | divider_fail_runs (row vco_divides, at most 0) | 0 | 0 | 0 |
-| runtime_s (row vco_runtime at tt, at most 480) | 436 | 363 | 443 |
+| runtime_s | 436 | 363 | 443 |
 | preset band, preset vtune (V) | 6, 0.721 | 4, 0.907 | 8, 0.915 |
 | kvco_mhz_v at 0.85 V, preset band | 42.89 | 45.86 | 38.42 |
 | Kvco from 0.6 to 1.1 V (MHz/V) | 40.5 to 45.3 | 43.7 to 48.0 | 34.2 to 42.6 |
