@@ -112,7 +112,7 @@ The scratch runs below (not kept) drive the pfd and cp cells from ref_buf and fr
 | pull-ups lvt, well on vcn (committed) | -15.0 ps | -16.8 ps | -11.3 ps | 5.5 ps |
 | the same, with a 4.5 um dnb driver PMOS in the detector | -33.8 ps | -38.3 ps | -28.6 ps | 9.7 ps |
 
-The closed loops of 21 December on the earlier design settled to -4.0 ps (tt), -9.0 ps (ss) and -3.7 ps (ff), a spread of 5.3 ps, and the settle bench to -14.2, -22.1 and -13.5 ps (Closed loop on transistors, section Results). The loop bench's final offsets are in the datasheet, Characteristics. Note that these figures depend on the time step by several ps. The settle bench at tt moved from -14.2 to -9.0 ps when its trtol went from 1 to 7, and from -15.4 to -14.2 ps when its largest step went from 10 to 25 ps, so the loop bench, at trtol 7, reads about 10 ps less negative than the finer scratch runs.
+The closed loops of 21 December on the earlier design settled to -4.0 ps (tt), -9.0 ps (ss) and -3.7 ps (ff), a spread of 5.3 ps, and the settle bench to -14.2, -22.1 and -13.5 ps (Closed loop on transistors, section Results). Note that these figures depend on the time step by several ps. The settle bench at tt moved from -14.2 to -9.0 ps when its trtol went from 1 to 7, and from -15.4 to -14.2 ps when its largest step went from 10 to 25 ps, so the loop bench, at trtol 7, reads about 10 ps less negative than the finer scratch runs. The loop bench's final offsets are in the datasheet, Characteristics.
 
 ## Design failures
 
