@@ -65,7 +65,7 @@ signoff labels every row "on the schematic" in its table, also where qdiv is sim
 
 ## Blocks
 
-doc/blocks.md lists the ports, conventions and budgets of every cell, and each block has a design note in doc/design/ with its sizing reasons, the design failures met on the way and what was not run; the results are in doc/datasheet.md. The logic (rtl/) is described in doc/design/logic.md and its registers in doc/registers.md.
+doc/blocks.md lists the ports, conventions and budgets of every cell, and each block has a design note in doc/design/ with its sizing reasons, the design failures met on the way and what was not run. The results are in doc/datasheet.md. The logic (rtl/) is described in doc/design/logic.md and its registers in doc/registers.md.
 
 | Cell | Function | Transistors | Power at tt |
 |---|---|---|---|
