@@ -47,7 +47,8 @@ xbuf270bp s270b tap270 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 a
 * XOR(a, b) = b ? not a : a selects on b, and its complement XNOR(b, a) = a ? b : not b selects on
 * a. A reading takes their difference, in which the select and data delays of a gate appear once
 * for each phase and cancel. 0.84/0.15 NMOS and 1.26/0.15 PMOS pass an averager's 9 uA with
-* about 10 mV lost at either rail.
+* about 10 mV lost at either rail. Gates three and four times wider, or twice as long, each read
+* the spacing of at least one mismatch sample worse, so these sizes stay.
 * 0 and 90
 xx01an xor01_gate s90 s0b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xx01ap xor01_gate s90b s0b vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1

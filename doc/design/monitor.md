@@ -66,7 +66,7 @@ After a change of selp3..selp1, the comparator's capacitors carry the old pair's
 | footer | 16/0.15 NMOS | about 30 ohm under the 80 uA of eight averager loads |
 | footer park | 0.42/0.15 PMOS | holds the footer node at vdd only while mon_en is low |
 | footer capacitor | 0.2 pF MIM | holds the footer node through each edge |
-| XOR gates | 0.84/0.15 NMOS, 1.26/0.15 PMOS | pass 9 uA with about 10 mV lost at either rail |
+| XOR gates | 0.84/0.15 NMOS, 1.26/0.15 PMOS | pass 9 uA with about 10 mV lost at either rail, and load the buffers lightly (wider or longer gates under Spacing reading) |
 | averager | 100 kohm, 1 pF, 50 kohm, 2 pF | ripple, settling and hold as above |
 | selector switches | 1/0.5 native NMOS | the only device that conducts at mid supply from a 1.71 V gate at every corner |
 | select inverters | 0.42/0.15, 0.84/0.15 | drive native gates only |
@@ -181,7 +181,44 @@ Taking tapK from tapKb instead of p2 puts one tap inverter's own asymmetry in th
 
 #### Spacing reading
 
-Two sources are left, of similar size. On the schematic, the spacing error of seed 2 at ss comes mostly from the XOR gates. The buffered edges of that sample predict X12 and X23 within 0.05%, while the averages read +0.22% and -0.13%, so the gates' own mismatch adds about 0.18% to each with opposite signs. X12 enters the spacing equation, which makes 2.2 ps of the 4.1 ps. On the extracted divider the same seed draws other values for qdiv's devices, because the extracted netlist holds them in another order, and there its -4.4 ps come from the taps: the buffered edges alone predict -4.5 ps. The 3 um tap NMOS still moves a tap edge by up to about 5 ps between phases, because it switches on the slow edge of a 200 fF clock, where a threshold offset costs time. The gates (0.84/0.15 NMOS, 1.26/0.15 PMOS) were not resized here, and wider tap inverters would load the clocks further.
+On the schematic, the spacing error of seed 2 at ss came mostly from the XOR gates. The buffered edges of that sample predict X12 and X23 within 0.05%, while the averages read +0.22% and -0.13%, so the gates' own mismatch adds about 0.18% to each with opposite signs. X12 enters the spacing equation, which makes 2.2 ps of the 4.1 ps. On the extracted divider the same seed draws other values for qdiv's devices, because the extracted netlist holds them in another order, and there its error comes from the taps.
+
+To split the error, each sample's XOR average is predicted from its edges as the mean of the XOR and the XNOR gate, each switching at the mean of the select line's true and complement edges and at the data line's own edge. The prediction from the tap edges, with ideal buffers and gates, is the part that no size in the monitor can remove. For seed 2 it is -4.68 ps at ss and -2.92 ps at ff, while the buffer outputs predict -4.85 and -3.30 ps and the readings are -4.43 and -3.17 ps. The 3 um tap NMOS still moves a tap edge by up to about 5 ps between phases, because it switches on the slow edge of a 200 fF clock, where a threshold offset costs time. Seed 2's gates add about +0.4 ps at ss, which partly offsets the taps.
+
+XOR gates of three and four times the width and of twice the length were tried, with all four pairs alike. Each buffer output drives the select inputs of two gates and the data inputs of two more, which is about 10 fF at the present sizes and about 40 fF at four times the width (estimated from the device areas). The table gives the signed spacing error in ps and the largest duty and quadrature errors of each sample. The divider is the extracted layout and the monitor is its schematic. The runs are the study runs of 21 December at 21:20 (present sizes), 21:26 (four times the width), 21:31 (three times the width) and 21:37 (twice the length, one sample at a time beside the monitor bench).
+
+| Figure | XOR gates, NMOS and PMOS | Seed 1 | Seed 2 | Seed 3 | Seed 4 | Seed 5 |
+|---|---|---|---|---|---|---|
+| ss, spacing error (ps) | tap edges alone, ideal buffers and gates | +1.55 | -4.68 | +0.32 | -0.34 | +2.19 |
+| ss, spacing error (ps) | 0.84/0.15, 1.26/0.15 (these sizes) | +1.42 | -4.43 | +0.92 | -1.31 | +1.81 |
+| ss, spacing error (ps) | 3.36/0.15, 5.04/0.15 | +3.04 | -4.02 | +0.98 | -1.82 | +1.52 |
+| ss, spacing error (ps) | 2.52/0.15, 3.78/0.15 | +2.66 | -4.06 | +0.88 | -1.84 | +1.25 |
+| ss, spacing error (ps) | 0.84/0.3, 1.26/0.3 | +2.03 | -5.20 | +0.52 | -1.51 | +2.11 |
+| ss, duty error (%) | these sizes | 0.21 | 0.21 | 0.34 | 0.19 | 0.33 |
+| ss, duty error (%) | 3.36/0.15, 5.04/0.15 | 0.19 | 0.17 | 0.33 | 0.19 | 0.33 |
+| ss, duty error (%) | 2.52/0.15, 3.78/0.15 | 0.16 | 0.16 | 0.30 | 0.16 | 0.29 |
+| ss, duty error (%) | 0.84/0.3, 1.26/0.3 | 0.22 | 0.23 | 0.37 | 0.21 | 0.35 |
+| ss, quadrature error (deg) | these sizes | 0.27 | 0.48 | 0.25 | 0.51 | 0.44 |
+| ss, quadrature error (deg) | 3.36/0.15, 5.04/0.15 | 0.50 | 0.39 | 0.46 | 0.53 | 0.56 |
+| ss, quadrature error (deg) | 2.52/0.15, 3.78/0.15 | 0.43 | 0.34 | 0.39 | 0.55 | 0.49 |
+| ss, quadrature error (deg) | 0.84/0.3, 1.26/0.3 | 0.31 | 0.54 | 0.25 | 0.45 | 0.43 |
+| ff, spacing error (ps) | tap edges alone, ideal buffers and gates | +0.91 | -2.92 | +0.17 | -0.24 | +1.19 |
+| ff, spacing error (ps) | 0.84/0.15, 1.26/0.15 (these sizes) | +0.66 | -3.17 | +0.68 | -0.23 | +1.80 |
+| ff, spacing error (ps) | 3.36/0.15, 5.04/0.15 | +1.25 | -2.74 | +0.64 | -0.72 | +1.08 |
+| ff, spacing error (ps) | 2.52/0.15, 3.78/0.15 | +1.33 | -3.19 | +0.32 | -0.54 | +1.55 |
+| ff, spacing error (ps) | 0.84/0.3, 1.26/0.3 | +1.11 | -4.04 | +0.38 | +0.01 | +2.03 |
+| ff, duty error (%) | these sizes | 0.43 | 0.44 | 0.40 | 0.48 | 0.48 |
+| ff, duty error (%) | 3.36/0.15, 5.04/0.15 | 0.46 | 0.48 | 0.46 | 0.52 | 0.52 |
+| ff, duty error (%) | 2.52/0.15, 3.78/0.15 | 0.46 | 0.48 | 0.45 | 0.51 | 0.53 |
+| ff, duty error (%) | 0.84/0.3, 1.26/0.3 | 0.42 | 0.44 | 0.39 | 0.47 | 0.48 |
+| ff, quadrature error (deg) | these sizes | 0.25 | 0.47 | 0.14 | 0.28 | 0.32 |
+| ff, quadrature error (deg) | 3.36/0.15, 5.04/0.15 | 0.19 | 0.37 | 0.33 | 0.37 | 0.33 |
+| ff, quadrature error (deg) | 2.52/0.15, 3.78/0.15 | 0.18 | 0.47 | 0.19 | 0.33 | 0.32 |
+| ff, quadrature error (deg) | 0.84/0.3, 1.26/0.3 | 0.29 | 0.55 | 0.12 | 0.25 | 0.32 |
+
+The run at 21:20 repeats the run at 17:11 within 0.1 ps. Four times the width brought seed 2 to -4.02 ps at ss and -2.74 ps at ff, and three times the width to -4.06 and -3.19 ps, no nearer than the taps alone allow. Both moved seed 1 at ss from +1.42 to about +3 ps, raised the largest quadrature error at ss from 0.51 to 0.55 or 0.56 degrees and the largest duty error at ff from 0.48 to 0.52 or 0.53%. The split shows why. At four times the width the gates' own part fell in three of the five samples at ss (seed 1 from -1.28 to -0.28 ps), but the part of D0 - D180 that the buffer crossings do not predict grew in every sample at ss, from at most 0.56 to at most 0.92 ps. The heavier load slows the buffer edges, so most likely more of the buffers' mismatch reaches the averages through the shape of each edge. Twice the length made seed 2 itself worse (-5.20 ps at ss, -4.04 ps at ff), because its gates' own part changed sign and now adds to the taps' error. Every variant makes at least one sample worse, so the gates keep their sizes. With ideal buffers and gates seed 2 would still read about -4.7 ps at ss, so it needs better matched tap inverters in qdiv, whose NMOS switch on the slow clock edge. Wider tap inverters would load the clocks further.
+
+A sample of these runs took 50 to 65 s at ss and 63 to 87 s at ff, on one thread each.
 
 #### Load and power
 
@@ -266,7 +303,8 @@ Measured against the core of the same run, the whole deck fell from 2.64 times t
 | With mon_en low an XOR output still moved by 77 mV in the 50 ns after 0.1 us of rest | The footer node floated, so each buffer's NMOS shared charge with it as its input rose | A PMOS parks the footer node at vdd while mon_en is low, and the bench checks the rest state from an operating point with mon_en low |
 | With the divider's mismatch, duty readings were up to 0.85% and the 0/180 spacing up to 39 ps off the clock edges (five samples at ss and ff, schematic) | qdiv's minimum tap inverters (0.42 um NMOS) moved a tap edge by up to 50 ps, and the 0.84/1.68 um buffers spread the tap delays by up to 9 ps | 3 um NMOS and 3.5 or 6 um PMOS in the tap inverters, 3.36/6.72 um buffers |
 | With wide taps every duty reading sat 0.30% high at ss and 0.67% high at ff | half of the divider's last inverter's rise and fall difference stays in the reading, and the minimum taps had partly hidden it | tapK's PMOS narrowed to 4.5 um, which centres the offset of the drawn divider between the corners; 0.19 to 0.48% remains on the re-centred drawn divider, and the row stays missed (attempts under Duty reading) |
-| Seed 2 read the spacing 4.1 ps off at ss (schematic) | mismatch in the XOR gates of pairs 90-180 and 180-270, about 0.18% on each average | not fixed; the XOR gates are the next devices to size |
+| Seed 2 read the spacing 4.1 ps off at ss (schematic) | mismatch in the XOR gates of pairs 90-180 and 180-270, about 0.18% on each average | not fixed, see the next row |
+| Seed 2 read the spacing 4.43 ps off at ss and 3.17 ps off at ff on the extracted divider (study run of 21 December at 21:20) | its tap edges alone predict -4.68 and -2.92 ps, because a threshold offset in qdiv's 3 um tap NMOS costs several ps on the slow clock edge, and its XOR gates add only about +0.4 ps | not fixed in the monitor. XOR gates three and four times wider or twice as long were tried, and each made at least one sample worse (Spacing reading). The fix lies in qdiv's tap inverters |
 | The loop deck's operating point failed at ff with mon_en low unless every node had a 10 Gohm shunt, and that shunt moved the oscillator 3% fast (1.648 against 1.600 GHz at tt in the probe), so the loops of 21 December from 09:04 did not lock at any corner | With the footer parked at vdd, a buffer whose input was high had both devices off, so its output, the XOR gates and the averagers behind it floated at rest. Newton's method, gmin stepping and source stepping then failed at ff | A minimum PMOS on each buffer output, on only while mon_en is low, holds it at vdd. The loop deck's operating point at ff then converges without the shunt (a scratch probe deck at ff, not one of the benches), and the shunt is gone from the loop deck |
 
 ## Not run
