@@ -100,7 +100,24 @@ Bench benches/monitor.sp, schematic. Each tap is a kit inv_2 fed through 50 ohm 
 | Power from vdd, mon_en low (uW) | 0.38 | 0.41 | 0.35 |
 | Run time, one thread (s) | 328 | 327 | 321 |
 
-Every duty reads within 0.033% and every edge spacing within 2.9 ps, against the specification's 0.3% and 1 degree (6.9 ps), and the 0/180 spacing within 0.7 ps against 3 ps. The edge errors have the same signs and sizes as those of the earlier mirrored design (+1.76, -0.14, +0.92 and -0.83 ps at tt), so most of them come from the test's inverters and edges, not from the gates. The monitor's power moved from the tap pins (222 uW before) to its own supply. While mon_en is low, the taps still couple up to 0.17 V peak to peak onto the buffer outputs through the gate-drain capacitance against the weak park devices, but no gate changes state and the XOR outputs stay within 11 mV. The three mon_en-low rows of the table come from the runs `signoff sim signoff/pll.toml monitor --corner C` of 21 December at 10:20, with the park devices; the rest of the table is from the runs before them. The runs with them gave rows monitor_duty_reading within 0.018% and monitor_spacing_reading of -0.62 ps (tt), -0.20 ps (ss) and -0.18 ps (ff). The whole table is from the 0.84/1.68 um buffers. With the 3.36/6.72 um buffers, the run `signoff sim signoff/pll.toml monitor --corner ss` of 21 December at 16:49 gave monitor_duty_reading -0.043%, monitor_spacing_reading -0.81 ps and monitor_idle 11.9 mV, with 354 uW from vdd while mon_en is high (276 uW before), 9.5 uW through the tap pins and 1.1 uW while mon_en is low. The tt and ff corners were not run with these buffers.
+Every duty reads within 0.033% and every edge spacing within 2.9 ps, against the specification's 0.3% and 1 degree (6.9 ps), and the 0/180 spacing within 0.7 ps against 3 ps. The edge errors have the same signs and sizes as those of the earlier mirrored design (+1.76, -0.14, +0.92 and -0.83 ps at tt), so most of them come from the test's inverters and edges, not from the gates. The monitor's power moved from the tap pins (222 uW before) to its own supply. While mon_en is low, the taps still couple up to 0.17 V peak to peak onto the buffer outputs through the gate-drain capacitance against the weak park devices, but no gate changes state and the XOR outputs stay within 11 mV. The three mon_en-low rows of the table come from the runs `signoff sim signoff/pll.toml monitor --corner C` of 21 December at 10:20, with the park devices; the rest of the table is from the runs before them. The runs with them gave rows monitor_duty_reading within 0.018% and monitor_spacing_reading of -0.62 ps (tt), -0.20 ps (ss) and -0.18 ps (ff). The whole table is from the 0.84/1.68 um buffers. With the 3.36/6.72 um buffers, the run `signoff sim signoff/pll.toml monitor --corner ss` of 21 December at 16:49 gave monitor_duty_reading -0.043%, monitor_spacing_reading -0.81 ps and monitor_idle 11.9 mV, with 354 uW from vdd while mon_en is high (276 uW before), 9.5 uW through the tap pins and 1.1 uW while mon_en is low. The present circuit, with these buffers and 0.84/1.26 um XOR gates, was run at all three corners on 21 December with `signoff sim signoff/pll.toml monitor --corner C` (tt at 21:50, ff at 21:43, ss at 21:56). An earlier run at tt at 21:37 gave the same three rows.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| monitor_duty_reading, duty error of 0 (%) | -0.022 | -0.043 | -0.004 |
+| Largest duty error of the four phases (%) | -0.025 | -0.043 | +0.024 |
+| monitor_spacing_reading (ps) | -0.71 | -0.81 | -0.80 |
+| Rise of 90 after 0, error (ps) | +0.97 | +1.09 | +0.66 |
+| Rise of 270 after 180, error (ps) | +0.06 | -0.29 | +0.90 |
+| Rise of 0 after 270, error (ps) | +0.50 | +0.80 | -0.15 |
+| monitor_idle, XOR gate output swing with mon_en low (mV) | 15.2 | 11.9 | 19.0 |
+| Buffer output swing, mon_en low (mV) | 270 | 232 | 280 |
+| Power from vdd, mon_en high (uW) | 383 | 354 | 446 |
+| Power drawn through the tap pins (uW) | 9.3 | 9.5 | 8.1 |
+| Power from vdd, mon_en low (uW) | 1.12 | 1.13 | 1.03 |
+| Run time, one thread (s) | 356 | 339 | 376 |
+
+The three monitor rows are within their limits at every corner, although the configuration judges them at tt only. The wider buffers raise the monitor's power by 25 to 31% over the 0.84/1.68 um buffers of the first table.
 
 ### Taps under mismatch
 
@@ -216,7 +233,7 @@ XOR gates of three and four times the width and of twice the length were tried, 
 | ff, quadrature error (deg) | 2.52/0.15, 3.78/0.15 | 0.18 | 0.47 | 0.19 | 0.33 | 0.32 |
 | ff, quadrature error (deg) | 0.84/0.3, 1.26/0.3 | 0.29 | 0.55 | 0.12 | 0.25 | 0.32 |
 
-The run at 21:20 repeats the run at 17:11 within 0.1 ps. Four times the width brought seed 2 to -4.02 ps at ss and -2.74 ps at ff, and three times the width to -4.06 and -3.19 ps, no nearer than the taps alone allow. Both moved seed 1 at ss from +1.42 to about +3 ps, raised the largest quadrature error at ss from 0.51 to 0.55 or 0.56 degrees and the largest duty error at ff from 0.48 to 0.52 or 0.53%. The split shows why. At four times the width the gates' own part fell in three of the five samples at ss (seed 1 from -1.28 to -0.28 ps), but the part of D0 - D180 that the buffer crossings do not predict grew in every sample at ss, from at most 0.56 to at most 0.92 ps. The heavier load slows the buffer edges, so most likely more of the buffers' mismatch reaches the averages through the shape of each edge. Twice the length made seed 2 itself worse (-5.20 ps at ss, -4.04 ps at ff), because its gates' own part changed sign and now adds to the taps' error. Every variant makes at least one sample worse, so the gates keep their sizes. With ideal buffers and gates seed 2 would still read about -4.7 ps at ss, so it needs better matched tap inverters in qdiv, whose NMOS switch on the slow clock edge. Wider tap inverters would load the clocks further.
+The run at 21:20 repeats the run at 17:11 within 0.1 ps. Four times the width brought seed 2 to -4.02 ps at ss and -2.74 ps at ff, and three times the width to -4.06 and -3.19 ps, no nearer than the taps alone allow. Both moved seed 1 at ss from +1.42 to +3.04 and +2.66 ps, raised the largest quadrature error at ss from 0.51 to 0.55 or 0.56 degrees and the largest duty error at ff from 0.48 to 0.52 or 0.53%. The split shows why. At four times the width the gates' own part fell in three of the five samples at ss (seed 1 from -1.28 to -0.28 ps), but the part of D0 - D180 that the buffer crossings do not predict grew in every sample at ss, from at most 0.56 to at most 0.92 ps. The heavier load slows the buffer edges, so most likely more of the buffers' mismatch reaches the averages through the shape of each edge. Twice the length made seed 2 itself worse (-5.20 ps at ss, -4.04 ps at ff), because its gates' own part changed sign and now adds to the taps' error. Every variant makes at least one sample worse, so the gates keep their sizes. With ideal buffers and gates seed 2 would still read about -4.7 ps at ss, so it needs better matched tap inverters in qdiv, whose NMOS switch on the slow clock edge. Wider tap inverters would load the clocks further.
 
 A sample of these runs took 50 to 65 s at ss and 63 to 87 s at ff, on one thread each.
 
