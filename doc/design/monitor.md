@@ -233,7 +233,7 @@ XOR gates of three and four times the width and of twice the length were tried, 
 | ff, quadrature error (deg) | 2.52/0.15, 3.78/0.15 | 0.18 | 0.47 | 0.19 | 0.33 | 0.32 |
 | ff, quadrature error (deg) | 0.84/0.3, 1.26/0.3 | 0.29 | 0.55 | 0.12 | 0.25 | 0.32 |
 
-The run at 21:20 repeats the run at 17:11 within 0.1 ps. Four times the width brought seed 2 to -4.02 ps at ss and -2.74 ps at ff, and three times the width to -4.06 and -3.19 ps, no nearer than the taps alone allow. Both moved seed 1 at ss from +1.42 to +3.04 and +2.66 ps, raised the largest quadrature error at ss from 0.51 to 0.55 or 0.56 degrees and the largest duty error at ff from 0.48 to 0.52 or 0.53%. The split shows why. At four times the width the gates' own part fell in three of the five samples at ss (seed 1 from -1.28 to -0.28 ps), but the part of D0 - D180 that the buffer crossings do not predict grew in every sample at ss, from at most 0.56 to at most 0.92 ps. The heavier load slows the buffer edges, so most likely more of the buffers' mismatch reaches the averages through the shape of each edge. Twice the length made seed 2 itself worse (-5.20 ps at ss, -4.04 ps at ff), because its gates' own part changed sign and now adds to the taps' error. Every variant makes at least one sample worse, so the gates keep their sizes. With ideal buffers and gates seed 2 would still read about -4.7 ps at ss, so it needs better matched tap inverters in qdiv, whose NMOS switch on the slow clock edge. Wider tap inverters would load the clocks further.
+The run at 21:20 repeats the run at 17:11 within 0.1 ps. Four times the width brought seed 2 to -4.02 ps at ss and -2.74 ps at ff, and three times the width to -4.06 and -3.19 ps. Neither came under 3 ps at ss, where the taps alone give -4.68 ps. Both moved seed 1 at ss from +1.42 to +3.04 and +2.66 ps, raised the largest quadrature error at ss from 0.51 to 0.55 or 0.56 degrees and the largest duty error at ff from 0.48 to 0.52 or 0.53%. The split shows why. At four times the width the gates' own part fell in three of the five samples at ss (seed 1 from -1.28 to -0.28 ps), but the part of D0 - D180 that the buffer crossings do not predict grew in every sample at ss, from at most 0.56 to at most 0.92 ps. The heavier load slows the buffer edges, so most likely more of the buffers' mismatch reaches the averages through the shape of each edge. Twice the length made seed 2 itself worse (-5.20 ps at ss, -4.04 ps at ff), because its gates' own part changed sign and now adds to the taps' error. Every variant makes at least one sample worse, so the gates keep their sizes. With ideal buffers and gates seed 2 would still read about -4.7 ps at ss, so it needs better matched tap inverters in qdiv, whose NMOS switch on the slow clock edge. Wider tap inverters would load the clocks further.
 
 A sample of these runs took 50 to 65 s at ss and 63 to 87 s at ff, on one thread each.
 
