@@ -75,11 +75,20 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors hi
 | Trim step, phase 0, rising and falling | | 2.15 / 2.27 ps | 1.47 / 1.31 ps | at most 3 ps at ss | extracted qdiv, qdiv_dac |
 | Trim span either side of mid code, phase 0, rising and falling | | 51.4 / 64.9 ps | 43.4 / 38.6 ps | at least 35 ps at ff | extracted qdiv, qdiv_dac |
 | Monitor duty reading error, phase 0 | 0.016% | | | 0.3% | schematic, monitor |
+| Duty of phase 0 after trim, five mismatch samples | | 47.95 to 48.18% | 47.47 to 47.64% | 47.5 to 48.5% | extracted qdiv, trim |
+| Duty of phase 180 after trim, five mismatch samples | | 48.08 to 48.27% | 47.57 to 47.67% | 47.5 to 48.5% | extracted qdiv, trim |
+| 0/180 spacing after trim, worst of five samples | | 7.79 ps | 7.63 ps | at most 6 ps | extracted qdiv, trim |
+| Non-overlap gap of 0 and 180 after trim, smallest of five samples | | 40.2 ps | 53.2 ps | at least 25 ps | extracted qdiv, trim |
+| Quadrature error after trim, worst of five samples | | 1.50 deg | 0.72 deg | at most 2 deg | extracted qdiv, trim |
+| Monitor duty error after trim, worst of five samples | | 0.34% | 0.47% | at most 0.3% | extracted qdiv, trim |
+| Monitor spacing error after trim, worst of five samples | | 4.44 ps | 3.05 ps | at most 3 ps | extracted qdiv, trim |
+| Monitor quadrature error after trim, worst of five samples | | 0.68 deg | 0.48 deg | at most 1 deg | extracted qdiv, trim |
+| Before trim, codes at 32: duty of 0 and 180, spacing, gap, quadrature, worst of five samples | | 47.55 to 49.54%, 27.6 ps, 4.3 ps, 5.60 deg | 46.97 to 48.76%, 16.8 ps, 35.6 ps, 5.25 deg | the same limits, stretch | extracted qdiv, trim |
 | Ladder span, share of vdd | 24.95% | 24.95% | 24.95% | | schematic, ladder |
 | Comparator residual offset, worst of ten samples | 0.30 mV | 0.34 mV | 0.40 mV | at most 1 mV | schematic, comp |
 | Comparator offset against V_OS1/A_d + dV, worst of ten samples | 0.025 mV | 0.064 mV | 0.036 mV | at most 0.1 mV | schematic, comp |
 
-The figures of this table come from the CI run of 21 December from 17:02 (commit bb3345b), except the preset taps, which are from the loop runs of 21 December from 10:15 on the same bias block. The trim limits apply after trim, which the trim bench judges on five mismatch samples at ss and ff with the RTL's trim deciding every step. In that run four of its ten samples stopped in a divider run, so no trim row is measured, and the six samples that finished miss the duty, spacing, quadrature and monitor rows (README, Results, and signoff/pending).
+The figures of this table come from the CI run of 21 December from 17:02 (commit bb3345b), except the preset taps, which are from the loop runs of 21 December from 10:15 on the same bias block. The trim rows come from the trim runs of 21 December from 20:46 (`signoff sim signoff/pll.toml trim` with five samples at ss and at ff, commit abad5fd), in which the RTL's trim decides every step on the transistors of each mismatch sample. Sample 2 misses the spacing at both corners and sample 5 the duty of phase 0 at ff, both because the monitor reads those samples off by more than its own rows allow (the trim follows the monitor).
 
 ## Power
 
