@@ -54,12 +54,15 @@ qdiv is simulated from its extracted layout in every bench of signoff/pll.toml (
 | dac_span_rise and dac_span_fall, either side of mid code | at least 35 ps at ff | | | 43.4, 38.6 | extracted qdiv, bench qdiv_dac, CI run |
 | spacing_mid, 0/180 spacing at mid code without mismatch (signoff/qdiv.toml) | at most 3 ps | 1.42 ps | 0.49 ps | 1.20 ps | extracted qdiv, bench qdiv_spacing, CI run |
 | qdiv_area, stretch | | 47371 um2 | | | drawn layout, CI run |
-| duty_0, duty_180, spacing, gap, quadrature after trim, five samples | see the specification | | not measured | not measured | extracted qdiv, bench trim, CI run: four of ten samples stopped |
-| monitor_duty, monitor_spacing, monitor_quadrature, five samples | 0.3%, 3 ps, 1 deg | | not measured | not measured | extracted qdiv, bench trim, CI run |
+| duty_0 and duty_180 after trim, five samples | 47.5 to 48.5% | | 47.95 to 48.27% | 47.47 (missed, sample 5) to 47.67% | extracted qdiv, bench trim, trim runs of 20:46 |
+| spacing after trim, worst sample | at most 6 ps | | 7.79 (missed, sample 2) | 7.63 (missed, sample 2) | extracted qdiv, bench trim, trim runs of 20:46 |
+| gap after trim, smallest | at least 25 ps | | 40.2 | 53.2 | extracted qdiv, bench trim, trim runs of 20:46 |
+| quadrature after trim, worst | at most 2 deg | | 1.50 | 0.72 | extracted qdiv, bench trim, trim runs of 20:46 |
+| monitor_duty, monitor_spacing, monitor_quadrature after trim, worst | 0.3%, 3 ps, 1 deg | | 0.34% (missed), 4.44 ps (missed), 0.68 | 0.47% (missed), 3.05 ps (missed), 0.48 | extracted qdiv, bench trim, trim runs of 20:46 |
 | loop_runtime, CPU time of the first 3 us | at most 1500 s at tt | 3454 s | 3109 s | 3640 s | bench loop, CI run |
 | loop_minutes, CPU time of the whole loop bench | at most 30 min | 64.1 | 59.0 | 70.1 | bench loop, CI run |
 
-The trim bench ran its ten samples in the CI run, and six of them finished. Samples 1, 3 and 4 at ss and sample 3 at ff stopped with 'Timestep too small' at the start of a divider run after a code change, so signoff prints every trim row as not measured. The six that finished trim the phases to what the monitor reads, and the monitor is off by tens of ps under mismatch, mostly from qdiv's minimum-size tap inverters and the monitor's tap buffers: after trim, duty 47.19 to 49.06%, spacing 4.3 to 24.3 ps, gap 27.5 ps at worst and quadrature 1.3 to 5.6 degrees, with monitor errors of 0.60 to 1.17% of duty, 2.4 to 23.0 ps of spacing and 1.0 to 5.5 degrees. At ff the transistor loop starts about 0.35% slow, because the start point is counted on the oscillator bench's deck, which puts 1.6 GHz 110 mV lower than the whole IP does, and that is why model_agreement misses there. The logic's flow is not built yet, and the loop's run time misses its budget. signoff/pending lists every open row with its reason.
+The trim bench runs the RTL's trim on the transistors of five mismatch samples at ss and at ff. In the trim runs of 21 December from 20:46 (`signoff sim signoff/pll.toml trim --samples 5`, commit abad5fd) every sample finished. The trim brings the monitor's readings to their targets, so what remains is the monitor's own error under mismatch. Sample 2 reads its 0/180 spacing 4.4 ps (ss) and 3.0 ps (ff) off, from qdiv's tap inverters, and misses spacing and monitor_spacing. At ff every duty reads 0.39 to 0.47% high, which leaves the clocks near 47.6% and sample 5's phase 0 at 47.47%. At ff the transistor loop starts about 0.35% slow, because the start point is counted on the oscillator bench's deck, which puts 1.6 GHz 110 mV lower than the whole IP does, and that is why model_agreement misses there. The logic's flow is not built yet, and the loop's run time misses its budget. signoff/pending lists every open row with its reason.
 
 signoff labels every row "on the schematic" in its table, also where qdiv is simulated from its extraction; the Source column above gives the netlist that each bench used.
 
