@@ -192,7 +192,7 @@ The analog side runs a divider transient only when the codes differ from the las
 
 A sample therefore costs 13 to 17 minutes at ss and 23 to 27 minutes at ff against the 8 minutes of the plan's budget. The divider transients take 11 to 17 s each and the comparator cycles 0.6 to 2.4 s each, about half the time each at ff. The RTL, Icarus and the pipe between them take under a second. The RTL's sequence fixes the number of comparator cycles and, within a few, the number of code sets, so the time of a sample follows the cost of each transient.
 
-## Results
+## Results on the schematic divider
 
 Runs `signoff sim signoff/pll.toml trim --corner ss --samples 2 -j 1` and `--corner ff --samples 2 -j 2` of 21 December from 15:46 and 16:17, on the schematic of every block (qdiv is not extracted yet) with the kit's mismatch at fixed seeds. The figures before trim are at every code 32, and those after trim at the RTL's final codes, all from the edges of clk0 to clk270 at vdd/2. The monitor rows are the reading after trim against the same edges.
 
@@ -226,3 +226,5 @@ The conversion itself is accurate, and the trim does what the monitor tells it t
 | ff, sample 2 | -17.38 | -5.25 | +0.14 | +0.00 | 47.864 | 47.424 | 48.002 | 47.998 |
 
 The tap inverters of qdiv (minimum devices, one for each tap and its complement) and the monitor's buffers and XOR gates each move the 0/180 spacing by up to about 20 ps under mismatch, and the trim then moves the outputs by that amount. The comparator, ladder and converter read the averager inputs within 0.03% of duty and 0.4 ps of spacing. The fix lies in the taps and the monitor, not in the logic.
+
+With the wider taps and monitor buffers (monitor design note, Taps under mismatch) on the extracted divider, the trim runs of 21 December from 20:46 finished all ten samples. Their figures are in the datasheet, Characteristics. A sample took 1138 to 1352 s at ss and 1462 to 1737 s at ff on one thread, with nine to eleven ngspice processes sharing the 8 cores, so the 8 minutes of the plan's budget are still missed (row trim_runtime of signoff/pending). The DAC figures now reuse the sample's first run at mid code and skip the averagers' second run, which saves about six of the sample's 45 to 51 divider transients.
