@@ -7,7 +7,7 @@ CONFIG := signoff/pll.toml
 CONFIGS := signoff/pll.toml signoff/qdiv.toml
 CORNER ?= tt
 
-.PHONY: all venv layout layout-png lock vco noise behavioural swaps logic profile test pytest signoff clean
+.PHONY: all venv layout layout-png lock vco noise behavioural swaps logic flow profile test pytest signoff clean
 
 all: lock
 
@@ -64,6 +64,10 @@ swaps: venv
 # Logic: reset test in Icarus and the cocotb bench around the loop model
 logic: venv
 	signoff sim $(CONFIG) logic --corner tt
+
+# Logic through the stock OpenROAD flow, work files in build/flow
+flow:
+	flow/run.sh
 
 # 200 ns of the loop deck with every block and without the monitor, ladder and comp, side by side
 profile: venv
