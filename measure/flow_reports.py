@@ -3,8 +3,13 @@
 import re
 import xml.etree.ElementTree as ElementTree
 from dataclasses import dataclass
+from pathlib import Path
 
 NUMBER = r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
+
+# Flow folders under WORK_HOME
+STAGE = Path("sky130hd") / "pll_logic" / "base"
+CORNERS = ("slow", "fast")
 
 # Cells that hold no logic
 PHYSICAL_CELLS = ("Fill cell", "Tap cell", "Endcap cell")
@@ -178,3 +183,42 @@ def die_area_um2(def_text):
     if area <= 0:
         raise FlowReportError(f"the DEF's die area is {area} um2")
     return area
+
+
+def read_report(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FlowReportError(f"missing report {path}")
+    return path.read_text(errors="replace")
+
+
+def flow_figures(work):
+    """Every figure of the flow bench from the reports under the flow's WORK_HOME."""
+    work = Path(work)
+    results = work / "results" / STAGE
+    reports = work / "reports" / STAGE
+    logs = work / "logs" / STAGE
+
+    route_log = read_report(logs / "5_2_route.log")
+    routing = routing_violations(read_report(reports / "5_route_drc.rpt"), route_log)
+    antenna = antenna_violations(route_log)
+    layout = drc_items(read_report(reports / "6_drc.lyrdb"))
+    figures = {
+        "routing_violations": routing,
+        "antenna_violations": antenna,
+        "drc_violations": layout,
+        "violations": routing + antenna + layout,
+    }
+
+    for corner in CORNERS:
+        timing = corner_timing(read_report(reports / f"timing_{corner}.rpt"))
+        if timing.corner != corner:
+            raise FlowReportError(f"timing_{corner}.rpt holds the {timing.corner} corner")
+        figures[f"setup_slack_{corner}_ns"] = f"{timing.setup_slack_ns:.4f}"
+        figures[f"hold_slack_{corner}_ns"] = f"{timing.hold_slack_ns:.4f}"
+
+    usage = cell_usage(read_report(logs / "6_report.log"))
+    figures["cells"] = usage.cells
+    figures["cell_area_um2"] = f"{usage.area_um2:.0f}"
+    figures["die_area_um2"] = f"{die_area_um2(read_report(results / '6_final.def')):.0f}"
+    return figures

@@ -1,16 +1,19 @@
 """Flow report parser tests"""
 
+import shutil
 from pathlib import Path
 
 import pytest
 
 from measure.flow_reports import (
+    STAGE,
     FlowReportError,
     antenna_violations,
     cell_usage,
     corner_timing,
     die_area_um2,
     drc_items,
+    flow_figures,
     routing_violations,
 )
 
@@ -154,3 +157,59 @@ def test_die_area():
     assert die_area_um2(case("flow_final.def")) == pytest.approx(310.035 * 200.0)
     with pytest.raises(FlowReportError, match="DIEAREA"):
         die_area_um2(case("flow_final.def").replace("DIEAREA", "DIE"))
+
+
+# whole tree of reports
+
+def flow_tree(work, fast="flow_timing_violated.rpt"):
+    """A WORK_HOME holding the case files where the flow writes its reports."""
+    places = {
+        ("logs", "5_2_route.log"): "flow_route_two.log",
+        ("reports", "5_route_drc.rpt"): "flow_drc_two.rpt",
+        ("reports", "6_drc.lyrdb"): "flow_drc_three.lyrdb",
+        ("reports", "timing_slow.rpt"): "flow_timing_slow.rpt",
+        ("reports", "timing_fast.rpt"): fast,
+        ("logs", "6_report.log"): "flow_final_report.log",
+        ("results", "6_final.def"): "flow_final.def",
+    }
+    for (kind, name), source in places.items():
+        folder = work / kind / STAGE
+        folder.mkdir(parents=True, exist_ok=True)
+        shutil.copy(CASES / source, folder / name)
+    return work
+
+
+def test_figures_of_a_tree(tmp_path):
+    print("two routing, five antenna and three KLayout violations, a fast hold miss")
+    figures = flow_figures(flow_tree(tmp_path))
+    assert figures["routing_violations"] == 2
+    assert figures["antenna_violations"] == 5
+    assert figures["drc_violations"] == 3
+    assert figures["violations"] == 10
+    assert figures["setup_slack_slow_ns"] == "0.8506"
+    assert figures["hold_slack_slow_ns"] == "0.2625"
+    assert figures["setup_slack_fast_ns"] == "12.7478"
+    assert figures["hold_slack_fast_ns"] == "-0.1209"
+    assert figures["cells"] == 4305
+    assert figures["die_area_um2"] == "62007"
+
+
+@pytest.mark.parametrize("kind, name", [
+    ("logs", "5_2_route.log"),
+    ("reports", "5_route_drc.rpt"),
+    ("reports", "6_drc.lyrdb"),
+    ("reports", "timing_fast.rpt"),
+    ("logs", "6_report.log"),
+    ("results", "6_final.def"),
+])
+def test_missing_report_fails(tmp_path, kind, name):
+    work = flow_tree(tmp_path)
+    (work / kind / STAGE / name).unlink()
+    with pytest.raises(FlowReportError, match="missing report"):
+        flow_figures(work)
+
+
+def test_corner_in_the_wrong_file(tmp_path):
+    print("the slow corner's report where the fast one belongs")
+    with pytest.raises(FlowReportError, match="holds the slow corner"):
+        flow_figures(flow_tree(tmp_path, fast="flow_timing_slow.rpt"))

@@ -24,7 +24,7 @@ make          # closed loop on transistors at tt, and its plot in doc/lock_trans
 make test     # unit tests, then signoff run on signoff/pll.toml and signoff/qdiv.toml
 ```
 
-`make layout` draws qdiv into build/layout/qdiv.gds, extracts it with `signoff extract` and merges its parallel devices into build/layout/qdiv.spice, which the benches of signoff/pll.toml simulate; `make test` runs it first, and `make layout-png` redraws doc/qdiv_layout.png. Other targets run one bench: `make vco` (tuning plot), `make noise` (jitter estimate and its plot), `make logic` (reset test and the logic's bench around the model), `make behavioural`, `make swaps` and `make profile` (the loop deck's run time with and without the idle blocks). Set CORNER=ss or CORNER=ff for another corner. While you work, `signoff sim signoff/pll.toml BENCH --corner tt` runs one bench at one corner.
+`make layout` draws qdiv into build/layout/qdiv.gds, extracts it with `signoff extract` and merges its parallel devices into build/layout/qdiv.spice, which the benches of signoff/pll.toml simulate; `make test` runs it first, and `make layout-png` redraws doc/qdiv_layout.png. Other targets run one bench: `make vco` (tuning plot), `make noise` (jitter estimate and its plot), `make logic` (reset test and the logic's bench around the model), `make flow` (the logic through the stock OpenROAD flow, work files in build/flow), `make behavioural`, `make swaps` and `make profile` (the loop deck's run time with and without the idle blocks). Set CORNER=ss or CORNER=ff for another corner. While you work, `signoff sim signoff/pll.toml BENCH --corner tt` runs one bench at one corner.
 
 ## Results
 
@@ -50,6 +50,7 @@ qdiv is simulated from its extracted layout in every bench of signoff/pll.toml (
 | comparator_offset, worst of ten samples | at most 1 mV | | | 0.40 (worst corner) | schematic, bench comp, CI run |
 | comparator_formula, worst of ten samples | at most 0.1 mV | | 0.064 (worst corner) | | schematic, bench comp, CI run |
 | logic_bench and logic_reset | 0 failures, 0 unknown bits | 0, 0 | | | RTL in Icarus around the model, bench logic, CI run |
+| flow_violations, and setup and hold slack of the routed logic at the slow and fast Liberty corners | 0 violations, slack at least 0 | 0 violations; setup 0.832 and 7.274 ns, hold 0.280 and 0.105 ns (slow, fast) | | | routed layout with OpenRCX parasitics, bench flow, run of 21 December from 21:12 |
 | dac_step_rise and dac_step_fall, phase 0 | at most 3 ps at ss | | 2.15, 2.27 | | extracted qdiv, bench qdiv_dac, CI run |
 | dac_span_rise and dac_span_fall, either side of mid code | at least 35 ps at ff | | | 43.4, 38.6 | extracted qdiv, bench qdiv_dac, CI run |
 | spacing_mid, 0/180 spacing at mid code without mismatch (signoff/qdiv.toml) | at most 3 ps | 1.42 ps | 0.49 ps | 1.20 ps | extracted qdiv, bench qdiv_spacing, CI run |
@@ -59,13 +60,13 @@ qdiv is simulated from its extracted layout in every bench of signoff/pll.toml (
 | loop_runtime, CPU time of the first 3 us | at most 1500 s at tt | 3454 s | 3109 s | 3640 s | bench loop, CI run |
 | loop_minutes, CPU time of the whole loop bench | at most 30 min | 64.1 | 59.0 | 70.1 | bench loop, CI run |
 
-The trim bench ran its ten samples in the CI run, and six of them finished. Samples 1, 3 and 4 at ss and sample 3 at ff stopped with 'Timestep too small' at the start of a divider run after a code change, so signoff prints every trim row as not measured. The six that finished trim the phases to what the monitor reads, and the monitor is off by tens of ps under mismatch, mostly from qdiv's minimum-size tap inverters and the monitor's tap buffers: after trim, duty 47.19 to 49.06%, spacing 4.3 to 24.3 ps, gap 27.5 ps at worst and quadrature 1.3 to 5.6 degrees, with monitor errors of 0.60 to 1.17% of duty, 2.4 to 23.0 ps of spacing and 1.0 to 5.5 degrees. At ff the transistor loop starts about 0.35% slow, because the start point is counted on the oscillator bench's deck, which puts 1.6 GHz 110 mV lower than the whole IP does, and that is why model_agreement misses there. The logic's flow is not built yet, and the loop's run time misses its budget. signoff/pending lists every open row with its reason.
+The trim bench ran its ten samples in the CI run, and six of them finished. Samples 1, 3 and 4 at ss and sample 3 at ff stopped with 'Timestep too small' at the start of a divider run after a code change, so signoff prints every trim row as not measured. The six that finished trim the phases to what the monitor reads, and the monitor is off by tens of ps under mismatch, mostly from qdiv's minimum-size tap inverters and the monitor's tap buffers: after trim, duty 47.19 to 49.06%, spacing 4.3 to 24.3 ps, gap 27.5 ps at worst and quadrature 1.3 to 5.6 degrees, with monitor errors of 0.60 to 1.17% of duty, 2.4 to 23.0 ps of spacing and 1.0 to 5.5 degrees. At ff the transistor loop starts about 0.35% slow, because the start point is counted on the oscillator bench's deck, which puts 1.6 GHz 110 mV lower than the whole IP does, and that is why model_agreement misses there. The loop's run time misses its budget. signoff/pending lists every open row with its reason.
 
 signoff labels every row "on the schematic" in its table, also where qdiv is simulated from its extraction; the Source column above gives the netlist that each bench used.
 
 ## Blocks
 
-doc/blocks.md lists the ports, conventions and budgets of every cell, and each block has a design note in doc/design/ with its sizing, its results by run and the design failures met on the way. The logic (rtl/) is described in doc/design/logic.md and its registers in doc/registers.md.
+doc/blocks.md lists the ports, conventions and budgets of every cell, and each block has a design note in doc/design/ with its sizing, its results by run and the design failures met on the way. The logic (rtl/) is described in doc/design/logic.md, its registers in doc/registers.md and its place and route in doc/design/flow.md.
 
 | Cell | Function | Transistors | Power at tt |
 |---|---|---|---|
@@ -97,6 +98,7 @@ doc/blocks.md lists the ports, conventions and budgets of every cell, and each b
 | noise | command | .noise at the cycle's bias points and the oscillator's impulse sensitivity, through the model's noise transfer (an estimate) |
 | comp | deck and script | comparator with the ladder's and the monitor's source impedances, ten mismatch samples a corner, residual offset and its formula |
 | logic | command | Icarus reset test, then the cocotb bench of the RTL around the loop model |
+| flow | command, benches/flow.py | the logic through the stock OpenROAD flow on sky130hd (flow/run.sh), the KLayout DRC and timing at the slow and fast Liberty corners, on two threads |
 | loop_ac, behav_loop | deck | linear loop around the kit's filter, behavioural loop |
 | trim | command, benches/trim.py | five mismatch samples at ss and ff: cml_div2 from a 1.6 GHz source, the extracted qdiv and the monitor, ladder and comparator on transistors, with the RTL's phase_trim and monitor_converter in Icarus deciding every step (tb/trim_host.sv) |
 | bias, cp, ref_buf, pfd, tspc_div8, div2, div2_sense, qdiv, qdiv_dac, monitor, ladder, comp_decide | deck | one block with its neighbours as loads |
@@ -124,6 +126,8 @@ CI must finish within 60 minutes on 8 cores and within 240 core-minutes in all. 
 | pll faults: pump_sink_units (model at three corners), band_faster_neighbour (logic), comp_s5_late (comp_decide) | about 25 | runtime_s and file times |
 | qdiv: drc, lvs, pex, qdiv_spacing at three corners, the layout fault | about 10 | signoff's own times |
 
+The flow bench was not yet in that run. Alone, it took 694 s of wall time on two threads and about 19 CPU-minutes by the times that the flow logs for its steps, in its run of 21 December from 21:12.
+
 The command benches print runtime_s, their own wall time on one ngspice thread. The deck benches print no time of their own, so their figures are the spread of their run folder's file times. Eight jobs shared the machine, which makes each bench slower than alone. The loop's 3 us took 3454 s at tt in this run, against 2547 s in the CI run of 21 December from 11:10 on the schematic qdiv and 2207 s with the three loop runs alone.
 
 ## Repository
@@ -136,7 +140,8 @@ The command benches print runtime_s, their own wall time on one ngspice thread. 
 | tb/ | the Icarus reset test, the cocotb bench and the trim bench's Icarus host |
 | benches/ | ngspice decks and the scripts that run and measure them |
 | model/ | the sampled z-domain loop model, its plant for the logic bench and the noise transfer |
-| measure/ | Python measurement code (waveforms, edges, lock, phases, tuning, comparator, hold, spur, noise) |
+| measure/ | Python measurement code (waveforms, edges, lock, phases, tuning, comparator, hold, spur, noise) and the flow's report parser |
+| flow/ | the OpenROAD flow script, configuration and constraints of the logic |
 | signoff/ | pll.toml, qdiv.toml, the copied limits and the pending list |
 | doc/ | datasheet, block interfaces, registers, design notes, the design review and plots |
 | tests/ | unit tests, tests/cases (written here), tests/faults (planted bugs as patches) |

@@ -72,6 +72,8 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors hi
 | 0/180 spacing at mid code without mismatch | 1.42 ps | 0.49 ps | 1.20 ps | at most 3 ps | extracted qdiv, qdiv_spacing (signoff/qdiv.toml) |
 | qdiv power | 8.22 mW | | | | extracted qdiv, qdiv |
 | qdiv area | 47371 um2 | | | | drawn layout |
+| Control logic, routed on sky130hd | 4319 cells, 42452 um2 of cells, 310 x 310 um die | | | | routed layout, flow |
+| Control logic, worst setup and hold slack | | 0.832 / 0.280 ns | 7.274 / 0.105 ns | at least 0, 5% derate | routed layout with OpenRCX parasitics, Liberty ss 100 C 1.60 V and ff -40 C 1.95 V, flow |
 | Trim step, phase 0, rising and falling | | 2.15 / 2.27 ps | 1.47 / 1.31 ps | at most 3 ps at ss | extracted qdiv, qdiv_dac |
 | Trim span either side of mid code, phase 0, rising and falling | | 51.4 / 64.9 ps | 43.4 / 38.6 ps | at least 35 ps at ff | extracted qdiv, qdiv_dac |
 | Monitor duty reading error, phase 0 | 0.016% | | | 0.3% | schematic, monitor |

@@ -166,4 +166,4 @@ A unit test reads the RTL into Yosys with read_slang, runs proc and synth, and c
 
 ## Not run
 
-The logic has not gone through the OpenROAD flow. The bench drives the RTL, not a synthesised netlist, and its comparator is the plant's ideal decision with a fixed offset, without noise or the recovery after a selector change beyond the 2 us wait that the bench enforces.
+The logic goes through the stock OpenROAD flow (Logic place and route), but the bench drives the RTL, not the synthesised or routed netlist, and its comparator is the plant's ideal decision with a fixed offset, without noise or the recovery after a selector change beyond the 2 us wait that the bench enforces.
