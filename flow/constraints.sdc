@@ -7,7 +7,7 @@ current_design pll_logic
 create_clock -name clk_ref -period 19.5 [get_ports clk_ref]
 
 # The feedback counter runs on fb, which only follows clk_ref once the loop is locked.
-# Its period is that of the fastest band divided by 32, with margin.
+# Its period is shorter than that of the fastest band (1.73 GHz) divided by 32.
 create_clock -name fb -period 16.0 [get_ports fb]
 
 set_clock_uncertainty -setup 0.25 [all_clocks]
@@ -29,8 +29,9 @@ set_output_delay -clock clk_ref -max 4.0 [all_outputs]
 set_output_delay -clock clk_ref -min 0.0 [all_outputs]
 
 # Crossings between clk_ref and fb
-# Every crossing goes through two flops or a count held still by a handshake, so each keeps a
-# bound of half an fb period on its wire and no hold check.
+# Every crossing goes through two flops, reads a count that a handshake holds still, or is the
+# reset of fb flops that hold while the window is shut. Each keeps a bound of half an fb period
+# on its wire and no hold check.
 set_max_delay 8.0 -ignore_clock_latency -from [get_clocks clk_ref] -to [get_clocks fb]
 set_max_delay 8.0 -ignore_clock_latency -from [get_clocks fb] -to [get_clocks clk_ref]
 set_false_path -hold -from [get_clocks clk_ref] -to [get_clocks fb]

@@ -19,7 +19,7 @@ You run the script with `make flow`, or through signoff with `signoff sim signof
 | Item | Value | Reason |
 |---|---|---|
 | clk_ref | 19.5 ns | the fastest reference, 51.25 MHz |
-| fb | 16.0 ns | faster than the top band divided by 32 |
+| fb | 16.0 ns | shorter than the top band's fb period, 18.5 ns (1.73 GHz divided by 32) |
 | uncertainty | 0.25 ns setup, 0.05 ns hold | |
 | derate | 0.95 early, 1.05 late, cells and nets | |
 | input delay | 0.5 to 4.0 ns against clk_ref, every input but the clocks | |
@@ -28,7 +28,9 @@ You run the script with `make flow`, or through signoff with `signoff sim signof
 | output load | 10 fF | |
 | clk_ref to fb and back | max delay 8 ns without clock latency, no hold check | see below |
 
-The frequency counter is the only logic on fb, and fb follows clk_ref only once the loop is locked. During the band search its frequency is any band's, so fb is a clock of its own. Every path between the two domains ends in a two-flop synchroniser or reads a count that a handshake holds still. Each such path therefore keeps a bound of half an fb period on its wire and has no hold check.
+The frequency counter is the only logic on fb, and fb follows clk_ref only once the loop is locked. During the band search its frequency is any band's, so fb is a clock of its own. Every path between the two domains ends in a two-flop synchroniser, reads a count that a handshake holds still, or is the reset of fb flops that hold their value while the window is shut. Each such path therefore keeps a bound of half an fb period on its wire and has no hold check.
+
+The port delays count from the edge of clk_ref at its port. Once the tree is built, the clock's insertion delay therefore adds to every output path and helps every input's hold check.
 
 ## Corners
 
