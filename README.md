@@ -50,7 +50,7 @@ qdiv is simulated from its extracted layout in every bench of signoff/pll.toml (
 | comparator_offset, worst of ten samples | at most 1 mV | | | 0.40 (worst corner) | schematic, bench comp, CI run |
 | comparator_formula, worst of ten samples | at most 0.1 mV | | 0.064 (worst corner) | | schematic, bench comp, CI run |
 | logic_bench and logic_reset | 0 failures, 0 unknown bits | 0, 0 | | | RTL in Icarus around the model, bench logic, CI run |
-| flow_violations, and setup and hold slack of the routed logic at the slow and fast Liberty corners | 0 violations, slack at least 0 | 0 violations; setup 0.832 and 7.274 ns, hold 0.280 and 0.105 ns (slow, fast) | | | routed layout with OpenRCX parasitics, bench flow, run of 21 December from 21:12 |
+| flow_violations, and setup and hold slack of the routed logic at the slow and fast Liberty corners | 0 violations, slack at least 0 | 0 violations; setup 0.832 and 7.274 ns, hold 0.280 and 0.105 ns (slow, fast) | | | routed layout with OpenRCX parasitics, bench flow, run of 21 December from 21:43 |
 | dac_step_rise and dac_step_fall, phase 0 | at most 3 ps at ss | | 2.15, 2.27 | | extracted qdiv, bench qdiv_dac, CI run |
 | dac_span_rise and dac_span_fall, either side of mid code | at least 35 ps at ff | | | 43.4, 38.6 | extracted qdiv, bench qdiv_dac, CI run |
 | spacing_mid, 0/180 spacing at mid code without mismatch (signoff/qdiv.toml) | at most 3 ps | 1.42 ps | 0.49 ps | 1.20 ps | extracted qdiv, bench qdiv_spacing, CI run |
@@ -126,7 +126,7 @@ CI must finish within 60 minutes on 8 cores and within 240 core-minutes in all. 
 | pll faults: pump_sink_units (model at three corners), band_faster_neighbour (logic), comp_s5_late (comp_decide) | about 25 | runtime_s and file times |
 | qdiv: drc, lvs, pex, qdiv_spacing at three corners, the layout fault | about 10 | signoff's own times |
 
-The flow bench was not yet in that run. Alone, it took 694 s of wall time on two threads and about 19 CPU-minutes by the times that the flow logs for its steps, in its run of 21 December from 21:12.
+The flow bench was not yet in that run. Alone, it took 645 s of wall time on two threads and about 18 CPU-minutes by the times that the flow logs for its steps, in its run of 21 December from 21:43.
 
 The command benches print runtime_s, their own wall time on one ngspice thread. The deck benches print no time of their own, so their figures are the spread of their run folder's file times. Eight jobs shared the machine, which makes each bench slower than alone. The loop's 3 us took 3454 s at tt in this run, against 2547 s in the CI run of 21 December from 11:10 on the schematic qdiv and 2207 s with the three loop runs alone.
 

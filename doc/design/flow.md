@@ -61,7 +61,7 @@ The bench `flow` in signoff/pll.toml runs the script and parses the flow's repor
 
 ## Results
 
-The figures below come from the bench run by `signoff sim signoff/pll.toml flow` on 21 December from 21:12, at commit aed6527 with the constraints of this note. Every figure is from the routed layout, timed with the flow's OpenRCX extraction.
+The figures below come from the bench run by `signoff sim signoff/pll.toml flow` on 21 December from 21:43, at commit 2811dba. The run from 21:12 at commit aed6527, whose constraints differ only in comments, gave the same figures in 694 s. Every figure is from the routed layout, timed with the flow's OpenRCX extraction.
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -75,13 +75,13 @@ The figures below come from the bench run by `signoff sim signoff/pll.toml flow`
 | logic cells (without fill and taps) | 4319 | |
 | logic cell area | 42452 um2 | |
 | die | 310 x 310 um (96122 um2) | |
-| run time | 694 s on two threads | |
+| run time | 645 s on two threads | |
 
-The worst setup path at the slow corner ends at start_select's best_miss register, behind the miss that it computes for each candidate tap. The worst hold check at both corners is the removal check of the reset at the monitor converter's direct_code registers. Detailed routing takes 403 s and global routing 135 s of the run time, and the KLayout deck about 55 s. A trial with the core at 30% in place of 40% met about as many router violations in the first iterations (1930 against 2117), so it was stopped, and the denser core was kept.
+The worst setup path at the slow corner ends at start_select's best_miss register, behind the miss that it computes for each candidate tap. The worst hold check at both corners is the removal check of the reset at the monitor converter's direct_code registers. Detailed routing takes 366 s and global routing 140 s of the run time, and the KLayout deck 58 s. A trial with the core at 30% in place of 40% met about as many router violations in the first iterations (1930 against 2117), so it was stopped, and the denser core was kept.
 
 ## Not run
 
-The flow's own `make lvs` does not work as installed, so the script leaves it out and the routed logic has no LVS. The platform's KLayout deck checks the metal layers only (its FEOL section is off), so npc.2 next to the tie cell is not checked in the GDS. The tie cell is padded by one site on each side because that rule is known to break there. A copy of the deck with the FEOL section on ran for more than 10 minutes on this layout without finishing and was stopped. Magic's DRC was not run on the logic. The routed logic is not yet placed beside the analog blocks, and the benches simulate the RTL, not the routed netlist.
+The flow's own `make lvs` does not work as installed, so the script leaves it out and the routed logic has no LVS (the target was not run here). The platform's KLayout deck checks the metal layers only (its FEOL section is off), so npc.2 next to the tie cell is not checked in the GDS. The tie cell is padded by one site on each side because that rule is known to break there. A copy of the deck with the FEOL section on ran for more than 10 minutes on this layout without finishing and was stopped. Magic's DRC was not run on the logic. The routed logic is not yet placed beside the analog blocks, and the benches simulate the RTL, not the routed netlist.
 
 ## Failures
 
