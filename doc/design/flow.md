@@ -77,7 +77,7 @@ The figures below come from the bench run by `signoff sim signoff/pll.toml flow`
 | die | 310 x 310 um (96122 um2) | |
 | run time | 645 s on two threads | |
 
-The worst setup path at the slow corner ends at start_select's best_miss register, behind the miss that it computes for each candidate tap. The worst hold check at both corners is the removal check of the reset at the monitor converter's direct_code registers. Detailed routing takes 366 s and global routing 140 s of the run time, and the KLayout deck 58 s. A trial with the core at 30% in place of 40% met about as many router violations in the first iterations (1930 against 2117), so it was stopped, and the denser core was kept.
+The worst setup path at the slow corner ends at start_select's best_miss register, behind the miss that it computes for each candidate tap. The worst hold check at both corners is the removal check of the reset at the monitor converter's direct_code registers. Detailed routing takes 366 s and global routing 140 s of the run time, and the KLayout deck 58 s. A trial with the core at 30% in place of 40% met about as many router violations in the first iterations (1930 against 2117), so it was stopped, and the denser core was kept. A whole trial run with met1's capacity in global routing cut by half in place of a fifth moved wires to met3 but took 395 s in detailed routing, so the platform's setting was kept.
 
 ## Not run
 
