@@ -7,7 +7,7 @@ CONFIG := signoff/pll.toml
 CONFIGS := signoff/pll.toml signoff/qdiv.toml
 CORNER ?= tt
 
-.PHONY: all venv layout layout-png lock vco noise behavioural swaps logic profile test pytest signoff clean
+.PHONY: all venv layout layout-png lock vco noise behavioural swaps logic profile crossings test pytest signoff clean
 
 all: lock
 
@@ -68,6 +68,10 @@ logic: venv
 # 200 ns of the loop deck with every block and without the monitor, ladder and comp, side by side
 profile: venv
 	signoff sim $(CONFIG) profile --corner $(CORNER)
+
+# Each block's shortest bench at the range crossings, into doc/crossings.md (outside CI)
+crossings: venv layout
+	$(PYTHON) benches/crossings.py
 
 # Unit tests, then the whole sign-off
 test: pytest signoff
