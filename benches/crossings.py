@@ -53,7 +53,10 @@ BENCHES = [
 ]
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(?:\s.*)?$")
-LOGS = ("run.log", "post.log")
+LOGS = ("run.log", "post.log", "command.log")
+FIGURE_ECHO = re.compile(r"[A-Za-z_]\w*=\S+")
+TROUBLE = re.compile(r"error|fail|timestep too small|abort|time-out|timed out|found nothing|not measured", re.IGNORECASE)
+CELL_FIGURES = {"area_um2", "width_um", "height_um"}
 
 
 @dataclass
@@ -163,7 +166,7 @@ def write_config():
 
 
 def run_case(bench, crossing):
-    """One bench at one crossing through signoff sim, and the figures that it printed."""
+    """One bench at one crossing through signoff sim."""
     out = WORK / "runs" / bench / crossing
     command = ["signoff", "sim", str(SCRATCH), bench, "--corner", crossing, "-j", "1", "--out", str(out)]
     log(f"start {bench} at {crossing}")
@@ -172,24 +175,49 @@ def run_case(bench, crossing):
     seconds = (datetime.datetime.now() - started).total_seconds()
     (WORK / "logs").mkdir(parents=True, exist_ok=True)
     (WORK / "logs" / f"{bench}.{crossing}.log").write_text(done.stdout + done.stderr)
+    result = collect(bench, crossing, done.returncode, round(seconds, 1))
+    log(f"end {bench} at {crossing} after {seconds:.0f} s" + (f", {result['failure']}" if result["failure"] else ""))
+    return result
+
+
+def collect(bench, crossing, returncode, seconds):
+    """Figures that a case printed, and why it failed if it did."""
     figures = Figures()
     for name in LOGS:
-        for path in sorted((out / "spec" / bench).rglob(name)):
+        for path in sorted((WORK / "runs" / bench / crossing / "spec" / bench).rglob(name)):
             parse_figures(path.read_text(errors="replace"), figures)
-    failure = None
-    if done.returncode != 0:
-        failure = f"signoff sim exit {done.returncode}: " + first_error(done.stdout + done.stderr)
-    elif not figures.values:
+    sim_log = WORK / "logs" / f"{bench}.{crossing}.log"
+    text = sim_log.read_text(errors="replace") if sim_log.is_file() else ""
+    failure = run_failure(returncode, text)
+    if not failure and not figures.values:
         failure = "no figures printed"
-    log(f"end {bench} at {crossing} after {seconds:.0f} s" + (f", {failure}" if failure else ""))
-    return {"bench": bench, "crossing": crossing, "seconds": round(seconds, 1), "failure": failure,
-            "values": figures.values, "garbled": figures.garbled}
+    return {"bench": bench, "crossing": crossing, "seconds": seconds, "returncode": returncode,
+            "failure": failure, "values": figures.values, "garbled": figures.garbled}
 
 
-def first_error(text):
+def run_failure(returncode, text):
+    """signoff sim also exits 1 when a row is merely missed, which is not a failed run."""
+    if returncode == 0:
+        return None
+    rows = [line for line in text.splitlines() if line.startswith("row ")]
+    trouble = trouble_lines(text)
+    missed_only = rows and all(", met" in line or ", missed" in line for line in rows)
+    if missed_only and not trouble:
+        return None
+    return f"signoff sim exit {returncode}: " + (trouble[0] if trouble else last_line(text))
+
+
+def trouble_lines(text):
+    """Lines that report a broken run, read without the figures that signoff echoes."""
+    found = []
     for line in text.splitlines():
-        if re.search(r"error|fail|timestep too small|abort", line, re.IGNORECASE):
-            return line.strip()[:200]
+        words = FIGURE_ECHO.sub("", line)
+        if TROUBLE.search(words):
+            found.append(line.strip()[:200])
+    return found
+
+
+def last_line(text):
     lines = [line for line in text.splitlines() if line.strip()]
     return lines[-1].strip()[:200] if lines else "no output"
 
@@ -198,6 +226,8 @@ def table_rows(results, rows):
     """Rows of the table, one for each judged row, failed bench and garbled figure."""
     by_bench = {}
     for row in rows:
+        if row.figure.split(".", 1)[1] in CELL_FIGURES:
+            continue
         by_bench.setdefault(row.figure.split(".", 1)[0], []).append(row)
     blocks = dict(BENCHES)
     lines = []
@@ -213,9 +243,20 @@ def table_rows(results, rows):
                           limit_text(row), verdict["status"], verdict["note"]))
         names = {row.figure.split(".", 1)[1] for row in judged}
         for name, garbled in figures.garbled.items():
-            if name not in names:
+            if name not in names and not result["failure"]:
                 lines.append((blocks[bench], bench, crossing, name, None, "", "failed", "garbled: " + garbled[0]))
     return lines
+
+
+def short(note):
+    """Keep a failure note to its first clause for the table."""
+    return note.split("; see ")[0][:160]
+
+
+def spread_text(values):
+    if min(values) == max(values):
+        return number_text(values[0])
+    return f"{number_text(min(values))} to {number_text(max(values))}"
 
 
 def number_text(value):
@@ -230,14 +271,19 @@ def write_table(results, rows, stamp):
         "This file is generated by benches/crossings.py (`make crossings`). Do not edit it by hand.",
         "",
         f"The run that made it started on {stamp['date']} at commit {stamp['commit']}{stamp['dirty']}, "
-        f"one ngspice thread a bench, {CORES} benches at once. Every block is simulated from its schematic "
+        f"one ngspice thread a bench, {CORES} benches at once{reread(stamp)}. Every block is simulated from its schematic "
         "except qdiv, which is simulated from its extracted layout (build/layout/qdiv.spice, from `make layout`).",
         "",
         "Each block's shortest bench of signoff/pll.toml ran once at each crossing below, through "
         "`signoff sim` on a scratch configuration that adds the crossings as corners. Every figure is "
         "compared with the limit of its row in signoff/pll.toml and the locked limits that it includes, "
         "whatever corners the row names. This is a table for the designer and gates nothing. "
-        "A row whose bench failed, whose figure was not printed or whose line did not parse is failed.",
+        "A row whose bench failed, whose figure was not printed or whose line did not parse is failed. "
+        "Bench comp runs the ten mismatch samples of its rows, and every other bench runs once without mismatch.",
+        "",
+        "The oscillator's shortest bench is vco (about 6 minutes a crossing). The loop-level benches "
+        "(loop, hold, trim, noise, model, settle, spur, vco_drift, profile, loop_ac, behav_loop and logic) are "
+        "left out, because none of them is a block's own bench and the longest take 20 to 70 minutes a corner.",
         "",
         "| Crossing | Devices | Supply | Temperature | Resistors and capacitors |",
         "|---|---|---|---|---|",
@@ -248,12 +294,19 @@ def write_table(results, rows, stamp):
     met = sum(1 for line in lines if line[6] == "met")
     missed = sum(1 for line in lines if line[6] == "missed")
     failed = sum(1 for line in lines if line[6] == "failed")
+    open_lines = [line for line in lines if line[6] != "met"]
+    out += ["", "## Missed and failed", "",
+            f"{met} rows met, {missed} missed and {failed} failed. The design note of each block gives the cause "
+            "and the proposed mend of its misses, and signoff/pending lists them.", "",
+            "| Block | Bench | Crossing | Figure | Value | Limit | Status | Note |",
+            "|---|---|---|---|---|---|---|---|"]
+    for block, bench, crossing, figure, value, limit, status, note in open_lines:
+        out.append(f"| {block} | {bench} | {crossing} | {figure} | {number_text(value)} | {limit} | {status} | {short(note)} |")
     out += ["", "## Rows", "",
-            f"{met} met, {missed} missed and {failed} failed.", "",
             "| Block | Bench | Crossing | Figure | Value | Limit | Status | Note |",
             "|---|---|---|---|---|---|---|---|"]
     for block, bench, crossing, figure, value, limit, status, note in lines:
-        out.append(f"| {block} | {bench} | {crossing} | {figure} | {number_text(value)} | {limit} | {status} | {note} |")
+        out.append(f"| {block} | {bench} | {crossing} | {figure} | {number_text(value)} | {limit} | {status} | {short(note)} |")
 
     # Figures without a row
     judged = {tuple(row.figure.split(".", 1)) for row in rows}
@@ -264,11 +317,12 @@ def write_table(results, rows, stamp):
                 continue
             found.setdefault((result["bench"], name), {})[result["crossing"]] = values
     out += ["", "## Figures without a row", "",
-            "Every other figure that the benches printed, the last value where a bench printed several.", "",
+            "Every other figure that the benches printed, with the smallest and largest value where a bench "
+            "printed several (the samples of bench comp, the steps of a search).", "",
             "| Bench | Figure | " + " | ".join(crossing_names) + " |",
             "|---|---|" + "---|" * len(crossing_names)]
     for (bench, name), by_crossing in found.items():
-        cells = [number_text(by_crossing[c][-1]) if c in by_crossing else "" for c in crossing_names]
+        cells = [spread_text(by_crossing[c]) if c in by_crossing else "" for c in crossing_names]
         out.append(f"| {bench} | {name} | " + " | ".join(cells) + " |")
 
     # Run times
@@ -285,6 +339,19 @@ def write_table(results, rows, stamp):
     log(f"wrote {TABLE}: {met} met, {missed} missed, {failed} failed")
 
 
+def reread(stamp):
+    if not stamp.get("reparsed"):
+        return ""
+    return f". Its logs were read again at commit {stamp['reparsed']} with this generator as it stands there"
+
+
+def stored_returncode(result):
+    if "returncode" in result:
+        return result["returncode"]
+    match = re.match(r"signoff sim exit (\d+)", result.get("failure") or "")
+    return int(match.group(1)) if match else 0
+
+
 def stamp_now():
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True).stdout
@@ -297,6 +364,7 @@ def main():
     parser.add_argument("--bench", action="append", help="run only these benches, keeping the other results")
     parser.add_argument("--crossing", action="append", help="run only these crossings, keeping the other results")
     parser.add_argument("--table-only", action="store_true", help="rewrite the table from the stored results")
+    parser.add_argument("--reparse", action="store_true", help="read the stored runs again, then rewrite the table")
     options = parser.parse_args()
 
     # Run from the project's root
@@ -305,9 +373,14 @@ def main():
 
     # Keep the results of the cases not rerun
     stored = json.loads(RESULTS.read_text()) if RESULTS.is_file() else {"stamp": None, "results": []}
-    if options.table_only:
+    if options.table_only or options.reparse:
         if not stored["results"]:
             sys.exit(f"no stored results in {RESULTS}")
+        if options.reparse:
+            stored["results"] = [collect(result["bench"], result["crossing"], stored_returncode(result), result["seconds"])
+                                 for result in stored["results"]]
+            stored["stamp"]["reparsed"] = stamp_now()["commit"]
+            RESULTS.write_text(json.dumps(stored, indent=1))
         write_table(stored["results"], rows, stored["stamp"])
         return
 

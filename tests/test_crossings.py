@@ -124,3 +124,38 @@ def test_table_holds_one_line_for_each_row_and_garbled_figure():
     status = {line[3]: line[6] for line in lines}
     assert status == {"tap0_v": "failed", "tap7_v": "met", "tap3_ratio": "failed",
                       "tap_step_min_pct": "failed", "other_v": "failed"}
+
+
+# run status
+
+MISSED = "vco slow_cold: fmin_ghz=1.4569\nrow vco_low, met on the schematic: 1.4569 GHz\nrow vco_startup, missed on the schematic: 81.5 %\n"
+
+
+def test_a_missed_row_is_not_a_failed_run():
+    assert crossings.run_failure(0, MISSED) is None
+    assert crossings.run_failure(1, MISSED) is None
+
+
+def test_an_error_fails_the_run_even_with_rows():
+    text = MISSED + "error: ngspice failed: Timestep too small\n"
+    assert "Timestep too small" in crossings.run_failure(1, text)
+
+
+def test_a_nonzero_exit_without_rows_fails():
+    assert crossings.run_failure(2, "cannot read the configuration\n").startswith("signoff sim exit 2")
+
+
+def test_figures_named_like_failures_do_not_fail_the_run():
+    text = "vco slow_cold: fmin_ghz=1.4569, divider_fail_runs=0\nrow vco_startup, missed on the schematic: 81.5 %\n"
+    assert crossings.run_failure(1, text) is None
+
+
+def test_a_row_not_measured_fails_the_run():
+    text = ("qdiv ss_passives_low: the measure ta, tb found nothing\n"
+            "row quadrature_output, not measured: 1 of 1 runs gave no value\n")
+    assert "found nothing" in crossings.run_failure(1, text)
+
+
+def test_cell_area_rows_are_not_bench_figures():
+    area = Row("qdiv_area", "qdiv.area_um2", unit="um2")
+    assert table_rows([result("qdiv", values={"ck400_mhz": [400.0]})], [area]) == []

@@ -24,7 +24,7 @@ make          # closed loop on transistors at tt, and its plot in doc/lock_trans
 make test     # unit tests, then signoff run on signoff/pll.toml and signoff/qdiv.toml
 ```
 
-`make layout` draws qdiv into build/layout/qdiv.gds, extracts it with `signoff extract` and merges its parallel devices into build/layout/qdiv.spice, which the benches of signoff/pll.toml simulate; `make test` runs it first, and `make layout-png` redraws doc/qdiv_layout.png. Other targets run one bench: `make vco` (tuning plot), `make noise` (jitter estimate and its plot), `make logic` (reset test and the logic's bench around the model), `make behavioural`, `make swaps` and `make profile` (the loop deck's run time with and without the idle blocks). Set CORNER=ss or CORNER=ff for another corner. While you work, `signoff sim signoff/pll.toml BENCH --corner tt` runs one bench at one corner.
+`make layout` draws qdiv into build/layout/qdiv.gds, extracts it with `signoff extract` and merges its parallel devices into build/layout/qdiv.spice, which the benches of signoff/pll.toml simulate; `make test` runs it first, and `make layout-png` redraws doc/qdiv_layout.png. Other targets run one bench: `make vco` (tuning plot), `make noise` (jitter estimate and its plot), `make logic` (reset test and the logic's bench around the model), `make behavioural`, `make swaps` and `make profile` (the loop deck's run time with and without the idle blocks). Set CORNER=ss or CORNER=ff for another corner. `make crossings` runs each block's shortest bench once at the crossings of the supply and temperature ranges (slow and cold, fast and hot at low supply, and the passives against the transistors) and writes doc/crossings.md. It runs outside CI, on three cores, and takes about an hour. While you work, `signoff sim signoff/pll.toml BENCH --corner tt` runs one bench at one corner.
 
 ## Results
 
