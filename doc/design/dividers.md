@@ -115,12 +115,48 @@ Every edge time is an ngspice measure at vdd/2, and every figure rests on measur
 
 To run a bench at one corner, list cml_div2, qdiv and tspc_div8 as cells in a scratch configuration that includes signoff/pll.limits.toml, and use `signoff sim CONFIG qdiv --corner tt`.
 
+## Crossings
+
+`make crossings` ran benches div2, div2_sense, qdiv and qdiv_dac once at each of the four crossings of the ranges, and bench vco drove cml_div2 from the transistor tank there (doc/crossings.md, run of 21 December from 20:41, schematic cml_div2 and extracted qdiv). Every divider row holds at slow and cold, fast and hot at low supply, and ff with the passives high. At ss with the passives low qdiv stops dividing, which is described below. Note that the DAC step at ff with the passives high is 2.79 ps rising and 2.66 ps falling, close to the 3 ps that the specification allows at ss, because the MIM units are large and the trim current is small there.
+
+### cml_div2 at slow and cold (review fault L9)
+
+The data pair works in triode and leaves little across the clock pair at ss, and the review asked whether the cell still divides at slow and cold. It does, so no change was made. The headroom figures below come from scratch runs of bench div2's deck at 1.6 GHz with 1.2 V peak-to-peak a side, outside the benches. The clock pair's drain-source voltage is taken on the side that carries the tail.
+
+| Figure | tt | ss | slow_cold |
+|---|---|---|---|
+| div2_ratio_min, bench div2 | 1.99993 | 1.99989 | 1.99992 |
+| sense_v, bench div2_sense (V) | 0.12 | 0.13 | 0.09 |
+| runs without division, bench vco (of 80) | 0 | 0 | 0 |
+| tail drain, mean (V) | 0.46 | 0.31 | 0.36 |
+| clock pair drain-source while on, mean and least (V) | 0.25, 0.13 | 0.22, 0.14 | 0.24, 0.11 |
+
+The tt and ss ratios and sensitivities are those of the Results above. At -40 C the thresholds rise, but the loads and the tail hold the output common mode near where it is at ss, so the stack keeps about the same room. The sensitivity is better than at ss, probably because the devices are faster in the cold.
+
+### qdiv at ss with the passives low
+
+At ss devices with res_high_po and the MIM both low (1.71 V, 125 C), benches qdiv and qdiv_dac see no edge on clk0 or ck400 after 25 ns. cml_div2 still divides there (bench div2 gives 1.99997, and its output swings 1.46 V peak-to-peak differential in qdiv_dac's deck), and 0.88 V peak-to-peak of differential clock reaches qdiv's clock pair. qdiv's latches, however, sit balanced, with ip and im both at 1.456 V and 4.8 mV of ripple between them. This is the DC loop of the early qdiv failure at ss, now brought on by the hold pairs. They are 3 um and give the latch a loop gain near 3 with its 1.28 kohm loads. Low res_high_po takes about 15% off the loads, and the hold pairs have their least gm at ss and 125 C, so the latch no longer keeps its state through the hold phase.
+
+The bench's fixed 50 uA is not the cause. With both cells biased through 20.5 um of res_high_po from their rails, as bench div2_sense does, so that the current rises as the resistors fall, the latches stay balanced as well (4.4 mV of ripple).
+
+Widening the hold pairs to 4.5 um (three 1.5 um fingers a side in place of two) in a scratch copy of the extracted netlist makes qdiv divide at that crossing. It also leaves the nominal corners almost where they were. These are scratch runs of bench qdiv's deck, outside the benches, and no other bench was rerun.
+
+| Figure, bench qdiv's deck | tt, 3 um | tt, 4.5 um | ss, 3 um | ss, 4.5 um | ff, 3 um | ff, 4.5 um | ss passives low, 4.5 um |
+|---|---|---|---|---|---|---|---|
+| ck400_mhz | 400.01 | 400.01 | 400.075 | 400.071 | 400.00 | 400.00 | 400.02 |
+| duty0_pct | 47.78 | 47.80 | 48.66 | 48.62 | 47.89 | 47.92 | 50.10 |
+| gap_ps | 51.6 | 51.0 | 31.3 | 32.3 | 48.3 | 47.4 | -6.9 |
+| quad_err_deg | 0.23 | 0.25 | 0.23 | 0.17 | 0.29 | 0.30 | 0.28 |
+
+The change was not made, because qdiv is drawn. The hold rows of layout/qdiv.py (ABBA, two fingers a side) would have to grow, and the drawn block must then pass its DRC, LVS and extraction in signoff/qdiv.toml, and the trim bench must be rerun. Note that at this crossing the untrimmed duty is 50.1% and phases 0 and 180 overlap by 6.9 ps, so the trim must pull the falling edges in by about 52 ps there. The falling DAC spans 65 ps below mid code at ss with the MIM high, and its units are 43% smaller with the MIM low, so the trim may not reach 48% at this crossing even with the wider hold pairs. The trim was not simulated there. signoff/pending lists the case as crossing_qdiv_passives_low.
+
 ## Design failures
 
 - With the input DC-coupled from the tank at 0.9 V, cml_div2's tails sat at 0.05 to 0.15 V and the divider did not toggle. The clock pair over a tail has no room below 1.1 V with a 0.7 V threshold. The input is now AC-coupled onto 0.65 vdd.
 - With regular-Vt latch devices cml_div2 settled to a balanced, non-toggling state at ss, because the data pair, clock pair and tail did not fit under the output common mode. Low-Vt clock, data and hold pairs and a 48 um tail fixed it.
 - qdiv's latches stayed balanced at ss and ff while they divided at tt. A 3 um clock pair on about 0.57 V peak-to-peak a side of coupled clock never switched fully, so both latches were partly transparent and the loop settled as a DC feedback loop. The clock pair went to 8 um, the coupling capacitors to 135 fF and cml_div2's loads from 1.1 to 1.47 kohm.
 - cml_div2 did not divide in 57 of the oscillator bench's 80 runs at ss, where the tank swing fell to 0.40 V peak differential and the cell needed about 0.6 V there (0.47 V in bench div2_sense, with qdiv as its load). With 3 um clock and hold pairs a partly steered clock let the latches run as a ring near 4 GHz. Clock pairs of 8 um, hold pairs of 10 um and 100 fF couplings brought the sensitivity to 0.13 V at ss, and the oscillator's tail was raised as well.
+- At ss with res_high_po and the MIM low, qdiv's latches sat balanced and qdiv did not divide (doc/crossings.md). The 3 um hold pairs lose their loop gain with the low loads and the weak devices at 125 C. Hold pairs of 4.5 um restore division in a scratch run of the extracted netlist. Not yet drawn.
 - The first trim stage gated y through a second NOR after an inverter of a. The fall path then held two more inverters than the rise path, and the high time came out at 52.3% with no fixed capacitors. Driving y from wb and gating it in an AOI evens the paths.
 - The fall DAC's upper half was short (32 ps at tt against 44 ps below mid code), because y's 3 um pull-up could not recharge the DAC within the half period and y started each fall below vdd. It is 6 um now, as is x's.
 - Phase 0 came out 2 ps early against the others, because only its ck400 inverter drove a load. The other phases got matching dummy capacitors.
@@ -128,6 +164,6 @@ To run a bench at one corner, list cml_div2, qdiv and tspc_div8 as cells in a sc
 
 ## Not run yet
 
-No mismatch samples and no supply or temperature crossings beyond the three corners have been run. cml_div2 is driven by the transistor oscillator only in the oscillator's bench (see the oscillator note), where its load is a stand-in for qdiv. qdiv_dac was not rerun after the cml_div2 change. The trim bench of the specification, with the monitor and the trim logic, does not exist yet.
+No mismatch samples have been run on these benches. The crossings are under Crossings above. cml_div2 is driven by the transistor oscillator only in the oscillator's bench (see the oscillator note), where its load is a stand-in for qdiv. qdiv_dac was not rerun after the cml_div2 change. The trim bench of the specification, with the monitor and the trim logic, does not exist yet.
 
 Every bench except div2_sense feeds both cells a fixed 50 uA. The bias block's current follows vdd over a res_high_po resistor, so it will be lower at ss (res high) and higher at ff. The trim step scales with the inverse of that current, which widens the ss to ff ratio beyond the 1.7 to 1.8 measured here. The ss step (2.25 ps) leaves 33% before the 3 ps limit and the ff spans (37 and 38 ps) leave 6 to 9%, so the ff span is the one to watch once the bench runs from the bias block.
