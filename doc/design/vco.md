@@ -218,6 +218,16 @@ The control stays inside the window, 0.43 V above its bottom and 0.34 V below it
 
 A band left by band search 0.6 of a step below the target when hot would need about 18 MHz above its 0.85 V frequency when cold, and a band left 0.6 of a step above the target when cold about 18 MHz below it when hot. With 40 to 45 MHz/V over the middle of the window, both need about 0.43 V from 0.85 V and stay inside the window by about 70 mV. These worst cases are estimates and have not been simulated.
 
+## Crossings
+
+`make crossings` ran bench vco once at each of the four crossings of the ranges (doc/crossings.md, run of 21 December from 20:41, schematic). Every row holds there except vco_startup at slow and cold (ss, 1.71 V, -40 C). The tuning margins are thinnest with the passives against the transistors: vco_low is 1.539 GHz at ss with the passives low and vco_high is 1.662 GHz at ff with them high, about 20 MHz inside the rows against 50 to 55 MHz at the three corners.
+
+At slow and cold the start-up run reaches 81.5% of the kicked run's swing in band 15 and 85.5% in band 0. The oscillator does start, within 30 ns of the end of the supply ramp, and its swing levels off by 140 ns and then falls slowly to the end, so the figure is not a slow start. The kicked run's swing is the largest of any corner here (1.53 V at its smallest), because the coil's Q is high in the cold and the swing is set by the supply rather than by the tail. In the start-up run vlow and vhigh are still at 0.23 and 0.43 V when the run ends, against 0.86 and 1.58 V settled. The swing probably settles lower because the pairs' gates and the varactors sit on those low levels, which was not probed further. At ss, where the kicked swing is tail-limited, the same low levels give a little more swing instead.
+
+The proposed mend is to charge vlow and vhigh quickly at start-up, for example with a short across the stack's resistors while the oscillator rests, as xmbypass does for the tail gate, and then to rerun bench vco at every corner. It was not made, because the levels also set the tuning curves, the pushing and the noise estimate. signoff/pending lists the case as crossing_vco_startup_cold.
+
+The same supply-limited swing shows in the pushing run at slow and cold, which gives +220 MHz/V at band 5 and 1.004 V, against -3.8 to +8.4 MHz/V at the other three crossings. No row reads it. A 50 mV step of the supply at slow and cold would move the frequency by 11 MHz, which the loop must follow.
+
 ## Design failures
 
 | Failure | Cause | Fix |
@@ -249,4 +259,4 @@ A band left by band search 0.6 of a step below the target when hot would need ab
 
 ## What was not run
 
-Nothing here is extracted. No mismatch sample and no crossing of the corners (slow and cold, fast and hot at low supply) has been run on this cell. The filter resistor's and the varactor levels' jitter are single estimates at tt outside the benches, because the noise bench leaves them out. The settling of the tail filter after band switching, where the swing and so the tail's gate charge change a little, has not been simulated, nor has a bias disable and enable shorter than the time that vhigh takes to fall. The tuning runs of 38 ns start from rest, so their frequency and power figures still carry the decay of the start-up step on the tail gate, about 3 MHz and 2.6% at tt in band 0 at 1.35 V against a 400 ns scratch run. The drift case ran at tt process only.
+Nothing here is extracted. No mismatch sample has been run on this cell. The crossings are under Crossings above. The filter resistor's and the varactor levels' jitter are single estimates at tt outside the benches, because the noise bench leaves them out. The settling of the tail filter after band switching, where the swing and so the tail's gate charge change a little, has not been simulated, nor has a bias disable and enable shorter than the time that vhigh takes to fall. The tuning runs of 38 ns start from rest, so their frequency and power figures still carry the decay of the start-up step on the tail gate, about 3 MHz and 2.6% at tt in band 0 at 1.35 V against a 400 ns scratch run. The drift case ran at tt process only.
