@@ -120,6 +120,19 @@ The scratch runs below (not kept) drive the pfd and cp cells from ref_buf and fr
 
 The closed loops of 21 December settle to -4.0 ps (tt), -9.0 ps (ss) and -3.7 ps (ff), a spread of 5.3 ps, and the settle bench to -14.2, -22.1 and -13.5 ps. Note that these figures depend on the time step by several ps. The settle bench at tt moved from -14.2 to -9.0 ps when its trtol went from 1 to 7, and from -15.4 to -14.2 ps when its largest step went from 10 to 25 ps, so the loop bench, at trtol 7, reads about 10 ps less negative than the finer scratch runs.
 
+## Crossings
+
+`make crossings` ran benches bias and cp once at each of the four crossings of the ranges (doc/crossings.md, run of 21 December from 20:41, schematic). Every bias row holds there. pump_match_window holds everywhere (5.2% at worst), and pump_match_mid holds except at slow and cold (ss, 1.71 V, -40 C), where it is 3.0006% against 3%.
+
+| Figure, bench cp | slow_cold | fast_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|
+| i_up_ua at 0.85 V | 383.2 | 356.0 | 421.8 | 377.1 |
+| i_dn_ua at 0.85 V | 393.1 | 354.4 | 423.7 | 379.0 |
+| mismatch_pct_085 | 2.54 | 0.44 | 0.44 | 0.50 |
+| mismatch_pct_mid | 3.00 | 1.41 | 1.20 | 0.97 |
+
+At slow and cold the source runs 2.5% below the sink in the middle of the window, where the other crossings hold 0.5%. The balance rests on the two width corrections in the sizing table (source units 3% wider and sink units 4% wider than their references), which make up for the difference between each unit's drain voltage and its diode's and were set at tt. With ss devices in the cold that difference costs the source more than the correction gives, which is the likely cause. It was not probed further. The proposed mend is to take the drain-voltage difference out of the balance, for example with a reference for each unit that sits at the unit's own drain voltage, rather than to retune the widths for one crossing. It would move the loop's benches, so it was not made here. signoff/pending lists the case as crossing_pump_match_cold.
+
 ## Design failures
 
 - Bias, first amplifier: a PMOS-input amplifier at 0.25 vdd drove an NMOS follower into the resistor. Its output cannot rise above the pair's tail node, about 1.1 V, while the follower's gate needed more, so the current came out 20% low. The amplifier now has an NMOS input at 0.5 vdd and drives the mirror gate directly.
@@ -139,6 +152,6 @@ The closed loops of 21 December settle to -4.0 ps (tt), -9.0 ps (ss) and -3.7 ps
 - The mismatch figures are schematic and without device mismatch. No mismatch samples were run.
 - The bias amplifier's loop gain and phase margin were not measured. Only the start-up transient was run.
 - The pump runs with the real detector and the loop filter in the loop and settle benches. No .noise run was made.
-- The crossings outside the three corners (slow and cold, fast and hot at low supply) were not run.
+- The crossings ran once on benches bias and cp only (see Crossings). The loop benches were not run there.
 - pulse_gain_pct at ss (124%) is the largest departure from the DC current and should be carried into the loop model.
 - No bench switches the start code during a run, as START does when it moves from tap 0 to tap 7 and then to the chosen tap. Only the tap levels at DC and the loop at a fixed code have been simulated.
