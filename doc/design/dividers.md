@@ -137,7 +137,7 @@ The tt and ss ratios and sensitivities are those of the Results above. At -40 C 
 
 At ss devices with res_high_po and the MIM both low (1.71 V, 125 C), benches qdiv and qdiv_dac see no edge on clk0 or ck400 after 25 ns. cml_div2 still divides there (bench div2 gives 1.99997, and its output swings 1.46 V peak-to-peak differential in qdiv_dac's deck), and 0.88 V peak-to-peak of differential clock reaches qdiv's clock pair. qdiv's latches, however, sit balanced, with ip and im both at 1.456 V and 4.8 mV of ripple between them. This is the DC loop of the early qdiv failure at ss, now brought on by the hold pairs. They are 3 um and give the latch a loop gain near 3 with its 1.28 kohm loads. Low res_high_po takes about 15% off the loads, and the hold pairs have their least gm at ss and 125 C, so the latch no longer keeps its state through the hold phase.
 
-The bench's fixed 50 uA is not the cause. With both cells biased through 20.5 um of res_high_po from their rails, as bench div2_sense does, so that the current rises as the resistors fall, the latches stay balanced as well (4.4 mV of ripple).
+The bench's fixed 50 uA is not the cause. With both cells biased through 20.5 um of res_high_po from their rails, as bench div2_sense does, so that the current rises as the resistors fall, the latches stay balanced as well (4.4 mV of ripple). Bench bias gives each divider 52.4 uA at this crossing, so the product's current lies on that side of 50 uA.
 
 Widening the hold pairs to 4.5 um (three 1.5 um fingers a side in place of two) in a scratch copy of the extracted netlist makes qdiv divide at that crossing. It also leaves the nominal corners almost where they were. These are scratch runs of bench qdiv's deck, outside the benches, and no other bench was rerun.
 
