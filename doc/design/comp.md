@@ -138,7 +138,7 @@ A decision that has to hold to 0.5 mV needs no wait after a large step. For 0.1 
 
 ## Crossings
 
-`make crossings` ran benches comp_decide and comp (its ten samples) once at each of the four crossings of the ranges (doc/crossings.md, run of 21 December from 20:41, schematic). The offset row holds at all four, with 0.66 mV at worst (fast and hot at low supply). Two cases miss.
+`make crossings` ran benches comp_decide and comp (its ten samples) once at each of the four crossings of the ranges (the table Block benches at the crossings, run of 21 December from 20:41, schematic). The offset row holds at all four, with 0.66 mV at worst (fast and hot at low supply). Two cases miss.
 
 At slow and cold (ss, 1.71 V, -40 C) bench comp_decide gets 13 of 20 decisions right and 11 of the 14 settled ones. The wrong ones are the small inputs (decisions 4, 5, 9, 11, 13, 15 and 18), and several outputs are only partly resolved when they are read 9.7 ns into the decision (0.5 to 0.76 V on the low side, or 1.51 against 1.23 V). X - Y reaches 0.5 V 7.8 to 9.0 ns after the clock edge. S7 opens 6.23 ns into the decision there, against 4.5 to 5.0 ns at the three corners and 3.5 to 3.7 ns at the two hot crossings, S7's delay is the time that t7 takes to ramp on the 1.2/2 mirror of ibias into the 13 fF MIM until the next inverter trips, and it grows in the cold. Which term sets that growth was not probed. With ff devices and the passives high (1.89 V, -40 C) S7 also opens at 6.26 ns and all 20 decisions are right, so it is the late S7 together with the slow regeneration of ss devices in the cold that leaves too little of the decision. The bench feeds a fixed 50 uA, and bench bias gives the comparator 48.9 uA at slow and cold, so the bench's current is not the cause. The proposed mend is an S7 delay that holds near 4.9 ns over temperature, followed by benches comp and comp_decide at every corner and at both cold crossings. signoff/pending lists the case as crossing_comp_decide_cold.
 

@@ -117,7 +117,7 @@ To run a bench at one corner, list cml_div2, qdiv and tspc_div8 as cells in a sc
 
 ## Crossings
 
-`make crossings` ran benches div2, div2_sense, qdiv and qdiv_dac once at each of the four crossings of the ranges, and bench vco drove cml_div2 from the transistor tank there (doc/crossings.md, run of 21 December from 20:41, schematic cml_div2 and extracted qdiv). Every divider row holds at slow and cold, fast and hot at low supply, and ff with the passives high. At ss with the passives low qdiv stops dividing, which is described below. Note that the DAC step at ff with the passives high is 2.79 ps rising and 2.66 ps falling, close to the 3 ps that the specification allows at ss, because the MIM units are large and the trim current is small there.
+`make crossings` ran benches div2, div2_sense, qdiv and qdiv_dac once at each of the four crossings of the ranges, and bench vco drove cml_div2 from the transistor tank there (the table Block benches at the crossings, run of 21 December from 20:41, schematic cml_div2 and extracted qdiv). Every divider row holds at slow and cold, fast and hot at low supply, and ff with the passives high. At ss with the passives low qdiv stops dividing, which is described below. Note that the DAC step at ff with the passives high is 2.79 ps rising and 2.66 ps falling, close to the 3 ps that the specification allows at ss, because the MIM units are large and the trim current is small there.
 
 ### cml_div2 at slow and cold (review fault L9)
 
@@ -156,7 +156,7 @@ The change was not made, because qdiv is drawn. The hold rows of layout/qdiv.py 
 - With regular-Vt latch devices cml_div2 settled to a balanced, non-toggling state at ss, because the data pair, clock pair and tail did not fit under the output common mode. Low-Vt clock, data and hold pairs and a 48 um tail fixed it.
 - qdiv's latches stayed balanced at ss and ff while they divided at tt. A 3 um clock pair on about 0.57 V peak-to-peak a side of coupled clock never switched fully, so both latches were partly transparent and the loop settled as a DC feedback loop. The clock pair went to 8 um, the coupling capacitors to 135 fF and cml_div2's loads from 1.1 to 1.47 kohm.
 - cml_div2 did not divide in 57 of the oscillator bench's 80 runs at ss, where the tank swing fell to 0.40 V peak differential and the cell needed about 0.6 V there (0.47 V in bench div2_sense, with qdiv as its load). With 3 um clock and hold pairs a partly steered clock let the latches run as a ring near 4 GHz. Clock pairs of 8 um, hold pairs of 10 um and 100 fF couplings brought the sensitivity to 0.13 V at ss, and the oscillator's tail was raised as well.
-- At ss with res_high_po and the MIM low, qdiv's latches sat balanced and qdiv did not divide (doc/crossings.md). The 3 um hold pairs lose their loop gain with the low loads and the weak devices at 125 C. Hold pairs of 4.5 um restore division in a scratch run of the extracted netlist. Not yet drawn.
+- At ss with res_high_po and the MIM low, qdiv's latches sat balanced and qdiv did not divide (table Block benches at the crossings). The 3 um hold pairs lose their loop gain with the low loads and the weak devices at 125 C. Hold pairs of 4.5 um restore division in a scratch run of the extracted netlist. Not yet drawn.
 - The first trim stage gated y through a second NOR after an inverter of a. The fall path then held two more inverters than the rise path, and the high time came out at 52.3% with no fixed capacitors. Driving y from wb and gating it in an AOI evens the paths.
 - The fall DAC's upper half was short (32 ps at tt against 44 ps below mid code), because y's 3 um pull-up could not recharge the DAC within the half period and y started each fall below vdd. It is 6 um now, as is x's.
 - Phase 0 came out 2 ps early against the others, because only its ck400 inverter drove a load. The other phases got matching dummy capacitors.

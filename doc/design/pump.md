@@ -122,7 +122,7 @@ The closed loops of 21 December settle to -4.0 ps (tt), -9.0 ps (ss) and -3.7 ps
 
 ## Crossings
 
-`make crossings` ran benches bias and cp once at each of the four crossings of the ranges (doc/crossings.md, run of 21 December from 20:41, schematic). Every bias row holds there. pump_match_window holds everywhere (5.2% at worst), and pump_match_mid holds except at slow and cold (ss, 1.71 V, -40 C), where it is 3.0006% against 3%.
+`make crossings` ran benches bias and cp once at each of the four crossings of the ranges (the table Block benches at the crossings, run of 21 December from 20:41, schematic). Every bias row holds there. pump_match_window holds everywhere (5.2% at worst), and pump_match_mid holds except at slow and cold (ss, 1.71 V, -40 C), where it is 3.0006% against 3%.
 
 | Figure, bench cp | slow_cold | fast_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|

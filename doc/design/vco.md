@@ -220,7 +220,7 @@ A band left by band search 0.6 of a step below the target when hot would need ab
 
 ## Crossings
 
-`make crossings` ran bench vco once at each of the four crossings of the ranges (doc/crossings.md, run of 21 December from 20:41, schematic). Every row holds there except vco_startup at slow and cold (ss, 1.71 V, -40 C). The tuning margins are thinnest with the passives against the transistors: vco_low is 1.539 GHz at ss with the passives low and vco_high is 1.662 GHz at ff with them high, about 20 MHz inside the rows against 50 to 55 MHz at the three corners.
+`make crossings` ran bench vco once at each of the four crossings of the ranges (the table Block benches at the crossings, run of 21 December from 20:41, schematic). Every row holds there except vco_startup at slow and cold (ss, 1.71 V, -40 C). The tuning margins are thinnest with the passives against the transistors: vco_low is 1.539 GHz at ss with the passives low and vco_high is 1.662 GHz at ff with them high, about 20 MHz inside the rows against 50 to 55 MHz at the three corners.
 
 At slow and cold the start-up run reaches 81.5% of the kicked run's swing in band 15 and 85.5% in band 0. The oscillator does start, within 30 ns of the end of the supply ramp, and its swing levels off by 140 ns and then falls slowly to the end, so the figure is not a slow start. The kicked run's swing is the largest of any corner here (1.53 V at its smallest), because the coil's Q is high in the cold and the swing is set by the supply rather than by the tail. In the start-up run vlow and vhigh are still at 0.23 and 0.43 V when the run ends, against 0.86 and 1.58 V settled. The swing probably settles lower because the pairs' gates and the varactors sit on those low levels, which was not probed further. At ss, where the kicked swing is tail-limited, the same low levels give a little more swing instead.
 
