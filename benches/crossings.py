@@ -24,14 +24,10 @@ CORES = 3
 
 # Crossings of the specification's ranges
 CROSSINGS = [
-    {"name": "slow_cold", "process": "ss", "vdd": 1.71, "temp": -40,
-     "about": "ss devices, 1.71 V, -40 C, typical resistors and capacitors"},
-    {"name": "fast_hot_low", "process": "ff", "vdd": 1.71, "temp": 125,
-     "about": "ff devices, 1.71 V, 125 C, typical resistors and capacitors"},
-    {"name": "ss_passives_low", "process": "ss", "vdd": 1.71, "temp": 125, "res": "low", "cap": "low",
-     "about": "ss devices with resistors and capacitors low, at the ss corner's 1.71 V and 125 C"},
-    {"name": "ff_passives_high", "process": "ff", "vdd": 1.89, "temp": -40, "res": "high", "cap": "high",
-     "about": "ff devices with resistors and capacitors high, at the ff corner's 1.89 V and -40 C"},
+    {"name": "slow_cold", "process": "ss", "vdd": 1.71, "temp": -40},
+    {"name": "fast_hot_low", "process": "ff", "vdd": 1.71, "temp": 125},
+    {"name": "ss_passives_low", "process": "ss", "vdd": 1.71, "temp": 125, "res": "low", "cap": "low"},
+    {"name": "ff_passives_high", "process": "ff", "vdd": 1.89, "temp": -40, "res": "high", "cap": "high"},
 ]
 
 # Shortest bench of each block, longest runs first
@@ -91,8 +87,21 @@ def load_rows(path):
     return rows
 
 
+def load_may_fail(path):
+    """Figures that a bench's search is allowed to leave unmeasured, as (bench, name)."""
+    path = Path(path)
+    data = tomllib.loads(path.read_text())
+    names = set()
+    include = data.get("include", [])
+    for name in [include] if isinstance(include, str) else include:
+        names |= load_may_fail(ROOT / name if not Path(name).is_absolute() else name)
+    for bench in data.get("bench", []):
+        names |= {(bench["name"], figure) for figure in bench.get("may_fail", [])}
+    return names
+
+
 def parse_figures(text, figures=None):
-    """Collect 'name = number' lines; a line of that shape whose number does not parse is garbled."""
+    """Collect 'name = number' lines. A line of that shape whose number does not parse is garbled."""
     figures = figures or Figures()
     for line in text.splitlines():
         match = FIGURE_LINE.match(line)
@@ -112,7 +121,7 @@ def parse_figures(text, figures=None):
 
 
 def margin(row, value):
-    """Distance inside the limit; negative when the value misses it."""
+    """Distance inside the limit, negative when the value misses it."""
     sides = []
     if row.minimum is not None:
         sides.append(value - row.minimum)
@@ -123,7 +132,7 @@ def margin(row, value):
 
 def judge(row, figures, failure=None):
     """Worst value of a row's figure and whether it holds."""
-    bench, name = row.figure.split(".", 1)
+    name = row.figure.split(".", 1)[1]
     if failure:
         return {"value": None, "status": "failed", "note": failure}
     if name in figures.garbled:
@@ -222,7 +231,7 @@ def last_line(text):
     return lines[-1].strip()[:200] if lines else "no output"
 
 
-def table_rows(results, rows):
+def table_rows(results, rows, may_fail=frozenset()):
     """Rows of the table, one for each judged row, failed bench and garbled figure."""
     by_bench = {}
     for row in rows:
@@ -243,7 +252,7 @@ def table_rows(results, rows):
                           limit_text(row), verdict["status"], verdict["note"]))
         names = {row.figure.split(".", 1)[1] for row in judged}
         for name, garbled in figures.garbled.items():
-            if name not in names and not result["failure"]:
+            if name not in names and not result["failure"] and (bench, name) not in may_fail:
                 lines.append((blocks[bench], bench, crossing, name, None, "", "failed", "garbled: " + garbled[0]))
     return lines
 
@@ -264,7 +273,7 @@ def number_text(value):
 
 
 def write_table(results, rows, stamp):
-    lines = table_rows(results, rows)
+    lines = table_rows(results, rows, load_may_fail(CONFIG))
     crossing_names = [crossing["name"] for crossing in CROSSINGS]
     out = ["# Block benches at the crossings", ""]
     out += [
@@ -282,8 +291,9 @@ def write_table(results, rows, stamp):
         "Bench comp runs the ten mismatch samples of its rows, and every other bench runs once without mismatch.",
         "",
         "The oscillator's shortest bench is vco (about 6 minutes a crossing). The loop-level benches "
-        "(loop, hold, trim, noise, model, settle, spur, vco_drift, profile, loop_ac, behav_loop and logic) are "
-        "left out, because none of them is a block's own bench and the longest take 20 to 70 minutes a corner.",
+        "(loop, hold, trim, noise, model, settle, spur, profile, loop_ac, behav_loop and logic) are left out, "
+        "because they run several blocks together and the longest take 20 to 70 minutes a corner. vco_drift is "
+        "left out too, because it sweeps temperature itself at its corner's process and supply.",
         "",
         "| Crossing | Devices | Supply | Temperature | Resistors and capacitors |",
         "|---|---|---|---|---|",
@@ -296,8 +306,8 @@ def write_table(results, rows, stamp):
     failed = sum(1 for line in lines if line[6] == "failed")
     open_lines = [line for line in lines if line[6] != "met"]
     out += ["", "## Missed and failed", "",
-            f"{met} rows met, {missed} missed and {failed} failed. The design note of each block gives the cause "
-            "and the proposed mend of its misses, and signoff/pending lists them.", "",
+            f"{met} rows met, {missed} missed and {failed} failed. Causes and proposed mends are kept in the "
+            "section Crossings of each block's design note, and signoff/pending lists the open cases.", "",
             "| Block | Bench | Crossing | Figure | Value | Limit | Status | Note |",
             "|---|---|---|---|---|---|---|---|"]
     for block, bench, crossing, figure, value, limit, status, note in open_lines:

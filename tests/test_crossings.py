@@ -159,3 +159,14 @@ def test_a_row_not_measured_fails_the_run():
 def test_cell_area_rows_are_not_bench_figures():
     area = Row("qdiv_area", "qdiv.area_um2", unit="um2")
     assert table_rows([result("qdiv", values={"ck400_mhz": [400.0]})], [area]) == []
+
+
+def test_a_search_may_leave_its_own_figures_unmeasured():
+    garbled = {"first": ["first = failed"]}
+    assert table_rows([result("div2_sense", values={"sense_v": [0.1]}, garbled=garbled)], [],
+                      may_fail={("div2_sense", "first")}) == []
+    assert table_rows([result("div2_sense", values={"sense_v": [0.1]}, garbled=garbled)], [])[0][6] == "failed"
+
+
+def test_the_project_lists_the_searches_that_may_fail():
+    assert ("div2_sense", "first") in crossings.load_may_fail(crossings.ROOT / crossings.CONFIG)
