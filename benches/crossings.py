@@ -48,7 +48,9 @@ BENCHES = [
     ("bias", "bias"),
 ]
 
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(?:\s.*)?$")
+# ngspice may follow a measure with its window (from=, at=, targ=), but never with a unit, so
+# 'Stack = 0 bytes.' from its resource report is not a figure
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(?:\s+\w+=.*)?\s*$")
 LOGS = ("run.log", "post.log", "command.log")
 FIGURE_ECHO = re.compile(r"[A-Za-z_]\w*=\S+")
 TROUBLE = re.compile(r"error|fail|timestep too small|abort|time-out|timed out|found nothing|not measured", re.IGNORECASE)

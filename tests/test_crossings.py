@@ -170,3 +170,9 @@ def test_a_search_may_leave_its_own_figures_unmeasured():
 
 def test_the_project_lists_the_searches_that_may_fail():
     assert ("div2_sense", "first") in crossings.load_may_fail(crossings.ROOT / crossings.CONFIG)
+
+
+def test_resource_report_lines_are_not_figures():
+    figures = parse_figures("Stack = 0 bytes.\nx_ps = 1.5 from= 2e-08 to= 3.4e-08\n")
+    assert figures.values == {"x_ps": [1.5]}
+    assert not figures.garbled
