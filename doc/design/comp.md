@@ -140,7 +140,7 @@ A decision that has to hold to 0.5 mV needs no wait after a large step. For 0.1 
 
 `make crossings` ran benches comp_decide and comp (its ten samples) once at each of the four crossings of the ranges (the table Block benches at the crossings, run of 21 December from 20:41, schematic). The offset row holds at all four, with 0.66 mV at worst (fast and hot at low supply). Two cases miss.
 
-At slow and cold (ss, 1.71 V, -40 C) bench comp_decide gets 13 of 20 decisions right and 11 of the 14 settled ones. The wrong ones are the small inputs (decisions 4, 5, 9, 11, 13, 15 and 18), and several outputs are only partly resolved when they are read 9.7 ns into the decision (0.5 to 0.76 V on the low side, or 1.51 against 1.23 V). X - Y reaches 0.5 V 7.8 to 9.0 ns after the clock edge. S7 opens 6.23 ns into the decision there, against 4.5 to 5.0 ns at the three corners and 3.5 to 3.7 ns at the two hot crossings, S7's delay is the time that t7 takes to ramp on the 1.2/2 mirror of ibias into the 13 fF MIM until the next inverter trips, and it grows in the cold. Which term sets that growth was not probed. With ff devices and the passives high (1.89 V, -40 C) S7 also opens at 6.26 ns and all 20 decisions are right, so it is the late S7 together with the slow regeneration of ss devices in the cold that leaves too little of the decision. The bench feeds a fixed 50 uA, and bench bias gives the comparator 48.9 uA at slow and cold, so the bench's current is not the cause. The proposed mend is an S7 delay that holds near 4.9 ns over temperature, followed by benches comp and comp_decide at every corner and at both cold crossings. signoff/pending lists the case as crossing_comp_decide_cold.
+At slow and cold (ss, 1.71 V, -40 C) bench comp_decide gets 13 of 20 decisions right and 11 of the 14 settled ones. Every wrong one is a 0.5 mV input (decisions 4, 5, 9, 11, 13, 15 and 18, counted from 0), and several outputs are only partly resolved when they are read 9.7 ns into the decision (0.5 to 0.76 V on the low side, or 1.51 against 1.23 V). X - Y reaches 0.5 V 7.8 to 9.0 ns after the clock edge. S7 opens 6.23 ns into the decision there, against 4.5 to 5.0 ns at the three corners and 3.5 to 3.7 ns at the two hot crossings, S7's delay is the time that t7 takes to ramp on the 1.2/2 mirror of ibias into the 13 fF MIM until the next inverter trips, and it grows in the cold. Which term sets that growth was not probed. With ff devices and the passives high (1.89 V, -40 C) S7 also opens at 6.26 ns and all 20 decisions are right, so it is the late S7 together with the slow regeneration of ss devices in the cold that leaves too little of the decision. The bench feeds a fixed 50 uA, and bench bias gives the comparator 48.9 uA at slow and cold, so the bench's current is not the cause. The proposed mend is an S7 delay that holds near 4.9 ns over temperature, followed by benches comp and comp_decide at every corner and at both cold crossings. signoff/pending lists the case as crossing_comp_decide_cold.
 
 At fast and hot at low supply (ff, 1.71 V, 125 C) the formula misses in two of ten samples, by 0.217 mV (sample 5) and 0.105 mV (sample 4). Sample 5 has the largest V_OS1 of any run so far (9.9 mV), so its stored-offset term V_OS1/A_d is 0.26 mV, and A_d is 37.8 with gmP R7 at 1.43. The A_d of equation 2 leaves out the output conductance of M3, N1 and the cascode (see Sizing), which is largest with ff devices at 125 C, and that is the likely cause. It was not probed further. With ss devices and the passives low, S7 opens at 3.54 ns and the formula holds (0.049 mV at worst), so the early S7 alone does not explain the miss. signoff/pending lists the case as crossing_comp_formula_hot.
 
