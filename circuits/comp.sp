@@ -99,9 +99,9 @@ xm3p g3 g56b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.
 xm3n g3 g56b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * t7 falls through a 1.2/2 mirror into a 1.8 um MIM, and S7 opens 3.6 ns into the decision at tt,
 * when the switch steps at its start have mostly died away in X and Y. The ramp is slowest with ss
-* devices in the cold (4.6 ns), where regeneration is slowest too, and a 2.2 um MIM there let S7
-* open so late that 0.5 mV decisions were unresolved when read. Two inverters square the ramp, so
-* g7b falls in 0.15 ns.
+* devices in the cold (4.6 ns), where regeneration is slowest too, so keep the capacitor small:
+* at 2.0 um the 0.5 mV decisions there were still unresolved when read. Two inverters square the
+* ramp, so g7b falls in 0.15 ns.
 xmt7p t7 clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmt7n t7 clkb dt7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmt7s dt7 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=2 ad=0.35 as=0.35 pd=2.98 ps=2.98

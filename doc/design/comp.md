@@ -27,20 +27,20 @@ You should change the ladder code at the falling clk edge, because the tap then 
 
 ## Switch sequence
 
-Every switch gate is derived from clk and clkb. g56 rises from a mirror on pb, t7 falls into a small MIM capacitor through a mirror of ibias, and inverters make g56b, g3, g7 and g7b. The table gives the times from bench comp_decide (second decision and the autozero after it), each switch counted open or closed where its gate crosses the level given.
+Every switch gate is derived from clk and clkb. g56 rises from a mirror on pb, t7 falls into a small MIM capacitor through a mirror of ibias, and inverters make g56b, g3, g7 and g7b. The table gives the times from bench comp_decide (second decision and the autozero after it, runs of 21 December from 21:58 with the 1.8 um S7 capacitor), each switch counted open or closed where its gate crosses the level given.
 
 | Event | Gate crossing | tt (ns) | ss (ns) | ff (ns) |
 |---|---|---|---|---|
 | S5, S6 open, after clk falls | g56 1.5 V | 0.09 | 0.12 | 0.08 |
 | S1, S2 close | g56b 1.05 V | 0.23 | 0.31 | 0.18 |
 | S3, S4 open | g3 1.05 V | 0.25 | 0.34 | 0.20 |
-| S7 opens | g7b 0.9 V | 4.89 | 4.97 | 4.48 |
-| S7 closes, after clk rises | g7b 0.9 V | 0.27 | 0.37 | 0.21 |
+| S7 opens | g7b 0.9 V | 3.56 | 3.63 | 3.26 |
+| S7 closes, after clk rises | g7b 0.9 V | 0.25 | 0.35 | 0.19 |
 | S1, S2 open | g56b 1.05 V | 1.02 | 1.24 | 0.87 |
-| S3, S4 close | g3 1.05 V | 1.21 | 1.51 | 1.00 |
-| S5, S6 close | g56 1.5 V | 1.26 | 1.74 | 1.04 |
+| S3, S4 close | g3 1.05 V | 1.20 | 1.51 | 0.99 |
+| S5, S6 close | g56 1.5 V | 1.26 | 1.74 | 1.03 |
 
-At the end of autozero S5 and S6 open first, as in the reference. S1 closes 20 ps before S3 opens, so the charge of S3 goes into the 10 kohm selector, which clears it in 0.1 ns, rather than into a floating follower gate. S7 opens 4.9 ns into the decision, when the steps at its start have mostly died away in X - Y, whose time constant with S7 closed is near 1 ns. What is left of them is measured as the residue below. At the start of autozero S7 and the equalizer pull X and Y together, S1 opens before S3 closes, and S5 and S6 close last. The gates return their charge into the follower outputs, so neither the average nor the tap sees it.
+At the end of autozero S5 and S6 open first, as in the reference. S1 closes 20 ps before S3 opens, so the charge of S3 goes into the 10 kohm selector, which clears it in 0.1 ns, rather than into a floating follower gate. S7 opens 3.6 ns into the decision, when the steps at its start have mostly died away in X - Y, whose time constant with S7 closed is near 1 ns. It opened at 4.9 ns with a 2.2 um capacitor on t7 until the crossings showed that this left too little time for regeneration with ss devices at -40 C (see Crossings). What is left of them is measured as the residue below. At the start of autozero S7 and the equalizer pull X and Y together, S1 opens before S3 closes, and S5 and S6 close last. The gates return their charge into the follower outputs, so neither the average nor the tap sees it.
 
 ## Sizing
 
@@ -95,7 +95,7 @@ In the first pass V_OS held 0.2 to 0.7 mV that the formula did not explain. A pr
 
 ## Results
 
-Runs of 2026-12-21, schematic, one thread per run.
+Runs of 21 December from 21:58 with the 1.8 um S7 capacitor, schematic, one thread per run.
 
 Bench comp_decide makes 20 decisions at +2, +2, -2, -2, +0.5, +0.5, -0.5, -0.5, +200, -0.5, -0.5, +0.5, -200, +0.5, +0.5, -0.5, +2, -2, +0.5, -0.5 mV with vinp - vinn = 20 mV at vdd/2, no mismatch. The 14 settled decisions are all but the three that follow each 200 mV step.
 
@@ -103,31 +103,30 @@ Bench comp_decide makes 20 decisions at +2, +2, -2, -2, +0.5, +0.5, -0.5, -0.5, 
 |---|---|---|---|
 | decisions_ok (of 20) | 20 | 20 | 20 |
 | decisions_settled_ok (of 14) | 14 | 14 | 14 |
-| decision_delay_ns, worst | 7.3 | 8.2 | 6.6 |
-| power_uw | 296 | 273 | 320 |
-| runtime_s | 25.3 | 24.7 | 26.6 |
+| decision_delay_ns, worst | 6.0 | 6.9 | 5.4 |
+| power_uw | 293 | 271 | 317 |
+| runtime_s | 16.7 | 16.6 | 17.2 |
 
-Bench comp, ten samples at each corner (`signoff sim signoff/pll.toml comp --corner tt --samples 10 -j 2`, then ss, then ff):
+Bench comp, ten samples at each corner (`signoff sim signoff/pll.toml comp --corner tt,ss,ff -j 3`):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| largest magnitude of V_OS (mV) | 0.30 | 0.34 | 0.40 |
+| largest magnitude of V_OS (mV) | 0.35 | 0.38 | 0.43 |
 | samples above 1 mV | 0 | 0 | 0 |
-| V_OS without mismatch (mV) | +0.01 | -0.01 | +0.01 |
-| V_OS1, range (mV) | -2.9 to +7.4 | -2.9 to +7.6 | -3.1 to +7.6 |
+| V_OS1, range (mV) | -2.9 to +7.6 | -3.1 to +8.1 | -3.1 to +7.9 |
 | A_d, range | 45 to 58 | 49 to 56 | 38 to 51 |
 | gmP R7, range | 1.44 to 1.56 | 1.52 to 1.58 | 1.34 to 1.50 |
-| dV gate part, range (mV) | -0.01 to +0.09 | -0.01 to +0.08 | -0.01 to +0.10 |
-| dV split part, range (mV) | -0.09 to +0.08 | -0.07 to +0.06 | -0.12 to +0.11 |
-| largest formula error (mV) | 0.025 | 0.064 | 0.036 |
+| dV gate part, range (mV) | -0.01 to +0.09 | -0.01 to +0.07 | -0.01 to +0.10 |
+| dV split part, range (mV) | -0.10 to +0.10 | -0.07 to +0.12 | -0.13 to +0.12 |
+| largest formula error (mV) | 0.024 | 0.047 | 0.041 |
 | samples with a formula error above 0.1 mV | 0 | 0 | 0 |
-| runtime_s per sample | 42 to 53 | 41 to 48 | 41 to 49 |
+| runtime_s per sample | 31 to 34 | 29 to 34 | 30 to 32 |
 
-The 30 samples took 1364 s of one thread (22.7 core-minutes) on a shared machine, and each corner took about 4 minutes of wall time on two cores. The fourth sample has the largest V_OS at every corner, with V_OS1 near 7.5 mV. Without mismatch the formula error is 0.005 mV at tt, 0.010 at ss and 0.011 at ff.
+The 30 samples took about 950 s of one thread and 5 minutes of wall time on three cores. The fourth sample has the largest V_OS at every corner. With the 2.2 um capacitor the largest V_OS was 0.30, 0.34 and 0.40 mV and the largest formula error 0.025, 0.064 and 0.036 mV, and without mismatch the formula error was 0.005 mV at tt, 0.010 at ss and 0.011 at ff. The run without mismatch was not repeated with the 1.8 um capacitor.
 
 ### Kickback into the monitor average
 
-Each decision draws the charge of the follower gate and the switches, about 4 fF times the difference between the input and the sampled reference, from the monitor average. A copy of bench comp_decide that also writes the average, run outside the benches at each corner, shows the average 0.33 mV (tt), 0.35 mV (ss) and 0.32 mV (ff) away from its source in the decision after the +200 mV step. The first-pass circuit, which charged C1 from the average, left 1.9 mV. The error decays with the 100 ns of the last filter section. The -200 mV step started from the error that the +200 mV step had left, 0.10 mV the other way.
+Each decision draws the charge of the follower gate and the switches, about 4 fF times the difference between the input and the sampled reference, from the monitor average. A copy of bench comp_decide that also writes the average, run outside the benches at each corner with the 2.2 um capacitor, shows the average 0.33 mV (tt), 0.35 mV (ss) and 0.32 mV (ff) away from its source in the decision after the +200 mV step. The first-pass circuit, which charged C1 from the average, left 1.9 mV. The error decays with the 100 ns of the last filter section. The -200 mV step started from the error that the +200 mV step had left, 0.10 mV the other way.
 
 | Decisions after the step | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|
@@ -138,11 +137,22 @@ A decision that has to hold to 0.5 mV needs no wait after a large step. For 0.1 
 
 ## Crossings
 
-`make crossings` ran benches comp_decide and comp (its ten samples) once at each of the four crossings of the ranges (the table Block benches at the crossings, run of 21 December from 20:41, schematic). The offset row holds at all four, with 0.66 mV at worst (fast and hot at low supply). Two cases miss.
+`make crossings` ran benches comp_decide and comp (its ten samples) once at each of the four crossings of the ranges (the table Block benches at the crossings, schematic). The first run, of 21 December from 20:41, found the decisions failing at slow and cold. The S7 capacitor was then changed, and both benches ran again at the four crossings from 22:03. The figures below are from that second run unless they say otherwise.
 
-At slow and cold (ss, 1.71 V, -40 C) bench comp_decide gets 13 of 20 decisions right and 11 of the 14 settled ones. Every wrong one is a 0.5 mV input (decisions 4, 5, 9, 11, 13, 15 and 18, counted from 0), and several outputs are only partly resolved when they are read 9.7 ns into the decision (0.5 to 0.76 V on the low side, or 1.51 against 1.23 V). X - Y reaches 0.5 V 7.8 to 9.0 ns after the clock edge. S7 opens 6.23 ns into the decision there, against 4.5 to 5.0 ns at the three corners and 3.5 to 3.7 ns at the two hot crossings, S7's delay is the time that t7 takes to ramp on the 1.2/2 mirror of ibias into the 13 fF MIM until the next inverter trips, and it grows in the cold. Which term sets that growth was not probed. With ff devices and the passives high (1.89 V, -40 C) S7 also opens at 6.26 ns and all 20 decisions are right, so it is the late S7 together with the slow regeneration of ss devices in the cold that leaves too little of the decision. The bench feeds a fixed 50 uA, and bench bias gives the comparator 48.9 uA at slow and cold, so the bench's current is not the cause. The proposed mend is an S7 delay that holds near 4.9 ns over temperature, followed by benches comp and comp_decide at every corner and at both cold crossings. signoff/pending lists the case as crossing_comp_decide_cold.
+| Figure | slow_cold | fast_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|
+| decisions_ok (of 20) | 20 | 20 | 20 | 20 |
+| decisions_settled_ok (of 14) | 14 | 14 | 14 | 14 |
+| S7 opens (ns) | 4.61 | 2.69 | 2.55 | 4.60 |
+| decision_delay_ns, worst | 7.35 | 6.75 | 6.12 | 6.31 |
+| largest magnitude of V_OS, ten samples (mV) | 0.38 | 0.71 | 0.65 | 0.24 |
+| largest formula error, ten samples (mV) | 0.029 | 0.173 (missed) | 0.043 | 0.062 |
 
-At fast and hot at low supply (ff, 1.71 V, 125 C) the formula misses in two of ten samples, by 0.217 mV (sample 5) and 0.105 mV (sample 4). Sample 5 has the largest V_OS1 of any run so far (9.9 mV), so its stored-offset term V_OS1/A_d is 0.26 mV, and A_d is 37.8 with gmP R7 at 1.43. The A_d of equation 2 leaves out the output conductance of M3, N1 and the cascode (see Sizing), which is largest with ff devices at 125 C, and that is the likely cause. It was not probed further. With ss devices and the passives low, S7 opens at 3.54 ns and the formula holds (0.049 mV at worst), so the early S7 alone does not explain the miss. signoff/pending lists the case as crossing_comp_formula_hot.
+With the 2.2 um capacitor, at slow and cold (ss, 1.71 V, -40 C) bench comp_decide got 13 of 20 decisions right and 11 of the 14 settled ones. Every wrong one was a 0.5 mV input (decisions 4, 5, 9, 11, 13, 15 and 18, counted from 0), and several outputs were only partly resolved when read 9.7 ns into the decision (0.5 to 0.76 V on the low side, or 1.51 against 1.23 V). X - Y reached 0.5 V 7.8 to 9.0 ns after the clock edge. S7 opened 6.23 ns into the decision there, against 4.5 to 5.0 ns at the three corners and 3.5 to 3.7 ns at the two hot crossings. S7's delay is the time that t7 takes to ramp on the 1.2/2 mirror of ibias into its MIM until the next inverter trips, and it grows in the cold. With ff devices and the passives high (1.89 V, -40 C) S7 also opened at 6.26 ns and all 20 decisions were right, so it was the late S7 together with the slow regeneration of ss devices in the cold that left too little of the decision. The bench feeds a fixed 50 uA, and bench bias gives the comparator 48.9 uA at slow and cold, so the bench's current is not the cause.
+
+Scratch copies of the slow and cold deck with smaller capacitors on t7 gave 15 of 20 decisions at 2.0 um (S7 at 5.39 ns), and all 20 at 1.9 um (4.99 ns) and 1.8 um (4.61 ns). The circuit now has 1.8 um, which leaves some margin to the edge near 5 ns. At tt, ss and ff S7 now opens 3.3 to 3.6 ns into the decision, and every row of benches comp and comp_decide holds there (Results).
+
+At fast and hot at low supply (ff, 1.71 V, 125 C) the formula still misses in one of ten samples, by 0.173 mV (sample 4, V_OS1 of 10.1 mV, A_d of 37.8). With the 2.2 um capacitor it missed in two, by 0.217 mV (sample 4) and 0.105 mV (sample 3). Sample 4 has the largest V_OS1 of any run so far, so its stored-offset term V_OS1/A_d is 0.27 mV. The A_d of equation 2 leaves out the output conductance of M3, N1 and the cascode (see Sizing), which is largest with ff devices at 125 C, and that is the likely cause. It was not probed further. With ss devices and the passives low, S7 opens even earlier (2.55 ns) and the formula holds (0.043 mV at worst), and the earlier S7 made the miss at fast and hot smaller, so the timing of S7 does not explain it. signoff/pending lists the case as crossing_comp_formula_hot.
 
 ## Attempts
 
@@ -176,6 +186,7 @@ The first pass recorded three attempts on each of the rows comparator_offset, co
 | PMOS S7 with its gate at 0 V gave gmP R7 from 0.61 at 125 C to 1.97 at -40 C at tt | R7 followed X, which moves with the supply and the thresholds, and gmP followed the current of M3 | poly R7 with a native switch |
 | gmP R7 spread 1.02 to 1.78 over 40 mismatch draws at tt | the current of M3 is the difference of the tail and N1, and the 1.2 um pb mirror had the kit's narrow-device mismatch | 4 um and wider pb mirrors, all NMOS mirrors at l = 2, poly R7 |
 | Formula error of 0.21 mV | S3 opened on a floating follower gate, and the dip reached X - Y, which had not settled when S7 opened | S1 closes before S3 opens, S7 opens later, residue measured |
+| 13 of 20 decisions at ss, 1.71 V, -40 C (crossings), every wrong one at 0.5 mV | S7 opened 6.2 ns into the decision, because the t7 ramp is slowest there, and the 0.5 mV decisions had not resolved when read at 9.7 ns. A 2.0 um capacitor (S7 at 5.4 ns) still gave 15 of 20. | 1.8 um MIM on t7, S7 at 4.6 ns there and 3.6 ns at tt |
 | Decisions with outp high stuck at 0.67 V at ff | with M3, M4 of 0.7/0.35, X fell only to 0.49 V and the 0.84 um set PMOS could not overpower the keeper | 1.26 um set PMOS, 0.42/1.5 keeper |
 
 ## Not done
