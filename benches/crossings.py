@@ -363,7 +363,7 @@ def run_text(stamp):
 def reread(stamp):
     if not stamp.get("reparsed"):
         return ""
-    return f". Its logs were read again at commit {stamp['reparsed']} with this generator as it stands there"
+    return f". The logs were read again at commit {stamp['reparsed']} with this generator as it stands there"
 
 
 def stored_returncode(result):
