@@ -73,6 +73,7 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors hi
 | qdiv power | 8.22 mW | | | | extracted qdiv, qdiv |
 | qdiv area | 47371 um2 | | | | drawn layout |
 | Control logic, routed on sky130hd | 4319 cells, 42452 um2 of cells, 310 x 310 um die | | | | routed layout, flow |
+| Control logic, routing, antenna and KLayout DRC violations | 0 | | | 0 | routed layout, flow |
 | Control logic, worst setup and hold slack | | 0.832 / 0.280 ns | 7.274 / 0.105 ns | at least 0, 5% derate | routed layout with OpenRCX parasitics, Liberty ss 100 C 1.60 V and ff -40 C 1.95 V, flow |
 | Trim step, phase 0, rising and falling | | 2.15 / 2.27 ps | 1.47 / 1.31 ps | at most 3 ps at ss | extracted qdiv, qdiv_dac |
 | Trim span either side of mid code, phase 0, rising and falling | | 51.4 / 64.9 ps | 43.4 / 38.6 ps | at least 35 ps at ff | extracted qdiv, qdiv_dac |
@@ -91,6 +92,17 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors hi
 | Comparator offset against V_OS1/A_d + dV, worst of ten samples | 0.025 mV | 0.064 mV | 0.036 mV | at most 0.1 mV | schematic, comp |
 
 The figures of this table come from the CI run of 21 December from 17:02 (commit bb3345b), except the preset taps, which are from the loop runs of 21 December from 10:15 on the same bias block. The trim rows come from the trim runs of 21 December from 20:46 (`signoff sim signoff/pll.toml trim` with five samples at ss and at ff, commit abad5fd), in which the RTL's trim decides every step on the transistors of each mismatch sample. Sample 2 misses the spacing at both corners and sample 5 the duty of phase 0 at ff, both because the monitor reads those samples off by more than its own rows allow (the trim follows the monitor).
+
+## Range crossings
+
+The corners above pair slow devices with the hot end and low supply, and fast devices with the cold end and high supply. Each block's shortest bench was also run once at four crossings of the ranges (`make crossings`, run of 21 December from 20:41, comparator again from 22:03, schematics except the extracted qdiv): slow devices cold (1.71 V, -40 C), fast devices hot at low supply (1.71 V, 125 C), slow devices with resistors and capacitors low (1.71 V, 125 C), and fast devices with them high (1.89 V, -40 C). doc/crossings.md gives every figure. These cases miss there and stay open in signoff/pending.
+
+| Crossing | Block | Figure | Limit |
+|---|---|---|---|
+| slow devices, resistors and capacitors low | qdiv | does not divide, latches balanced | divides |
+| slow devices, cold | vco | start-up swing 81.5% of the kicked run | at least 90% |
+| slow devices, cold | cp | pump_match_mid 3.0006% | at most 3% |
+| fast devices, hot, low supply | comp | comparator_formula 0.173 mV in one of ten samples | at most 0.1 mV |
 
 ## Power
 
