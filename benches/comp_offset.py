@@ -9,21 +9,16 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.comparator import ComparatorError, offset, read_values  # noqa: E402
-from measure.runlog import RunLogError, elapsed_s  # noqa: E402
+from measure.runlog import RunLogError, elapsed_s, log_path  # noqa: E402
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("log", nargs="?", help="ngspice log of the deck (default: run.log in $SIGNOFF_DIR)")
     options = parser.parse_args()
-    if options.log:
-        path = Path(options.log)
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-    else:
-        sys.exit("comp_offset: no log given and SIGNOFF_DIR unset")
 
     try:
+        path = log_path(options.log, os.environ)
         print(f"comp_offset: reading {path}", flush=True)
         text = path.read_text(errors="replace")
         runtime = elapsed_s(text)

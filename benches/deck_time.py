@@ -8,25 +8,20 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure.runlog import RunLogError, elapsed_s  # noqa: E402
+from measure.runlog import RunLogError, elapsed_s, log_path  # noqa: E402
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("log", nargs="?", help="ngspice log of the deck (default: run.log in $SIGNOFF_DIR)")
     options = parser.parse_args(argv)
-    if options.log:
-        path = Path(options.log)
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-    else:
-        sys.exit("deck_time: no log given and SIGNOFF_DIR unset")
 
     # read the last rusage summary
     try:
+        path = log_path(options.log, os.environ)
         seconds = elapsed_s(path.read_text(errors="replace"))
     except (RunLogError, OSError) as error:
-        sys.exit(f"deck_time: {path}: {error}")
+        sys.exit(f"deck_time: {error}")
     print(f"runtime_s = {seconds:.1f}")
 
 

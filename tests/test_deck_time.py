@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from measure.runlog import RunLogError, elapsed_s
+from measure.runlog import RunLogError, elapsed_s, log_path
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -31,3 +31,10 @@ def test_missing_or_garbled_time_fails():
         elapsed_s("Total elapsed time (seconds) = -4\n")
     assert run(str(CASES / "comparator_no_time.log")).returncode != 0
     assert run(str(CASES / "no_such_log.log")).returncode != 0
+
+
+def test_log_path_takes_the_argument_then_the_run_folder():
+    assert log_path("a/run.log", {"SIGNOFF_DIR": "b"}) == Path("a/run.log")
+    assert log_path(None, {"SIGNOFF_DIR": "b"}) == Path("b/run.log")
+    with pytest.raises(RunLogError, match="SIGNOFF_DIR"):
+        log_path(None, {})
