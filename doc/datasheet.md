@@ -6,7 +6,7 @@ Each figure on this page names the bench that made it and whether it comes from 
 
 ## Pins
 
-These are the ports of pll_top (circuits/pll_top.sp). Every logic input must be driven by a standard cell (a buffer, or a tie cell for a constant). pll_logic (rtl/pll_logic.sv) drives every one of them under the names below.
+These are the ports of pll_top (circuits/pll_top.sp). Every logic input must be driven by a standard cell (a buffer, or a tie cell for a constant). In simulations with the kit's mismatch, drive constants from a buffer with its input on a rail, because the model of conb_1 draws its resistors' mismatch as 0.12/sqrt(w l) with w and l in metres and some samples give it a negative resistance (Trim bench, analog side, Design failures). pll_logic (rtl/pll_logic.sv) drives every one of them under the names below.
 
 | Pin | Direction | Description |
 |---|---|---|
