@@ -2,7 +2,7 @@
 
 The IP locks a 1.6 GHz LC oscillator to a 50 MHz reference (N = 32) and gives four 400 MHz phases for an 800 MS/s two-way interleaved flash ADC. Phases 0 and 180 sample the two sub-ADCs on their rising edges, and phases 90 and 270 release the comparators' autozero. The control logic finds the band, starts the loop from a selected preset tap, and trims the phases from the on-chip monitor.
 
-Each figure on this page names the bench that made it and whether it comes from the schematic (with estimated wire loads), from the loop model fed by the corner's block runs, or is an estimate. Jitter and phase noise are estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. qdiv is simulated from its extracted layout (Magic's capacitance, parallel devices merged) in every bench that holds it; the other blocks are schematics. The runs are those of 21 December.
+Each figure on this page names the bench that made it and whether it comes from the schematic (with estimated wire loads), from the loop model fed by the corner's block runs, or is an estimate. Jitter and phase noise are estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. qdiv is simulated from its extracted layout (Magic's capacitance, parallel devices merged) in every bench that holds it; the other blocks are schematics. The runs are those of 21 December, named under the table.
 
 ## Pins
 
@@ -58,9 +58,9 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors hi
 | Phase margin, smallest lock point | 53.2 deg | 54.2 deg | 52.4 deg | at least 50 deg | model, model |
 | Lock from the selected start on the model | 3.48 us | 4.66 us | 2.54 us | at most 10 us (stretch) | model, model |
 | Closed loop on transistors locks from the selected start with a 1 ns phase error | yes | yes | yes | | schematic with extracted qdiv, loop |
-| Settling to within 10 ps, from the first comparison | 0.91 us | 1.95 us | 1.75 us | | schematic with extracted qdiv, loop |
-| Static phase offset, fb against ref | +24.4 ps | -1.6 ps | +26.6 ps | | schematic with extracted qdiv, loop |
-| Model against transistors, phase error at each reference edge | 4.3% | 3.9% | 39.5% | at most 20% | schematic with extracted qdiv and model, loop |
+| Settling to within 10 ps, from the first comparison | 0.90 us | 1.95 us | 1.82 us | | schematic with extracted qdiv, loop |
+| Static phase offset, fb against ref | +25.0 ps | -1.6 ps | +22.8 ps | | schematic with extracted qdiv, loop |
+| Model against transistors, phase error at each reference edge | 4.2% | 3.9% | 39.3% | at most 20% | schematic with extracted qdiv and model, loop |
 | Preset taps (tap 0 to tap 7) | 0.550 to 1.250 V | 0.524 to 1.186 V | 0.576 to 1.314 V | | schematic, loop |
 | Settling with the behavioural oscillator and dividers | 1.62 us | 2.15 us | 1.60 us | locked | schematic, settle |
 | Oscillator cycles per reference cycle, started in lock | 32 | 32 | 32 | exactly 32 | schematic with extracted qdiv, hold |
@@ -68,16 +68,16 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors hi
 | Integrated jitter, 10 kHz to 25 MHz | 0.63 ps | | | at most 1.5 ps | estimate, noise, schematic at tt |
 | Pump current, up and down at the lock voltage | 399.5 / 401.2 uA | 319.5 / 320.3 uA | 498.7 / 504.5 uA | | schematic with extracted qdiv, loop |
 | Detector reset pulse | 229 ps | | | | schematic, pfd |
-| Duty of phases 0 and 180 at mid code, before trim, without mismatch | 47.78 / 47.98% | | | 47.5 to 48.5% after trim | extracted qdiv, qdiv |
-| 0/180 spacing at mid code without mismatch | 1.42 ps | 0.49 ps | 1.20 ps | at most 3 ps | extracted qdiv, qdiv_spacing (signoff/qdiv.toml) |
-| qdiv power | 8.22 mW | | | | extracted qdiv, qdiv |
-| qdiv area | 47371 um2 | | | | drawn layout |
+| Duty of phases 0 and 180 at mid code, before trim, without mismatch | 47.89 / 48.10% | | | 47.5 to 48.5% after trim | extracted qdiv, qdiv |
+| 0/180 spacing at mid code without mismatch | 1.44 ps | 0.49 ps | 1.20 ps | at most 3 ps | extracted qdiv, qdiv_spacing (signoff/qdiv.toml) |
+| qdiv power | 8.36 mW | | | | extracted qdiv, qdiv |
+| qdiv area | 47581 um2 | | | | drawn layout, bounding box |
 | Control logic, routed on sky130hd | 4319 cells, 42452 um2 of cells, 310 x 310 um die | | | | routed layout, flow |
 | Control logic, routing, antenna and KLayout DRC violations | 0 | | | 0 | routed layout, flow |
 | Control logic, worst setup and hold slack | | 0.832 / 0.280 ns | 7.274 / 0.105 ns | at least 0, 5% derate | routed layout with OpenRCX parasitics, Liberty ss 100 C 1.60 V and ff -40 C 1.95 V, flow |
-| Trim step, phase 0, rising and falling | | 2.15 / 2.27 ps | 1.47 / 1.31 ps | at most 3 ps at ss | extracted qdiv, qdiv_dac |
+| Trim step, phase 0, rising and falling | | 2.14 / 2.26 ps | 1.48 / 1.30 ps | at most 3 ps at ss | extracted qdiv, qdiv_dac |
 | Trim span either side of mid code, phase 0, rising and falling | | 51.4 / 64.9 ps | 43.4 / 38.6 ps | at least 35 ps at ff | extracted qdiv, qdiv_dac |
-| Monitor duty reading error, phase 0 | 0.016% | | | 0.3% | schematic, monitor |
+| Monitor duty reading error, phase 0, without mismatch | -0.022% | | | 0.3% | schematic, monitor |
 | Duty of phase 0 after trim, five mismatch samples | | 47.95 to 48.18% | 47.47 to 47.64% | 47.5 to 48.5% | extracted qdiv, trim |
 | Duty of phase 180 after trim, five mismatch samples | | 48.08 to 48.27% | 47.57 to 47.67% | 47.5 to 48.5% | extracted qdiv, trim |
 | 0/180 spacing after trim, worst of five samples | | 7.79 ps | 7.63 ps | at most 6 ps | extracted qdiv, trim |
@@ -88,10 +88,10 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors hi
 | Monitor quadrature error after trim, worst of five samples | | 0.68 deg | 0.48 deg | at most 1 deg | extracted qdiv, trim |
 | Before trim, codes at 32: duty of 0 and 180, spacing, gap, quadrature, worst of five samples | | 47.55 to 49.54%, 27.6 ps, 4.3 ps, 5.60 deg | 46.97 to 48.76%, 16.8 ps, 35.6 ps, 5.25 deg | the same limits, stretch | extracted qdiv, trim |
 | Ladder span, share of vdd | 24.95% | 24.95% | 24.95% | | schematic, ladder |
-| Comparator residual offset, worst of ten samples | 0.30 mV | 0.34 mV | 0.40 mV | at most 1 mV | schematic, comp |
-| Comparator offset against V_OS1/A_d + dV, worst of ten samples | 0.025 mV | 0.064 mV | 0.036 mV | at most 0.1 mV | schematic, comp |
+| Comparator residual offset, worst of ten samples | 0.35 mV | 0.38 mV | 0.43 mV | at most 1 mV | schematic, comp |
+| Comparator offset against V_OS1/A_d + dV, worst of ten samples | 0.024 mV | 0.047 mV | 0.041 mV | at most 0.1 mV | schematic, comp |
 
-The figures of this table come from the CI run of 21 December from 17:02 (commit bb3345b), except the preset taps, which are from the loop runs of 21 December from 10:15 on the same bias block. The trim rows come from the trim runs of 21 December from 20:46 (`signoff sim signoff/pll.toml trim` with five samples at ss and at ff, commit abad5fd), in which the RTL's trim decides every step on the transistors of each mismatch sample. Sample 2 misses the spacing at both corners and sample 5 the duty of phase 0 at ff, both because the monitor reads those samples off by more than its own rows allow (the trim follows the monitor).
+The figures of this table come from the CI run of 21 December from 22:33 (commit a8c4c84, `.ci/run` on a fresh clone), except the preset taps, which are from the loop runs of 21 December from 10:15 on the same bias block. The trim rows are those of the CI run, in which the RTL's trim decides every step on the transistors of each of five mismatch samples at ss and at ff. They equal those of the trim runs of 21 December from 20:46 to the last printed digit. Sample 2 misses the spacing at both corners and sample 5 the duty of phase 0 at ff, both because the monitor reads those samples off by more than its own rows allow (the trim follows the monitor).
 
 ## Range crossings
 
@@ -106,7 +106,7 @@ The corners above pair slow devices with the hot end and low supply, and fast de
 
 ## Power
 
-The whole IP in lock, with the monitor enabled and a conversion running and each output loaded with 200 fF, draws 19.24 mW at tt, 15.82 mW at ss and 23.74 mW at ff (bench hold, schematic with extracted qdiv, CI run of 21 December from 17:02), against the 40 mW limit.
+The whole IP in lock, with the monitor enabled and a conversion running and each output loaded with 200 fF, draws 19.65 mW at tt, 16.20 mW at ss and 24.20 mW at ff (bench hold, schematic with extracted qdiv, CI run of 21 December from 22:33), against the 40 mW limit.
 
 ## Jitter
 
