@@ -28,7 +28,7 @@ make test     # unit tests, then signoff run on signoff/pll.toml and signoff/qdi
 
 ## Results
 
-qdiv is simulated from its extracted layout in every bench of signoff/pll.toml (Magic's capacitance, parallel devices merged); the other blocks are schematics with estimated wire loads. Figures from the model or from estimates say so. The runs are those of 21 December named below, one ngspice thread each; "CI run" is the CI run of 21 December from 17:02 (commit bb3345b).
+qdiv is simulated from its extracted layout in every bench of signoff/pll.toml (Magic's capacitance, parallel devices merged); the other blocks are schematics with estimated wire loads. Figures from the model or from estimates say so. The runs are those of 21 December named below, one ngspice thread each; "CI run" is the CI run of 21 December from 22:33 (commit a8c4c84).
 
 | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
@@ -39,31 +39,31 @@ qdiv is simulated from its extracted layout in every bench of signoff/pll.toml (
 | phase_margin, smallest of the three lock points | at least 50 deg | 53.2 | 54.2 | 52.4 | model, bench model, CI run |
 | lock_time, stretch, lock from the selected start | at most 10 us | 3.48 | 4.66 | 2.54 | model, bench model, CI run |
 | lock_typical and lock_corners, lock from the selected start with a 1 ns phase error | locked | locked | locked | locked | schematic with extracted qdiv, bench loop, CI run |
-| settling to within 10 ps of the final phase, from the first comparison | | 0.91 us | 1.95 us | 1.75 us | schematic with extracted qdiv, bench loop, CI run |
-| static phase offset, fb against ref | | +24.4 ps | -1.6 ps | +26.6 ps | schematic with extracted qdiv, bench loop, CI run |
-| model_agreement, largest difference of the phase error at each reference edge, share of the first error | at most 20% | 4.3% | 3.9% | 39.5% (missed) | schematic with extracted qdiv against the model, bench loop, CI run |
+| settling to within 10 ps of the final phase, from the first comparison | | 0.90 us | 1.95 us | 1.82 us | schematic with extracted qdiv, bench loop, CI run |
+| static phase offset, fb against ref | | +25.0 ps | -1.6 ps | +22.8 ps | schematic with extracted qdiv, bench loop, CI run |
+| model_agreement, largest difference of the phase error at each reference edge, share of the first error | at most 20% | 4.2% | 3.9% | 39.3% (missed) | schematic with extracted qdiv against the model, bench loop, CI run |
 | settle_locked, behavioural oscillator and dividers | locked | locked | locked | locked | schematic, bench settle, CI run |
 | hold_ratio, hold_sign, hold_locked, ten cycles after a 100 ps reference step from lock | 32, +1, locked | met | met | met | schematic with extracted qdiv, bench hold, CI run |
-| power, whole IP in lock with a conversion running | at most 40 mW | 19.24 mW | 15.82 mW | 23.74 mW | schematic with extracted qdiv, bench hold, CI run |
+| power, whole IP in lock with a conversion running | at most 40 mW | 19.65 mW | 16.20 mW | 24.20 mW | schematic with extracted qdiv, bench hold, CI run |
 | reference_spur | at most -42 dBc | -97.6 | -90.6 | -92.6 | schematic, bench spur, CI run |
 | jitter, 10 kHz to 25 MHz, estimate | at most 1.5 ps | 0.63 ps | | | estimate, bench noise, CI run |
-| comparator_offset, worst of ten samples | at most 1 mV | | | 0.40 (worst corner) | schematic, bench comp, CI run |
-| comparator_formula, worst of ten samples | at most 0.1 mV | | 0.064 (worst corner) | | schematic, bench comp, CI run |
+| comparator_offset, worst of ten samples | at most 1 mV | 0.35 | 0.38 | 0.43 | schematic, bench comp, CI run |
+| comparator_formula, worst of ten samples | at most 0.1 mV | 0.024 | 0.047 | 0.041 | schematic, bench comp, CI run |
 | logic_bench and logic_reset | 0 failures, 0 unknown bits | 0, 0 | | | RTL in Icarus around the model, bench logic, CI run |
-| flow_violations, and setup and hold slack of the routed logic at the slow and fast Liberty corners | 0 violations, slack at least 0 | 0 violations; setup 0.832 and 7.274 ns, hold 0.280 and 0.105 ns (slow, fast) | | | routed layout with OpenRCX parasitics, bench flow, run of 21 December from 21:43 |
-| dac_step_rise and dac_step_fall, phase 0 | at most 3 ps at ss | | 2.15, 2.27 | | extracted qdiv, bench qdiv_dac, CI run |
+| flow_violations, and setup and hold slack of the routed logic at the slow and fast Liberty corners | 0 violations, slack at least 0 | 0 violations; setup 0.832 and 7.274 ns, hold 0.280 and 0.105 ns (slow, fast) | | | routed layout with OpenRCX parasitics, bench flow, CI run |
+| dac_step_rise and dac_step_fall, phase 0 | at most 3 ps at ss | | 2.14, 2.26 | | extracted qdiv, bench qdiv_dac, CI run |
 | dac_span_rise and dac_span_fall, either side of mid code | at least 35 ps at ff | | | 43.4, 38.6 | extracted qdiv, bench qdiv_dac, CI run |
-| spacing_mid, 0/180 spacing at mid code without mismatch (signoff/qdiv.toml) | at most 3 ps | 1.42 ps | 0.49 ps | 1.20 ps | extracted qdiv, bench qdiv_spacing, CI run |
-| qdiv_area, stretch | | 47371 um2 | | | drawn layout, CI run |
-| duty_0 and duty_180 after trim, five samples | 47.5 to 48.5% | | 47.95 to 48.27% | 47.47 (missed, sample 5) to 47.67% | extracted qdiv, bench trim, trim runs of 20:46 |
-| spacing after trim, worst sample | at most 6 ps | | 7.79 (missed, sample 2) | 7.63 (missed, sample 2) | extracted qdiv, bench trim, trim runs of 20:46 |
-| gap after trim, smallest | at least 25 ps | | 40.2 | 53.2 | extracted qdiv, bench trim, trim runs of 20:46 |
-| quadrature after trim, worst | at most 2 deg | | 1.50 | 0.72 | extracted qdiv, bench trim, trim runs of 20:46 |
-| monitor_duty, monitor_spacing, monitor_quadrature after trim, worst | 0.3%, 3 ps, 1 deg | | 0.34% (missed), 4.44 ps (missed), 0.68 | 0.47% (missed), 3.05 ps (missed), 0.48 | extracted qdiv, bench trim, trim runs of 20:46 |
-| loop_runtime, CPU time of the first 3 us | at most 1500 s at tt | 3454 s | 3109 s | 3640 s | bench loop, CI run |
-| loop_minutes, CPU time of the whole loop bench | at most 30 min | 64.1 | 59.0 | 70.1 | bench loop, CI run |
+| spacing_mid, 0/180 spacing at mid code without mismatch (signoff/qdiv.toml) | at most 3 ps | 1.44 ps | 0.49 ps | 1.20 ps | extracted qdiv, bench qdiv_spacing, CI run |
+| qdiv_area, stretch | | 47581 um2 | | | drawn layout, bounding box, CI run |
+| duty_0 and duty_180 after trim, five samples | 47.5 to 48.5% | | 47.95 to 48.27% | 47.47 (missed, sample 5) to 47.67% | extracted qdiv, bench trim, CI run |
+| spacing after trim, worst sample | at most 6 ps | | 7.79 (missed, sample 2) | 7.63 (missed, sample 2) | extracted qdiv, bench trim, CI run |
+| gap after trim, smallest | at least 25 ps | | 40.2 | 53.2 | extracted qdiv, bench trim, CI run |
+| quadrature after trim, worst | at most 2 deg | | 1.50 | 0.72 | extracted qdiv, bench trim, CI run |
+| monitor_duty, monitor_spacing, monitor_quadrature after trim, worst | 0.3%, 3 ps, 1 deg | | 0.34% (missed), 4.44 ps (missed), 0.68 | 0.47% (missed), 3.05 ps (missed), 0.48 | extracted qdiv, bench trim, CI run |
+| loop_runtime, CPU time of the first 3 us | at most 1500 s at tt | 2090 s (missed) | 1873 s | 2381 s | bench loop, CI run |
+| loop_minutes, CPU time of the whole loop bench | at most 30 min | 44.5 (missed) | 39.4 (missed) | 52.2 (missed) | bench loop, CI run |
 
-The trim bench runs the RTL's trim on the transistors of five mismatch samples at ss and at ff. In the trim runs of 21 December from 20:46 (`signoff sim signoff/pll.toml trim --samples 5`, commit abad5fd) every sample finished. The trim brings the monitor's readings to their targets, so what remains is the monitor's own error under mismatch. Sample 2 reads its 0/180 spacing 4.4 ps (ss) and 3.0 ps (ff) off, from qdiv's tap inverters, and misses spacing and monitor_spacing. At ff every duty reads 0.39 to 0.47% high, which leaves the clocks near 47.6% and sample 5's phase 0 at 47.47%. At ff the transistor loop starts about 0.35% slow, because the start point is counted on the oscillator bench's deck, which puts 1.6 GHz 110 mV lower than the whole IP does, and that is why model_agreement misses there. The loop's run time misses its budget. signoff/pending lists every open row with its reason.
+The trim bench runs the RTL's trim on the transistors of five mismatch samples at ss and at ff, and in the CI run every sample finished, with the same figures as the trim runs of 21 December from 20:46. The trim brings the monitor's readings to their targets, so what remains is the monitor's own error under mismatch. Sample 2 reads its 0/180 spacing 4.4 ps (ss) and 3.0 ps (ff) off, from qdiv's tap inverters, and misses spacing and monitor_spacing. At ff every duty reads 0.39 to 0.47% high, which leaves the clocks near 47.6% and sample 5's phase 0 at 47.47%. At ff the transistor loop starts about 0.35% slow, because the start point is counted on the oscillator bench's deck, which puts 1.6 GHz 110 mV lower than the whole IP does, and that is why model_agreement misses there. The loop's run time misses its budget. signoff/pending lists every open row with its reason.
 
 signoff labels every row "on the schematic" in its table, also where qdiv is simulated from its extraction; the Source column above gives the netlist that each bench used.
 
@@ -111,27 +111,26 @@ Four planted faults (tests/faults/) are run by signoff on a copy of the project:
 
 ## Run time
 
-CI must finish within 60 minutes on 8 cores and within 240 core-minutes in all. The last CI run (commit bb3345b, `.ci/run` on a fresh clone beside ../shared with an empty HOME, 8 cores, 21 December from 17:02) ended in 5712 s, 95 minutes of wall time, with pll OPEN, qdiv PASS and exit 0, and used about 655 core-minutes. It misses both budgets, and signoff/pending says so (ci_budget). pll's spec took 4896 s of wall time and its faults 526 s; qdiv's checks took 4 minutes.
+CI must finish within 60 minutes on 8 cores and within 240 core-minutes in all. The last CI run (commit a8c4c84, `.ci/run` on a fresh clone beside ../shared with an empty HOME, 8 cores, 21 December from 22:33) ended in 4884 s, 81 minutes of wall time, with pll OPEN, qdiv PASS and exit 0, and used about 550 core-minutes. It misses both budgets, and signoff/pending says so (ci_budget). pll's spec took 3941 s of wall time and its faults 579 s; qdiv's checks took 5 minutes.
 
 | Bench | Core-minutes in that run | Source of the time |
 |---|---|---|
-| loop, tt, ss and ff | 209.4 (64.1, 59.0, 70.1 by its own count) | runtime_s |
-| trim, five samples at ss and five at ff | 182.8 (19 to 29 min a finished sample) | runtime_s, and file times of the four samples that stopped |
-| hold, tt, ss and ff | 79.3 (26.9, 24.9, 27.5) | runtime_s |
-| settle | 25.4 | runtime_s |
-| vco | 24.9 | runtime_s |
-| model | 22.1 | runtime_s |
-| comp, ten samples at each corner | 18.4 | file times of its runs |
-| qdiv_dac | 13.0 | file times |
-| spur | 11.0 | runtime_s |
-| monitor | 6.6 | file times |
-| pfd, noise, div2_sense, cp, vco_drift, div2, logic, tspc_div8, qdiv, behav_loop, ladder, comp_decide, ref_buf, bias, loop_ac | 27.0 together | runtime_s or file times |
-| pll faults: pump_sink_units (model at three corners), band_faster_neighbour (logic), comp_s5_late (comp_decide) | about 25 | runtime_s and file times |
-| qdiv: drc, lvs, pex, qdiv_spacing at three corners, the layout fault | about 10 | signoff's own times |
+| trim, five samples at ss and five at ff | 192.5 (12.7 to 16.4 min a sample at ss, 18.7 to 25.4 at ff) | runtime_s |
+| loop, tt, ss and ff | 138.0 (45.0, 39.5, 53.5) | runtime_s |
+| hold, tt, ss and ff | 49.9 (16.0, 15.4, 18.5) | runtime_s |
+| flow | 13.0 of wall time on two threads | runtime_s |
+| comp, ten samples at each corner | 17.2 | runtime_s of its post |
+| vco | 15.7 | runtime_s |
+| settle | 13.8 | runtime_s |
+| qdiv_dac, ss and ff | 13.6 | runtime_s of its post |
+| model | 13.2 | runtime_s |
+| spur | 7.9 | runtime_s |
+| monitor | 6.6 | runtime_s of its post |
+| div2_sense, pfd, cp, noise, vco_drift, div2, logic, qdiv, tspc_div8, behav_loop, ladder, comp_decide, ref_buf, bias, loop_ac | 24.7 together | runtime_s, of the post for the decks |
+| pll faults: pump_sink_units (model at three corners), band_faster_neighbour (logic), comp_s5_late (comp_decide) | 17.0 | runtime_s |
+| qdiv: drc, lvs, pex, qdiv_spacing at three corners, the layout fault | about 7 | signoff's own times |
 
-The flow bench was not yet in that run. Alone, it took 645 s of wall time on two threads and about 18 CPU-minutes by the times that the flow logs for its steps, in its run of 21 December from 21:43.
-
-The command benches print runtime_s, their own wall time on one ngspice thread. The deck benches print no time of their own, so their figures are the spread of their run folder's file times. Eight jobs shared the machine, which makes each bench slower than alone. The loop's 3 us took 3454 s at tt in this run, against 2547 s in the CI run of 21 December from 11:10 on the schematic qdiv and 2207 s with the three loop runs alone.
+Every bench prints runtime_s, its own wall time on one ngspice thread: the command benches from their own clock, and the deck benches from ngspice's elapsed time in their run log, which benches/deck_time.py reads after each run. Eight jobs shared the machine, which makes each bench slower than alone. The loop's 3 us took 2090 s at tt in this run, against 3454 s in the CI run of 21 December from 17:02, when other work shared the machine.
 
 ## Repository
 
